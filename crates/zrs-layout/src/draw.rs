@@ -1,0 +1,454 @@
+//! Shape drawing
+
+use zrs_rules::{um_to_nm, Kit, Nm};
+use zrs_stick::{Device, Direction, GateSide, Layer, Row, Stick};
+use zrs_template::Template;
+
+use crate::{cut_layers, layer_name, Cell, Label, LayoutError, PinShape, PinUse, Rect, RowGeometry, Shape};
+
+/// Rule values the drawer uses, in nm.
+struct Sizes {
+    m1_pitch: Nm,
+    m2_pitch: Nm,
+    contact: Nm,
+    contact_space: Nm,
+    contact_in_active: Nm,
+    contact_to_gate: Nm,
+    poly_contact_to_active: Nm,
+    poly_over_contact: Nm,
+    endcap: Nm,
+    psd_tie: Nm,
+    psd_to_ntap: Nm,
+    nwell_over_ntap: Nm,
+    m1_endcap: Nm,
+    m1_area: Nm,
+    via: Nm,
+    via_endcap: Nm,
+    wire: [Nm; 3],
+}
+
+impl Sizes {
+    fn read(kit: &Kit) -> Result<Sizes, LayoutError> {
+        let rules = &kit.rules;
+        let tech = &kit.tech;
+        Ok(Sizes {
+            m1_pitch: tech.pitch("Metal1")?,
+            m2_pitch: tech.pitch("Metal2")?,
+            contact: rules.nm("Cnt_a")?,
+            contact_space: rules.nm("Cnt_b")?,
+            contact_in_active: rules.nm("Cnt_c")?,
+            contact_to_gate: rules.nm("Cnt_f")?,
+            poly_contact_to_active: rules.nm("Cnt_e")?,
+            poly_over_contact: rules.nm("Cnt_d")?,
+            endcap: rules.nm("Gat_c")?,
+            psd_tie: rules.nm("pSD_c1")?,
+            psd_to_ntap: rules.nm("pSD_d1")?,
+            nwell_over_ntap: rules.nm("NW_e")?,
+            m1_endcap: rules.nm("M1_c1")?,
+            // M1_d is an area in um2: keep it in nm2
+            m1_area: (rules.um("M1_d")? * 1e6).round() as Nm,
+            via: rules.nm("V1_a")?,
+            // The rule file has no Mn_c1, so the pads take the larger via endcap on both metals
+            via_endcap: rules.nm("V1_c1")?.max(rules.nm("Vn_c1")?),
+            wire: [tech.width("Metal1")?, tech.width("Metal2")?, tech.width("Metal3")?],
+        })
+    }
+
+    fn wire(&self, layer: Layer) -> Nm {
+        match layer {
+            Layer::Metal1 => self.wire[0],
+            Layer::Metal2 => self.wire[1],
+            Layer::Metal3 => self.wire[2],
+        }
+    }
+
+    fn point(&self, (x, y): (i32, i32)) -> (Nm, Nm) {
+        (x as Nm * self.m2_pitch, y as Nm * self.m1_pitch)
+    }
+
+    /// Least pitch, in Metal2 tracks, between diffusion columns around a gate of length `l`.
+    fn min_pitch(&self, length: Nm) -> i32 {
+        let span = length + 2 * self.contact_to_gate + self.contact;
+        ((span + self.m2_pitch - 1) / self.m2_pitch) as i32
+    }
+
+    /// Centre of a gate contact measured from the Activ edge it sits beyond.
+    fn head_offset(&self) -> Nm {
+        self.poly_contact_to_active + self.contact / 2
+    }
+
+    fn head_half(&self) -> Nm {
+        self.contact / 2 + self.poly_over_contact
+    }
+
+    /// Gate pad on Metal1: endcap height, and wide enough for the minimum area.
+    fn gate_pad(&self) -> (Nm, Nm) {
+        let height = self.contact + 2 * self.m1_endcap;
+        let width = round_up(ceil_div(self.m1_area, height), 10);
+        (width.max(self.contact), height)
+    }
+
+    fn via_half(&self) -> Nm {
+        self.via / 2 + self.via_endcap
+    }
+}
+
+fn ceil_div(a: Nm, b: Nm) -> Nm {
+    (a + b - 1) / b
+}
+
+fn round_up(value: Nm, step: Nm) -> Nm {
+    ceil_div(value, step) * step
+}
+
+pub(crate) fn row_geometry(row: &Row, template: &Template, kit: &Kit) -> Result<RowGeometry, LayoutError> {
+    let sizes = Sizes::read(kit)?;
+    geometry(row, template, &sizes)
+}
+
+fn geometry(row: &Row, _template: &Template, sizes: &Sizes) -> Result<RowGeometry, LayoutError> {
+    let least = sizes.min_pitch(row.length_nm);
+    let pitch = row.pitch.unwrap_or(least);
+    if pitch < least {
+        return Err(LayoutError::Source {
+            line: row.line,
+            message: format!("row '{}' pitch {} is under the least pitch {} for l", row.name, pitch, least),
+        });
+    }
+    let count = row.diffusion_nets().count() as i32;
+    let diffusion_columns: Vec<i32> = (0..count).map(|k| row.column + k * pitch).collect();
+    let gate_contact_columns: Vec<i32> = (0..count - 1).map(|k| row.column + k * pitch + pitch / 2).collect();
+    let first = diffusion_columns[0] as Nm * sizes.m2_pitch;
+    let last = *diffusion_columns.last().unwrap() as Nm * sizes.m2_pitch;
+    let reach = sizes.contact / 2 + sizes.contact_in_active;
+    let gate_y = row.gate_track as Nm * sizes.m1_pitch;
+    let (bottom, top) = match row.gate_side {
+        GateSide::Above => (gate_y - sizes.head_offset() - row.width_nm, gate_y - sizes.head_offset()),
+        GateSide::Below => (gate_y + sizes.head_offset(), gate_y + sizes.head_offset() + row.width_nm),
+    };
+    Ok(RowGeometry {
+        name: row.name.clone(),
+        device: row.device,
+        pitch,
+        diffusion_columns,
+        gate_contact_columns,
+        active: Rect::new(first - reach, bottom, last + reach, top),
+        gate_side: row.gate_side,
+    })
+}
+
+pub(crate) struct Drawer<'a> {
+    stick: &'a Stick,
+    template: &'a Template,
+    sizes: Sizes,
+    cell: Cell,
+}
+
+impl<'a> Drawer<'a> {
+    pub(crate) fn new(stick: &'a Stick, template: &'a Template, kit: &Kit) -> Result<Drawer<'a>, LayoutError> {
+        let sizes = Sizes::read(kit)?;
+        let cell = Cell {
+            name: stick.name.clone(),
+            width: template.width_nm(stick.sites),
+            height: template.height_nm(),
+            shapes: Vec::new(),
+            labels: Vec::new(),
+            pins: Vec::new(),
+        };
+        Ok(Drawer { stick, template, sizes, cell })
+    }
+
+    fn add(&mut self, layer: &'static str, rect: Rect, net: Option<&str>) {
+        self.cell.shapes.push(Shape { layer, rect, net: net.map(|n| n.to_string()) });
+    }
+
+    pub(crate) fn run(mut self) -> Result<Cell, LayoutError> {
+        self.rails();
+        self.rings();
+        if let Some(net) = self.stick.bias.clone() {
+            self.bias_line(&net);
+        }
+        let rows = self.stick.rows.clone();
+        if rows.iter().any(|r| r.device == Device::Pmos) {
+            self.pmos_implant();
+        }
+        for row in &rows {
+            self.row(row)?;
+        }
+        for wire in self.stick.wires.clone() {
+            self.wire(wire.layer, &wire.net, &wire.points, wire.line)?;
+        }
+        for via in self.stick.vias.clone() {
+            self.check_point(via.at, via.line)?;
+            self.via(via.cut, &via.net, via.at);
+        }
+        for pin in self.stick.pins.clone() {
+            self.pin(&pin)?;
+        }
+        let boundary = Rect::new(0, 0, self.cell.width, self.cell.height);
+        self.add("prBoundary.boundary", boundary, None);
+        Ok(self.cell)
+    }
+
+    fn um(&self, value: f64) -> Nm {
+        um_to_nm(value)
+    }
+
+    // Rails
+
+    fn rails(&mut self) {
+        let half = self.um(self.template.rails.width) / 2;
+        let (width, height) = (self.cell.width, self.cell.height);
+        for (net, y, use_) in [("VSS", 0, PinUse::Ground), ("VDD", height, PinUse::Power)] {
+            let rect = Rect::new(0, y - half, width, y + half);
+            self.add("Metal1.drawing", rect, Some(net));
+            self.add("Metal1.pin", rect, Some(net));
+            self.cell.labels.push(Label { layer: "Metal1.text", text: net.into(), x: width / 2, y });
+            self.cell.pins.push(PinShape {
+                net: net.into(),
+                layer: Layer::Metal1,
+                rect,
+                direction: Direction::Inout,
+                use_,
+            });
+        }
+    }
+
+    // Guard rings
+
+    fn rings(&mut self) {
+        let stack = self.template.stack.clone();
+        let ring = self.template.ring.clone();
+        let width = self.cell.width;
+        let side = self.um(ring.side);
+        let [ptap_low, _] = stack.ptap_bottom.map(um_to_nm);
+        let [top_low, top_high] = stack.ptap_top.map(um_to_nm);
+        let [ntap_low, ntap_high] = stack.ntap_bottom.map(um_to_nm);
+        let [cap_low, cap_high] = stack.ntap_top.map(um_to_nm);
+        let ptap_high = -ptap_low;
+
+        // ptap1 ring and its pSD
+        let ptap = [
+            Rect::new(0, ptap_low, width, ptap_high),
+            Rect::new(0, ptap_low, side, top_high),
+            Rect::new(width - side, ptap_low, width, top_high),
+            Rect::new(0, top_low, width, top_high),
+        ];
+        for rect in ptap {
+            self.add("Activ.drawing", rect, Some("VSS"));
+            self.add("pSD.drawing", rect.grow(self.sizes.psd_tie), None);
+        }
+
+        // ntap1 ring in its NWell
+        let ntap = [
+            Rect::new(0, cap_low, width, cap_high),
+            Rect::new(0, ntap_low, side, cap_high),
+            Rect::new(width - side, ntap_low, width, cap_high),
+            Rect::new(0, ntap_low, width, ntap_high),
+        ];
+        for rect in ntap {
+            self.add("Activ.drawing", rect, Some("VDD"));
+        }
+        let nwell = self.um(stack.nwell);
+        let over = self.sizes.nwell_over_ntap;
+        self.add("NWell.drawing", Rect::new(-over, nwell, width + over, cap_high + over), Some("VDD"));
+
+        // Contacts along the horizontal strips
+        let pitch = self.um(ring.contact_pitch);
+        let half = self.sizes.contact / 2;
+        let count = width / pitch;
+        let strips = [
+            (0, "VSS", false),
+            ((top_low + top_high) / 2, "VSS", true),
+            ((ntap_low + ntap_high) / 2, "VDD", true),
+            (self.cell.height, "VDD", false),
+        ];
+        for (y, net, metal) in strips {
+            for k in 0..count {
+                let x = pitch / 2 + k * pitch;
+                self.add("Cont.drawing", Rect::centred(x, y, half, half), Some(net));
+            }
+            if metal {
+                let inset = self.um(ring.metal_inset);
+                self.add("Metal1.drawing", Rect::new(inset, y - half, width - inset, y + half), Some(net));
+            }
+        }
+    }
+
+    fn pmos_implant(&mut self) {
+        let side = self.um(self.template.ring.side);
+        let gap = self.sizes.psd_to_ntap;
+        let [_, ntap_high] = self.template.stack.ntap_bottom.map(um_to_nm);
+        let [cap_low, _] = self.template.stack.ntap_top.map(um_to_nm);
+        let rect = Rect::new(side + gap, ntap_high + gap, self.cell.width - side - gap, cap_low - gap);
+        self.add("pSD.drawing", rect, None);
+    }
+
+    // Bias line
+
+    fn bias_line(&mut self, net: &str) {
+        let y = self.template.bias.track as Nm * self.sizes.m1_pitch;
+        let half = self.um(self.template.bias.width) / 2;
+        let rect = Rect::new(0, y - half, self.cell.width, y + half);
+        self.add("Metal3.drawing", rect, Some(net));
+        self.add("Metal3.pin", rect, Some(net));
+        self.cell.labels.push(Label { layer: "Metal3.text", text: net.into(), x: self.cell.width / 2, y });
+        self.cell.pins.push(PinShape {
+            net: net.into(),
+            layer: Layer::Metal3,
+            rect,
+            direction: Direction::Input,
+            use_: PinUse::Bias,
+        });
+    }
+
+    // Devices
+
+    fn row(&mut self, row: &Row) -> Result<(), LayoutError> {
+        let geometry = geometry(row, self.template, &self.sizes)?;
+        let fail = |message: String| LayoutError::Source { line: row.line, message };
+        let stack = &self.template.stack;
+        let region = match row.device {
+            Device::Nmos => stack.nmos,
+            Device::Pmos => stack.pmos,
+        }
+        .map(um_to_nm);
+
+        // Columns inside the slice
+        let first_allowed = self.template.grid.first_column;
+        let last_allowed = self.stick.sites - first_allowed;
+        let first = geometry.diffusion_columns[0];
+        let last = *geometry.diffusion_columns.last().unwrap();
+        if first < first_allowed || last > last_allowed {
+            return Err(fail(format!(
+                "row '{}' spans columns {} to {}, outside {} to {}",
+                row.name, first, last, first_allowed, last_allowed
+            )));
+        }
+
+        // Activ
+        let active = geometry.active;
+        let head = self.sizes.head_offset() + self.sizes.head_half();
+        let (reach_low, reach_high) = match row.gate_side {
+            GateSide::Above => (active.y0 - self.sizes.endcap, active.y1 + head),
+            GateSide::Below => (active.y0 - head, active.y1 + self.sizes.endcap),
+        };
+        if reach_low < region[0] || reach_high > region[1] {
+            return Err(fail(format!(
+                "row '{}' reaches from y {} to {} nm, outside its region {} to {} nm",
+                row.name, reach_low, reach_high, region[0], region[1]
+            )));
+        }
+        self.add("Activ.drawing", active, None);
+
+        // Diffusion contacts and their Metal1 bars
+        let pitch = self.sizes.contact + self.sizes.contact_space;
+        let room = row.width_nm - 2 * self.sizes.contact_in_active + self.sizes.contact_space;
+        let count = room / pitch;
+        if count < 1 {
+            return Err(fail(format!("row '{}' is too narrow for a contact", row.name)));
+        }
+        let span = count * pitch - self.sizes.contact_space;
+        let centre = (active.y0 + active.y1) / 2;
+        let half = self.sizes.contact / 2;
+        for (net, column) in row.diffusion_nets().zip(&geometry.diffusion_columns) {
+            let x = *column as Nm * self.sizes.m2_pitch;
+            for k in 0..count {
+                let y = centre - span / 2 + half + k * pitch;
+                self.add("Cont.drawing", Rect::centred(x, y, half, half), Some(net));
+            }
+            let mut bar = Rect::new(x - half, centre - span / 2 - self.sizes.m1_endcap, x + half, centre + span / 2 + self.sizes.m1_endcap);
+            if bar.width() * bar.height() < self.sizes.m1_area {
+                // Widen a short bar to the pad width so that it meets the minimum area alone
+                let wide = self.sizes.contact + 2 * self.sizes.m1_endcap;
+                let tall = round_up(ceil_div(self.sizes.m1_area, wide), 10).max(bar.height());
+                bar = Rect::centred(x, centre, wide / 2, tall / 2);
+            }
+            self.add("Metal1.drawing", bar, Some(net));
+        }
+
+        // Gates with a contacted head on one side
+        let head_half = self.sizes.head_half();
+        let (pad_width, pad_height) = self.sizes.gate_pad();
+        let gate_y = row.gate_track as Nm * self.sizes.m1_pitch;
+        let nets: Vec<&String> = row.gate_nets().collect();
+        for (k, net) in nets.iter().enumerate() {
+            let left = geometry.diffusion_columns[k] as Nm * self.sizes.m2_pitch;
+            let right = geometry.diffusion_columns[k + 1] as Nm * self.sizes.m2_pitch;
+            let gate_x = (left + right) / 2;
+            let contact_x = geometry.gate_contact_columns[k] as Nm * self.sizes.m2_pitch;
+            let length = row.length_nm;
+            let (low, high) = match row.gate_side {
+                GateSide::Above => (active.y0 - self.sizes.endcap, gate_y + head_half),
+                GateSide::Below => (gate_y - head_half, active.y1 + self.sizes.endcap),
+            };
+            self.add("GatPoly.drawing", Rect::new(gate_x - length / 2, low, gate_x + length / 2, high), Some(net));
+            self.add("GatPoly.drawing", Rect::centred(contact_x, gate_y, head_half, head_half), Some(net));
+            let poly_join = Rect::new(contact_x.min(gate_x - length / 2), gate_y - head_half, contact_x.max(gate_x + length / 2), gate_y + head_half);
+            self.add("GatPoly.drawing", poly_join, Some(net));
+            self.add("Cont.drawing", Rect::centred(contact_x, gate_y, half, half), Some(net));
+            self.add("Metal1.drawing", Rect::centred(contact_x, gate_y, pad_width / 2, pad_height / 2), Some(net));
+        }
+        Ok(())
+    }
+
+    // Wires, vias and pins
+
+    fn check_point(&self, (x, y): (i32, i32), line: usize) -> Result<(), LayoutError> {
+        let rows = self.template.site.metal1_pitches as i32;
+        if x < 0 || x > self.stick.sites || y < 0 || y > rows {
+            return Err(LayoutError::Source {
+                line,
+                message: format!("grid point {},{} is outside the slice (x 0 to {}, y 0 to {})", x, y, self.stick.sites, rows),
+            });
+        }
+        Ok(())
+    }
+
+    fn wire(&mut self, layer: Layer, net: &str, points: &[(i32, i32)], line: usize) -> Result<(), LayoutError> {
+        let half = self.sizes.wire(layer) / 2;
+        for point in points {
+            self.check_point(*point, line)?;
+        }
+        for pair in points.windows(2) {
+            let (x0, y0) = self.sizes.point(pair[0]);
+            let (x1, y1) = self.sizes.point(pair[1]);
+            let rect = Rect::new(x0.min(x1) - half, y0.min(y1) - half, x0.max(x1) + half, y0.max(y1) + half);
+            self.add(layer_name(layer, "drawing"), rect, Some(net));
+        }
+        Ok(())
+    }
+
+    fn via(&mut self, cut: zrs_stick::Cut, net: &str, at: (i32, i32)) {
+        let (x, y) = self.sizes.point(at);
+        let (cut_layer, below, above) = cut_layers(cut);
+        let half = self.sizes.via / 2;
+        let pad = self.sizes.via_half();
+        self.add(cut_layer, Rect::centred(x, y, half, half), Some(net));
+        self.add(layer_name(below, "drawing"), Rect::centred(x, y, pad, pad), Some(net));
+        self.add(layer_name(above, "drawing"), Rect::centred(x, y, pad, pad), Some(net));
+    }
+
+    fn pin(&mut self, pin: &zrs_stick::Pin) -> Result<(), LayoutError> {
+        self.wire(pin.layer, &pin.net, &[pin.from, pin.to], pin.line)?;
+        let half = self.sizes.wire(pin.layer) / 2;
+        let (x0, y0) = self.sizes.point(pin.from);
+        let (x1, y1) = self.sizes.point(pin.to);
+        let rect = Rect::new(x0.min(x1) - half, y0.min(y1) - half, x0.max(x1) + half, y0.max(y1) + half);
+        self.add(layer_name(pin.layer, "pin"), rect, Some(&pin.net));
+        self.cell.labels.push(Label {
+            layer: layer_name(pin.layer, "text"),
+            text: pin.net.clone(),
+            x: (x0 + x1) / 2,
+            y: (y0 + y1) / 2,
+        });
+        self.cell.pins.push(PinShape {
+            net: pin.net.clone(),
+            layer: pin.layer,
+            rect,
+            direction: pin.direction,
+            use_: PinUse::Signal,
+        });
+        Ok(())
+    }
+}

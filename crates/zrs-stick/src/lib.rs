@@ -1,0 +1,392 @@
+//! Stick source format
+//!
+//! A stick file places a cell's devices as diffusion rows on the slice grid and lists
+//! its wires, vias and pins on that grid. x counts Metal2 tracks from the cell's left
+//! edge, y counts Metal1 tracks from the VSS rail (the VDD rail is the last one).
+//!
+//! ```text
+//! cell scl_buf_x1
+//! sites 12
+//! bias VBN
+//! row pair sg13_lv_nmos w=1.00 l=0.13 col=2 gate=above:6 : Y_N A TAIL A_N Y
+//! wire Metal1 TAIL 2,4 8,4
+//! via1 Y 10,4
+//! pin Y Metal2 10,4 10,9 output
+//! ```
+
+use std::fmt;
+use std::path::Path;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Device {
+    Nmos,
+    Pmos,
+}
+
+impl Device {
+    pub fn model(&self) -> &'static str {
+        match self {
+            Device::Nmos => "sg13_lv_nmos",
+            Device::Pmos => "sg13_lv_pmos",
+        }
+    }
+
+    fn parse(word: &str) -> Option<Device> {
+        match word {
+            "sg13_lv_nmos" => Some(Device::Nmos),
+            "sg13_lv_pmos" => Some(Device::Pmos),
+            _ => None,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Layer {
+    Metal1,
+    Metal2,
+    Metal3,
+}
+
+impl Layer {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Layer::Metal1 => "Metal1",
+            Layer::Metal2 => "Metal2",
+            Layer::Metal3 => "Metal3",
+        }
+    }
+
+    fn parse(word: &str) -> Option<Layer> {
+        match word {
+            "Metal1" => Some(Layer::Metal1),
+            "Metal2" => Some(Layer::Metal2),
+            "Metal3" => Some(Layer::Metal3),
+            _ => None,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Cut {
+    /// Metal1 to Metal2
+    Via1,
+    /// Metal2 to Metal3
+    Via2,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum GateSide {
+    Above,
+    Below,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
+impl Direction {
+    fn parse(word: &str) -> Option<Direction> {
+        match word {
+            "input" => Some(Direction::Input),
+            "output" => Some(Direction::Output),
+            "inout" => Some(Direction::Inout),
+            _ => None,
+        }
+    }
+}
+
+pub type Point = (i32, i32);
+
+/// One diffusion strip: source/drain and gate nets alternate along it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub name: String,
+    pub device: Device,
+    pub width_nm: i64,
+    pub length_nm: i64,
+    pub column: i32,
+    pub gate_side: GateSide,
+    pub gate_track: i32,
+    pub pitch: Option<i32>,
+    pub nets: Vec<String>,
+    pub line: usize,
+}
+
+impl Row {
+    pub fn diffusion_nets(&self) -> impl Iterator<Item = &String> {
+        self.nets.iter().step_by(2)
+    }
+
+    pub fn gate_nets(&self) -> impl Iterator<Item = &String> {
+        self.nets.iter().skip(1).step_by(2)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Wire {
+    pub layer: Layer,
+    pub net: String,
+    pub points: Vec<Point>,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Via {
+    pub cut: Cut,
+    pub net: String,
+    pub at: Point,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pin {
+    pub net: String,
+    pub layer: Layer,
+    pub from: Point,
+    pub to: Point,
+    pub direction: Direction,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Stick {
+    pub name: String,
+    pub sites: i32,
+    pub bias: Option<String>,
+    pub rows: Vec<Row>,
+    pub wires: Vec<Wire>,
+    pub vias: Vec<Via>,
+    pub pins: Vec<Pin>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct StickError {
+    pub file: String,
+    pub line: usize,
+    pub message: String,
+}
+
+impl fmt::Display for StickError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}:{}: {}", self.file, self.line, self.message)
+    }
+}
+
+impl std::error::Error for StickError {}
+
+impl Stick {
+    pub fn load(path: &Path) -> Result<Stick, StickError> {
+        let text = std::fs::read_to_string(path).map_err(|e| StickError {
+            file: path.display().to_string(),
+            line: 0,
+            message: e.to_string(),
+        })?;
+        Stick::parse(&text, &path.display().to_string())
+    }
+
+    pub fn parse(text: &str, file: &str) -> Result<Stick, StickError> {
+        let mut stick = Stick::default();
+        let mut sites_line = None;
+        for (index, raw) in text.lines().enumerate() {
+            let line = index + 1;
+            let content = raw.split('#').next().unwrap_or("").trim();
+            if content.is_empty() {
+                continue;
+            }
+            let fail = |message: String| StickError { file: file.into(), line, message };
+            let words: Vec<&str> = content.split_whitespace().collect();
+            match words[0] {
+                "cell" => {
+                    expect_count(&words, 2, &fail)?;
+                    stick.name = words[1].to_string();
+                }
+                "sites" => {
+                    expect_count(&words, 2, &fail)?;
+                    stick.sites = parse_int(words[1], &fail)?;
+                    if stick.sites < 1 {
+                        return Err(fail(format!("sites must be at least 1, not {}", stick.sites)));
+                    }
+                    sites_line = Some(line);
+                }
+                "bias" => {
+                    expect_count(&words, 2, &fail)?;
+                    stick.bias = Some(words[1].to_string());
+                }
+                "row" => stick.rows.push(parse_row(&words, line, &fail)?),
+                "wire" => {
+                    if words.len() < 5 {
+                        return Err(fail("wire needs a layer, a net and at least two points".into()));
+                    }
+                    let layer = parse_layer(words[1], &fail)?;
+                    let points = words[3..]
+                        .iter()
+                        .map(|w| parse_point(w, &fail))
+                        .collect::<Result<Vec<_>, _>>()?;
+                    for pair in points.windows(2) {
+                        if pair[0].0 != pair[1].0 && pair[0].1 != pair[1].1 {
+                            return Err(fail(format!(
+                                "wire segment {},{} to {},{} is not straight",
+                                pair[0].0, pair[0].1, pair[1].0, pair[1].1
+                            )));
+                        }
+                    }
+                    stick.wires.push(Wire { layer, net: words[2].to_string(), points, line });
+                }
+                "via1" | "via2" => {
+                    expect_count(&words, 3, &fail)?;
+                    let cut = if words[0] == "via1" { Cut::Via1 } else { Cut::Via2 };
+                    let at = parse_point(words[2], &fail)?;
+                    stick.vias.push(Via { cut, net: words[1].to_string(), at, line });
+                }
+                "pin" => {
+                    expect_count(&words, 6, &fail)?;
+                    let layer = parse_layer(words[2], &fail)?;
+                    let from = parse_point(words[3], &fail)?;
+                    let to = parse_point(words[4], &fail)?;
+                    if from.0 != to.0 && from.1 != to.1 {
+                        return Err(fail("a pin must be straight".into()));
+                    }
+                    let direction = Direction::parse(words[5]).ok_or_else(|| {
+                        fail(format!("unknown pin direction '{}' (input, output, inout)", words[5]))
+                    })?;
+                    stick.pins.push(Pin { net: words[1].to_string(), layer, from, to, direction, line });
+                }
+                other => return Err(fail(format!("unknown statement '{}'", other))),
+            }
+        }
+        let end = text.lines().count();
+        if stick.name.is_empty() {
+            return Err(StickError { file: file.into(), line: end, message: "no 'cell' statement".into() });
+        }
+        if sites_line.is_none() {
+            return Err(StickError { file: file.into(), line: end, message: "no 'sites' statement".into() });
+        }
+        for (i, row) in stick.rows.iter().enumerate() {
+            if stick.rows[..i].iter().any(|other| other.name == row.name) {
+                return Err(StickError {
+                    file: file.into(),
+                    line: row.line,
+                    message: format!("row '{}' is named twice", row.name),
+                });
+            }
+        }
+        Ok(stick)
+    }
+
+    /// Every net the source names.
+    pub fn nets(&self) -> Vec<String> {
+        let mut nets: Vec<String> = self.rows.iter().flat_map(|r| r.nets.iter().cloned()).collect();
+        nets.extend(self.wires.iter().map(|w| w.net.clone()));
+        nets.extend(self.vias.iter().map(|v| v.net.clone()));
+        nets.extend(self.pins.iter().map(|p| p.net.clone()));
+        nets.extend(self.bias.iter().cloned());
+        nets.sort();
+        nets.dedup();
+        nets
+    }
+}
+
+fn expect_count(
+    words: &[&str],
+    count: usize,
+    fail: &dyn Fn(String) -> StickError,
+) -> Result<(), StickError> {
+    if words.len() != count {
+        return Err(fail(format!("'{}' takes {} fields, found {}", words[0], count - 1, words.len() - 1)));
+    }
+    Ok(())
+}
+
+fn parse_int(word: &str, fail: &dyn Fn(String) -> StickError) -> Result<i32, StickError> {
+    word.parse().map_err(|_| fail(format!("'{}' is not a whole number", word)))
+}
+
+fn parse_point(word: &str, fail: &dyn Fn(String) -> StickError) -> Result<Point, StickError> {
+    let parts: Vec<&str> = word.split(',').collect();
+    if parts.len() != 2 {
+        return Err(fail(format!("'{}' is not a grid point x,y", word)));
+    }
+    Ok((parse_int(parts[0], fail)?, parse_int(parts[1], fail)?))
+}
+
+fn parse_layer(word: &str, fail: &dyn Fn(String) -> StickError) -> Result<Layer, StickError> {
+    Layer::parse(word).ok_or_else(|| fail(format!("unknown layer '{}' (Metal1, Metal2, Metal3)", word)))
+}
+
+/// Microns with at most three decimals, on the kit's 5 nm grid.
+fn parse_size(word: &str, fail: &dyn Fn(String) -> StickError) -> Result<i64, StickError> {
+    let value: f64 = word.parse().map_err(|_| fail(format!("'{}' is not a size in um", word)))?;
+    let nm = (value * 1000.0).round() as i64;
+    if value <= 0.0 || ((value * 1000.0) - nm as f64).abs() > 1e-6 || nm % 5 != 0 {
+        return Err(fail(format!("size {} um is not a positive multiple of 0.005 um", word)));
+    }
+    Ok(nm)
+}
+
+fn parse_row(
+    words: &[&str],
+    line: usize,
+    fail: &dyn Fn(String) -> StickError,
+) -> Result<Row, StickError> {
+    let colon = words
+        .iter()
+        .position(|w| *w == ":")
+        .ok_or_else(|| fail("row needs ':' before its nets".into()))?;
+    if colon < 3 {
+        return Err(fail("row needs a name and a device before ':'".into()));
+    }
+    let device = Device::parse(words[2]).ok_or_else(|| {
+        fail(format!("unknown device '{}' (sg13_lv_nmos, sg13_lv_pmos)", words[2]))
+    })?;
+    let nets: Vec<String> = words[colon + 1..].iter().map(|s| s.to_string()).collect();
+    if nets.len() < 3 || nets.len() % 2 == 0 {
+        return Err(fail(format!(
+            "a row lists diffusion, gate, diffusion ... nets: an odd count of at least 3, found {}",
+            nets.len()
+        )));
+    }
+
+    let (mut width, mut length, mut column, mut gate, mut pitch) = (None, None, None, None, None);
+    for word in &words[3..colon] {
+        let (key, value) =
+            word.split_once('=').ok_or_else(|| fail(format!("'{}' is not key=value", word)))?;
+        match key {
+            "w" => width = Some(parse_size(value, fail)?),
+            "l" => length = Some(parse_size(value, fail)?),
+            "col" => column = Some(parse_int(value, fail)?),
+            "pitch" => pitch = Some(parse_int(value, fail)?),
+            "gate" => {
+                let (side, track) = value
+                    .split_once(':')
+                    .ok_or_else(|| fail(format!("gate '{}' is not above:Y or below:Y", value)))?;
+                let side = match side {
+                    "above" => GateSide::Above,
+                    "below" => GateSide::Below,
+                    _ => return Err(fail(format!("gate side '{}' is not above or below", side))),
+                };
+                gate = Some((side, parse_int(track, fail)?));
+            }
+            _ => return Err(fail(format!("unknown row key '{}'", key))),
+        }
+    }
+    let missing = |key: &str| fail(format!("row '{}' has no {}=", words[1], key));
+    let (gate_side, gate_track) = gate.ok_or_else(|| missing("gate"))?;
+    Ok(Row {
+        name: words[1].to_string(),
+        device,
+        width_nm: width.ok_or_else(|| missing("w"))?,
+        length_nm: length.ok_or_else(|| missing("l"))?,
+        column: column.ok_or_else(|| missing("col"))?,
+        gate_side,
+        gate_track,
+        pitch,
+        nets,
+        line,
+    })
+}
+
+#[cfg(test)]
+mod tests;

@@ -1,0 +1,104 @@
+use super::*;
+
+const GOOD: &str = "\
+# buffer
+cell demo
+sites 8
+bias VBN
+row pair sg13_lv_nmos w=1.00 l=0.13 col=2 gate=above:6 : Y_N A TAIL A_N Y
+wire Metal1 TAIL 2,4 6,4 6,5
+via1 Y 6,4
+via2 VBN 4,3
+pin Y Metal2 6,4 6,8 output
+";
+
+fn error_of(text: &str) -> StickError {
+    Stick::parse(text, "case.stk").unwrap_err()
+}
+
+#[test]
+fn parses_every_statement() {
+    let stick = Stick::parse(GOOD, "good.stk").unwrap();
+    assert_eq!(stick.name, "demo");
+    assert_eq!(stick.sites, 8);
+    assert_eq!(stick.bias.as_deref(), Some("VBN"));
+    let row = &stick.rows[0];
+    assert_eq!((row.width_nm, row.length_nm, row.column), (1000, 130, 2));
+    assert_eq!((row.gate_side, row.gate_track), (GateSide::Above, 6));
+    assert_eq!(row.diffusion_nets().cloned().collect::<Vec<_>>(), ["Y_N", "TAIL", "Y"]);
+    assert_eq!(row.gate_nets().cloned().collect::<Vec<_>>(), ["A", "A_N"]);
+    assert_eq!(stick.wires[0].points, vec![(2, 4), (6, 4), (6, 5)]);
+    assert_eq!(stick.vias[1].cut, Cut::Via2);
+    assert_eq!(stick.pins[0].direction, Direction::Output);
+    assert!(stick.nets().contains(&"VBN".to_string()));
+}
+
+#[test]
+fn a_garbled_line_names_its_line_number() {
+    let text = GOOD.replace("via1 Y 6,4", "via1 Y 6;4");
+    let error = error_of(&text);
+    assert_eq!(error.line, 7);
+    assert!(error.to_string().starts_with("case.stk:7:"), "{}", error);
+}
+
+#[test]
+fn an_unknown_statement_fails() {
+    let error = error_of("cell x\nsites 2\nresistor R1 a b\n");
+    assert_eq!(error.line, 3);
+    assert!(error.message.contains("resistor"));
+}
+
+#[test]
+fn an_unknown_device_fails() {
+    let error = error_of("cell x\nsites 2\nrow r sg13_hv_nmos w=1 l=0.45 col=2 gate=above:5 : a b c\n");
+    assert_eq!(error.line, 3);
+    assert!(error.message.contains("sg13_hv_nmos"));
+}
+
+#[test]
+fn an_unknown_layer_fails() {
+    let error = error_of("cell x\nsites 2\nwire Metal4 a 1,1 1,2\n");
+    assert!(error.message.contains("Metal4"));
+    let error = error_of("cell x\nsites 2\npin a GatPoly 1,1 1,2 input\n");
+    assert!(error.message.contains("GatPoly"));
+}
+
+#[test]
+fn sizes_off_the_grid_fail() {
+    let error = error_of("cell x\nsites 2\nrow r sg13_lv_nmos w=1.002 l=0.13 col=2 gate=above:5 : a b c\n");
+    assert!(error.message.contains("1.002"));
+    let error = error_of("cell x\nsites 2\nrow r sg13_lv_nmos w=-1 l=0.13 col=2 gate=above:5 : a b c\n");
+    assert!(error.message.contains("-1"));
+}
+
+#[test]
+fn an_even_net_list_fails() {
+    let error = error_of("cell x\nsites 2\nrow r sg13_lv_nmos w=1 l=0.13 col=2 gate=above:5 : a b\n");
+    assert!(error.message.contains("odd"));
+}
+
+#[test]
+fn a_bent_segment_fails() {
+    let error = error_of("cell x\nsites 2\nwire Metal1 a 1,1 2,2\n");
+    assert!(error.message.contains("not straight"));
+}
+
+#[test]
+fn missing_header_statements_fail() {
+    assert!(error_of("sites 2\n").message.contains("cell"));
+    assert!(error_of("cell x\n").message.contains("sites"));
+    assert!(error_of("cell x\nsites 0\n").message.contains("at least 1"));
+}
+
+#[test]
+fn a_row_named_twice_fails() {
+    let row = "row r sg13_lv_nmos w=1 l=0.13 col=2 gate=above:5 : a b c\n";
+    let error = error_of(&format!("cell x\nsites 2\n{}{}", row, row));
+    assert_eq!(error.line, 4);
+}
+
+#[test]
+fn a_missing_file_fails() {
+    let error = Stick::load(Path::new("no/such/file.stk")).unwrap_err();
+    assert!(error.to_string().contains("no/such/file.stk"));
+}

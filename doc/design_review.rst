@@ -1,0 +1,188 @@
+Design review findings
+======================
+
+zeroripple-slices places a multi-valued current-mode (7,3) counter in
+source-coupled logic (SCL) at 1.2 V beside a guard-ringed static CMOS counter
+and a counter made from the kit's own cells. The design review judged that plan
+before any design work. It hunted three kinds of failure (ordinary operation at
+the typical corner, limits and mode changes, and budgets), and every one of its
+twelve findings changed the plan.
+
+The review worked each case with small ngspice runs on the kit's models, at
+schematic level without parasitics and with device sizes of its own choosing.
+Its numbers therefore show where the plan broke, and they are not figures of
+the cells you build. According to the review, the two findings DR-1 and DR-2
+were run again from its decks and reproduced. The full cases are in the
+document "Design review of the architecture", under the heading of each
+finding. The fixes are stated in full in the architecture plan
+("zeroripple-slices architecture"), in the sections named in the table.
+
+Nothing in the repository covers a finding yet. Each covering bench, fault or
+study stands as a row of the sign-off pending list until it is built, and the
+table gives that row's key.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 6 8 34 34 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - At sums 3 and 4, VI - VI_N is only one step (about 45 to 50 mV), and
+       the diode-loaded s2 comparator with its gain near 1 gave S - S_N of
+       34 to 77 mV. The muxed level comparators then read sum 3 as 010 and
+       sum 4 as 101, so 70 of 128 patterns failed at tt.
+     - scl_cmp_msb keeps the diode-loaded input stage and adds a gain stage at
+       SCL levels, followed by in-cell followers that give S and S_N at the
+       lower level. S - S_N must reach 0.25 V at sums 3 and 4 (plan, section
+       "Multi-valued counter").
+     - counter_truth at tt and ss, printing S - S_N and each Vout_k at every
+       sum (``plan:bench:counter_truth``), and scl_swing on scl_cmp_msb
+       (``plan:bench:scl_swing``).
+   * - DR-2
+     - high
+     - scl_buf_x1 with a fixed 20 uA tail swings 0.30 V at tt but 0.64 V at ss,
+       where its output low of 0.41 V is far under the 0.70 V limit, and
+       0.22 V at ff. No load size meets tt and ss together, and the loads of
+       mv_sum7 spread the same way.
+     - scl_bias is a replica-bias mirror reference. Its loop moves VBN until a
+       replica load equal to that of scl_buf_x1 drops 0.25 VDD, every tail and
+       every I0 copies the replica tail, and a start-up branch lifts VBN out of
+       the zero-current state. The IREF pin is removed (plan, section
+       "Source-coupled logic"). Until scl_bias is built, scl_buf_x1 runs from a
+       stated 20 uA reference (``plan:stand-in:scl_buf_x1_vbn``), which fails
+       the slow corner.
+     - scl_swing on every SCL cell at tt and ss (``plan:bench:scl_swing``), and
+       bias_startup after supply ramps of 1 ns and 1 ms
+       (``plan:bench:bias_startup``).
+   * - DR-3
+     - high
+     - The tails of mv_ref3 had their drains at about 1.15 V while the summing
+       tails sit near 0.70 V, and channel-length modulation raised the
+       reference current by a ratio of up to 1.27 at L = 0.13 um. V(3) was
+       then set by 3.17 I0 and landed beyond VI(3), so sums 3 and 4 read
+       wrong.
+     - Each reference branch copies a summing branch, with an always-on pair
+       device between tail and load, and every I0 tail has L of at least
+       0.5 um. Each V(k) must lie between VI(k - 1) and VI(k) at 0.5 +- 0.2 of
+       a step (plan, section "Multi-valued counter").
+     - ref_position at tt and ss with 30 mismatch samples
+       (``plan:bench:ref_position``).
+   * - DR-4
+     - high
+     - No variable of A + B !C has the two single-input cofactors that a
+       two-level tree on one tail needs. A three-level stack at 1.2 V on the
+       vector A = 0, B = 1, C = 0 left the tail node at 0.05 V, the tail
+       current at 8.7 uA and the swing at 0.13 V.
+     - scl_ao21n is built in two stages, B !C and then A + (B !C), and both
+       lower levels are driven from in-cell followers. The cell draws about
+       2.5 I_T and takes two gate delays (plan, section "Source-coupled
+       logic").
+     - scl_swing on scl_ao21n at that vector at tt and ss
+       (``plan:bench:scl_swing``), and the sign-off logic check on all eight
+       vectors once the cell exists (``plan:cell:scl_ao21n``).
+   * - DR-5
+     - medium
+     - Next to its threshold a level comparator sees half a step (about 25 mV),
+       and one muxed stage makes about 55 mV of it. A single output buffer
+       turned that into 0.125 V, under the 0.20 V minimum, for s1 at sums 1,
+       2, 5 and 6 (56 of 128 patterns).
+     - A gain stage follows each mux, so that the chain from half a step to
+       every counter output has a gain of at least 12. Any positive feedback
+       must keep the hysteresis under a quarter of a step (plan, section
+       "Multi-valued counter").
+     - counter_truth printing the smallest swing of S0 to S2 over all 128
+       patterns against a specification row (``plan:bench:counter_truth``).
+   * - DR-6
+     - medium
+     - An SCL low of VDD - 0.30 V leaves a CMOS input's PMOS only 0.30 V of
+       gate drive, so every SCL level reads 1. An array with a gr_fa_x1 (3,2)
+       stage, or an SCL output on a digital pad, would read 111 for all-zero
+       operands.
+     - The array's (3,2) stage is cnt32_mv, built from the same SCL parts. SCL
+       outputs leave the chip through sg13g2_IOPadAnalog pads, and SCL inputs
+       come from CMOS through scl_buf_x1. The CML-to-CMOS slice is left to the
+       next release (plan, section "Cells").
+     - The array bench with all-zero operands and with a single 1
+       (``plan:bench:array_zero``), and cmos_drive on scl_buf_x1
+       (``plan:bench:cmos_drive``).
+   * - DR-7
+     - high
+     - The earlier plan needed 52 minutes on 8 cores, and characterisation with
+       workers counted from nproc takes four times as long on 2 cores
+       (82 minutes in all). supply_ripple at four rates, two counters and two
+       corners alone needed about 136 CPU-minutes.
+     - ``make test`` is budgeted at 100 CPU-minutes: 5 for the code, 15 to
+       characterise tt and ss, 15 for the block and 65 for the sign-off run.
+       Each arc's table runs in one ngspice process, supply_ripple in CI runs
+       64 vectors at 250 MHz and 1 GHz at tt only, and the long study runs
+       outside CI. A stage that outgrows its share is cut by count (plan,
+       section "Sign-off and CI").
+     - ``make test`` timed on a 2-core machine with the wall time of each
+       stage, and the characteriser's log of run count and mean run time
+       (``plan:view:liberty``). The fast corner waits for room in the budget
+       (``plan:corner:ff``).
+   * - DR-8
+     - medium
+     - routecheck reports only shorts and opens, and plain wires on
+       neighbouring tracks already meet spacing, so a spacing fault shows only
+       beside a via pad one crossing away or a wide rail. drc would catch it
+       only if some cell happened to route there, and a clearance of 0 - 1
+       steps in unsigned arithmetic would panic instead of failing.
+     - Clearance is signed. A via-pad case among the router test cases makes
+       the router's own clearance test one catch, and a library cell with a
+       route at exactly that clearance makes drc the other. Metal1 uses tracks
+       2 to 16, because tracks 1 and 17 leave 0.04 um to a 0.60 um rail (plan,
+       sections "Slice template" and "Symbolic format and router").
+     - The fault applied to a copy with every rebuilt GDS compared to the clean
+       build, and the fault run alone through ``signoff run --only faults``
+       (``plan:fault:router_spacing``, with the router itself in
+       ``plan:tool:router``).
+   * - DR-9
+     - medium
+     - Contacts are drawn from the stick columns, so a patch to a stick file
+       cannot remove the clock contact of gr_dffr_x1. If it could, the router
+       would stop at the unreachable terminal and the fault would end as a
+       build crash.
+     - The patch goes into the shape writer and drops exactly that one Cont
+       while the wire still lands on it. The build finishes and lvs sees the
+       open (plan, section "Sign-off and CI").
+     - The fault run alone and reported under lvs, not as a crash
+       (``plan:fault:dffr_clock_contact``).
+   * - DR-10
+     - medium
+     - The rppd step of 10 uA through 5 kOhm was exactly 50 mV against a 50 mV
+       minimum, 45 mV at the res bcs sheet resistance (235 ohm/sq) and 49.4 mV
+       at -40 C. No planned corner ran the resistor corners.
+     - The rppd loads are sized for the step at res bcs, and sum_levels runs at
+       res bcs and wcs (plan, section "Multi-valued counter").
+     - sum_levels at both resistor corners (``plan:bench:sum_levels``).
+   * - DR-11
+     - medium
+     - A step of at least 50 mV with a drop of at most 0.40 V at 7 I0
+       tolerates a load spread of only 1.14. A drain-bulk load of W/L
+       1.4/0.5 um dropped 0.395 V at tt and 0.673 V at ss, and its first step
+       was 36 mV at ff.
+     - I0 copies the replica tail of DR-2 and follows the PMOS loads. The
+       window is re-derived from its causes: a step of at least 40 mV (half a
+       step is 5 sigma of a 4 mV offset) and a drop of at most 0.50 V (the
+       source-well junction then passes under 1% of I0 at 125 C). See the
+       plan, section "Multi-valued counter".
+     - sum_levels at tt, ss and ff with 30 mismatch samples
+       (``plan:bench:sum_levels``).
+   * - DR-12
+     - medium
+     - A kit-cell (7,3) counter switches about 110 fC a cycle (113 uA at
+       1 GHz), so the SCL counter's 425 uA matches it only near 4 GHz. That
+       is above the SCL counter's likely highest rate, and supply_ripple
+       stopped at 1 GHz.
+     - The plan states the prediction. The study sweeps up to the SCL counter's
+       measured highest rate, fits each counter's charge per cycle and says
+       plainly when the crossover is not reached. The supply-ripple figure is
+       the headline comparison (plan, section "Benches and study").
+     - ``make study``, with the predicted crossover checked against the swept
+       range (``plan:study:counter``).
