@@ -101,6 +101,13 @@ fn round_up(value: Nm, step: Nm) -> Nm {
     ceil_div(value, step) * step
 }
 
+/// Round down to the kit's 5 nm grid.
+fn snap_down(value: Nm) -> Nm {
+    value.div_euclid(GRID) * GRID
+}
+
+const GRID: Nm = 5;
+
 pub(crate) fn row_geometry(row: &Row, template: &Template, kit: &Kit) -> Result<RowGeometry, LayoutError> {
     let sizes = Sizes::read(kit)?;
     geometry(row, template, &sizes)
@@ -135,6 +142,23 @@ fn geometry(row: &Row, _template: &Template, sizes: &Sizes) -> Result<RowGeometr
         active: Rect::new(first - reach, bottom, last + reach, top),
         gate_side: row.gate_side,
     })
+}
+
+#[derive(Clone, Copy)]
+enum PointKind {
+    Metal1,
+    Metal2,
+    Metal3,
+}
+
+impl PointKind {
+    fn of(layer: Layer) -> PointKind {
+        match layer {
+            Layer::Metal1 => PointKind::Metal1,
+            Layer::Metal2 => PointKind::Metal2,
+            Layer::Metal3 => PointKind::Metal3,
+        }
+    }
 }
 
 pub(crate) struct Drawer<'a> {
@@ -179,7 +203,12 @@ impl<'a> Drawer<'a> {
             self.wire(wire.layer, &wire.net, &wire.points, wire.line)?;
         }
         for via in self.stick.vias.clone() {
-            self.check_point(via.at, via.line)?;
+            let (below, above) = match via.cut {
+                zrs_stick::Cut::Via1 => (PointKind::Metal1, PointKind::Metal2),
+                zrs_stick::Cut::Via2 => (PointKind::Metal2, PointKind::Metal3),
+            };
+            self.check_point(below, &via.net, via.at, via.line)?;
+            self.check_point(above, &via.net, via.at, via.line)?;
             self.via(via.cut, &via.net, via.at);
         }
         for pin in self.stick.pins.clone() {
@@ -349,20 +378,23 @@ impl<'a> Drawer<'a> {
             return Err(fail(format!("row '{}' is too narrow for a contact", row.name)));
         }
         let span = count * pitch - self.sizes.contact_space;
-        let centre = (active.y0 + active.y1) / 2;
+        let slack = row.width_nm - 2 * self.sizes.contact_in_active - span;
+        let stack_low = active.y0 + self.sizes.contact_in_active + snap_down(slack / 2);
+        let centre = stack_low + span / 2;
         let half = self.sizes.contact / 2;
         for (net, column) in row.diffusion_nets().zip(&geometry.diffusion_columns) {
             let x = *column as Nm * self.sizes.m2_pitch;
             for k in 0..count {
-                let y = centre - span / 2 + half + k * pitch;
-                self.add("Cont.drawing", Rect::centred(x, y, half, half), Some(net));
+                let low = stack_low + k * pitch;
+                self.add("Cont.drawing", Rect::new(x - half, low, x + half, low + self.sizes.contact), Some(net));
             }
-            let mut bar = Rect::new(x - half, centre - span / 2 - self.sizes.m1_endcap, x + half, centre + span / 2 + self.sizes.m1_endcap);
+            let mut bar = Rect::new(x - half, stack_low - self.sizes.m1_endcap, x + half, stack_low + span + self.sizes.m1_endcap);
             if bar.width() * bar.height() < self.sizes.m1_area {
                 // Widen a short bar to the pad width so that it meets the minimum area alone
                 let wide = self.sizes.contact + 2 * self.sizes.m1_endcap;
                 let tall = round_up(ceil_div(self.sizes.m1_area, wide), 10).max(bar.height());
-                bar = Rect::centred(x, centre, wide / 2, tall / 2);
+                let low = snap_down(centre - tall / 2);
+                bar = Rect::new(x - wide / 2, low, x + wide / 2, low + tall);
             }
             self.add("Metal1.drawing", bar, Some(net));
         }
@@ -382,9 +414,11 @@ impl<'a> Drawer<'a> {
                 GateSide::Above => (active.y0 - self.sizes.endcap, gate_y + head_half),
                 GateSide::Below => (gate_y - head_half, active.y1 + self.sizes.endcap),
             };
-            self.add("GatPoly.drawing", Rect::new(gate_x - length / 2, low, gate_x + length / 2, high), Some(net));
+            let gate_left = gate_x - snap_down(length / 2);
+            let gate_right = gate_left + length;
+            self.add("GatPoly.drawing", Rect::new(gate_left, low, gate_right, high), Some(net));
             self.add("GatPoly.drawing", Rect::centred(contact_x, gate_y, head_half, head_half), Some(net));
-            let poly_join = Rect::new(contact_x.min(gate_x - length / 2), gate_y - head_half, contact_x.max(gate_x + length / 2), gate_y + head_half);
+            let poly_join = Rect::new(contact_x.min(gate_left), gate_y - head_half, contact_x.max(gate_right), gate_y + head_half);
             self.add("GatPoly.drawing", poly_join, Some(net));
             self.add("Cont.drawing", Rect::centred(contact_x, gate_y, half, half), Some(net));
             self.add("Metal1.drawing", Rect::centred(contact_x, gate_y, pad_width / 2, pad_height / 2), Some(net));
@@ -394,21 +428,43 @@ impl<'a> Drawer<'a> {
 
     // Wires, vias and pins
 
-    fn check_point(&self, (x, y): (i32, i32), line: usize) -> Result<(), LayoutError> {
-        let rows = self.template.site.metal1_pitches as i32;
-        if x < 0 || x > self.stick.sites || y < 0 || y > rows {
-            return Err(LayoutError::Source {
-                line,
-                message: format!("grid point {},{} is outside the slice (x 0 to {}, y 0 to {})", x, y, self.stick.sites, rows),
-            });
+    /// A grid point must keep its metal inside the slice and off the rails and the
+    /// bias track, except on the net that owns them.
+    fn check_point(&self, kind: PointKind, net: &str, (x, y): (i32, i32), line: usize) -> Result<(), LayoutError> {
+        let fail = |why: String| LayoutError::Source { line, message: format!("grid point {},{} of {}: {}", x, y, net, why) };
+        let top = self.template.site.metal1_pitches as i32;
+        if x < 1 || x > self.stick.sites - 1 {
+            return Err(fail(format!("x must lie from 1 to {}, inside the slice's edges", self.stick.sites - 1)));
         }
-        Ok(())
+        if y < 0 || y > top {
+            return Err(fail(format!("y must lie from 0 to {}", top)));
+        }
+        let rail = (y == 0 && net == "VSS") || (y == top && net == "VDD");
+        let [low1, high1] = self.template.grid.metal1_tracks;
+        let [low3, high3] = self.template.grid.metal3_tracks;
+        let bias_track = self.template.bias.track;
+        let bias_net = self.stick.bias.as_deref().unwrap_or(self.template.bias.net.as_str());
+        match kind {
+            PointKind::Metal1 if !rail && (y < low1 || y > high1) => {
+                Err(fail(format!("Metal1 uses tracks {} to {}, and the rails only for their own net", low1, high1)))
+            }
+            PointKind::Metal2 if !rail && (y < 1 || y > top - 1) => {
+                Err(fail("Metal2 reaches a rail only for that rail's net".into()))
+            }
+            PointKind::Metal3 if y < low3 || y > high3 => {
+                Err(fail(format!("Metal3 uses tracks {} to {}", low3, high3)))
+            }
+            PointKind::Metal3 if y == bias_track && net != bias_net => {
+                Err(fail(format!("Metal3 track {} carries only {}", bias_track, bias_net)))
+            }
+            _ => Ok(()),
+        }
     }
 
     fn wire(&mut self, layer: Layer, net: &str, points: &[(i32, i32)], line: usize) -> Result<(), LayoutError> {
         let half = self.sizes.wire(layer) / 2;
         for point in points {
-            self.check_point(*point, line)?;
+            self.check_point(PointKind::of(layer), net, *point, line)?;
         }
         for pair in points.windows(2) {
             let (x0, y0) = self.sizes.point(pair[0]);

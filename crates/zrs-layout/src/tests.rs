@@ -1,1 +1,580 @@
+// Layout generator tests
 
+use std::path::{Path, PathBuf};
+
+use gds21::{GdsElement, GdsLibrary};
+use lef21::LefLibrary;
+
+use super::*;
+
+fn project_root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn pdk_root() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()))
+}
+
+fn kit() -> Kit {
+    Kit::open(&pdk_root(), "ihp-sg13g2").expect("kit opens")
+}
+
+fn template() -> Template {
+    Template::load(&project_root().join("template/slice.toml")).expect("template loads")
+}
+
+fn buffer_source() -> Stick {
+    Stick::load(&project_root().join("cells/scl_buf_x1/scl_buf_x1.stk")).expect("stick source parses")
+}
+
+fn buffer() -> Cell {
+    build(&buffer_source(), &template(), &kit()).expect("scl_buf_x1 builds")
+}
+
+/// A cell of 13 sites whose statements start on line 3.
+fn probe(body: &str) -> Stick {
+    let text = format!("cell probe\nsites 13\n{}", body);
+    Stick::parse(&text, "probe.stk").expect("probe source parses")
+}
+
+fn build_probe(body: &str) -> Result<Cell, LayoutError> {
+    build(&probe(body), &template(), &kit())
+}
+
+fn expect_source_error(body: &str, line: usize) -> String {
+    match build_probe(body) {
+        Err(LayoutError::Source { line: found, message }) => {
+            assert_eq!(found, line, "error on line {} ({}), expected line {}", found, message, line);
+            println!("  line {}: {}", found, message);
+            message
+        }
+        Err(other) => panic!("expected a source error on line {}, got {}", line, other),
+        Ok(_) => panic!("expected a source error on line {}, but the cell built", line),
+    }
+}
+
+fn expect_builds(body: &str) {
+    if let Err(error) = build_probe(body) {
+        panic!("expected the cell to build, got {}", error);
+    }
+}
+
+fn um(nm: Nm) -> String {
+    format!("{:.3}", nm as f64 / 1000.0)
+}
+
+fn region(template: &Template, device: Device) -> Rect {
+    let [low, high] = match device {
+        Device::Nmos => template.stack.nmos,
+        Device::Pmos => template.stack.pmos,
+    };
+    Rect::new(0, zrs_rules::um_to_nm(low), template.width_nm(13), zrs_rules::um_to_nm(high))
+}
+
+/// A fresh folder under the system's temporary folder.
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("zrs-layout-{}-{}", std::process::id(), name));
+    std::fs::create_dir_all(&folder).expect("scratch folder");
+    folder
+}
+
+/// Rule values the edge cases are computed from, in nm.
+struct Limits {
+    m1_pitch: Nm,
+    m2_pitch: Nm,
+    contact: Nm,
+    contact_in_active: Nm,
+    contact_to_gate: Nm,
+    head_offset: Nm,
+    head_half: Nm,
+    endcap: Nm,
+}
+
+impl Limits {
+    fn read(kit: &Kit) -> Limits {
+        let rules = &kit.rules;
+        let contact = rules.nm("Cnt_a").unwrap();
+        Limits {
+            m1_pitch: kit.tech.pitch("Metal1").unwrap(),
+            m2_pitch: kit.tech.pitch("Metal2").unwrap(),
+            contact,
+            contact_in_active: rules.nm("Cnt_c").unwrap(),
+            contact_to_gate: rules.nm("Cnt_f").unwrap(),
+            head_offset: rules.nm("Cnt_e").unwrap() + contact / 2,
+            head_half: contact / 2 + rules.nm("Cnt_d").unwrap(),
+            endcap: rules.nm("Gat_c").unwrap(),
+        }
+    }
+}
+
+// scl_buf_x1
+
+#[test]
+fn buffer_is_thirteen_sites_by_one_slice() {
+    let cell = buffer();
+    println!("scl_buf_x1: {} x {} nm, {} shapes", cell.width, cell.height, cell.shapes.len());
+    assert_eq!(cell.name, "scl_buf_x1");
+    assert_eq!(cell.width, 6240);
+    assert_eq!(cell.width, template().width_nm(13));
+    assert_eq!(cell.height, 7560);
+    let boundary: Vec<_> = cell.on("prBoundary.boundary").collect();
+    assert_eq!(boundary.len(), 1);
+    assert_eq!(boundary[0].rect, Rect::new(0, 0, 6240, 7560));
+}
+
+#[test]
+fn buffer_rows_stay_in_their_regions() {
+    let (kit, template, stick) = (kit(), template(), buffer_source());
+    let cell = build(&stick, &template, &kit).unwrap();
+    let regions = [region(&template, Device::Nmos), region(&template, Device::Pmos)];
+
+    // Check each row's Activ against its own device's region
+    let mut actives = Vec::new();
+    for row in &stick.rows {
+        let geometry = row_geometry(row, &template, &kit).unwrap();
+        let own = region(&template, row.device);
+        let active = geometry.active;
+        println!("  row {}: Activ y {} to {} nm in {} to {} nm", row.name, active.y0, active.y1, own.y0, own.y1);
+        assert!(own.contains(&geometry.active), "row {} Activ {:?} leaves {:?}", row.name, geometry.active, own);
+        actives.push(geometry.active);
+    }
+
+    // Ring Activ carries a supply net, row Activ carries none
+    let rings: Vec<Rect> = cell.on("Activ.drawing").filter(|s| s.net.is_some()).map(|s| s.rect).collect();
+    let drawn: Vec<Rect> = cell.on("Activ.drawing").filter(|s| s.net.is_none()).map(|s| s.rect).collect();
+    assert_eq!(drawn, actives);
+
+    // Check every device shape, leaving out the ring contacts
+    let mut checked = 0;
+    for shape in cell.shapes.iter() {
+        let device_shape = match shape.layer {
+            "Activ.drawing" => shape.net.is_none(),
+            "GatPoly.drawing" => true,
+            "Cont.drawing" => !rings.iter().any(|ring| ring.contains(&shape.rect)),
+            _ => false,
+        };
+        if device_shape {
+            assert!(
+                regions.iter().any(|r| r.contains(&shape.rect)),
+                "{} {:?} on {:?} is outside the NMOS and PMOS regions",
+                shape.layer,
+                shape.rect,
+                shape.net
+            );
+            checked += 1;
+        }
+    }
+    println!("  {} device shapes inside their regions", checked);
+    assert!(checked > 0);
+}
+
+#[test]
+fn buffer_contacts_sit_on_activ_or_poly() {
+    let cell = buffer();
+    let under: Vec<Rect> = cell
+        .shapes
+        .iter()
+        .filter(|s| s.layer == "Activ.drawing" || s.layer == "GatPoly.drawing")
+        .map(|s| s.rect)
+        .collect();
+    let contacts: Vec<&Shape> = cell.on("Cont.drawing").collect();
+    println!("  {} contacts", contacts.len());
+    assert!(!contacts.is_empty());
+    for contact in contacts {
+        assert!(
+            under.iter().any(|r| r.contains(&contact.rect)),
+            "contact {:?} on {:?} is on neither Activ nor GatPoly",
+            contact.rect,
+            contact.net
+        );
+    }
+}
+
+#[test]
+fn buffer_shapes_are_on_the_grid() {
+    let kit = kit();
+    let grid = kit.rules.nm("grid").unwrap();
+    assert_eq!(grid, 5);
+    let cell = buffer();
+    for shape in &cell.shapes {
+        let r = shape.rect;
+        assert!(
+            [r.x0, r.y0, r.x1, r.y1].iter().all(|v| v % grid == 0),
+            "{} {:?} is off the {} nm grid",
+            shape.layer,
+            r,
+            grid
+        );
+    }
+    for label in &cell.labels {
+        assert!(label.x % grid == 0 && label.y % grid == 0, "label {} is off the grid", label.text);
+    }
+}
+
+// LEF
+
+/// Rectangles of a LEF text by layer, in nm, with the PIN or OBS block holding them.
+struct LefRect {
+    block: String,
+    layer: String,
+    rect: Rect,
+}
+
+fn lef_rects(text: &str) -> Vec<LefRect> {
+    let to_nm = |word: &str| (word.parse::<f64>().expect("LEF number") * 1000.0).round() as Nm;
+    let mut block: Option<String> = None;
+    let mut layer = String::new();
+    let mut rects = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["PIN", name] => block = Some(format!("PIN {}", name)),
+            ["OBS"] => block = Some("OBS".into()),
+            ["END", name] if block.as_deref() == Some(&format!("PIN {}", name)) => block = None,
+            ["END"] if block.as_deref() == Some("OBS") => block = None,
+            ["LAYER", name, ";"] => layer = name.to_string(),
+            ["RECT", x0, y0, x1, y1, ";"] => {
+                let block = block.clone().unwrap_or_else(|| panic!("RECT outside PIN and OBS: {}", line.trim()));
+                let rect = Rect::new(to_nm(x0), to_nm(y0), to_nm(x1), to_nm(y1));
+                rects.push(LefRect { block, layer: layer.clone(), rect });
+            }
+            _ => {}
+        }
+    }
+    rects
+}
+
+#[test]
+fn buffer_lef_covers_every_metal() {
+    let cell = buffer();
+    let text = cell_lef(&cell, &template()).unwrap();
+    let rects = lef_rects(&text);
+    println!("  {} LEF rectangles", rects.len());
+    let mut checked = 0;
+    for layer in [Layer::Metal1, Layer::Metal2, Layer::Metal3] {
+        for shape in cell.on(layer_name(layer, "drawing")) {
+            let covered = rects.iter().any(|r| r.layer == layer.name() && r.rect.contains(&shape.rect));
+            assert!(covered, "{} {:?} on {:?} is in no PIN or OBS rectangle", shape.layer, shape.rect, shape.net);
+            checked += 1;
+        }
+    }
+    println!("  {} metal shapes covered", checked);
+
+    // Keep every LEF rectangle on a routing metal the cell draws
+    for rect in &rects {
+        assert!(["Metal1", "Metal2", "Metal3"].contains(&rect.layer.as_str()), "{} in {}", rect.layer, rect.block);
+        let layer = format!("{}.drawing", rect.layer);
+        assert!(
+            cell.on(&layer).any(|s| s.rect == rect.rect),
+            "{} {:?} in {} matches no drawn shape",
+            rect.layer,
+            rect.rect,
+            rect.block
+        );
+    }
+}
+
+#[test]
+fn buffer_lef_names_every_pin() {
+    let text = cell_lef(&buffer(), &template()).unwrap();
+    let mut pins: Vec<&str> = text
+        .lines()
+        .filter_map(|line| line.trim().strip_prefix("PIN "))
+        .map(|name| name.trim())
+        .collect();
+    pins.sort();
+    println!("  pins {:?}", pins);
+    assert_eq!(pins, ["A", "A_N", "VBN", "VDD", "VSS", "Y", "Y_N"]);
+    assert!(text.contains("SIZE 6.24 BY 7.56 ;"));
+    assert!(text.contains("SITE zrs_site ;"));
+}
+
+#[test]
+fn buffer_lef_reads_back() {
+    let text = cell_lef(&buffer(), &template()).unwrap();
+    let folder = scratch("lef");
+    let path = folder.join("scl_buf_x1.lef");
+    std::fs::write(&path, &text).unwrap();
+    let library = LefLibrary::open(&path);
+    std::fs::remove_dir_all(&folder).ok();
+    let library = library.unwrap_or_else(|e| panic!("lef21 cannot read the cell LEF: {:?}", e));
+
+    assert_eq!(library.macros.len(), 1);
+    let cell_macro = &library.macros[0];
+    assert_eq!(cell_macro.name, "scl_buf_x1");
+    let mut pins: Vec<&str> = cell_macro.pins.iter().map(|p| p.name.as_str()).collect();
+    pins.sort();
+    assert_eq!(pins, ["A", "A_N", "VBN", "VDD", "VSS", "Y", "Y_N"]);
+    assert!(!cell_macro.obs.is_empty());
+}
+
+#[test]
+fn site_lef_is_one_site() {
+    let text = site_lef(&template()).unwrap();
+    println!("{}", text);
+    assert!(text.contains("SITE zrs_site\n"), "site line: {}", text);
+    assert!(text.contains("SIZE 0.48 BY 7.56 ;"), "site size: {}", text);
+    assert!(text.contains("END zrs_site\n"));
+
+    // Read the site back
+    let folder = scratch("site");
+    let path = folder.join("zrs_site.lef");
+    std::fs::write(&path, &text).unwrap();
+    let library = LefLibrary::open(&path);
+    std::fs::remove_dir_all(&folder).ok();
+    let library = library.unwrap_or_else(|e| panic!("lef21 cannot read the site LEF: {:?}", e));
+    assert_eq!(library.sites.len(), 1);
+    assert_eq!(library.sites[0].name, "zrs_site");
+}
+
+// GDS
+
+#[test]
+fn buffer_gds_reads_back() {
+    let kit = kit();
+    let cell = buffer();
+    let folder = scratch("gds");
+    let path = folder.join("scl_buf_x1.gds");
+    write_gds(&cell, &kit.layers, &path).unwrap();
+    let library = GdsLibrary::open(&path);
+    std::fs::remove_dir_all(&folder).ok();
+    let library = library.unwrap_or_else(|e| panic!("gds21 cannot read the cell GDS: {:?}", e));
+
+    assert_eq!(library.structs.len(), 1);
+    let structure = &library.structs[0];
+    assert_eq!(structure.name, "scl_buf_x1");
+    let boundaries = structure.elems.iter().filter(|e| matches!(e, GdsElement::GdsBoundary(_))).count();
+    let texts = structure.elems.iter().filter(|e| matches!(e, GdsElement::GdsTextElem(_))).count();
+    println!("  {} boundaries, {} texts", boundaries, texts);
+    assert_eq!(boundaries, cell.shapes.len());
+    assert_eq!(texts, cell.labels.len());
+}
+
+#[test]
+fn buffer_gds_is_the_same_twice() {
+    let kit = kit();
+    let folder = scratch("gds-twice");
+    let first = folder.join("first.gds");
+    let second = folder.join("second.gds");
+    write_gds(&buffer(), &kit.layers, &first).unwrap();
+    write_gds(&buffer(), &kit.layers, &second).unwrap();
+    let (first, second) = (std::fs::read(&first).unwrap(), std::fs::read(&second).unwrap());
+    std::fs::remove_dir_all(&folder).ok();
+    println!("  {} bytes", first.len());
+    assert!(!first.is_empty());
+    assert!(first == second, "two writes of scl_buf_x1 differ");
+}
+
+// Source errors
+
+#[test]
+fn columns_outside_the_slice_fail() {
+    expect_source_error("row pair sg13_lv_nmos w=1.00 l=0.13 col=1 gate=above:6 : A B C\n", 3);
+    expect_source_error("\nrow pair sg13_lv_nmos w=1.00 l=0.13 col=8 gate=above:6 : A B C D E\n", 4);
+}
+
+#[test]
+fn a_row_outside_its_region_fails() {
+    let message = expect_source_error("row pair sg13_lv_nmos w=1.00 l=0.13 col=2 gate=above:9 : A B C\n", 3);
+    assert!(message.contains("outside its region"), "{}", message);
+    expect_source_error("row load sg13_lv_pmos w=1.00 l=0.13 col=2 gate=below:9 : A B C\n", 3);
+    expect_source_error("row pair sg13_lv_nmos w=2.50 l=0.13 col=2 gate=above:6 : A B C\n", 3);
+}
+
+#[test]
+fn a_row_too_narrow_for_a_contact_fails() {
+    let message = expect_source_error("row pair sg13_lv_nmos w=0.25 l=0.13 col=2 gate=above:6 : A B C\n", 3);
+    assert!(message.contains("too narrow"), "{}", message);
+}
+
+#[test]
+fn a_pitch_under_the_least_fails() {
+    let message = expect_source_error("row tail sg13_lv_nmos w=1.00 l=1.00 col=2 pitch=2 gate=above:6 : A B C\n", 3);
+    assert!(message.contains("least pitch"), "{}", message);
+}
+
+#[test]
+fn a_point_outside_the_slice_fails() {
+    expect_source_error("wire Metal1 A 2,4 14,4\n", 3);
+    expect_source_error("wire Metal2 A 3,-1 3,4\n", 3);
+    expect_source_error("\n\nvia1 A 3,19\n", 5);
+    expect_source_error("pin A Metal2 20,4 20,6 input\n", 3);
+}
+
+#[test]
+fn a_missing_rule_fails() {
+    let kit = kit();
+    let kit = Kit { rules: kit.rules.without("Cnt_a"), ..kit };
+    match build(&buffer_source(), &template(), &kit) {
+        Err(LayoutError::Rule(error)) => {
+            println!("  {}", error);
+            assert!(error.to_string().contains("Cnt_a"), "{}", error);
+        }
+        Err(other) => panic!("expected a rule error, got {}", other),
+        Ok(_) => panic!("expected a rule error, but the cell built"),
+    }
+}
+
+// Limits, exactly at the edge and one step past
+
+#[test]
+fn columns_at_the_slice_edge() {
+    let first = template().grid.first_column;
+    let last = 13 - first;
+    expect_builds(&format!("row pair sg13_lv_nmos w=1.00 l=0.13 col={} gate=above:6 : A B C\n", first));
+    expect_source_error(&format!("row pair sg13_lv_nmos w=1.00 l=0.13 col={} gate=above:6 : A B C\n", first - 1), 3);
+    expect_builds(&format!("row pair sg13_lv_nmos w=1.00 l=0.13 col={} gate=above:6 : A B C\n", last - 2));
+    expect_source_error(&format!("row pair sg13_lv_nmos w=1.00 l=0.13 col={} gate=above:6 : A B C\n", last - 1), 3);
+}
+
+#[test]
+fn activ_at_the_region_edge() {
+    let (kit, template) = (kit(), template());
+    let limits = Limits::read(&kit);
+    let nmos = region(&template, Device::Nmos);
+    let pmos = region(&template, Device::Pmos);
+
+    // Widen an NMOS row with its gate above until its endcap meets the region's foot
+    let gate_y = 6 * limits.m1_pitch;
+    let widest = gate_y - limits.head_offset - limits.endcap - nmos.y0;
+    println!("  NMOS widest {} nm on gate track 6", widest);
+    let nmos_row = |width: Nm| format!("row pair sg13_lv_nmos w={} l=0.13 col=2 gate=above:6 : A B C\n", um(width));
+    expect_builds(&nmos_row(widest));
+    expect_source_error(&nmos_row(widest + 5), 3);
+
+    // Widen a PMOS row with its gate below until its endcap meets the region's top
+    let gate_y = 12 * limits.m1_pitch;
+    let widest = pmos.y1 - limits.endcap - gate_y - limits.head_offset;
+    println!("  PMOS widest {} nm on gate track 12", widest);
+    let pmos_row = |width: Nm| format!("row load sg13_lv_pmos w={} l=0.13 col=2 gate=below:12 : A B C\n", um(width));
+    expect_builds(&pmos_row(widest));
+    expect_source_error(&pmos_row(widest + 5), 3);
+}
+
+#[test]
+fn gate_head_at_the_region_edge() {
+    let (kit, template) = (kit(), template());
+    let limits = Limits::read(&kit);
+    let nmos = region(&template, Device::Nmos);
+    let pmos = region(&template, Device::Pmos);
+
+    // Move an NMOS head up to the last track inside the region
+    let top = (nmos.y1 - limits.head_half) / limits.m1_pitch;
+    println!("  NMOS head: last track {}", top);
+    let nmos_row = |track: Nm| format!("row pair sg13_lv_nmos w=0.50 l=0.13 col=2 gate=above:{} : A B C\n", track);
+    expect_builds(&nmos_row(top));
+    expect_source_error(&nmos_row(top + 1), 3);
+
+    // Move a PMOS head down to the first track inside the region
+    let bottom = (pmos.y0 + limits.head_half + limits.m1_pitch - 1) / limits.m1_pitch;
+    println!("  PMOS head: first track {}", bottom);
+    let pmos_row = |track: Nm| format!("row load sg13_lv_pmos w=0.50 l=0.13 col=2 gate=below:{} : A B C\n", track);
+    expect_builds(&pmos_row(bottom));
+    expect_source_error(&pmos_row(bottom - 1), 3);
+}
+
+#[test]
+fn contact_width_at_the_edge() {
+    let limits = Limits::read(&kit());
+    let narrowest = limits.contact + 2 * limits.contact_in_active;
+    println!("  narrowest row {} nm", narrowest);
+    let row = |width: Nm| format!("row pair sg13_lv_nmos w={} l=0.13 col=2 gate=above:6 : A B C\n", um(width));
+    expect_builds(&row(narrowest));
+    let message = expect_source_error(&row(narrowest - 5), 3);
+    assert!(message.contains("too narrow"), "{}", message);
+}
+
+#[test]
+fn pitch_at_the_edge() {
+    let limits = Limits::read(&kit());
+
+    // Lengthen the gate until two Metal2 pitches just hold it between its contacts
+    let longest = 2 * limits.m2_pitch - 2 * limits.contact_to_gate - limits.contact;
+    println!("  longest gate at pitch 2: {} nm", longest);
+    let row = |length: Nm| {
+        format!("row pair sg13_lv_nmos w=1.00 l={} col=2 pitch=2 gate=above:6 : A B C\n", um(length))
+    };
+    expect_builds(&row(longest));
+    let message = expect_source_error(&row(longest + 5), 3);
+    assert!(message.contains("least pitch"), "{}", message);
+}
+
+#[test]
+fn points_at_the_slice_edge() {
+    let top = template().site.metal1_pitches as i32;
+
+    // x from 1 to sites - 1 on every layer
+    expect_builds("wire Metal1 A 1,2 12,2\n");
+    expect_source_error("wire Metal1 A 0,2 12,2\n", 3);
+    expect_source_error("wire Metal1 A 1,2 13,2\n", 3);
+    expect_source_error("wire Metal2 A -1,4 -1,6\n", 3);
+    expect_source_error("via2 A 14,9\n", 3);
+
+    // Metal1 on tracks 2 to 16, and on a rail only for that rail's net
+    expect_builds("wire Metal1 A 3,2 3,16\n");
+    expect_source_error("wire Metal1 A 3,1 3,4\n", 3);
+    expect_source_error("wire Metal1 A 3,4 3,17\n", 3);
+    expect_builds("wire Metal1 VSS 3,0 3,4\n");
+    expect_source_error("wire Metal1 A 3,0 3,4\n", 3);
+    expect_builds(&format!("wire Metal1 VDD 3,14 3,{}\n", top));
+    expect_source_error(&format!("wire Metal1 VSS 3,14 3,{}\n", top), 3);
+    expect_builds(&format!("via1 VDD 3,{}\n", top));
+    expect_source_error(&format!("via1 A 3,{}\n", top), 3);
+    expect_source_error(&format!("via1 VDD 3,{}\n", top + 1), 3);
+
+    // Metal2 from 1 to 17, and on a rail only for that rail's net
+    expect_builds("wire Metal2 A 3,1 3,17\n");
+    expect_source_error("wire Metal2 A 3,0 3,6\n", 3);
+    expect_source_error(&format!("wire Metal2 A 3,4 3,{}\n", top), 3);
+    expect_builds(&format!("wire Metal2 VDD 3,4 3,{}\n", top));
+    expect_source_error(&format!("wire Metal2 VDD 3,4 3,{}\n", top + 1), 3);
+    expect_builds("pin A Metal2 3,1 3,6 input\n");
+    expect_source_error("pin A Metal2 3,0 3,6 input\n", 3);
+
+    // Metal3 on tracks 1 to 17, with the bias track kept for the bias net
+    expect_builds("wire Metal3 A 1,1 12,1\n");
+    expect_source_error("wire Metal3 A 1,0 12,0\n", 3);
+    expect_builds("wire Metal3 A 1,17 12,17\n");
+    expect_source_error("wire Metal3 A 1,18 12,18\n", 3);
+    expect_source_error("wire Metal3 A 1,3 4,3\n", 3);
+    expect_builds("wire Metal3 VBN 1,3 4,3\n");
+    expect_source_error("via2 A 4,3\n", 3);
+}
+
+#[test]
+fn metal2_on_the_cell_edge_fails() {
+    expect_source_error("wire Metal2 A 0,4 0,8\n", 3);
+    expect_source_error("via1 A 13,4\n", 3);
+    expect_source_error("pin A Metal2 13,4 13,8 input\n", 3);
+}
+
+// Sizes on the 5 nm grid that are not multiples of 10 nm
+
+fn off_grid(cell: &Cell) -> Vec<String> {
+    cell.shapes
+        .iter()
+        .filter(|s| [s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1].iter().any(|v| v % 5 != 0))
+        .map(|s| format!("{} {:?}", s.layer, s.rect))
+        .collect()
+}
+
+#[test]
+fn odd_widths_stay_on_the_grid() {
+    let cell = build_probe("row pair sg13_lv_nmos w=1.005 l=0.13 col=2 gate=above:6 : A B C\n").unwrap();
+    let off = off_grid(&cell);
+    assert!(off.is_empty(), "off the grid:\n{}", off.join("\n"));
+}
+
+#[test]
+fn odd_lengths_stay_on_the_grid() {
+    let cell = build_probe("row pair sg13_lv_nmos w=1.00 l=0.135 col=2 gate=above:6 : A B C\n").unwrap();
+    let gates: Vec<Nm> = cell
+        .on("GatPoly.drawing")
+        .filter(|s| s.rect.height() > s.rect.width())
+        .map(|s| s.rect.width())
+        .collect();
+    println!("  gate widths {:?} nm", gates);
+    assert!(gates.iter().all(|&w| w == 135), "gates drawn {:?} nm for l=0.135", gates);
+    let off = off_grid(&cell);
+    assert!(off.is_empty(), "off the grid:\n{}", off.join("\n"));
+}

@@ -1,0 +1,139 @@
+// slicegen command tests
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn project_root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn pdk_root() -> String {
+    std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())
+}
+
+/// slicegen run from the project root with PDK_ROOT set.
+fn slicegen(args: &[&str]) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_slicegen"));
+    command.current_dir(project_root()).env("PDK_ROOT", pdk_root()).args(args);
+    command
+}
+
+fn run(mut command: Command) -> Output {
+    let output = command.output().expect("slicegen starts");
+    println!("  exit {:?}", output.status.code());
+    print!("{}", String::from_utf8_lossy(&output.stdout));
+    print!("{}", String::from_utf8_lossy(&output.stderr));
+    output
+}
+
+/// Run, expect failure, and return the message.
+fn fails(command: Command, needles: &[&str]) -> String {
+    let output = run(command);
+    let message = String::from_utf8_lossy(&output.stderr).to_string();
+    assert!(!output.status.success(), "slicegen succeeded but should fail");
+    assert!(message.contains("slicegen: error:"), "no error line: {}", message);
+    for needle in needles {
+        assert!(message.contains(needle), "message lacks '{}': {}", needle, message);
+    }
+    message
+}
+
+fn succeeds(command: Command) -> String {
+    let output = run(command);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "slicegen failed: {}", stderr);
+    String::from_utf8_lossy(&output.stdout).to_string()
+}
+
+/// A fresh folder under Cargo's temporary folder for integration tests.
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("slicegen-{}-{}", std::process::id(), name));
+    std::fs::create_dir_all(&folder).expect("scratch folder");
+    folder
+}
+
+fn cell_command(stick: &str, folder: &Path) -> Command {
+    let gds = folder.join("cell.gds");
+    let lef = folder.join("cell.lef");
+    slicegen(&["cell", stick, "--gds", gds.to_str().unwrap(), "--lef", lef.to_str().unwrap()])
+}
+
+// Failures
+
+#[test]
+fn an_unknown_kit_fails_with_its_name() {
+    fails(slicegen(&["template", "--kit", "nokit"]), &["nokit"]);
+}
+
+#[test]
+fn a_garbled_point_fails_with_file_and_line() {
+    let folder = scratch("garbled");
+    fails(cell_command("tests/cases/garbled_point.stk", &folder), &["tests/cases/garbled_point.stk:7", "4;5"]);
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn an_unknown_layer_fails_with_file_and_line() {
+    let folder = scratch("layer");
+    fails(cell_command("tests/cases/unknown_layer.stk", &folder), &["tests/cases/unknown_layer.stk:7", "Metal4"]);
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn an_unknown_device_fails_with_file_and_line() {
+    let folder = scratch("device");
+    let needles = ["tests/cases/unknown_device.stk:6", "sg13_hv_nmos"];
+    fails(cell_command("tests/cases/unknown_device.stk", &folder), &needles);
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn a_missing_stick_file_fails_with_its_name() {
+    let folder = scratch("missing");
+    fails(cell_command("cells/no_such_cell/no_such_cell.stk", &folder), &["cells/no_such_cell/no_such_cell.stk"]);
+    assert!(!folder.join("cell.gds").exists());
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn a_template_with_a_thin_rail_fails() {
+    let folder = scratch("template");
+    let text = std::fs::read_to_string(project_root().join("template/slice.toml")).unwrap();
+    assert_eq!(text.matches("width = 0.60\n").count(), 1, "rail width line not found");
+    let broken = folder.join("slice.toml");
+    std::fs::write(&broken, text.replace("width = 0.60\n", "width = 0.595\n")).unwrap();
+    fails(slicegen(&["template", "--template", broken.to_str().unwrap()]), &["breaks the kit's rules", "rail_current"]);
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn no_pdk_root_fails() {
+    let mut command = slicegen(&["template"]);
+    command.env_remove("PDK_ROOT");
+    fails(command, &["PDK_ROOT"]);
+}
+
+// Normal runs
+
+#[test]
+fn the_template_holds() {
+    let stdout = succeeds(slicegen(&["template"]));
+    assert!(stdout.contains("holds for ihp-sg13g2"), "{}", stdout);
+}
+
+#[test]
+fn the_buffer_is_written() {
+    let folder = scratch("buffer");
+    let stdout = succeeds(cell_command("cells/scl_buf_x1/scl_buf_x1.stk", &folder));
+    assert!(stdout.contains("scl_buf_x1 is 13 sites"), "{}", stdout);
+
+    // Check both files and the LEF's first line
+    let gds = std::fs::metadata(folder.join("cell.gds")).expect("GDS written");
+    assert!(gds.len() > 0);
+    let lef = std::fs::read_to_string(folder.join("cell.lef")).expect("LEF written");
+    let first = lef.lines().next().unwrap_or("");
+    println!("  LEF first line: {}", first);
+    assert!(first.starts_with("# Generated by slicegen"), "first line: {}", first);
+    assert!(lef.contains("MACRO scl_buf_x1\n"));
+    std::fs::remove_dir_all(&folder).ok();
+}

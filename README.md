@@ -1,0 +1,107 @@
+# zeroripple-slices
+
+zeroripple-slices is a cell library and shuttle test chip on IHP SG13G2 for arithmetic that sits beside a data converter without putting switching noise on its supply. Its central circuit is the multi-valued current-mode (7,3) counter of "A Multi-Operand Adder Circuit Design Using Novel Multi-Valued Current Mode Design Technique" (Sections 3 and 4), built from source-coupled logic (SCL) slices. A guard-ringed static CMOS counter is built beside it, and both are compared with a counter made from the kit's own cells.
+
+Every cell is drawn by the project's own generator on one slice template. Every device is an sg13_lv_nmos or sg13_lv_pmos at 1.2 V.
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, logic, Liberty and the specification rows |
+| Rust (cargo) | the generator `slicegen` and its crates |
+| ngspice 45 | sizing decks and benches |
+| KLayout, Magic, Netgen | called by `signoff` |
+| GNU make | the flow |
+
+The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2` (the default `PDK_ROOT` is `/opt/pdk`).
+
+Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and such a library is not ready for release.
+
+## Building and testing
+
+Run `make` to build every cell's GDS and LEF against the kit at `$PDK_ROOT`. The views go to `build/`, which is never committed.
+
+Run `make test` to run every test and the sign-off. It runs the Rust unit tests, rebuilds every view, and runs `signoff run signoff/zrs.toml` whole. Each stage prints its wall time. CI runs `.ci/run`, which installs what the tests use, calls `make test` and prints `signoff/pending`.
+
+| Target | What it does |
+|---|---|
+| `make` or `make views` | GDS and LEF of every cell, and the site LEF |
+| `make test` | unit tests, views and the whole sign-off |
+| `make unit` | Rust unit tests only |
+| `make signoff` | the sign-off alone |
+| `make update-views` | copies rebuilt LEF over the committed files in `lef/` after a deliberate change |
+| `make sizing` | schematic sizing decks at tt, ss and ff |
+
+The committed LEF files under `lef/` must equal the rebuilt ones, and the sign-off's rebuilt check holds them to that. Every generated file names its generator in its first line.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/CELL/` | stick source (`CELL.stk`), hand-written CDL schematic, Verilog model and the cell's page |
+| `template/slice.toml` | the slice template, the only place its numbers are written |
+| `crates/` | `zrs-rules` (kit rules, tech LEF, layer map), `zrs-stick` (stick format), `zrs-template` (template and its rule check), `zrs-layout` (drawing, GDS and LEF), `slicegen` (the command) |
+| `lef/` | committed cell and site LEF |
+| `benches/` | ngspice decks; `benches/sizing/` holds the schematic sizing decks |
+| `signoff/` | `zrs.toml`, the specification in `zrs.limits.toml`, and `pending` |
+| `doc/` | the design review table and cell documents |
+| `tests/cases/` | test inputs written by the project |
+
+## Slice template
+
+Every cell is one or more `zrs_site` sites (0.48 um, one Metal2 pitch) wide and 7.56 um (18 Metal1 pitches) high. VSS and VDD run on Metal1 rails 0.60 um wide, centred on the cell's bottom and top edges and shared with the flipped row next to it. A ptap1 guard ring encloses the NMOS region and an ntap1 ring inside NWell encloses the PMOS region. Each vertical side of a ring is half inside each abutting slice, so abutted slices form one closed ring. SCL cells carry the bias line VBN on Metal3 track 3 (y = 1.26 um) across their full width, so a row of SCL cells passes VBN on by abutment.
+
+| Region | y (um) |
+|---|---|
+| VSS rail and ptap1 strip | centred on 0 |
+| NMOS devices | 0.48 to 2.88 |
+| ptap1 strip, contacts on Metal1 track 8 | 3.21 to 3.51 |
+| NWell edge | 3.78 |
+| ntap1 strip, contacts on Metal1 track 10 | 4.05 to 4.35 |
+| PMOS devices | 4.68 to 7.08 |
+| VDD rail and ntap1 strip | centred on 7.56 |
+
+Wires use Metal1 tracks 2 to 16 (y = 0.42 k), Metal2 tracks at x = 0.48 k and Metal3 tracks 1 to 17. The template test (`cargo test -p zrs-template`) recomputes every number above from the kit's rule file and tech LEF and fails where the template breaks a rule. `slicegen template` runs the same check and prints the regions.
+
+## Stick sources
+
+A stick file places devices as diffusion rows on the grid and lists wires, vias and pins. x counts Metal2 tracks from the cell's left edge and y counts Metal1 tracks from the VSS rail, so y = 18 is the VDD rail.
+
+```text
+cell scl_buf_x1
+sites 13
+bias VBN
+row pair sg13_lv_nmos w=1.60 l=0.13 col=2 gate=above:6 : Y_N A TAIL A_N Y
+wire Metal1 TAIL 4,5 4,7 8,7 8,5
+via1 VBN 9,6
+via2 VBN 9,3
+pin Y Metal2 6,4 6,13 output
+```
+
+| Statement | Meaning |
+|---|---|
+| `cell NAME`, `sites N` | cell name and width in sites |
+| `bias NET` | draws the Metal3 bias line and makes it the pin NET |
+| `row NAME DEVICE w= l= col= gate=above:Y` | one diffusion strip; its nets alternate diffusion, gate, diffusion; the first diffusion column is at x = col; gate contacts sit on Metal1 track Y above (or below) the strip |
+| `wire LAYER NET x,y x,y ...` | a straight or bent wire on Metal1, Metal2 or Metal3 |
+| `via1 NET x,y`, `via2 NET x,y` | a via with its pads |
+| `pin NET LAYER x,y x,y DIRECTION` | a pin wire, its label and its LEF port |
+
+Diffusion columns sit on Metal2 tracks. The pitch between them is the least number of tracks that holds the gate length with its contact spacing, and `slicegen cell FILE --rows` prints every row's columns. A source error stops the generator with the file name and line number.
+
+## Cells
+
+| Cell | Kind | Function | State |
+|---|---|---|---|
+| scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn; drc, lvs, pex, lef, original, abutment and logic pass |
+
+Every other cell, bench, view and fault of the plan is listed in `signoff/pending` until it is built. Until scl_bias exists, scl_buf_x1 takes its VBN from a stated stand-in in `signoff/zrs.toml`: an ideal 20 uA reference into a diode-connected copy of its tail. With that fixed tail the slow corner swings too far (see `cells/scl_buf_x1/README.md`), which is the failure that scl_bias is there to fix.
+
+## Package notes
+
+GDS is written through gds21 and LEF through lef21, both at 3.0.0-pre.2, the release that crates.io serves. lef21 stops at the kit's tech LEF (at its MANUFACTURINGGRID statement) and keeps no LAYER definitions, so `zrs-rules` reads the LAYER and SITE statements it needs from the tech LEF itself. lef21's writer ends top-level SITE and MACRO lines with a semicolon and writes `CLASS CORE;` without a space, which OpenROAD's LEF reader refuses, so `zrs-layout` mends those lines after writing. Front-end GDS layer numbers are not in the kit's stream layer map, so they come from the kit's KLayout layer table, and the two must agree where both name a layer.
+
+## Design review
+
+`doc/design_review.rst` lists the findings of the plan's review, DR-1 to DR-12, with the test or run that covers each and the pending row that holds it until that part is built.
