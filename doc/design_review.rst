@@ -17,9 +17,12 @@ document "Design review of the architecture", under the heading of each
 finding. The fixes are stated in full in the architecture plan
 ("zeroripple-slices architecture"), in the sections named in the table.
 
-Nothing in the repository covers a finding yet. Each covering bench, fault or
+Two findings are partly covered by what exists now. The schematic sizing deck
+of scl_buf_x1 reproduces the slow-corner failure of DR-2, and the template test
+holds the Metal1 track range of DR-8. Every other covering bench, fault or
 study stands as a row of the sign-off pending list until it is built, and the
-table gives that row's key.
+table gives that row's key. Specification rows that wait for their bench are
+listed as ``zrs:spec:ROW``.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -41,7 +44,8 @@ table gives that row's key.
        lower level. S - S_N must reach 0.25 V at sums 3 and 4 (plan, section
        "Multi-valued counter").
      - counter_truth at tt and ss, printing S - S_N and each Vout_k at every
-       sum (``plan:bench:counter_truth``), and scl_swing on scl_cmp_msb
+       sum (``plan:bench:counter_truth``, ``zrs:spec:msb_split``,
+       ``zrs:spec:counter_patterns``), and scl_swing on scl_cmp_msb
        (``plan:bench:scl_swing``).
    * - DR-2
      - high
@@ -56,9 +60,12 @@ table gives that row's key.
        "Source-coupled logic"). Until scl_bias is built, scl_buf_x1 runs from a
        stated 20 uA reference (``plan:stand-in:scl_buf_x1_vbn``), which fails
        the slow corner.
-     - scl_swing on every SCL cell at tt and ss (``plan:bench:scl_swing``), and
-       bias_startup after supply ramps of 1 ns and 1 ms
-       (``plan:bench:bias_startup``).
+     - scl_swing on every SCL cell at tt and ss (``plan:bench:scl_swing``,
+       ``zrs:spec:scl_swing``), and bias_startup after supply ramps of 1 ns and
+       1 ms (``plan:bench:bias_startup``, ``zrs:spec:vbn_settle``). The sizing
+       deck (``make sizing``) reproduces the failing case on the drawn sizes:
+       with the stand-in 20 uA tail, scl_buf_x1 swings 0.300 V at tt and
+       0.646 V at ss, where its output low is 0.408 V.
    * - DR-3
      - high
      - The tails of mv_ref3 had their drains at about 1.15 V while the summing
@@ -71,7 +78,7 @@ table gives that row's key.
        0.5 um. Each V(k) must lie between VI(k - 1) and VI(k) at 0.5 +- 0.2 of
        a step (plan, section "Multi-valued counter").
      - ref_position at tt and ss with 30 mismatch samples
-       (``plan:bench:ref_position``).
+       (``plan:bench:ref_position``, ``zrs:spec:ref_position``).
    * - DR-4
      - high
      - No variable of A + B !C has the two single-input cofactors that a
@@ -96,7 +103,9 @@ table gives that row's key.
        must keep the hysteresis under a quarter of a step (plan, section
        "Multi-valued counter").
      - counter_truth printing the smallest swing of S0 to S2 over all 128
-       patterns against a specification row (``plan:bench:counter_truth``).
+       patterns against a specification row (``plan:bench:counter_truth``,
+       ``zrs:spec:counter_swing``, ``zrs:spec:level_gain``,
+       ``zrs:spec:level_hysteresis``).
    * - DR-6
      - medium
      - An SCL low of VDD - 0.30 V leaves a CMOS input's PMOS only 0.30 V of
@@ -123,9 +132,10 @@ table gives that row's key.
        outside CI. A stage that outgrows its share is cut by count (plan,
        section "Sign-off and CI").
      - ``make test`` timed on a 2-core machine with the wall time of each
-       stage, and the characteriser's log of run count and mean run time
-       (``plan:view:liberty``). The fast corner waits for room in the budget
-       (``plan:corner:ff``).
+       stage (``plan:ci:two_core_budget``), and the characteriser's log of run
+       count and mean run time (``plan:log:characteriser``). The fast corner
+       waits for room in the budget (``plan:corner:ff``). ``make test`` and
+       ``.ci/run`` already print the wall time of each stage.
    * - DR-8
      - medium
      - routecheck reports only shorts and opens, and plain wires on
@@ -141,7 +151,10 @@ table gives that row's key.
      - The fault applied to a copy with every rebuilt GDS compared to the clean
        build, and the fault run alone through ``signoff run --only faults``
        (``plan:fault:router_spacing``, with the router itself in
-       ``plan:tool:router``).
+       ``plan:tool:router``). The template test already holds the track range:
+       it fails the template at Metal1 track 1 or 17 under rule M1.e
+       (``cargo test -p zrs-template``, test
+       ``metal1_tracks_are_held_to_m1_e_at_both_rails``).
    * - DR-9
      - medium
      - Contacts are drawn from the stick columns, so a patch to a stick file
@@ -160,7 +173,8 @@ table gives that row's key.
        at -40 C. No planned corner ran the resistor corners.
      - The rppd loads are sized for the step at res bcs, and sum_levels runs at
        res bcs and wcs (plan, section "Multi-valued counter").
-     - sum_levels at both resistor corners (``plan:bench:sum_levels``).
+     - sum_levels at both resistor corners (``plan:bench:sum_levels``,
+       ``zrs:spec:mv_step``).
    * - DR-11
      - medium
      - A step of at least 50 mV with a drop of at most 0.40 V at 7 I0
@@ -173,7 +187,7 @@ table gives that row's key.
        source-well junction then passes under 1% of I0 at 125 C). See the
        plan, section "Multi-valued counter".
      - sum_levels at tt, ss and ff with 30 mismatch samples
-       (``plan:bench:sum_levels``).
+       (``plan:bench:sum_levels``, ``zrs:spec:mv_step``, ``zrs:spec:mv_drop``).
    * - DR-12
      - medium
      - A kit-cell (7,3) counter switches about 110 fC a cycle (113 uA at

@@ -394,7 +394,7 @@ pub fn check(template: &Template, rules: &Rules, tech: &TechLef) -> Result<Vec<V
         "inner ring strips are not centred on their Metal1 tracks".into(),
     );
 
-    // Substrate tie run without contacts along a ring side
+    // Tie runs without contacts along a ring side (the deck's LU.d and LU.d1 share the key LU_d)
     let run = top_low - ptap_high;
     need(run <= rules.nm("LU_d")?, "LU_d", format!("ring side runs {} nm without a contact", run));
     let run = cap_low - ntap_high;
@@ -413,6 +413,11 @@ pub fn check(template: &Template, rules: &Rules, tech: &TechLef) -> Result<Vec<V
         gate_edge - side - psd_tie >= nfet_space,
         "pSD_j",
         "first NMOS gate against the ring side's pSD".into(),
+    );
+    need(
+        gate_edge - side - psd_to_ntap >= pfet_enclosure,
+        "pSD_i",
+        "PMOS pSD enclosure of the first gate at the ring side".into(),
     );
     need(
         diffusion_edge - side - psd_to_ntap >= rules.nm("pSD_c")?,

@@ -369,3 +369,15 @@ fn a_missing_template_file_fails_as_io() {
         other => panic!("{:?}", other),
     }
 }
+
+#[test]
+fn first_pmos_gate_under_psd_i_breaks_psd_i() {
+    let (template, kit) = (committed(), kit());
+    let gate_edge = 0.96 + 0.08 + 0.11 - 0.30 - 0.03;
+    let at_limit = kit.rules.with("pSD_i", gate_edge);
+    assert!(!check(&template, &at_limit, &kit.tech).unwrap().iter().any(|v| v.detail.contains("first gate at the ring side")));
+    let past = kit.rules.with("pSD_i", gate_edge + 0.005);
+    let found = check(&template, &past, &kit.tech).unwrap();
+    println!("  {:?}", found);
+    assert!(found.iter().any(|v| v.rule == "pSD_i" && v.detail.contains("first gate at the ring side")));
+}
