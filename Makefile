@@ -16,7 +16,7 @@ RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name 
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 
-.PHONY: all views unit signoff test update-views sizing clean
+.PHONY: all views unit signoff test update-views sizing sizing-selftest clean
 
 all: views
 
@@ -42,8 +42,11 @@ update-views: views
 	cp $(BUILT_LEF) lef/
 
 # Tests
-unit:
+unit: sizing-selftest
 	$(CARGO) test --locked --workspace
+
+sizing-selftest:
+	benches/sizing/selftest.sh
 
 signoff: views
 	$(SIGNOFF) run signoff/zrs.toml
@@ -54,6 +57,7 @@ stage = start=$$(date +%s); $(2); status=$$?; \
 
 test:
 	@$(call stage,unit,$(MAKE) --no-print-directory unit)
+	@$(call stage,sizing,$(MAKE) --no-print-directory sizing)
 	@$(call stage,views,$(MAKE) --no-print-directory views)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 

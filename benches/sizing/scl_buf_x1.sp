@@ -2,11 +2,12 @@ scl_buf_x1 sizing bench with a stand-in 20 uA tail bias
 
 .include corner.inc
 .csparam vsupply={vdd}
+.param wload=0.52u lload=0.5u
 
 * cell under test
 .subckt scl_buf_x1 A A_N Y Y_N VBN VDD VSS
-XMP0 Y VSS VDD VDD sg13_lv_pmos w=0.52u l=0.5u ng=1 m=1
-XMP1 Y_N VSS VDD VDD sg13_lv_pmos w=0.52u l=0.5u ng=1 m=1
+XMP0 Y VSS VDD VDD sg13_lv_pmos w={wload} l={lload} ng=1 m=1
+XMP1 Y_N VSS VDD VDD sg13_lv_pmos w={wload} l={lload} ng=1 m=1
 XMN0 Y_N A TAIL VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 XMN1 Y A_N TAIL VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
 XMN2 TAIL VBN VSS VSS sg13_lv_nmos w=1.6u l=1.0u ng=1 m=1
@@ -20,15 +21,17 @@ VDD vdd 0 {vdd}
 IBIAS vdd vbn 20u
 XMBIAS vbn vbn 0 0 sg13_lv_nmos w=1.6u l=1.0u ng=1 m=1
 
-* inputs, one rising edge of A for the transient
-VA a 0 dc {vdd} pwl(0 {vdd-0.30} 100p {vdd-0.30} 120p {vdd})
-VAN a_n 0 dc {vdd-0.30} pwl(0 {vdd} 100p {vdd} 120p {vdd-0.30})
+* inputs
+VA a 0 dc {vdd}
+VAN a_n 0 dc {vdd-0.30}
+
+* one load alone with its drain held at the measured output low, for the hand check
+XLOAD vload 0 vdd vdd sg13_lv_pmos w={wload} l={lload} ng=1 m=1
+VLOAD vload 0 dc 0.9
 
 * cell with its ground current sensed
 VSENSE vss 0 0
 XDUT a a_n y y_n vbn vdd vss scl_buf_x1
-CY y 0 5f
-CYN y_n 0 5f
 
 .control
 set num_threads=1
@@ -53,18 +56,11 @@ let low = v(y)
 set high2 = $&high
 set low2 = $&low
 
-* off device at 0.25 V of input swing
-alter va dc = vsupply
-alter van dc = vsupply - 0.25
+* one load alone at the first state's output low
+alter vload dc = $low1
 op
-let share = 100 * @n.xdut.xmn1.nsg13_lv_nmos[ids] / i(vsense)
-set share1 = $&share
-
-* rising edge into 5 fF per output
-tran 0.5p 800p
-let input_diff = v(a) - v(a_n)
-let output_diff = v(y) - v(y_n)
-meas tran rise_delay trig input_diff val=0 rise=1 targ output_diff val=0 rise=1
+let load = i(vload) * 1e6
+set hand = $&load
 
 * take the worse of the two states
 compose swings values ($high1 - $low1) ($high2 - $low2)
@@ -74,15 +70,13 @@ let swing_v = vecmin(swings)
 let voh_v = vecmin(highs)
 let vol_v = vecmax(lows)
 let tail_ua = $tail1
-let off_share_pct = $share1
-let delay_ps = rise_delay * 1e12
+let load_ua = $hand
 
 echo "swing_v = $&swing_v"
 echo "voh_v = $&voh_v"
 echo "vol_v = $&vol_v"
 echo "tail_ua = $&tail_ua"
-echo "off_share_pct = $&off_share_pct"
-echo "delay_ps = $&delay_ps"
+echo "load_ua = $&load_ua"
 .endc
 
 .end

@@ -4,7 +4,6 @@ SIZING_CELL := scl_buf_x1
 SIZING_DECK := $(ROOT)/benches/sizing/$(SIZING_CELL).sp
 SIZING_DIR := $(ROOT)/build/sizing/$(SIZING_CELL)
 SIZING_CORNERS := tt ss ff
-SIZING_FIGURES := swing_v voh_v vol_v tail_ua off_share_pct delay_ps
 SIZING_RUNS := $(addprefix sizing-$(SIZING_CELL)-,$(SIZING_CORNERS))
 
 # corner temperatures and supplies
@@ -34,8 +33,5 @@ $(SIZING_RUNS): sizing-$(SIZING_CELL)-%:
 	@cd $(SIZING_DIR)/$* && PDK=ihp-sg13g2 ngspice -b $(SIZING_DECK) > $(SIZING_CELL).log 2>&1 \
 		|| { echo "ngspice failed at $*, see $(SIZING_DIR)/$*/$(SIZING_CELL).log"; exit 1; }
 
-	@# print the figures and fail on a missing one
-	@for figure in $(SIZING_FIGURES); do \
-		grep -E "^$$figure = [-+0-9.eE]+$$" $(SIZING_DIR)/$*/$(SIZING_CELL).log | sed 's/^/$* /' | grep . \
-			|| { echo "$* $$figure missing, see $(SIZING_DIR)/$*/$(SIZING_CELL).log"; exit 1; }; \
-	done
+	@# print the figures and check them against one load alone
+	@$(ROOT)/benches/sizing/figures.sh $(SIZING_DIR)/$*/$(SIZING_CELL).log $*

@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# Sizing figure check self-test
+#
+# Every log in tests/cases/sizing named pass_* must pass figures.sh and every one
+# named fail_* must fail it; a missing log must fail too.
+set -u
+root=$(cd "$(dirname "$0")/../.." && pwd)
+check="$root/benches/sizing/figures.sh"
+passed=0
+failed=0
+
+# Run one case and compare with the expected outcome
+run_case() {
+    local log=$1 expect=$2 name
+    name=$(basename "$log" .log)
+    if "$check" "$log" "$name" >/dev/null 2>&1; then outcome=pass; else outcome=fail; fi
+    if [ "$outcome" = "$expect" ]; then
+        passed=$((passed + 1))
+        echo "ok   $name ($outcome)"
+    else
+        failed=$((failed + 1))
+        echo "FAIL $name: expected $expect, got $outcome"
+    fi
+}
+
+for log in "$root"/tests/cases/sizing/pass_*.log; do run_case "$log" pass; done
+for log in "$root"/tests/cases/sizing/fail_*.log; do run_case "$log" fail; done
+run_case "$root/tests/cases/sizing/no_such_case.log" fail
+
+echo "sizing: $passed passed, $failed failed"
+[ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]

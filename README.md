@@ -22,16 +22,16 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` me
 
 Run `make` to build every cell's GDS and LEF against the kit at `$PDK_ROOT`. The views go to `build/`, which is never committed.
 
-Run `make test` to run every test and the sign-off. It runs the Rust unit tests, rebuilds every view, and runs `signoff run signoff/zrs.toml` whole. Each stage prints its wall time. CI runs `.ci/run`, which installs what the tests use, calls `make test` and prints `signoff/pending`.
+Run `make test` to run every test and the sign-off. It runs the Rust unit tests and the self-test of the sizing figure check, runs the sizing decks, rebuilds every view, and runs `signoff run signoff/zrs.toml` whole. Each stage prints its wall time. CI runs `.ci/run`, which installs what the tests use, calls `make test` and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
 | `make` or `make views` | GDS and LEF of every cell, and the site LEF |
 | `make test` | unit tests, views and the whole sign-off |
-| `make unit` | Rust unit tests only |
+| `make unit` | Rust unit tests and the sizing self-test |
 | `make signoff` | the sign-off alone |
 | `make update-views` | copies rebuilt LEF over the committed files in `lef/` after a deliberate change |
-| `make sizing` | schematic sizing decks at tt, ss and ff |
+| `make sizing` | schematic sizing decks at tt, ss and ff, with their figure check |
 
 The committed LEF files under `lef/` must equal the rebuilt ones, and the sign-off's rebuilt check holds them to that. Every generated file names its generator in its first line.
 

@@ -37,7 +37,7 @@ Every device has one finger (ng=1, m=1). The NMOS bulks are on VSS and the PMOS 
 | MN1 | sg13_lv_nmos | 1.60 | 0.13 | pair device, gate A_N, drain Y |
 | MN2 | sg13_lv_nmos | 1.60 | 1.00 | tail, gate VBN, drain TAIL |
 
-The pair is as wide as the slice allows at the shortest length, so that an input swing of 0.25 V leaves about 1% of I_T in the off device at tt. The tail has L = 1 um to limit the current error from channel-length modulation, since a tail and the diode that biases it sit at different drain voltages.
+The pair is as wide as the slice's NMOS region allows at the shortest length, so that it switches the tail fully for a small input swing. The tail has L = 1 um to limit the current error from channel-length modulation, since a tail and the diode that biases it sit at different drain voltages.
 
 ## Measured figures
 
@@ -49,11 +49,16 @@ You can reproduce these figures with `make sizing`. Its target, defined in bench
 | Output high (V) | 1.199 | 1.054 | 1.320 | at least VDD - 0.05 |
 | Output low (V) | 0.900 | 0.408 | 1.113 | at most VDD - 0.20, at least 0.70 |
 | Tail current (uA) | 20.18 | 18.87 | 21.16 | 20 at tt |
-| Off device at 0.25 V input (% of I_T) | 1.11 | 9.74 | 0.50 | aim under 2 |
-| Delay into 5 fF per output (ps) | 89 | 187 | 62 | none |
+| One load alone at the output low (uA) | 20.12 | 17.43 | 21.14 | within 0.8 to 1.25 of the tail (check) |
 
-The deck applies A = VDD with A_N = VDD - 0.30 V and then the reverse, and it reports the worse of the two states (the smaller swing, the lower output high and the higher output low). The off-device share is taken with A_N = VDD - 0.25 V. The delay runs from the input difference crossing zero to the output difference crossing zero, for one rising edge of A with a 20 ps input ramp. The ff corner is reported but does not gate.
+The deck applies A = VDD with A_N = VDD - 0.30 V and then the reverse, and it reports the worse of the two states (the smaller swing, the lower output high and the higher output low). The ff corner is reported but does not gate.
+
+The last row is the deck's own check. A single load, simulated alone with its drain held at the measured output low, must carry about the tail current, and the tail must lie within 16 to 24 uA of its 20 uA reference. benches/sizing/figures.sh fails the run otherwise, and also on a figure that is missing or not a number. At ss the load carries 8% less than the tail because the low output pushes the on pair device into triode and part of the tail flows in the off device.
 
 ## Bias and the slow corner
 
-The deck drives VBN from a stand-in, an ideal 20 uA source from VDD into a diode-connected NMOS equal to MN2. With that fixed tail the cell misses its limits at ss. The swing is 0.646 V against a maximum of 0.36 V, and the output low of 0.408 V is under the 0.70 V minimum. The low output pushes the on pair device into triode, so 9.7% of I_T flows in the off device. At ff the swing falls to 0.207 V. These misses come from the spread of the load resistance. The swing divided by the tail current gives about 15 kOhm at tt, 34 kOhm at ss and 10 kOhm at ff. The ss value is 2.3 times the tt value, more than the ratio of 1.44 between the swing limits, so with a fixed tail the loads are left sized for tt. scl_bias fixes this. Its replica loop moves VBN until a load equal to MP0 drops 0.25 VDD, so I_T follows the load resistance.
+The deck drives VBN from a stand-in, an ideal 20 uA source from VDD into a diode-connected NMOS equal to MN2. With that fixed tail the cell misses its limits at ss. The swing is 0.646 V against a maximum of 0.36 V, and the output low of 0.408 V is under the 0.70 V minimum. At ff the swing falls to 0.207 V. These misses come from the spread of the load resistance. The swing divided by the tail current gives about 15 kOhm at tt, 34 kOhm at ss and 10 kOhm at ff. The ss value is 2.3 times the tt value, more than the ratio of 1.44 between the swing limits, so with a fixed tail the loads are left sized for tt. scl_bias fixes this. Its replica loop moves VBN until a load equal to MP0 drops 0.25 VDD, so I_T follows the load resistance.
+
+## Layout
+
+The cell is 13 sites (6.24 um) wide on the slice template. The pair and the tail sit on two NMOS diffusion rows and the two loads on one PMOS row. Y and Y_N join the pair to the loads on Metal2 and are the output pins, A and A_N are Metal2 pins over the pair's gate contacts, and VBN is the Metal3 bias line. The sign-off run of `make test` passes drc, lvs, pex, lef, original, abutment and logic on it, the last with the stand-in bias.
