@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Sizing figure check self-test
 #
-# Every log in tests/cases/sizing named pass_* must pass figures.sh and every one
-# named fail_* must fail it; a missing log must fail too.
+# Every log copy in tests/cases/sizing named pass_* must pass figures.sh and every
+# one named fail_* must fail it. A missing log must fail too.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 check="$root/benches/sizing/figures.sh"
@@ -12,7 +12,7 @@ failed=0
 # Run one case and compare with the expected outcome
 run_case() {
     local log=$1 expect=$2 name
-    name=$(basename "$log" .log)
+    name=$(basename "$log" .txt)
     if "$check" "$log" "$name" >/dev/null 2>&1; then outcome=pass; else outcome=fail; fi
     if [ "$outcome" = "$expect" ]; then
         passed=$((passed + 1))
@@ -23,9 +23,15 @@ run_case() {
     fi
 }
 
-for log in "$root"/tests/cases/sizing/pass_*.log; do run_case "$log" pass; done
-for log in "$root"/tests/cases/sizing/fail_*.log; do run_case "$log" fail; done
-run_case "$root/tests/cases/sizing/no_such_case.log" fail
+shopt -s nullglob
+cases=("$root"/tests/cases/sizing/*.txt)
+if [ "${#cases[@]}" -eq 0 ]; then
+    echo "sizing: no cases in tests/cases/sizing"
+    exit 1
+fi
+for log in "$root"/tests/cases/sizing/pass_*.txt; do run_case "$log" pass; done
+for log in "$root"/tests/cases/sizing/fail_*.txt; do run_case "$log" fail; done
+run_case "$root/tests/cases/sizing/no_such_case.txt" fail
 
 echo "sizing: $passed passed, $failed failed"
 [ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
