@@ -137,3 +137,42 @@ fn the_buffer_is_written() {
     assert!(lef.contains("MACRO scl_buf_x1\n"));
     std::fs::remove_dir_all(&folder).ok();
 }
+
+/// A copy of the kit's four files under a scratch PDK_ROOT, less one rule if named.
+fn kit_copy(folder: &Path, drop: Option<&str>) -> PathBuf {
+    let files = [
+        "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+        "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+        "libs.tech/klayout/tech/sg13g2.map",
+        "libs.tech/klayout/tech/sg13g2.lyp",
+    ];
+    let kit = Path::new(&pdk_root()).join("ihp-sg13g2");
+    let copy = folder.join("pdk");
+    for file in files {
+        let target = copy.join("ihp-sg13g2").join(file);
+        std::fs::create_dir_all(target.parent().unwrap()).unwrap();
+        std::fs::copy(kit.join(file), &target).unwrap();
+    }
+    if let Some(key) = drop {
+        let rules = copy.join("ihp-sg13g2").join(files[0]);
+        let text = std::fs::read_to_string(&rules).unwrap();
+        let prefix = format!("\"{}\":", key);
+        let kept: Vec<&str> = text.lines().filter(|line| !line.trim_start().starts_with(&prefix)).collect();
+        assert_eq!(kept.len() + 1, text.lines().count(), "exactly one line holds {}", key);
+        std::fs::write(&rules, kept.join("\n")).unwrap();
+    }
+    copy
+}
+
+#[test]
+fn a_missing_rule_key_fails_with_its_name() {
+    let folder = scratch("whole-rules");
+    let mut command = cell_command("cells/scl_buf_x1/scl_buf_x1.stk", &folder);
+    command.env("PDK_ROOT", kit_copy(&folder, None));
+    succeeds(command);
+
+    let folder = scratch("missing-rule");
+    let mut command = cell_command("cells/scl_buf_x1/scl_buf_x1.stk", &folder);
+    command.env("PDK_ROOT", kit_copy(&folder, Some("Cnt_a")));
+    fails(command, &["Cnt_a", "missing"]);
+}
