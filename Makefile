@@ -11,30 +11,32 @@ export PDK_ROOT
 CELLS := scl_buf_x1
 SITE := zrs_site
 SLICEGEN := target/release/slicegen
+ROUTECHECK := target/release/routecheck
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
 GDS := $(CELLS:%=build/gds/%.gds)
+NETS := $(CELLS:%=build/nets/%.nets)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 
-.PHONY: all views unit signoff test update-views sizing sizing-selftest clean
+.PHONY: all views unit routecheck bench-router signoff test update-views sizing sizing-selftest clean
 
 all: views
 
-# Generator
-$(SLICEGEN): $(RUST_SOURCES)
-	$(CARGO) build --release --locked -p slicegen
+# Generator and route checker
+$(SLICEGEN) $(ROUTECHECK) &: $(RUST_SOURCES)
+	$(CARGO) build --release --locked -p slicegen -p routecheck
 
 # Cell views
 define cell_rules
-build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).stk template/slice.toml $(SLICEGEN)
-	$(SLICEGEN) cell $$< --kit $(KIT) --gds build/gds/$(1).gds --lef build/lef/$(1).lef
+build/gds/$(1).gds build/lef/$(1).lef build/nets/$(1).nets &: cells/$(1)/$(1).stk template/slice.toml $(SLICEGEN)
+	$(SLICEGEN) cell $$< --kit $(KIT) --gds build/gds/$(1).gds --lef build/lef/$(1).lef --nets build/nets/$(1).nets
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
 build/lef/$(SITE).lef: template/slice.toml $(SLICEGEN)
 	$(SLICEGEN) site --kit $(KIT) --lef $@
 
-views: $(GDS) $(BUILT_LEF)
+views: $(GDS) $(BUILT_LEF) $(NETS)
 
 # Copy rebuilt abstracts over the committed ones after a deliberate change
 update-views: views
@@ -48,6 +50,16 @@ unit: sizing-selftest
 sizing-selftest:
 	benches/sizing/selftest.sh
 
+# Every routed cell against its intended net list
+routecheck: views $(ROUTECHECK)
+	@for cell in $(CELLS); do \
+		$(ROUTECHECK) build/gds/$$cell.gds build/nets/$$cell.nets --cell $$cell || exit 1; \
+	done
+
+bench-router: $(SLICEGEN)
+	benches/router/bench.sh $(foreach cell,$(CELLS),cells/$(cell)/$(cell).stk)
+	benches/router/selftest.sh
+
 signoff: views
 	$(SIGNOFF) run signoff/zrs.toml
 
@@ -59,6 +71,8 @@ test:
 	@$(call stage,unit,$(MAKE) --no-print-directory unit)
 	@$(call stage,sizing,$(MAKE) --no-print-directory sizing)
 	@$(call stage,views,$(MAKE) --no-print-directory views)
+	@$(call stage,routecheck,$(MAKE) --no-print-directory routecheck)
+	@$(call stage,bench-router,$(MAKE) --no-print-directory bench-router)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 
 # Schematic sizing decks

@@ -4,7 +4,7 @@ use zrs_rules::{um_to_nm, Kit, Nm};
 use zrs_stick::{Device, Direction, GateSide, Layer, Row, Stick};
 use zrs_template::Template;
 
-use crate::{cut_layers, layer_name, Cell, Label, LayoutError, PinShape, PinUse, Rect, RowGeometry, Shape};
+use crate::{cut_layers, layer_name, Cell, Label, LayoutError, PinShape, PinUse, Rect, RowGeometry, RoutingReport, Shape, Terminal};
 
 /// Rule values the drawer uses, in nm.
 struct Sizes {
@@ -25,6 +25,8 @@ struct Sizes {
     via: Nm,
     via_endcap: Nm,
     wire: [Nm; 3],
+    m1_space: Nm,
+    mn_space: Nm,
 }
 
 impl Sizes {
@@ -51,6 +53,8 @@ impl Sizes {
             // The rule file has no Mn_c1, so the pads take the larger via endcap on both metals
             via_endcap: rules.nm("V1_c1")?.max(rules.nm("Vn_c1")?),
             wire: [tech.width("Metal1")?, tech.width("Metal2")?, tech.width("Metal3")?],
+            m1_space: rules.nm("M1_b")?,
+            mn_space: rules.nm("Mn_b")?,
         })
     }
 
@@ -165,6 +169,8 @@ pub(crate) struct Drawer<'a> {
     stick: &'a Stick,
     template: &'a Template,
     sizes: Sizes,
+    kit_rules: zrs_rules::Rules,
+    pads: Vec<(Layer, String, Rect)>,
     cell: Cell,
 }
 
@@ -178,8 +184,10 @@ impl<'a> Drawer<'a> {
             shapes: Vec::new(),
             labels: Vec::new(),
             pins: Vec::new(),
+            terminals: Vec::new(),
+            routing: None,
         };
-        Ok(Drawer { stick, template, sizes, cell })
+        Ok(Drawer { stick, template, sizes, kit_rules: kit.rules.clone(), pads: Vec::new(), cell })
     }
 
     fn add(&mut self, layer: &'static str, rect: Rect, net: Option<&str>) {
@@ -214,6 +222,7 @@ impl<'a> Drawer<'a> {
         for pin in self.stick.pins.clone() {
             self.pin(&pin)?;
         }
+        self.route()?;
         let boundary = Rect::new(0, 0, self.cell.width, self.cell.height);
         self.add("prBoundary.boundary", boundary, None);
         Ok(self.cell)
@@ -233,6 +242,7 @@ impl<'a> Drawer<'a> {
             self.add("Metal1.drawing", rect, Some(net));
             self.add("Metal1.pin", rect, Some(net));
             self.cell.labels.push(Label { layer: "Metal1.text", text: net.into(), x: width / 2, y });
+            self.cell.terminals.push(Terminal { net: net.into(), layer: Layer::Metal1, rect });
             self.cell.pins.push(PinShape {
                 net: net.into(),
                 layer: Layer::Metal1,
@@ -322,6 +332,7 @@ impl<'a> Drawer<'a> {
         self.add("Metal3.drawing", rect, Some(net));
         self.add("Metal3.pin", rect, Some(net));
         self.cell.labels.push(Label { layer: "Metal3.text", text: net.into(), x: self.cell.width / 2, y });
+        self.cell.terminals.push(Terminal { net: net.into(), layer: Layer::Metal3, rect });
         self.cell.pins.push(PinShape {
             net: net.into(),
             layer: Layer::Metal3,
@@ -397,6 +408,7 @@ impl<'a> Drawer<'a> {
                 bar = Rect::new(x - wide / 2, low, x + wide / 2, low + tall);
             }
             self.add("Metal1.drawing", bar, Some(net));
+            self.cell.terminals.push(Terminal { net: net.clone(), layer: Layer::Metal1, rect: bar });
         }
 
         // Gates with a contacted head on one side
@@ -421,7 +433,9 @@ impl<'a> Drawer<'a> {
             let poly_join = Rect::new(contact_x.min(gate_left), gate_y - head_half, contact_x.max(gate_right), gate_y + head_half);
             self.add("GatPoly.drawing", poly_join, Some(net));
             self.add("Cont.drawing", Rect::centred(contact_x, gate_y, half, half), Some(net));
-            self.add("Metal1.drawing", Rect::centred(contact_x, gate_y, pad_width / 2, pad_height / 2), Some(net));
+            let pad = Rect::centred(contact_x, gate_y, pad_width / 2, pad_height / 2);
+            self.add("Metal1.drawing", pad, Some(net));
+            self.cell.terminals.push(Terminal { net: net.to_string(), layer: Layer::Metal1, rect: pad });
         }
         Ok(())
     }
@@ -481,8 +495,35 @@ impl<'a> Drawer<'a> {
         let half = self.sizes.via / 2;
         let pad = self.sizes.via_half();
         self.add(cut_layer, Rect::centred(x, y, half, half), Some(net));
-        self.add(layer_name(below, "drawing"), Rect::centred(x, y, pad, pad), Some(net));
-        self.add(layer_name(above, "drawing"), Rect::centred(x, y, pad, pad), Some(net));
+        for layer in [below, above] {
+            let rect = Rect::centred(x, y, pad, pad);
+            self.fill_between_pads(layer, net, rect);
+            self.add(layer_name(layer, "drawing"), rect, Some(net));
+            self.pads.push((layer, net.to_string(), rect));
+        }
+    }
+
+    /// Two pads of one net in line and closer than the layer's space would leave a
+    /// notch beside the narrower wire that joins them, so the gap is filled at pad width.
+    fn fill_between_pads(&mut self, layer: Layer, net: &str, rect: Rect) {
+        let space = match layer {
+            Layer::Metal1 => self.sizes.m1_space,
+            _ => self.sizes.mn_space,
+        };
+        let mut fills = Vec::new();
+        for (other_layer, other_net, other) in &self.pads {
+            if *other_layer != layer || other_net != net {
+                continue;
+            }
+            let in_column = other.x0 == rect.x0 && (other.y0 - rect.y1).max(rect.y0 - other.y1) < space;
+            let in_row = other.y0 == rect.y0 && (other.x0 - rect.x1).max(rect.x0 - other.x1) < space;
+            if in_column || in_row {
+                fills.push(Rect::new(other.x0.min(rect.x0), other.y0.min(rect.y0), other.x1.max(rect.x1), other.y1.max(rect.y1)));
+            }
+        }
+        for fill in fills {
+            self.add(layer_name(layer, "drawing"), fill, Some(net));
+        }
     }
 
     fn pin(&mut self, pin: &zrs_stick::Pin) -> Result<(), LayoutError> {
@@ -492,6 +533,7 @@ impl<'a> Drawer<'a> {
         let (x1, y1) = self.sizes.point(pin.to);
         let rect = Rect::new(x0.min(x1) - half, y0.min(y1) - half, x0.max(x1) + half, y0.max(y1) + half);
         self.add(layer_name(pin.layer, "pin"), rect, Some(&pin.net));
+        self.cell.terminals.push(Terminal { net: pin.net.clone(), layer: pin.layer, rect });
         self.cell.labels.push(Label {
             layer: layer_name(pin.layer, "text"),
             text: pin.net.clone(),
@@ -505,6 +547,180 @@ impl<'a> Drawer<'a> {
             direction: pin.direction,
             use_: PinUse::Signal,
         });
+        Ok(())
+    }
+}
+
+fn layer_index(layer: Layer) -> usize {
+    match layer {
+        Layer::Metal1 => 0,
+        Layer::Metal2 => 1,
+        Layer::Metal3 => 2,
+    }
+}
+
+fn layer_of(index: usize) -> Layer {
+    [Layer::Metal1, Layer::Metal2, Layer::Metal3][index]
+}
+
+impl<'a> Drawer<'a> {
+    /// The routing grid of this cell, from the template and the kit's rules.
+    fn grid(&self) -> Result<zrs_router::Grid, LayoutError> {
+        let rules = &self.kit_rules;
+        let top = self.template.site.metal1_pitches as i32;
+        let pad = self.sizes.via + 2 * self.sizes.via_endcap;
+        let layer = |wire: Nm, space: &str, wide: &str, width: &str, along_x: bool| -> Result<zrs_router::LayerRules, LayoutError> {
+            Ok(zrs_router::LayerRules {
+                wire,
+                pad,
+                space: rules.nm(space)?,
+                wide_space: rules.nm(wide)?,
+                wide_width: rules.nm(width)?,
+                along_x,
+            })
+        };
+        let bias_net = self.stick.bias.clone().unwrap_or_else(|| self.template.bias.net.clone());
+        let settings = &self.template.router;
+        Ok(zrs_router::Grid {
+            columns: (1, self.stick.sites - 1),
+            pitch_x: self.sizes.m2_pitch,
+            pitch_y: self.sizes.m1_pitch,
+            layers: [
+                layer(self.sizes.wire[0], "M1_b", "M1_e", "M1_e_w", true)?,
+                layer(self.sizes.wire[1], "Mn_b", "Mn_e", "Mn_e_w", false)?,
+                layer(self.sizes.wire[2], "Mn_b", "Mn_e", "Mn_e_w", true)?,
+            ],
+            domain: zrs_router::Domain {
+                rows: [
+                    (self.template.grid.metal1_tracks[0], self.template.grid.metal1_tracks[1]),
+                    (1, top - 1),
+                    (self.template.grid.metal3_tracks[0], self.template.grid.metal3_tracks[1]),
+                ],
+                owned: vec![
+                    (0, 0, "VSS".into()),
+                    (0, top, "VDD".into()),
+                    (1, 0, "VSS".into()),
+                    (1, top, "VDD".into()),
+                ],
+                reserved: vec![(2, self.template.bias.track, bias_net)],
+            },
+            via_cost: settings.via_cost_pitches * self.sizes.m1_pitch,
+            rip_up_limit: settings.rip_up_limit,
+            expansion_limit: settings.expansion_limit,
+        })
+    }
+
+    /// Grid nodes inside a terminal's rectangle.
+    fn nodes_in(&self, layer: Layer, rect: &Rect) -> Vec<zrs_router::Node> {
+        let mut nodes = Vec::new();
+        let top = self.template.site.metal1_pitches as i32;
+        for x in 1..self.stick.sites {
+            for y in 0..=top {
+                let (px, py) = self.sizes.point((x, y));
+                if px >= rect.x0 && px <= rect.x1 && py >= rect.y0 && py <= rect.y1 {
+                    nodes.push(zrs_router::Node::new(layer_index(layer), x, y));
+                }
+            }
+        }
+        nodes
+    }
+
+    /// Route every net that has terminals in more than one piece, and draw the routes.
+    fn route(&mut self) -> Result<(), LayoutError> {
+        let grid = self.grid()?;
+
+        // Terminals: device contacts, pins, rails, the bias line and explicit wiring
+        let mut pieces: Vec<(String, Vec<zrs_router::Node>)> = Vec::new();
+        for terminal in self.cell.terminals.clone() {
+            let nodes = self.nodes_in(terminal.layer, &terminal.rect);
+            if nodes.is_empty() {
+                return Err(LayoutError::Route(format!(
+                    "a {} terminal of net {} at x {} to {} nm, y {} to {} nm covers no grid point",
+                    terminal.layer.name(), terminal.net, terminal.rect.x0, terminal.rect.x1, terminal.rect.y0, terminal.rect.y1
+                )));
+            }
+            pieces.push((terminal.net, nodes));
+        }
+        for wire in &self.stick.wires {
+            let mut nodes = Vec::new();
+            for pair in wire.points.windows(2) {
+                let ((x0, y0), (x1, y1)) = (pair[0], pair[1]);
+                for x in x0.min(x1)..=x0.max(x1) {
+                    for y in y0.min(y1)..=y0.max(y1) {
+                        nodes.push(zrs_router::Node::new(layer_index(wire.layer), x, y));
+                    }
+                }
+            }
+            pieces.push((wire.net.clone(), nodes));
+        }
+        for via in &self.stick.vias {
+            let lower = match via.cut { zrs_stick::Cut::Via1 => 0, zrs_stick::Cut::Via2 => 1 };
+            let (x, y) = via.at;
+            pieces.push((via.net.clone(), vec![zrs_router::Node::new(lower, x, y), zrs_router::Node::new(lower + 1, x, y)]));
+        }
+
+        // Join the pieces of each net that share a node
+        let mut nets: Vec<zrs_router::Net> = Vec::new();
+        let mut names: Vec<String> = pieces.iter().map(|(n, _)| n.clone()).collect();
+        names.sort();
+        names.dedup();
+        for name in names {
+            let mut groups: Vec<Vec<zrs_router::Node>> = Vec::new();
+            for (_, nodes) in pieces.iter().filter(|(n, _)| *n == name) {
+                let mut merged: Vec<zrs_router::Node> = nodes.clone();
+                let mut kept = Vec::new();
+                for group in groups {
+                    if group.iter().any(|n| merged.contains(n)) {
+                        merged.extend(group);
+                    } else {
+                        kept.push(group);
+                    }
+                }
+                merged.sort();
+                merged.dedup();
+                kept.push(merged);
+                groups = kept;
+            }
+            nets.push(zrs_router::Net { name, terminals: groups });
+        }
+
+        // Every metal shape drawn so far is an obstacle to the other nets
+        let obstacles: Vec<zrs_router::Obstacle> = self
+            .cell
+            .shapes
+            .iter()
+            .filter_map(|shape| {
+                let layer = match shape.layer {
+                    "Metal1.drawing" => 0,
+                    "Metal2.drawing" => 1,
+                    "Metal3.drawing" => 2,
+                    _ => return None,
+                };
+                let r = shape.rect;
+                Some(zrs_router::Obstacle { layer, rect: zrs_router::Rect::new(r.x0, r.y0, r.x1, r.y1), net: shape.net.clone() })
+            })
+            .collect();
+
+        let solution = zrs_router::route(&grid, &obstacles, &nets).map_err(|e| LayoutError::Route(e.to_string()))?;
+        let mut report = RoutingReport { expansions: solution.expansions, rip_ups: solution.rip_ups, ..Default::default() };
+        for routed in &solution.routes {
+            report.length += routed.length(&grid);
+            report.vias += routed.vias();
+            report.nets += 1;
+            for step in &routed.steps {
+                match *step {
+                    zrs_router::Step::Wire(a, b) => {
+                        let layer = layer_of(a.layer);
+                        self.wire(layer, &routed.net, &[(a.x, a.y), (b.x, b.y)], 0)?;
+                    }
+                    zrs_router::Step::Via(lower) => {
+                        let cut = if lower.layer == 0 { zrs_stick::Cut::Via1 } else { zrs_stick::Cut::Via2 };
+                        self.via(cut, &routed.net, (lower.x, lower.y));
+                    }
+                }
+            }
+        }
+        self.cell.routing = Some(report);
         Ok(())
     }
 }

@@ -81,6 +81,24 @@ pub enum PinUse {
     Ground,
 }
 
+/// Metal that a net must reach: a diffusion bar, a gate pad, a pin, a rail or the bias line.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Terminal {
+    pub net: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// What the router did for one cell.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct RoutingReport {
+    pub nets: usize,
+    pub length: Nm,
+    pub vias: usize,
+    pub expansions: u64,
+    pub rip_ups: usize,
+}
+
 /// A generated cell: shapes keyed by the kit's "Layer.purpose" names.
 #[derive(Debug, Clone)]
 pub struct Cell {
@@ -90,6 +108,8 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
     pub pins: Vec<PinShape>,
+    pub terminals: Vec<Terminal>,
+    pub routing: Option<RoutingReport>,
 }
 
 impl Cell {
@@ -113,6 +133,7 @@ pub enum LayoutError {
     Rule(RuleError),
     Source { line: usize, message: String },
     Write { path: String, message: String },
+    Route(String),
 }
 
 impl fmt::Display for LayoutError {
@@ -121,6 +142,7 @@ impl fmt::Display for LayoutError {
             LayoutError::Rule(error) => write!(f, "{}", error),
             LayoutError::Source { line, message } => write!(f, "line {}: {}", line, message),
             LayoutError::Write { path, message } => write!(f, "{}: {}", path, message),
+            LayoutError::Route(message) => write!(f, "routing: {}", message),
         }
     }
 }

@@ -66,6 +66,15 @@ pub struct Stack {
     pub min_pmos: f64,
 }
 
+/// Router costs and limits: counts, never times.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct RouterSettings {
+    pub via_cost_pitches: i64,
+    pub rip_up_limit: usize,
+    pub expansion_limit: u64,
+}
+
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Template {
@@ -75,6 +84,7 @@ pub struct Template {
     pub bias: Bias,
     pub ring: Ring,
     pub stack: Stack,
+    pub router: RouterSettings,
 }
 
 #[derive(Debug)]

@@ -22,13 +22,15 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` me
 
 Run `make` to build every cell's GDS and LEF against the kit at `$PDK_ROOT`. The views go to `build/`, which is never committed.
 
-Run `make test` to run every test and the sign-off. It runs the Rust unit tests and the self-test of the sizing figure check, runs the sizing decks, rebuilds every view, and runs `signoff run signoff/zrs.toml` whole. Each stage prints its wall time. CI runs `.ci/run`, which installs what the tests use, calls `make test` and prints `signoff/pending`.
+Run `make test` to run every test and the sign-off. It runs the Rust unit tests and the self-test of the sizing figure check, runs the sizing decks, rebuilds every view, checks every routed cell for shorts and opens, runs the router benchmark, and runs `signoff run signoff/zrs.toml` whole. Each stage prints its wall time. CI runs `.ci/run`, which installs what the tests use, calls `make test` and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
 | `make` or `make views` | GDS and LEF of every cell, and the site LEF |
 | `make test` | unit tests, views and the whole sign-off |
 | `make unit` | Rust unit tests and the sizing self-test |
+| `make routecheck` | every cell's GDS against its intended net list |
+| `make bench-router` | node expansions, wire length and vias of every cell, gated by a count of expansions |
 | `make signoff` | the sign-off alone |
 | `make update-views` | copies rebuilt LEF over the committed files in `lef/` after a deliberate change |
 | `make sizing` | schematic sizing decks at tt, ss and ff, with their figure check |
@@ -41,12 +43,13 @@ The committed LEF files under `lef/` must equal the rebuilt ones, and the sign-o
 |---|---|
 | `cells/CELL/` | stick source (`CELL.stk`), hand-written CDL schematic, Verilog model and the cell's page |
 | `template/slice.toml` | the slice template, the only place its numbers are written |
-| `crates/` | `zrs-rules` (kit rules, tech LEF, layer map), `zrs-stick` (stick format), `zrs-template` (template and its rule check), `zrs-layout` (drawing, GDS and LEF), `slicegen` (the command) |
+| `crates/` | `zrs-rules` (kit rules, tech LEF, layer map), `zrs-stick` (stick format), `zrs-template` (template and its rule check), `zrs-router` (grid router), `zrs-layout` (drawing, GDS and LEF), `slicegen` (the command), `routecheck` (short and open checker) |
 | `lef/` | committed cell and site LEF |
 | `benches/` | ngspice decks; `benches/sizing/` holds the schematic sizing decks |
 | `signoff/` | `zrs.toml`, the specification in `zrs.limits.toml`, and `pending` |
 | `doc/` | the design review table and cell documents |
 | `tests/cases/` | test inputs written by the project |
+| `tests/faults/` | deliberate test bugs, applied by the sign-off to a copy of the project |
 
 ## Slice template
 
@@ -66,16 +69,15 @@ Wires use Metal1 tracks 2 to 16 (y = 0.42 k), Metal2 tracks at x = 0.48 k and Me
 
 ## Stick sources
 
-A stick file places devices as diffusion rows on the grid and lists wires, vias and pins. x counts Metal2 tracks from the cell's left edge and y counts Metal1 tracks from the VSS rail, so y = 18 is the VDD rail.
+A stick file places devices as diffusion rows on the grid and names pins. x counts Metal2 tracks from the cell's left edge and y counts Metal1 tracks from the VSS rail, so y = 18 is the VDD rail. The router joins every net, so most cells need no wires in their source.
 
 ```text
 cell scl_buf_x1
 sites 13
 bias VBN
 row pair sg13_lv_nmos w=1.60 l=0.13 col=2 gate=above:6 : Y_N A TAIL A_N Y
-wire Metal1 TAIL 4,5 4,7 8,7 8,5
-via1 VBN 9,6
-via2 VBN 9,3
+row tail sg13_lv_nmos w=1.60 l=1.00 col=8 gate=above:6 : TAIL VBN VSS
+row load sg13_lv_pmos w=0.52 l=0.50 col=2 gate=below:12 : Y_N VSS VDD VSS Y
 pin Y Metal2 6,4 6,13 output
 ```
 
@@ -84,17 +86,23 @@ pin Y Metal2 6,4 6,13 output
 | `cell NAME`, `sites N` | cell name and width in sites |
 | `bias NET` | draws the Metal3 bias line and makes it the pin NET |
 | `row NAME DEVICE w= l= col= gate=above:Y` | one diffusion strip; its nets alternate diffusion, gate, diffusion; the first diffusion column is at x = col; gate contacts sit on Metal1 track Y above (or below) the strip |
-| `wire LAYER NET x,y x,y ...` | a straight or bent wire on Metal1, Metal2 or Metal3 |
-| `via1 NET x,y`, `via2 NET x,y` | a via with its pads |
 | `pin NET LAYER x,y x,y DIRECTION` | a pin wire, its label and its LEF port |
+| `wire LAYER NET x,y x,y ...` | a wire drawn as written, which the router then treats as part of its net |
+| `via1 NET x,y`, `via2 NET x,y` | a via with its pads, drawn as written |
 
-Diffusion columns sit on Metal2 tracks. The pitch between them is the least number of tracks that holds the gate length with its contact spacing, and `slicegen cell FILE --rows` prints every row's columns. A source error stops the generator with the file name and line number.
+Diffusion columns sit on Metal2 tracks. The pitch between them is the least number of tracks that holds the gate length with its contact spacing, and `slicegen cell FILE --rows` prints every row's columns. Wires and vias must stay one track inside the cell's sides, Metal1 on tracks 2 to 16, and the bias track is kept for the bias net. A source error stops the generator with the file name and line number.
+
+## Router
+
+Each cell's nets are routed on the template grid by an A* search: Metal1 and Metal3 run along x, Metal2 along y, and Via1 and Via2 sit at the crossings. A net's terminals are its diffusion bars, gate contacts, pins, the rails for VSS and VDD, and the bias line for VBN. Every shape of another net blocks the grid points and steps that would bring a wire or a via pad closer to it than the layer's spacing rule (M1.b, Mn.b, or M1.e and Mn.e beside wide metal). The blocked ranges are counted in grid steps with signed arithmetic, and corners are measured as the kit's DRC deck measures them. Nets are routed shortest first. When a net fails, it moves to the front and all routes are torn up and tried again, up to `rip_up_limit` times in `template/slice.toml`, and the build then stops with that net's name. The search also stops at `expansion_limit` node expansions. Two pads of one net that stand closer than the spacing rule are joined at pad width, so no notch is left between them.
+
+`slicegen cell ... --nets FILE` writes the intended connections of a cell, one terminal a line. `routecheck GDS NETS` reads the GDS through gds21, joins touching shapes on each layer and across Via1 and Via2, and reports every short and open. It shares no code with the router. `make routecheck` runs it on every cell, and `make bench-router` prints what the router did for every cell and fails a cell whose search expands more than 5,000 nodes.
 
 ## Cells
 
 | Cell | Kind | Function | State |
 |---|---|---|---|
-| scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn; drc, lvs, pex, lef, original, abutment and logic pass |
+| scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn and routed; drc, lvs, pex, lef, original, abutment and logic pass |
 
 Every other cell, bench, view and fault of the plan is listed in `signoff/pending` until it is built. Until scl_bias exists, scl_buf_x1 takes its VBN from a stated stand-in in `signoff/zrs.toml`: an ideal 20 uA reference into a diode-connected copy of its tail. With that fixed tail the slow corner swings too far (see `cells/scl_buf_x1/README.md`), which is the failure that scl_bias is there to fix.
 

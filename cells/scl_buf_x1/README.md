@@ -61,4 +61,4 @@ The deck drives VBN from a stand-in, an ideal 20 uA source from VDD into a diode
 
 ## Layout
 
-The cell is 13 sites (6.24 um) wide on the slice template. The pair and the tail sit on two NMOS diffusion rows and the two loads on one PMOS row. Y and Y_N join the pair to the loads on Metal2 and are the output pins, A and A_N are Metal2 pins over the pair's gate contacts, and VBN is the Metal3 bias line. The sign-off run of `make test` passes drc, lvs, pex, lef, original, abutment and logic on it, the last with the stand-in bias.
+The cell is 13 sites (6.24 um) wide on the slice template. The pair and the tail sit on two NMOS diffusion rows and the two loads on one PMOS row. Y and Y_N are Metal2 pins over the pair's and the loads' drains, A and A_N are Metal2 pins over the pair's gate contacts, and VBN is the Metal3 bias line. The router joins every net. The sign-off run of `make test` passes drc, lvs, pex, lef, original, abutment and logic on it, the last with the stand-in bias.
