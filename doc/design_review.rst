@@ -17,9 +17,10 @@ document "Design review of the architecture", under the heading of each
 finding. The fixes are stated in full in the architecture plan
 ("zeroripple-slices architecture"), in the sections named in the table.
 
-Two findings are partly covered by what exists now. The schematic sizing deck
-of scl_buf_x1 reproduces the slow-corner failure of DR-2, and the template test
-holds the Metal1 track range of DR-8. Every other covering bench, fault or
+Two findings are covered, in full or in part, by what exists now. The schematic
+sizing deck of scl_buf_x1 reproduces the slow-corner failure of DR-2, and the
+router's clearance tests, the template test and the router spacing fault cover
+DR-8. Every other covering bench, fault or
 study stands as a row of the sign-off pending list until it is built, and the
 table gives that row's key. Specification rows that wait for their bench are
 listed as ``zrs:spec:ROW``.
@@ -148,12 +149,14 @@ listed as ``zrs:spec:ROW``.
        route at exactly that clearance makes drc the other. Metal1 uses tracks
        2 to 16, because tracks 1 and 17 leave 0.04 um to a 0.60 um rail (plan,
        sections "Slice template" and "Symbolic format and router").
-     - The fault applied to a copy with every rebuilt GDS compared to the clean
-       build, and the fault run alone through ``signoff run --only faults``
-       (``plan:fault:router_spacing``, with the router itself in
-       ``plan:tool:router``). The template test already holds the track range:
-       it fails the template at Metal1 track 1 or 17 under rule M1.e
-       (``cargo test -p zrs-template``, test
+     - The router's own test on a via-pad case (``router_clearance_holds_beside_a_foreign_via_pad``
+       in ``cargo test -p zrs-layout``, on the case in tests/cases/router), a test
+       that scl_buf_x1 has routes at exactly the clearance
+       (``a_library_cell_routes_at_exactly_the_clearance``), and the router
+       spacing fault, planted from tests/faults, which the sign-off runs as two
+       fault entries: one fails that test and one fails drc on scl_buf_x1. The
+       template test holds the track range: it fails the template at Metal1
+       track 1 or 17 under rule M1.e (``cargo test -p zrs-template``, test
        ``metal1_tracks_are_held_to_m1_e_at_both_rails``).
    * - DR-9
      - medium

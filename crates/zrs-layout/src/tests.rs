@@ -578,3 +578,250 @@ fn odd_lengths_stay_on_the_grid() {
     let off = off_grid(&cell);
     assert!(off.is_empty(), "off the grid:\n{}", off.join("\n"));
 }
+
+// Router clearance
+
+/// Spacing rules of one routing metal from the kit's deck, in nm.
+struct Spacing {
+    layer: &'static str,
+    rule: &'static str,
+    space: Nm,
+    wide_rule: &'static str,
+    wide_space: Nm,
+    wide_width: Nm,
+    run: Nm,
+}
+
+fn spacings(kit: &Kit) -> Vec<Spacing> {
+    let read = |layer: &'static str, prefix: &'static str| {
+        let rule = |suffix: &str| kit.rules.nm(&format!("{}_{}", prefix, suffix)).unwrap();
+        Spacing {
+            layer,
+            rule: if prefix == "M1" { "M1.b" } else { "Mn.b" },
+            space: rule("b"),
+            wide_rule: if prefix == "M1" { "M1.e" } else { "Mn.e" },
+            wide_space: rule("e"),
+            wide_width: rule("e_w"),
+            run: rule("e_cr"),
+        }
+    };
+    vec![read("Metal1.drawing", "M1"), read("Metal2.drawing", "Mn"), read("Metal3.drawing", "Mn")]
+}
+
+/// Gaps between two rectangles along x and y; both are zero when they touch or overlap.
+fn separation(a: &Rect, b: &Rect) -> (Nm, Nm) {
+    let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0);
+    let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0);
+    (dx, dy)
+}
+
+fn distance(a: &Rect, b: &Rect) -> f64 {
+    let (dx, dy) = separation(a, b);
+    ((dx * dx + dy * dy) as f64).sqrt()
+}
+
+fn touches(a: &Rect, b: &Rect) -> bool {
+    separation(a, b) == (0, 0)
+}
+
+/// The rule two shapes of different nets break, if any. The basic space is measured
+/// corner to corner; the wide space applies where a shape wider than the wide width
+/// faces the other over a run longer than the rule's run length.
+fn spacing_error(rules: &Spacing, a: &Rect, b: &Rect) -> Option<String> {
+    let (dx, dy) = separation(a, b);
+    if dx == 0 && dy == 0 {
+        return Some("touches".into());
+    }
+    if dx * dx + dy * dy < rules.space * rules.space {
+        return Some(format!("{} um apart, under {} {} um", um(distance(a, b).round() as Nm), rules.rule, um(rules.space)));
+    }
+    let wide = [a, b].iter().any(|r| r.width().min(r.height()) > rules.wide_width);
+    let run_x = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let run_y = a.y1.min(b.y1) - a.y0.max(b.y0);
+    let facing = (run_x > rules.run && dy < rules.wide_space) || (run_y > rules.run && dx < rules.wide_space);
+    if wide && facing {
+        return Some(format!("{} um apart beside wide metal, under {} {} um", um(dx.max(dy)), rules.wide_rule, um(rules.wide_space)));
+    }
+    None
+}
+
+fn net_name(shape: &Shape) -> &str {
+    shape.net.as_deref().unwrap_or("(none)")
+}
+
+/// Every pair of shapes of different nets on the given metals that breaks a spacing rule.
+fn spacing_violations(cell: &Cell, rules: &[Spacing]) -> Vec<String> {
+    let mut found = Vec::new();
+    let mut pairs = 0;
+    for rules in rules {
+        let shapes: Vec<&Shape> = cell.on(rules.layer).collect();
+        for (k, a) in shapes.iter().enumerate() {
+            for b in &shapes[k + 1..] {
+                if a.net == b.net {
+                    continue;
+                }
+                pairs += 1;
+                if let Some(why) = spacing_error(rules, &a.rect, &b.rect) {
+                    found.push(format!("{} {} {:?} and {} {:?}: {}", rules.layer, net_name(a), a.rect, net_name(b), b.rect, why));
+                }
+            }
+        }
+    }
+    println!("  {} pairs of different nets checked", pairs);
+    found
+}
+
+/// The grid node a shape is centred on.
+fn node_of(rect: &Rect, kit: &Kit) -> (i32, i32) {
+    let (x_pitch, y_pitch) = (kit.tech.pitch("Metal2").unwrap(), kit.tech.pitch("Metal1").unwrap());
+    let (x, y) = ((rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2);
+    assert!(x % x_pitch == 0 && y % y_pitch == 0, "{:?} is not centred on a grid node", rect);
+    ((x / x_pitch) as i32, (y / y_pitch) as i32)
+}
+
+/// Whether a net's metal and cuts form one piece, joined where shapes touch on one
+/// layer and where a cut touches the metals above and below it.
+fn is_one_piece(cell: &Cell, net: &str) -> bool {
+    let layers = ["Metal1.drawing", "Via1.drawing", "Metal2.drawing", "Via2.drawing", "Metal3.drawing"];
+    let shapes: Vec<(usize, Rect)> = cell
+        .shapes
+        .iter()
+        .filter(|s| s.net.as_deref() == Some(net))
+        .filter_map(|s| layers.iter().position(|l| *l == s.layer).map(|level| (level, s.rect)))
+        .collect();
+    let mut group: Vec<usize> = (0..shapes.len()).collect();
+    fn root(group: &mut [usize], k: usize) -> usize {
+        let mut k = k;
+        while group[k] != k {
+            group[k] = group[group[k]];
+            k = group[k];
+        }
+        k
+    }
+    for a in 0..shapes.len() {
+        for b in a + 1..shapes.len() {
+            let ((level_a, rect_a), (level_b, rect_b)) = (shapes[a], shapes[b]);
+            if level_a.abs_diff(level_b) <= 1 && touches(&rect_a, &rect_b) {
+                let (root_a, root_b) = (root(&mut group, a), root(&mut group, b));
+                group[root_a] = root_b;
+            }
+        }
+    }
+    let roots: std::collections::BTreeSet<usize> = (0..shapes.len()).map(|k| root(&mut group, k)).collect();
+    !shapes.is_empty() && roots.len() == 1
+}
+
+#[test]
+fn router_clearance_holds_beside_a_foreign_via_pad() {
+    let kit = kit();
+    let stick = Stick::load(&project_root().join("tests/cases/router/via_pad.stk")).expect("via_pad parses");
+    let cell = build(&stick, &template(), &kit).unwrap_or_else(|e| panic!("via_pad does not build: {}", e));
+    println!("  via_pad: {:?}", cell.routing);
+
+    // Find B's via and the crossings next to it
+    let foreign: Vec<(i32, i32)> =
+        cell.on("Via1.drawing").filter(|s| s.net.as_deref() == Some("B")).map(|s| node_of(&s.rect, &kit)).collect();
+    assert_eq!(foreign.len(), 1, "net B has one Via1");
+    let (x, y) = foreign[0];
+    let beside = [(x, y - 1), (x, y + 1), (x - 1, y), (x + 1, y)];
+    println!("  B's Via1 at {},{}", x, y);
+
+    // Keep every via of A off those crossings
+    let vias: Vec<(&str, (i32, i32))> = cell
+        .shapes
+        .iter()
+        .filter(|s| (s.layer == "Via1.drawing" || s.layer == "Via2.drawing") && s.net.as_deref() == Some("A"))
+        .map(|s| (s.layer, node_of(&s.rect, &kit)))
+        .collect();
+    for (layer, (vx, vy)) in &vias {
+        println!("  A: {} at {},{}", layer, vx, vy);
+    }
+    assert!(!vias.is_empty(), "net A joins Metal2 to Metal1 without a via");
+    for (layer, at) in &vias {
+        assert!(!beside.contains(at), "A's {} at {},{} is one crossing from B's Via1 at {},{}", layer, at.0, at.1, x, y);
+    }
+
+    // Check the spacing of every pair of nets on Metal1 and Metal2
+    let rules = spacings(&kit);
+    let violations = spacing_violations(&cell, &rules[..2]);
+    for violation in &violations {
+        println!("  {}", violation);
+    }
+    assert!(violations.is_empty(), "{} spacing errors", violations.len());
+
+    // Check that A's route joins its stub and its pin
+    let routed = cell.routing.as_ref().expect("routing report");
+    assert!(routed.nets >= 1 && routed.vias >= 1, "{:?}", routed);
+    assert!(is_one_piece(&cell, "A"), "net A is not one piece");
+    println!("  net A is one piece with {} vias", vias.len());
+}
+
+/// A shape as a via pad on its grid node, or as a rectangle in um.
+fn place(shape: &Shape, kit: &Kit) -> String {
+    let layer = shape.layer.trim_end_matches(".drawing");
+    let r = shape.rect;
+    let (x_pitch, y_pitch) = (kit.tech.pitch("Metal2").unwrap(), kit.tech.pitch("Metal1").unwrap());
+    let (x, y) = ((r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2);
+    let pad = kit.rules.nm("V1_a").unwrap() + 2 * kit.rules.nm("V1_c1").unwrap();
+    if r.width() == pad && r.height() == pad && x % x_pitch == 0 && y % y_pitch == 0 {
+        format!("{} pad at {},{}", layer, x / x_pitch, y / y_pitch)
+    } else {
+        format!("{} x {} to {}, y {} to {} um", layer, um(r.x0), um(r.x1), um(r.y0), um(r.y1))
+    }
+}
+
+#[test]
+fn a_library_cell_routes_at_exactly_the_clearance() {
+    let kit = kit();
+    let cell = buffer();
+    let rules = spacings(&kit);
+    let (x_pitch, y_pitch) = (kit.tech.pitch("Metal2").unwrap(), kit.tech.pitch("Metal1").unwrap());
+
+    // Check the spacing of every pair of nets on the three metals
+    let violations = spacing_violations(&cell, &rules);
+    for violation in &violations {
+        println!("  {}", violation);
+    }
+    assert!(violations.is_empty(), "{} spacing errors in scl_buf_x1", violations.len());
+
+    // Take the shapes drawn after the last pin, which the router placed
+    let last_pin = cell.shapes.iter().rposition(|s| s.layer.ends_with(".pin")).expect("scl_buf_x1 has pins");
+    let routed: Vec<&Shape> = cell.shapes[last_pin + 1..].iter().filter(|s| rules.iter().any(|r| r.layer == s.layer)).collect();
+    println!("  {} routed metal shapes", routed.len());
+
+    // Move each routed shape one grid step, and keep the moves that come closer to
+    // another net's shape and break its spacing without touching any shape of another net
+    let mut found = Vec::new();
+    for shape in &routed {
+        let layer_rules = rules.iter().find(|r| r.layer == shape.layer).unwrap();
+        let others: Vec<&Shape> = cell.on(shape.layer).filter(|o| o.net != shape.net).collect();
+        for (dx, dy, direction) in [(x_pitch, 0, "right"), (-x_pitch, 0, "left"), (0, y_pitch, "up"), (0, -y_pitch, "down")] {
+            let r = shape.rect;
+            let moved = Rect::new(r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy);
+            if others.iter().any(|o| touches(&moved, &o.rect)) {
+                continue;
+            }
+            let nearest = others
+                .iter()
+                .filter(|o| distance(&moved, &o.rect) < distance(&r, &o.rect))
+                .filter_map(|o| spacing_error(layer_rules, &moved, &o.rect).map(|why| (distance(&moved, &o.rect), o, why)))
+                .min_by(|a, b| a.0.total_cmp(&b.0));
+            if let Some((_, other, why)) = nearest {
+                found.push(format!(
+                    "{} {} one step {}: {}, from {} {}",
+                    net_name(shape),
+                    place(shape, &kit),
+                    direction,
+                    why,
+                    net_name(other),
+                    place(other, &kit)
+                ));
+            }
+        }
+    }
+    println!("  {} routed shapes and steps at exactly the clearance:", found.len());
+    for line in &found {
+        println!("    {}", line);
+    }
+    assert!(!found.is_empty(), "no routed shape of scl_buf_x1 sits at exactly the clearance");
+}

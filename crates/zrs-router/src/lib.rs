@@ -150,7 +150,7 @@ impl fmt::Display for RouteError {
                 write!(f, "net {} cannot be routed (after {} rip-ups)", net, rip_ups)
             }
             RouteError::Budget { net, expansions } => {
-                write!(f, "net {} stopped at the limit of {} node expansions", net, expansions)
+                write!(f, "net {} stopped after {} node expansions, past the limit", net, expansions)
             }
             RouteError::Terminal { net, node } => {
                 write!(f, "net {} has a terminal off the grid at {}", net, node)
@@ -286,9 +286,11 @@ pub fn route(grid: &Grid, obstacles: &[Obstacle], nets: &[Net]) -> Result<Soluti
     }
 }
 
-/// Search state: a node, and whether it was reached by a via onto Metal2, where a
-/// second via at once would leave a Metal2 pad under the minimum area.
-type State = (Node, bool);
+/// Search state: a node and the position along its track of the via by which the
+/// path came onto that track. A via at that same position would leave a lone pad
+/// under the minimum area (or stack Via1 and Via2), so it is refused however the
+/// path got back there.
+type State = (Node, Option<i32>);
 
 fn route_net(
     grid: &Grid,
@@ -371,7 +373,7 @@ fn search(
     let mut queue = BinaryHeap::new();
     let mut order: u64 = 0;
     for node in tree {
-        let state = (*node, false);
+        let state = (*node, None);
         best.insert(state, 0);
         queue.push(Reverse((heuristic(*node), order, state)));
         order += 1;
@@ -413,7 +415,7 @@ fn neighbours(
     grid: &Grid,
     blockage: &Blockage,
     net: &str,
-    (node, by_via): State,
+    (node, entry): State,
     targets: &BTreeMap<Node, usize>,
 ) -> Vec<(State, Nm)> {
     let mut found = Vec::new();
@@ -429,7 +431,7 @@ fn neighbours(
         let endpoint_free = blockage.wire_free(next) || targets.contains_key(&next);
         if endpoint_free && blockage.step_free(node, next) {
             let cost = if rules.along_x { grid.pitch_x } else { grid.pitch_y };
-            found.push(((next, false), cost));
+            found.push(((next, entry), cost));
         }
     }
 
@@ -442,12 +444,16 @@ fn neighbours(
         if !grid.in_domain(next, net) || !grid.in_domain(node, net) {
             continue;
         }
-        if node.layer == 1 && by_via {
+        let along = |n: Node| if grid.layers[n.layer].along_x { n.x } else { n.y };
+        if entry == Some(along(node)) {
             continue;
         }
         if blockage.pad_free(node) && blockage.pad_free(next) {
-            found.push(((next, other == 1), grid.via_cost));
+            found.push(((next, Some(along(next))), grid.via_cost));
         }
     }
     found
 }
+
+#[cfg(test)]
+mod tests;
