@@ -697,7 +697,7 @@ impl<'a> Drawer<'a> {
                     _ => return None,
                 };
                 let r = shape.rect;
-                Some(zrs_router::Obstacle { layer, rect: zrs_router::Rect::new(r.x0, r.y0, r.x1, r.y1), net: shape.net.clone() })
+                Some(zrs_router::Obstacle { layer, rect: r, net: shape.net.clone() })
             })
             .collect();
 

@@ -3,6 +3,7 @@
 use std::collections::BTreeMap;
 use std::fmt;
 
+pub use zrs_rules::Rect;
 use zrs_rules::{Kit, Nm, RuleError};
 use zrs_stick::{Cut, Device, Direction, GateSide, Layer, Row, Stick};
 use zrs_template::Template;
@@ -13,40 +14,6 @@ mod lef;
 
 pub use gds::write_gds;
 pub use lef::{cell_lef, site_lef};
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
-pub struct Rect {
-    pub x0: Nm,
-    pub y0: Nm,
-    pub x1: Nm,
-    pub y1: Nm,
-}
-
-impl Rect {
-    pub fn new(x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
-    }
-
-    pub fn centred(x: Nm, y: Nm, half_width: Nm, half_height: Nm) -> Rect {
-        Rect::new(x - half_width, y - half_height, x + half_width, y + half_height)
-    }
-
-    pub fn grow(&self, by: Nm) -> Rect {
-        Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
-    }
-
-    pub fn width(&self) -> Nm {
-        self.x1 - self.x0
-    }
-
-    pub fn height(&self) -> Nm {
-        self.y1 - self.y0
-    }
-
-    pub fn contains(&self, other: &Rect) -> bool {
-        self.x0 <= other.x0 && self.y0 <= other.y0 && self.x1 >= other.x1 && self.y1 >= other.y1
-    }
-}
 
 /// A drawn shape. `net` is set on conducting shapes whose net the source names.
 #[derive(Debug, Clone, PartialEq)]

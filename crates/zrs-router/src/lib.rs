@@ -12,21 +12,7 @@ mod blocking;
 
 pub use blocking::{blocked_range, Blockage};
 
-pub type Nm = i64;
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
-pub struct Rect {
-    pub x0: Nm,
-    pub y0: Nm,
-    pub x1: Nm,
-    pub y1: Nm,
-}
-
-impl Rect {
-    pub fn new(x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
-    }
-}
+pub use zrs_rules::{Nm, Rect};
 
 /// Routing layers, from the bottom.
 pub const LAYERS: usize = 3;
