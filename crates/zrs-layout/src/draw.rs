@@ -1,7 +1,7 @@
 //! Shape drawing
 
 use zrs_rules::{um_to_nm, Kit, Nm};
-use zrs_stick::{Device, Direction, GateSide, Layer, Row, Stick};
+use zrs_stick::{Device, Direction, GateSide, Layer, Resistor, Row, Stick};
 use zrs_template::Template;
 
 use crate::{cut_layers, layer_name, Cell, Label, LayoutError, PinShape, PinUse, Rect, RowGeometry, RoutingReport, Shape, Terminal};
@@ -27,6 +27,13 @@ struct Sizes {
     wire: [Nm; 3],
     m1_space: Nm,
     mn_space: Nm,
+    rppd_width: Nm,
+    rppd_length: Nm,
+    rppd_psd: Nm,
+    rppd_salblock_to_contact: Nm,
+    rppd_extblock: Nm,
+    salblock_over_poly: Nm,
+    extblock_to_psd: Nm,
 }
 
 impl Sizes {
@@ -55,6 +62,13 @@ impl Sizes {
             wire: [tech.width("Metal1")?, tech.width("Metal2")?, tech.width("Metal3")?],
             m1_space: rules.nm("M1_b")?,
             mn_space: rules.nm("Mn_b")?,
+            rppd_width: rules.nm("Rppd_a")?,
+            rppd_length: rules.nm("Rppd_e")?,
+            rppd_psd: rules.nm("Rppd_b")?,
+            rppd_salblock_to_contact: rules.nm("Rppd_c")?,
+            rppd_extblock: rules.nm("Rppd_d")?,
+            salblock_over_poly: rules.nm("Sal_c")?,
+            extblock_to_psd: rules.nm("EXTB_c")?,
         })
     }
 
@@ -170,7 +184,6 @@ pub(crate) struct Drawer<'a> {
     template: &'a Template,
     sizes: Sizes,
     kit_rules: zrs_rules::Rules,
-    pads: Vec<(Layer, String, Rect)>,
     cell: Cell,
 }
 
@@ -187,7 +200,7 @@ impl<'a> Drawer<'a> {
             terminals: Vec::new(),
             routing: None,
         };
-        Ok(Drawer { stick, template, sizes, kit_rules: kit.rules.clone(), pads: Vec::new(), cell })
+        Ok(Drawer { stick, template, sizes, kit_rules: kit.rules.clone(), cell })
     }
 
     fn add(&mut self, layer: &'static str, rect: Rect, net: Option<&str>) {
@@ -207,6 +220,9 @@ impl<'a> Drawer<'a> {
         for row in &rows {
             self.row(row)?;
         }
+        for resistor in self.stick.resistors.clone() {
+            self.resistor(&resistor)?;
+        }
         for wire in self.stick.wires.clone() {
             self.wire(wire.layer, &wire.net, &wire.points, wire.line)?;
         }
@@ -223,6 +239,7 @@ impl<'a> Drawer<'a> {
             self.pin(&pin)?;
         }
         self.route()?;
+        self.fill_notches();
         let boundary = Rect::new(0, 0, self.cell.width, self.cell.height);
         self.add("prBoundary.boundary", boundary, None);
         Ok(self.cell)
@@ -440,6 +457,72 @@ impl<'a> Drawer<'a> {
         Ok(())
     }
 
+    // Resistors
+
+    /// An rppd body along x between two contacted heads: SalBlock over the body ends
+    /// exactly Rppd.c from each contact, and pSD and EXTBlock enclose the poly.
+    fn resistor(&mut self, resistor: &Resistor) -> Result<(), LayoutError> {
+        let fail = |message: String| LayoutError::Source { line: resistor.line, message };
+        let sizes = &self.sizes;
+        let (width, length) = (resistor.width_nm, resistor.length_nm);
+        if width < sizes.rppd_width || length < sizes.rppd_length {
+            return Err(fail(format!(
+                "resistor '{}' must be at least {} nm wide and {} nm long",
+                resistor.name, sizes.rppd_width, sizes.rppd_length
+            )));
+        }
+
+        // Head contacts on grid points
+        let head = sizes.contact / 2 + sizes.rppd_salblock_to_contact;
+        let span = length + 2 * head;
+        if span % sizes.m2_pitch != 0 {
+            return Err(fail(format!(
+                "resistor '{}' length {} nm puts its second contact off the grid: use {} k - {} nm",
+                resistor.name, length, sizes.m2_pitch, 2 * head
+            )));
+        }
+        let left = resistor.column as Nm * sizes.m2_pitch;
+        let right = left + span;
+        let y = resistor.track as Nm * sizes.m1_pitch;
+
+        // Keep the implant block clear of the ring's pSD
+        let side = um_to_nm(self.template.ring.side);
+        let [_, ptap_high] = self.template.stack.ptap_bottom.map(um_to_nm);
+        let [top_low, _] = self.template.stack.ptap_top.map(um_to_nm);
+        let head_half = sizes.contact / 2 + sizes.poly_over_contact;
+        let outer = Rect::new(left - head_half, y - width / 2, right + head_half, y + width / 2).grow(sizes.rppd_psd.max(sizes.rppd_extblock));
+        let keep = sizes.psd_tie + sizes.extblock_to_psd;
+        let room = Rect::new(side + keep, ptap_high + keep, self.cell.width - side - keep, top_low - keep);
+        if !room.contains(&outer) {
+            return Err(fail(format!(
+                "resistor '{}' reaches x {} to {} nm, y {} to {} nm, outside the NMOS room x {} to {} nm, y {} to {} nm",
+                resistor.name, outer.x0, outer.x1, outer.y0, outer.y1, room.x0, room.x1, room.y0, room.y1
+            )));
+        }
+
+        // Poly, body markers and implants
+        let poly = Rect::new(left - head_half, y - width / 2, right + head_half, y + width / 2);
+        let body = Rect::new(left + head, y - width / 2, right - head, y + width / 2);
+        let block = Rect::new(body.x0, body.y0 - sizes.salblock_over_poly, body.x1, body.y1 + sizes.salblock_over_poly);
+        self.add("GatPoly.drawing", poly, None);
+        self.add("PolyRes.drawing", body, None);
+        self.add("SalBlock.drawing", block, None);
+        self.add("pSD.drawing", poly.grow(self.sizes.rppd_psd), None);
+        self.add("EXTBlock.drawing", poly.grow(self.sizes.rppd_extblock), None);
+        self.add("EXTBlock.drawing", block, None);
+
+        // Contacted heads
+        let half = self.sizes.contact / 2;
+        let (pad_width, pad_height) = self.sizes.gate_pad();
+        for (x, net) in [(left, &resistor.nets[0]), (right, &resistor.nets[1])] {
+            self.add("Cont.drawing", Rect::centred(x, y, half, half), Some(net));
+            let pad = Rect::centred(x, y, pad_width / 2, pad_height / 2);
+            self.add("Metal1.drawing", pad, Some(net));
+            self.cell.terminals.push(Terminal { net: net.clone(), layer: Layer::Metal1, rect: pad });
+        }
+        Ok(())
+    }
+
     // Wires, vias and pins
 
     /// A grid point must keep its metal inside the slice and off the rails and the
@@ -496,33 +579,40 @@ impl<'a> Drawer<'a> {
         let pad = self.sizes.via_half();
         self.add(cut_layer, Rect::centred(x, y, half, half), Some(net));
         for layer in [below, above] {
-            let rect = Rect::centred(x, y, pad, pad);
-            self.fill_between_pads(layer, net, rect);
-            self.add(layer_name(layer, "drawing"), rect, Some(net));
-            self.pads.push((layer, net.to_string(), rect));
+            self.add(layer_name(layer, "drawing"), Rect::centred(x, y, pad, pad), Some(net));
         }
     }
 
-    /// Two pads of one net in line and closer than the layer's space would leave a
-    /// notch beside the narrower wire that joins them, so the gap is filled at pad width.
-    fn fill_between_pads(&mut self, layer: Layer, net: &str, rect: Rect) {
-        let space = match layer {
-            Layer::Metal1 => self.sizes.m1_space,
-            _ => self.sizes.mn_space,
-        };
+    /// Two shapes of one net that face each other closer than the layer's space
+    /// leave a notch beside whatever narrower wire joins them, so the gap between
+    /// them is filled across their common span.
+    fn fill_notches(&mut self) {
         let mut fills = Vec::new();
-        for (other_layer, other_net, other) in &self.pads {
-            if *other_layer != layer || other_net != net {
-                continue;
-            }
-            let in_column = other.x0 == rect.x0 && (other.y0 - rect.y1).max(rect.y0 - other.y1) < space;
-            let in_row = other.y0 == rect.y0 && (other.x0 - rect.x1).max(rect.x0 - other.x1) < space;
-            if in_column || in_row {
-                fills.push(Rect::new(other.x0.min(rect.x0), other.y0.min(rect.y0), other.x1.max(rect.x1), other.y1.max(rect.y1)));
+        for (layer, space) in [("Metal1.drawing", self.sizes.m1_space), ("Metal2.drawing", self.sizes.mn_space), ("Metal3.drawing", self.sizes.mn_space)] {
+            let shapes: Vec<&Shape> = self.cell.shapes.iter().filter(|s| s.layer == layer && s.net.is_some()).collect();
+            for (i, a) in shapes.iter().enumerate() {
+                for b in &shapes[i + 1..] {
+                    if a.net != b.net {
+                        continue;
+                    }
+                    let (p, q) = (a.rect, b.rect);
+                    let x_gap = (q.x0 - p.x1).max(p.x0 - q.x1);
+                    let y_gap = (q.y0 - p.y1).max(p.y0 - q.y1);
+                    let fill = if x_gap < 0 && y_gap > 0 && y_gap < space {
+                        Some(Rect::new(p.x0.max(q.x0), p.y1.min(q.y1), p.x1.min(q.x1), p.y0.max(q.y0)))
+                    } else if y_gap < 0 && x_gap > 0 && x_gap < space {
+                        Some(Rect::new(p.x1.min(q.x1), p.y0.max(q.y0), p.x0.max(q.x0), p.y1.min(q.y1)))
+                    } else {
+                        None
+                    };
+                    if let Some(rect) = fill {
+                        fills.push((layer, rect, a.net.clone()));
+                    }
+                }
             }
         }
-        for fill in fills {
-            self.add(layer_name(layer, "drawing"), fill, Some(net));
+        for (layer, rect, net) in fills {
+            self.add(layer, rect, net.as_deref());
         }
     }
 

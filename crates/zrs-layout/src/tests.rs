@@ -825,3 +825,39 @@ fn a_library_cell_routes_at_exactly_the_clearance() {
     }
     assert!(!found.is_empty(), "no routed shape of scl_buf_x1 sits at exactly the clearance");
 }
+
+// Resistors
+
+#[test]
+fn a_resistor_draws_its_body_and_heads() {
+    let cell = build_probe("res r1 rppd w=0.50 l=2.80 col=3 track=3 : A B\n").expect("resistor builds");
+    let body: Vec<Rect> = cell.on("PolyRes.drawing").map(|s| s.rect).collect();
+    assert_eq!(body, vec![Rect::new(1440 + 280, 1260 - 250, 1440 + 280 + 2800, 1260 + 250)]);
+    let block: Vec<Rect> = cell.on("SalBlock.drawing").map(|s| s.rect).collect();
+    assert_eq!(block, vec![Rect::new(1720, 810, 4520, 1710)]);
+    let contacts: Vec<Rect> = cell.on("Cont.drawing").filter(|s| s.net.as_deref() == Some("A") || s.net.as_deref() == Some("B")).map(|s| s.rect).collect();
+    assert_eq!(contacts.len(), 2);
+    for contact in &contacts {
+        let gap = (contact.x0 - body[0].x1).max(body[0].x0 - contact.x1);
+        println!("  contact {:?} is {} nm from the body", contact, gap);
+        assert_eq!(gap, 200, "SalBlock to Cont must be exactly Rppd.c");
+    }
+}
+
+#[test]
+fn a_resistor_length_off_the_grid_fails() {
+    expect_builds("res r1 rppd w=0.50 l=2.80 col=3 track=3 : A B\n");
+    expect_source_error("res r1 rppd w=0.50 l=2.805 col=3 track=3 : A B\n", 3);
+    expect_source_error("res r1 rppd w=0.50 l=2.40 col=3 track=3 : A B\n", 3);
+    expect_source_error("res r1 rppd w=0.495 l=2.80 col=3 track=3 : A B\n", 3);
+}
+
+#[test]
+fn a_resistor_keeps_its_implant_block_off_the_rings() {
+    expect_builds("res r1 rppd w=0.50 l=2.80 col=3 track=3 : A B\n");
+    expect_builds("res r1 rppd w=0.50 l=2.80 col=3 track=5 : A B\n");
+    expect_source_error("res r1 rppd w=0.50 l=2.80 col=3 track=2 : A B\n", 3);
+    expect_source_error("res r1 rppd w=0.50 l=2.80 col=3 track=6 : A B\n", 3);
+    expect_source_error("res r1 rppd w=0.50 l=2.80 col=2 track=3 : A B\n", 3);
+    expect_source_error("res r1 rppd w=0.50 l=2.80 col=4 track=3 : A B\n", 3);
+}

@@ -9,6 +9,7 @@
 //! sites 12
 //! bias VBN
 //! row pair sg13_lv_nmos w=1.00 l=0.13 col=2 gate=above:6 : Y_N A TAIL A_N Y
+//! res top rppd w=0.50 l=9.52 col=3 track=3 : VDD VREF
 //! wire Metal1 TAIL 2,4 8,4
 //! via1 Y 10,4
 //! pin Y Metal2 10,4 10,9 output
@@ -125,6 +126,18 @@ impl Row {
     }
 }
 
+/// A straight rppd resistor along x, its head contacts on one Metal1 track.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Resistor {
+    pub name: String,
+    pub width_nm: i64,
+    pub length_nm: i64,
+    pub column: i32,
+    pub track: i32,
+    pub nets: [String; 2],
+    pub line: usize,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Wire {
     pub layer: Layer,
@@ -157,6 +170,7 @@ pub struct Stick {
     pub sites: i32,
     pub bias: Option<String>,
     pub rows: Vec<Row>,
+    pub resistors: Vec<Resistor>,
     pub wires: Vec<Wire>,
     pub vias: Vec<Via>,
     pub pins: Vec<Pin>,
@@ -216,6 +230,7 @@ impl Stick {
                     stick.bias = Some(words[1].to_string());
                 }
                 "row" => stick.rows.push(parse_row(&words, line, &fail)?),
+                "res" => stick.resistors.push(parse_resistor(&words, line, &fail)?),
                 "wire" => {
                     if words.len() < 5 {
                         return Err(fail("wire needs a layer, a net and at least two points".into()));
@@ -264,12 +279,14 @@ impl Stick {
         if sites_line.is_none() {
             return Err(StickError { file: file.into(), line: end, message: "no 'sites' statement".into() });
         }
-        for (i, row) in stick.rows.iter().enumerate() {
-            if stick.rows[..i].iter().any(|other| other.name == row.name) {
+        let mut names: Vec<(&str, usize)> = stick.rows.iter().map(|r| (r.name.as_str(), r.line)).collect();
+        names.extend(stick.resistors.iter().map(|r| (r.name.as_str(), r.line)));
+        for (i, (name, line)) in names.iter().enumerate() {
+            if names[..i].iter().any(|(other, _)| other == name) {
                 return Err(StickError {
                     file: file.into(),
-                    line: row.line,
-                    message: format!("row '{}' is named twice", row.name),
+                    line: *line,
+                    message: format!("device '{}' is named twice", name),
                 });
             }
         }
@@ -279,6 +296,7 @@ impl Stick {
     /// Every net the source names.
     pub fn nets(&self) -> Vec<String> {
         let mut nets: Vec<String> = self.rows.iter().flat_map(|r| r.nets.iter().cloned()).collect();
+        nets.extend(self.resistors.iter().flat_map(|r| r.nets.iter().cloned()));
         nets.extend(self.wires.iter().map(|w| w.net.clone()));
         nets.extend(self.vias.iter().map(|v| v.net.clone()));
         nets.extend(self.pins.iter().map(|p| p.net.clone()));
@@ -384,6 +402,49 @@ fn parse_row(
         gate_track,
         pitch,
         nets,
+        line,
+    })
+}
+
+fn parse_resistor(
+    words: &[&str],
+    line: usize,
+    fail: &dyn Fn(String) -> StickError,
+) -> Result<Resistor, StickError> {
+    let colon = words
+        .iter()
+        .position(|w| *w == ":")
+        .ok_or_else(|| fail("res needs ':' before its two nets".into()))?;
+    if colon < 3 {
+        return Err(fail("res needs a name and a device before ':'".into()));
+    }
+    if words[2] != "rppd" {
+        return Err(fail(format!("unknown resistor '{}' (rppd)", words[2])));
+    }
+    let nets = &words[colon + 1..];
+    if nets.len() != 2 {
+        return Err(fail(format!("a resistor has two nets, found {}", nets.len())));
+    }
+    let (mut width, mut length, mut column, mut track) = (None, None, None, None);
+    for word in &words[3..colon] {
+        let (key, value) =
+            word.split_once('=').ok_or_else(|| fail(format!("'{}' is not key=value", word)))?;
+        match key {
+            "w" => width = Some(parse_size(value, fail)?),
+            "l" => length = Some(parse_size(value, fail)?),
+            "col" => column = Some(parse_int(value, fail)?),
+            "track" => track = Some(parse_int(value, fail)?),
+            _ => return Err(fail(format!("unknown resistor key '{}'", key))),
+        }
+    }
+    let missing = |key: &str| fail(format!("resistor '{}' has no {}=", words[1], key));
+    Ok(Resistor {
+        name: words[1].to_string(),
+        width_nm: width.ok_or_else(|| missing("w"))?,
+        length_nm: length.ok_or_else(|| missing("l"))?,
+        column: column.ok_or_else(|| missing("col"))?,
+        track: track.ok_or_else(|| missing("track"))?,
+        nets: [nets[0].to_string(), nets[1].to_string()],
         line,
     })
 }

@@ -95,6 +95,26 @@ fn a_row_named_twice_fails() {
     let row = "row r sg13_lv_nmos w=1 l=0.13 col=2 gate=above:5 : a b c\n";
     let error = error_of(&format!("cell x\nsites 2\n{}{}", row, row));
     assert_eq!(error.line, 4);
+    let resistor = "res r rppd w=0.5 l=4.72 col=3 track=3 : a b\n";
+    let error = error_of(&format!("cell x\nsites 2\n{}{}", row, resistor));
+    assert_eq!(error.line, 4);
+}
+
+#[test]
+fn parses_a_resistor() {
+    let stick = Stick::parse("cell x\nsites 20\nres top rppd w=0.50 l=9.52 col=3 track=5 : VDD VREF\n", "r.stk").unwrap();
+    let resistor = &stick.resistors[0];
+    assert_eq!((resistor.width_nm, resistor.length_nm, resistor.column, resistor.track), (500, 9520, 3, 5));
+    assert_eq!(resistor.nets, ["VDD".to_string(), "VREF".to_string()]);
+    assert!(stick.nets().contains(&"VREF".to_string()));
+}
+
+#[test]
+fn a_garbled_resistor_fails() {
+    assert!(error_of("cell x\nsites 2\nres r rhigh w=0.5 l=4.72 col=3 track=3 : a b\n").message.contains("rhigh"));
+    assert!(error_of("cell x\nsites 2\nres r rppd w=0.5 l=4.72 col=3 track=3 : a b c\n").message.contains("two nets"));
+    assert!(error_of("cell x\nsites 2\nres r rppd w=0.5 col=3 track=3 : a b\n").message.contains("l="));
+    assert!(error_of("cell x\nsites 2\nres r rppd w=0.5 l=4.72 col=3 track=3 a b\n").message.contains("':'"));
 }
 
 #[test]

@@ -86,6 +86,7 @@ pin Y Metal2 6,4 6,13 output
 | `cell NAME`, `sites N` | cell name and width in sites |
 | `bias NET` | draws the Metal3 bias line and makes it the pin NET |
 | `row NAME DEVICE w= l= col= gate=above:Y` | one diffusion strip; its nets alternate diffusion, gate, diffusion; the first diffusion column is at x = col; gate contacts sit on Metal1 track Y above (or below) the strip |
+| `res NAME rppd w= l= col= track= : A B` | an rppd resistor along x in the NMOS region, its head contacts on Metal1 track `track` at x = col and at the column that the length reaches; l must be 0.48 k - 0.56 um so that the second contact lands on a track |
 | `pin NET LAYER x,y x,y DIRECTION` | a pin wire, its label and its LEF port |
 | `wire LAYER NET x,y x,y ...` | a wire drawn as written, which the router then treats as part of its net |
 | `via1 NET x,y`, `via2 NET x,y` | a via with its pads, drawn as written |
@@ -94,7 +95,7 @@ Diffusion columns sit on Metal2 tracks. The pitch between them is the least numb
 
 ## Router
 
-Each cell's nets are routed on the template grid by an A* search: Metal1 and Metal3 run along x, Metal2 along y, and Via1 and Via2 sit at the crossings. A net's terminals are its diffusion bars, gate contacts, pins, the rails for VSS and VDD, and the bias line for VBN. Every shape of another net blocks the grid points and steps that would bring a wire or a via pad closer to it than the layer's spacing rule (M1.b, Mn.b, or M1.e and Mn.e beside wide metal). The blocked ranges are counted in grid steps with signed arithmetic, and corners are measured as the kit's DRC deck measures them. Nets are routed shortest first. When a net fails, it moves to the front and all routes are torn up and tried again, up to `rip_up_limit` times in `template/slice.toml`, and the build then stops with that net's name. The search also stops at `expansion_limit` node expansions. Two pads of one net that stand closer than the spacing rule are joined at pad width, so no notch is left between them.
+Each cell's nets are routed on the template grid by an A* search: Metal1 and Metal3 run along x, Metal2 along y, and Via1 and Via2 sit at the crossings. A net's terminals are its diffusion bars, gate contacts, pins, the rails for VSS and VDD, and the bias line for VBN. Every shape of another net blocks the grid points and steps that would bring a wire or a via pad closer to it than the layer's spacing rule (M1.b, Mn.b, or M1.e and Mn.e beside wide metal). The blocked ranges are counted in grid steps with signed arithmetic, and corners are measured as the kit's DRC deck measures them. Nets are routed shortest first. When a net fails, it moves to the front and all routes are torn up and tried again, up to `rip_up_limit` times in `template/slice.toml`, and the build then stops with that net's name. The search also stops at `expansion_limit` node expansions. Two shapes of one net that face each other closer than the spacing rule are joined across their common span, so no notch is left between them.
 
 `slicegen cell ... --nets FILE` writes the intended connections of a cell, one terminal a line. `routecheck GDS NETS` reads the GDS through gds21, joins touching shapes on each layer and across Via1 and Via2, and reports every short and open. It shares no code with the router. `make routecheck` runs it on every cell, and `make bench-router` prints what the router did for every cell and fails a cell whose search expands more than 5,000 nodes.
 
