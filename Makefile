@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 
 export PDK_ROOT
 
-CELLS := scl_buf_x1
+CELLS := scl_buf_x1 scl_bias
 SITE := zrs_site
 SLICEGEN := target/release/slicegen
 ROUTECHECK := target/release/routecheck

@@ -17,10 +17,10 @@ document "Design review of the architecture", under the heading of each
 finding. The fixes are stated in full in the architecture plan
 ("zeroripple-slices architecture"), in the sections named in the table.
 
-Two findings are covered, in full or in part, by what exists now. The schematic
-sizing deck of scl_buf_x1 reproduces the slow-corner failure of DR-2, and the
-router's clearance tests, the template test and the router spacing fault cover
-DR-8. Every other covering bench, fault or
+Two findings are covered, in full or in part, by what exists now. scl_bias
+and its start-up bench answer DR-2, whose failing case the schematic sizing
+deck of scl_buf_x1 reproduces, and the router's clearance tests, the template
+test and the router spacing fault cover DR-8. Every other covering bench, fault or
 study stands as a row of the sign-off pending list until it is built, and the
 table gives that row's key. Specification rows that wait for their bench are
 listed as ``zrs:spec:ROW``.
@@ -58,15 +58,16 @@ listed as ``zrs:spec:ROW``.
        replica load equal to that of scl_buf_x1 drops 0.25 VDD, every tail and
        every I0 copies the replica tail, and a start-up branch lifts VBN out of
        the zero-current state. The IREF pin is removed (plan, section
-       "Source-coupled logic"). Until scl_bias is built, scl_buf_x1 runs from a
-       stated 20 uA reference (``plan:stand-in:scl_buf_x1_vbn``), which fails
-       the slow corner.
+       "Source-coupled logic"). scl_bias is built, and the sign-off simulates
+       scl_buf_x1 with VBN from it.
      - scl_swing on every SCL cell at tt and ss (``plan:bench:scl_swing``,
-       ``zrs:spec:scl_swing``), and bias_startup after supply ramps of 1 ns and
-       1 ms (``plan:bench:bias_startup``, ``zrs:spec:vbn_settle``). The sizing
-       deck (``make sizing``) reproduces the failing case on the drawn sizes:
-       with the stand-in 20 uA tail, scl_buf_x1 swings 0.300 V at tt and
-       0.646 V at ss, where its output low is 0.408 V.
+       ``zrs:spec:scl_swing``), and the bias_startup bench of the sign-off
+       after supply ramps of 1 ns and 1 ms at tt and ss, on extracted
+       netlists (rows vbn_settle and tail_settle, which pass). The sizing deck
+       (``make sizing``) reproduces the failing case on the drawn sizes: with a
+       stand-in 20 uA tail, scl_buf_x1 swings 0.300 V at tt and 0.646 V at ss,
+       where its output low is 0.408 V. With VBN from scl_bias the same deck
+       family gives 0.297 V at tt and 0.267 V at ss.
    * - DR-3
      - high
      - The tails of mv_ref3 had their drains at about 1.15 V while the summing

@@ -2,12 +2,13 @@
 # Router benchmark
 #
 # Routes every cell and prints its node expansions, wire length and vias. The gate is
-# a count: a cell whose search expands more nodes than the budget fails.
+# a count: a cell whose search expands more nodes than its budget in budget.txt fails,
+# and so does a cell with no budget. ROUTER_EXPANSION_BUDGET sets one budget for all.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 slicegen="${SLICEGEN:-$root/target/release/slicegen}"
 out="$root/build/bench-router"
-budget=${ROUTER_EXPANSION_BUDGET:-5000}
+budgets="$root/benches/router/budget.txt"
 mkdir -p "$out"
 
 status=0
@@ -39,7 +40,11 @@ for stick in "$@"; do
         'BEGIN { printf "%-16s %10d %12.2f %6d %8d\n", c, e, l / 1000, v, r }'
 
     # Gate on the count
-    if [ "$expansions" -gt "$budget" ]; then
+    budget=${ROUTER_EXPANSION_BUDGET:-$(awk -v c="$cell" '$1 == c { print $2 }' "$budgets")}
+    if ! [[ "$budget" =~ ^[0-9]+$ ]]; then
+        echo "$cell: no expansion budget in $budgets"
+        status=1
+    elif [ "$expansions" -gt "$budget" ]; then
         echo "$cell: $expansions node expansions, over the budget of $budget"
         status=1
     fi

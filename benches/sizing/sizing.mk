@@ -35,3 +35,48 @@ $(SIZING_RUNS): sizing-$(SIZING_CELL)-%:
 
 	@# print the figures and check them against one load alone
 	@$(ROOT)/benches/sizing/figures.sh $(SIZING_DIR)/$*/$(SIZING_CELL).log $*
+
+# scl_bias sizing runs
+BIAS_DIR := $(ROOT)/build/sizing/scl_bias
+BIAS_STARTUP_CORNERS := tt ss
+BIAS_RUNS := $(foreach corner,$(SIZING_CORNERS),sizing-scl_bias-op-$(corner) sizing-scl_bias-loop-$(corner)) \
+	$(addprefix sizing-scl_bias-startup-,$(BIAS_STARTUP_CORNERS))
+
+# deck of each kind of run
+bias_deck_op := scl_bias
+bias_deck_loop := scl_bias_loop
+bias_deck_startup := bias_startup
+
+.PHONY: sizing-bias-selftest $(BIAS_RUNS)
+
+sizing: $(BIAS_RUNS)
+
+# The figure check's own self-test runs with the scl_buf_x1 one.
+sizing-selftest: sizing-bias-selftest
+
+sizing-bias-selftest:
+	benches/sizing/bias_selftest.sh
+
+# One run of deck kind $(1) at corner $(2), in its own folder
+define bias_run
+sizing-scl_bias-$(1)-$(2):
+	$$(if $$(PDK_ROOT),,$$(error PDK_ROOT is not set))
+	@echo "sizing scl_bias $(1) at $(2)"
+
+	@# prepare the run folder
+	@mkdir -p $(BIAS_DIR)/$(1)/$(2)
+	@cp $$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BIAS_DIR)/$(1)/$(2)/.spiceinit
+	@echo 'set num_threads=1' >> $(BIAS_DIR)/$(1)/$(2)/.spiceinit
+	@printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_typ\n.temp %s\n.param vdd=%s\n' \
+		$(2) $(sizing_temp_$(2)) $(sizing_vdd_$(2)) > $(BIAS_DIR)/$(1)/$(2)/corner.inc
+
+	@# run the deck
+	@cd $(BIAS_DIR)/$(1)/$(2) && PDK=ihp-sg13g2 ngspice -b $(ROOT)/benches/sizing/$(bias_deck_$(1)).sp > $(bias_deck_$(1)).log 2>&1 \
+		|| { echo "ngspice failed for scl_bias $(1) at $(2), see $(BIAS_DIR)/$(1)/$(2)/$(bias_deck_$(1)).log"; exit 1; }
+
+	@# print the figures and check them
+	@$(ROOT)/benches/sizing/bias_figures.sh $(1) $(BIAS_DIR)/$(1)/$(2)/$(bias_deck_$(1)).log $(2)
+endef
+$(foreach corner,$(SIZING_CORNERS),$(eval $(call bias_run,op,$(corner))))
+$(foreach corner,$(SIZING_CORNERS),$(eval $(call bias_run,loop,$(corner))))
+$(foreach corner,$(BIAS_STARTUP_CORNERS),$(eval $(call bias_run,startup,$(corner))))

@@ -34,6 +34,8 @@ struct Sizes {
     rppd_extblock: Nm,
     salblock_over_poly: Nm,
     extblock_to_psd: Nm,
+    psd_space: Nm,
+    extblock_space: Nm,
 }
 
 impl Sizes {
@@ -69,6 +71,8 @@ impl Sizes {
             rppd_extblock: rules.nm("Rppd_d")?,
             salblock_over_poly: rules.nm("Sal_c")?,
             extblock_to_psd: rules.nm("EXTB_c")?,
+            psd_space: rules.nm("pSD_b")?,
+            extblock_space: rules.nm("EXTB_b")?,
         })
     }
 
@@ -165,6 +169,8 @@ fn geometry(row: &Row, _template: &Template, sizes: &Sizes) -> Result<RowGeometr
 #[derive(Clone, Copy)]
 enum PointKind {
     Metal1,
+    /// The Metal1 pad of a Via1, which may also sit on the track next to its own rail
+    Via1Pad,
     Metal2,
     Metal3,
 }
@@ -228,7 +234,7 @@ impl<'a> Drawer<'a> {
         }
         for via in self.stick.vias.clone() {
             let (below, above) = match via.cut {
-                zrs_stick::Cut::Via1 => (PointKind::Metal1, PointKind::Metal2),
+                zrs_stick::Cut::Via1 => (PointKind::Via1Pad, PointKind::Metal2),
                 zrs_stick::Cut::Via2 => (PointKind::Metal2, PointKind::Metal3),
             };
             self.check_point(below, &via.net, via.at, via.line)?;
@@ -541,12 +547,16 @@ impl<'a> Drawer<'a> {
         let [low3, high3] = self.template.grid.metal3_tracks;
         let bias_track = self.template.bias.track;
         let bias_net = self.stick.bias.as_deref().unwrap_or(self.template.bias.net.as_str());
+        let beside_rail = (y == 1 && net == "VSS") || (y == top - 1 && net == "VDD");
         match kind {
+            PointKind::Via1Pad if !beside_rail && (y < low1 || y > high1) => {
+                Err(fail(format!("a Via1 uses Metal1 tracks {} to {}, and the track next to a rail only for that rail's net", low1, high1)))
+            }
             PointKind::Metal1 if !rail && (y < low1 || y > high1) => {
                 Err(fail(format!("Metal1 uses tracks {} to {}, and the rails only for their own net", low1, high1)))
             }
-            PointKind::Metal2 if !rail && (y < 1 || y > top - 1) => {
-                Err(fail("Metal2 reaches a rail only for that rail's net".into()))
+            PointKind::Metal2 if y < 1 || y > top - 1 => {
+                Err(fail("Metal2 stays off the rails' rows, where it would meet the flipped row's Metal2".into()))
             }
             PointKind::Metal3 if y < low3 || y > high3 => {
                 Err(fail(format!("Metal3 uses tracks {} to {}", low3, high3)))
@@ -588,11 +598,19 @@ impl<'a> Drawer<'a> {
     /// them is filled across their common span.
     fn fill_notches(&mut self) {
         let mut fills = Vec::new();
-        for (layer, space) in [("Metal1.drawing", self.sizes.m1_space), ("Metal2.drawing", self.sizes.mn_space), ("Metal3.drawing", self.sizes.mn_space)] {
-            let shapes: Vec<&Shape> = self.cell.shapes.iter().filter(|s| s.layer == layer && s.net.is_some()).collect();
+        // Metal by net; implants carry no net and all join
+        let layers = [
+            ("Metal1.drawing", self.sizes.m1_space, true),
+            ("Metal2.drawing", self.sizes.mn_space, true),
+            ("Metal3.drawing", self.sizes.mn_space, true),
+            ("pSD.drawing", self.sizes.psd_space, false),
+            ("EXTBlock.drawing", self.sizes.extblock_space, false),
+        ];
+        for (layer, space, by_net) in layers {
+            let shapes: Vec<&Shape> = self.cell.shapes.iter().filter(|s| s.layer == layer && (s.net.is_some() || !by_net)).collect();
             for (i, a) in shapes.iter().enumerate() {
                 for b in &shapes[i + 1..] {
-                    if a.net != b.net {
+                    if by_net && a.net != b.net {
                         continue;
                     }
                     let (p, q) = (a.rect, b.rect);
@@ -686,12 +704,7 @@ impl<'a> Drawer<'a> {
                     (1, top - 1),
                     (self.template.grid.metal3_tracks[0], self.template.grid.metal3_tracks[1]),
                 ],
-                owned: vec![
-                    (0, 0, "VSS".into()),
-                    (0, top, "VDD".into()),
-                    (1, 0, "VSS".into()),
-                    (1, top, "VDD".into()),
-                ],
+                owned: vec![(0, 1, "VSS".into()), (0, top - 1, "VDD".into())],
                 reserved: vec![(2, self.template.bias.track, bias_net)],
             },
             via_cost: settings.via_cost_pitches * self.sizes.m1_pitch,
@@ -721,8 +734,19 @@ impl<'a> Drawer<'a> {
 
         // Terminals: device contacts, pins, rails, the bias line and explicit wiring
         let mut pieces: Vec<(String, Vec<zrs_router::Node>)> = Vec::new();
+        let top = self.template.site.metal1_pitches as i32;
         for terminal in self.cell.terminals.clone() {
-            let nodes = self.nodes_in(terminal.layer, &terminal.rect);
+            // A rail is reached by a via on the track next to it, whose pads overlap the
+            // rail and stay inside the slice, clear of the flipped row's pads
+            let rail_row = match (terminal.layer, terminal.rect.y0 <= 0 && terminal.rect.y1 >= 0, terminal.rect.y0 <= self.cell.height && terminal.rect.y1 >= self.cell.height) {
+                (Layer::Metal1, true, _) if terminal.rect.width() == self.cell.width => Some(1),
+                (Layer::Metal1, _, true) if terminal.rect.width() == self.cell.width => Some(top - 1),
+                _ => None,
+            };
+            let nodes = match rail_row {
+                Some(row) => (1..self.stick.sites).map(|x| zrs_router::Node::new(0, x, row)).collect(),
+                None => self.nodes_in(terminal.layer, &terminal.rect),
+            };
             if nodes.is_empty() {
                 return Err(LayoutError::Route(format!(
                     "a {} terminal of net {} at x {} to {} nm, y {} to {} nm covers no grid point",

@@ -518,16 +518,16 @@ fn points_at_the_slice_edge() {
     expect_source_error("wire Metal1 A 3,0 3,4\n", 3);
     expect_builds(&format!("wire Metal1 VDD 3,14 3,{}\n", top));
     expect_source_error(&format!("wire Metal1 VSS 3,14 3,{}\n", top), 3);
-    expect_builds(&format!("via1 VDD 3,{}\n", top));
-    expect_source_error(&format!("via1 A 3,{}\n", top), 3);
-    expect_source_error(&format!("via1 VDD 3,{}\n", top + 1), 3);
+    expect_builds(&format!("via1 VDD 3,{}\n", top - 1));
+    expect_source_error(&format!("via1 A 3,{}\n", top - 1), 3);
+    expect_source_error(&format!("via1 VDD 3,{}\n", top), 3);
 
-    // Metal2 from 1 to 17, and on a rail only for that rail's net
+    // Metal2 from 1 to 17 for every net, rails' nets too, to stay clear of the flipped row
     expect_builds("wire Metal2 A 3,1 3,17\n");
     expect_source_error("wire Metal2 A 3,0 3,6\n", 3);
     expect_source_error(&format!("wire Metal2 A 3,4 3,{}\n", top), 3);
-    expect_builds(&format!("wire Metal2 VDD 3,4 3,{}\n", top));
-    expect_source_error(&format!("wire Metal2 VDD 3,4 3,{}\n", top + 1), 3);
+    expect_builds(&format!("wire Metal2 VDD 3,4 3,{}\n", top - 1));
+    expect_source_error(&format!("wire Metal2 VDD 3,4 3,{}\n", top), 3);
     expect_builds("pin A Metal2 3,1 3,6 input\n");
     expect_source_error("pin A Metal2 3,0 3,6 input\n", 3);
 

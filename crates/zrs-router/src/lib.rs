@@ -52,7 +52,8 @@ pub struct LayerRules {
 #[derive(Debug, Clone)]
 pub struct Domain {
     pub rows: [(i32, i32); LAYERS],
-    /// (layer, row, net): a row that only that net may use, beyond the layer's rows.
+    /// (layer, row, net): a row beyond the layer's rows that only that net may use,
+    /// and only to drop a via (a rail's own row, where a wire would run beside the rail).
     pub owned: Vec<(usize, i32, String)>,
     /// (layer, row, net): a row inside the layer's rows kept for that net.
     pub reserved: Vec<(usize, i32, String)>,
@@ -161,6 +162,10 @@ impl Grid {
             return false;
         }
         !self.domain.reserved.iter().any(|(l, row, owner)| *l == node.layer && *row == node.y && owner != net)
+    }
+
+    fn via_only(&self, node: Node) -> bool {
+        self.domain.owned.iter().any(|(l, row, _)| *l == node.layer && *row == node.y)
     }
 
     fn point(&self, node: Node) -> (Nm, Nm) {
@@ -411,7 +416,7 @@ fn neighbours(
     let moves: [(i32, i32); 2] = if rules.along_x { [(-1, 0), (1, 0)] } else { [(0, -1), (0, 1)] };
     for (dx, dy) in moves {
         let next = Node::new(node.layer, node.x + dx, node.y + dy);
-        if !grid.in_domain(next, net) {
+        if !grid.in_domain(next, net) || grid.via_only(node) || grid.via_only(next) {
             continue;
         }
         let endpoint_free = blockage.wire_free(next) || targets.contains_key(&next);

@@ -41,13 +41,13 @@ The committed LEF files under `lef/` must equal the rebuilt ones, and the sign-o
 
 | Folder | Contents |
 |---|---|
-| `cells/CELL/` | stick source (`CELL.stk`), hand-written CDL schematic, Verilog model and the cell's page |
+| `cells/CELL/` | stick source (`CELL.stk`), hand-written CDL schematic and Verilog model |
 | `template/slice.toml` | the slice template, the only place its numbers are written |
 | `crates/` | `zrs-rules` (kit rules, tech LEF, layer map), `zrs-stick` (stick format), `zrs-template` (template and its rule check), `zrs-router` (grid router), `zrs-layout` (drawing, GDS and LEF), `slicegen` (the command), `routecheck` (short and open checker) |
 | `lef/` | committed cell and site LEF |
 | `benches/` | ngspice decks; `benches/sizing/` holds the schematic sizing decks |
 | `signoff/` | `zrs.toml`, the specification in `zrs.limits.toml`, and `pending` |
-| `doc/` | the design review table and cell documents |
+| `doc/` | the design review table, and a page for each cell in `doc/cells/` |
 | `tests/cases/` | test inputs written by the project |
 | `tests/faults/` | deliberate test bugs, applied by the sign-off to a copy of the project |
 
@@ -97,15 +97,16 @@ Diffusion columns sit on Metal2 tracks. The pitch between them is the least numb
 
 Each cell's nets are routed on the template grid by an A* search: Metal1 and Metal3 run along x, Metal2 along y, and Via1 and Via2 sit at the crossings. A net's terminals are its diffusion bars, gate contacts, pins, the rails for VSS and VDD, and the bias line for VBN. Every shape of another net blocks the grid points and steps that would bring a wire or a via pad closer to it than the layer's spacing rule (M1.b, Mn.b, or M1.e and Mn.e beside wide metal). The blocked ranges are counted in grid steps with signed arithmetic, and corners are measured as the kit's DRC deck measures them. Nets are routed shortest first. When a net fails, it moves to the front and all routes are torn up and tried again, up to `rip_up_limit` times in `template/slice.toml`, and the build then stops with that net's name. The search also stops at `expansion_limit` node expansions. Two shapes of one net that face each other closer than the spacing rule are joined across their common span, so no notch is left between them.
 
-`slicegen cell ... --nets FILE` writes the intended connections of a cell, one terminal a line. `routecheck GDS NETS` reads the GDS through gds21, joins touching shapes on each layer and across Via1 and Via2, and reports every short and open. It shares no code with the router. `make routecheck` runs it on every cell, and `make bench-router` prints what the router did for every cell and fails a cell whose search expands more than 5,000 nodes.
+`slicegen cell ... --nets FILE` writes the intended connections of a cell, one terminal a line. `routecheck GDS NETS` reads the GDS through gds21, joins touching shapes on each layer and across Via1 and Via2, and reports every short and open. It shares no code with the router. `make routecheck` runs it on every cell, and `make bench-router` prints what the router did for every cell and fails a cell whose search expands more nodes than its budget in `benches/router/budget.txt`.
 
 ## Cells
 
 | Cell | Kind | Function | State |
 |---|---|---|---|
 | scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn and routed; drc, lvs, pex, lef, original, abutment and logic pass |
+| scl_bias | row | replica-bias mirror reference that sets VBN | drawn and routed; drc, lvs, pex, lef, original and abutment pass, and its start-up bench holds at tt and ss |
 
-Every other cell, bench, view and fault of the plan is listed in `signoff/pending` until it is built. Until scl_bias exists, scl_buf_x1 takes its VBN from a stated stand-in in `signoff/zrs.toml`: an ideal 20 uA reference into a diode-connected copy of its tail. With that fixed tail the slow corner swings too far (see `cells/scl_buf_x1/README.md`), which is the failure that scl_bias is there to fix.
+Every other cell, bench, view and fault of the plan is listed in `signoff/pending` until it is built. In the sign-off, scl_buf_x1 takes VBN from scl_bias through a fixture, as it does in a row of SCL cells.
 
 ## Package notes
 

@@ -1,0 +1,64 @@
+# scl_buf_x1
+
+scl_buf_x1 is the source-coupled logic buffer (Y = A). An NMOS differential pair steers the tail current I_T, set by VBN, into one of two PMOS loads. The loads have their gates on VSS and act as resistors. The output on the side that carries no current sits at VDD, and the other output sits one load drop lower, so Y is above Y_N when A is above A_N. Logic 1 on Y means Y is above Y_N, and logic 1 on A means A is above A_N. The tail is sized for I_T = 20 uA at the typical corner, and the loads for a differential swing of 0.30 V at that current.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| A | input | true input |
+| A_N | input | complement input |
+| Y | output | true output |
+| Y_N | output | complement output |
+| VBN | input | tail bias, shared with the other SCL cells |
+| VDD | supply | 1.2 V |
+| VSS | supply | ground |
+
+## Function
+
+| A | A_N | Y | Y_N |
+|---|---|---|---|
+| 0 | 1 | 0 | 1 |
+| 1 | 0 | 1 | 0 |
+| 0 | 0 | x | x |
+| 1 | 1 | x | x |
+
+The Verilog model gives x on both outputs whenever A and A_N are not complementary, because the outputs then sit at equal levels and carry no logic value.
+
+## Devices
+
+Every device has one finger (ng=1, m=1). The NMOS bulks are on VSS and the PMOS bulks on VDD.
+
+| Name | Type | W (um) | L (um) | Role |
+|---|---|---|---|---|
+| MP0 | sg13_lv_pmos | 0.52 | 0.50 | load on Y |
+| MP1 | sg13_lv_pmos | 0.52 | 0.50 | load on Y_N |
+| MN0 | sg13_lv_nmos | 1.60 | 0.13 | pair device, gate A, drain Y_N |
+| MN1 | sg13_lv_nmos | 1.60 | 0.13 | pair device, gate A_N, drain Y |
+| MN2 | sg13_lv_nmos | 1.60 | 1.00 | tail, gate VBN, drain TAIL |
+
+The pair is as wide as the slice's NMOS region allows at the shortest length, so that it switches the tail fully for a small input swing. The tail has L = 1 um to limit the current error from channel-length modulation, since a tail and the diode that biases it sit at different drain voltages.
+
+## Measured figures
+
+You can reproduce these figures with `make sizing`. Its target, defined in benches/sizing/sizing.mk, runs the deck benches/sizing/scl_buf_x1.sp at each corner in build/sizing/scl_buf_x1/CORNER and prints the lines below from its log. They are schematic figures without parasitics.
+
+| Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit at tt and ss |
+|---|---|---|---|---|
+| Differential swing (V) | 0.300 | 0.646 | 0.207 | 0.25 to 0.36 |
+| Output high (V) | 1.199 | 1.054 | 1.320 | at least VDD - 0.05 |
+| Output low (V) | 0.900 | 0.408 | 1.113 | at most VDD - 0.20, at least 0.70 |
+| Tail current (uA) | 20.18 | 18.87 | 21.16 | 20 at tt |
+| One load alone at the output low (uA) | 20.12 | 17.43 | 21.14 | within 0.8 to 1.25 of the tail (check) |
+
+The deck applies A = VDD with A_N = VDD - 0.30 V and then the reverse, and it reports the worse of the two states (the smaller swing, the lower output high and the higher output low). The ff corner is reported but does not gate.
+
+The last row is the deck's own check. A single load, simulated alone with its drain held at the measured output low, must carry about the tail current, and the tail must lie within 16 to 24 uA of its 20 uA reference. benches/sizing/figures.sh fails the run otherwise, and also on a figure that is missing or not a number. At ss the load carries 8% less than the tail because the low output pushes the on pair device into triode and part of the tail flows in the off device.
+
+## Bias and the slow corner
+
+The deck drives VBN from a stand-in, an ideal 20 uA source from VDD into a diode-connected NMOS equal to MN2. With that fixed tail the cell misses its limits at ss. The swing is 0.646 V against a maximum of 0.36 V, and the output low of 0.408 V is under the 0.70 V minimum. At ff the swing falls to 0.207 V. These misses come from the spread of the load resistance. The swing divided by the tail current gives about 15 kOhm at tt, 34 kOhm at ss and 10 kOhm at ff. The ss value is 2.3 times the tt value, more than the ratio of 1.44 between the swing limits, so with a fixed tail the loads are left sized for tt. scl_bias fixes this. Its replica loop moves VBN until a load equal to MP0 drops 0.25 VDD, so I_T follows the load resistance, and doc/cells/scl_bias.md gives the swing of this cell on VBN from scl_bias at every corner.
+
+## Layout
+
+The cell is 13 sites (6.24 um) wide on the slice template. The pair and the tail sit on two NMOS diffusion rows and the two loads on one PMOS row. Y and Y_N are Metal2 pins over the pair's and the loads' drains, A and A_N are Metal2 pins over the pair's gate contacts, and VBN is the Metal3 bias line. The router joins every net. The sign-off run of `make test` passes drc, lvs, pex, lef, original, abutment and logic on it, the last with VBN from scl_bias.
