@@ -30,16 +30,8 @@ esac
 
 # Read every figure as a number
 declare -A value
-for figure in $figures; do
-    line=$(grep -E "^$figure = " "$log" | tail -n 1)
-    number=${line#"$figure = "}
-    if ! [[ "$number" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; then
-        echo "$corner: $figure is missing or not a number in $log"
-        exit 1
-    fi
-    value[$figure]=$number
-    echo "$corner $figure = $number"
-done
+source "$(dirname "$0")/read_figures.sh"
+read_figures "$log" "$corner" $figures || exit 1
 
 # Hand the figures to awk as name=value pairs
 pairs=()

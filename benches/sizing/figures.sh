@@ -13,16 +13,8 @@ corner=$2
 
 # Read every figure as a number
 declare -A value
-for figure in swing_v voh_v vol_v tail_ua load_ua; do
-    line=$(grep -E "^$figure = " "$log" | tail -n 1)
-    number=${line#"$figure = "}
-    if ! [[ "$number" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; then
-        echo "$corner: $figure is missing or not a number in $log"
-        exit 1
-    fi
-    value[$figure]=$number
-    echo "$corner $figure = $number"
-done
+source "$(dirname "$0")/read_figures.sh"
+read_figures "$log" "$corner" swing_v voh_v vol_v tail_ua load_ua || exit 1
 
 # Compare the load current with the tail and the tail with its reference
 awk -v corner="$corner" -v load="${value[load_ua]}" -v tail="${value[tail_ua]}" 'BEGIN {

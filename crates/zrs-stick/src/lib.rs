@@ -344,22 +344,31 @@ fn parse_size(word: &str, fail: &dyn Fn(String) -> StickError) -> Result<i64, St
     Ok(nm)
 }
 
+/// Split `STATEMENT NAME DEVICE key=value ... : NET ...` into its keys and its nets.
+fn device_parts<'a>(
+    words: &'a [&'a str],
+    fail: &dyn Fn(String) -> StickError,
+) -> Result<(&'a [&'a str], &'a [&'a str]), StickError> {
+    let colon = words
+        .iter()
+        .position(|w| *w == ":")
+        .ok_or_else(|| fail(format!("{} needs ':' before its nets", words[0])))?;
+    if colon < 3 {
+        return Err(fail(format!("{} needs a name and a device before ':'", words[0])));
+    }
+    Ok((&words[3..colon], &words[colon + 1..]))
+}
+
 fn parse_row(
     words: &[&str],
     line: usize,
     fail: &dyn Fn(String) -> StickError,
 ) -> Result<Row, StickError> {
-    let colon = words
-        .iter()
-        .position(|w| *w == ":")
-        .ok_or_else(|| fail("row needs ':' before its nets".into()))?;
-    if colon < 3 {
-        return Err(fail("row needs a name and a device before ':'".into()));
-    }
+    let (keys, nets) = device_parts(words, fail)?;
     let device = Device::parse(words[2]).ok_or_else(|| {
         fail(format!("unknown device '{}' (sg13_lv_nmos, sg13_lv_pmos)", words[2]))
     })?;
-    let nets: Vec<String> = words[colon + 1..].iter().map(|s| s.to_string()).collect();
+    let nets: Vec<String> = nets.iter().map(|s| s.to_string()).collect();
     if nets.len() < 3 || nets.len() % 2 == 0 {
         return Err(fail(format!(
             "a row lists diffusion, gate, diffusion ... nets: an odd count of at least 3, found {}",
@@ -368,7 +377,7 @@ fn parse_row(
     }
 
     let (mut width, mut length, mut column, mut gate, mut pitch) = (None, None, None, None, None);
-    for word in &words[3..colon] {
+    for word in keys {
         let (key, value) =
             word.split_once('=').ok_or_else(|| fail(format!("'{}' is not key=value", word)))?;
         match key {
@@ -411,22 +420,15 @@ fn parse_resistor(
     line: usize,
     fail: &dyn Fn(String) -> StickError,
 ) -> Result<Resistor, StickError> {
-    let colon = words
-        .iter()
-        .position(|w| *w == ":")
-        .ok_or_else(|| fail("res needs ':' before its two nets".into()))?;
-    if colon < 3 {
-        return Err(fail("res needs a name and a device before ':'".into()));
-    }
+    let (keys, nets) = device_parts(words, fail)?;
     if words[2] != "rppd" {
         return Err(fail(format!("unknown resistor '{}' (rppd)", words[2])));
     }
-    let nets = &words[colon + 1..];
     if nets.len() != 2 {
         return Err(fail(format!("a resistor has two nets, found {}", nets.len())));
     }
     let (mut width, mut length, mut column, mut track) = (None, None, None, None);
-    for word in &words[3..colon] {
+    for word in keys {
         let (key, value) =
             word.split_once('=').ok_or_else(|| fail(format!("'{}' is not key=value", word)))?;
         match key {

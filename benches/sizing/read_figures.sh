@@ -1,0 +1,19 @@
+# Sizing figure reader
+#
+# Sourced by the figure checks. read_figures LOG CORNER FIGURE... stores each figure
+# of the log in the array `value`, prints it, and returns 1 at the first figure that
+# is missing or not a number.
+read_figures() {
+    local log=$1 corner=$2 figure line number
+    shift 2
+    for figure in "$@"; do
+        line=$(grep -E "^$figure = " "$log" | tail -n 1)
+        number=${line#"$figure = "}
+        if ! [[ "$number" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; then
+            echo "$corner: $figure is missing or not a number in $log"
+            return 1
+        fi
+        value[$figure]=$number
+        echo "$corner $figure = $number"
+    done
+}
