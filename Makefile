@@ -14,11 +14,17 @@ SLICEGEN := target/release/slicegen
 ROUTECHECK := target/release/routecheck
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
+CORNERS := zrs_typ_1p20V_25C zrs_slow_1p08V_125C
+CHAR_SOURCES := char/zrs.toml $(wildcard char/zrs_char/*.py)
+
 GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+BUILT_LIB := $(CORNERS:%=build/lib/%.lib)
+BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 NETS := $(CELLS:%=build/nets/%.nets)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 
-.PHONY: all views unit routecheck bench-router signoff test update-views sizing sizing-selftest clean
+.PHONY: all views lib unit char-test routecheck bench-router signoff test update-views sizing sizing-selftest clean
 
 all: views
 
@@ -38,14 +44,28 @@ build/lef/$(SITE).lef: template/slice.toml $(SLICEGEN)
 
 views: $(GDS) $(BUILT_LEF) $(NETS)
 
-# Copy rebuilt abstracts over the committed ones after a deliberate change
-update-views: views
-	mkdir -p lef
+# Extraction and characterisation
+$(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) signoff/zrs.toml
+	$(SIGNOFF) extract signoff/zrs.toml $(CELLS)
+
+$(BUILT_LIB) $(BUILT_VERILOG) &: $(EXTRACTED) $(BUILT_LEF) $(CHAR_SOURCES) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+	PYTHONPATH=char python3 -m zrs_char --lib-dir build/lib --verilog-dir build/verilog
+
+lib: $(BUILT_LIB) $(BUILT_VERILOG)
+
+# Copy rebuilt views over the committed ones after a deliberate change
+update-views: views lib
+	mkdir -p lef lib verilog
 	cp $(BUILT_LEF) lef/
+	cp $(BUILT_LIB) lib/
+	cp $(BUILT_VERILOG) verilog/
 
 # Tests
-unit: sizing-selftest
+unit: sizing-selftest char-test
 	$(CARGO) test --locked --workspace
+
+char-test:
+	python3 char/run_tests.py
 
 sizing-selftest:
 	benches/sizing/selftest.sh
@@ -60,7 +80,7 @@ bench-router: $(SLICEGEN)
 	benches/router/bench.sh $(foreach cell,$(CELLS),cells/$(cell)/$(cell).stk)
 	benches/router/selftest.sh
 
-signoff: views
+signoff: views lib
 	$(SIGNOFF) run signoff/zrs.toml
 
 # Run each stage and report its wall time
@@ -72,6 +92,7 @@ test:
 	@$(call stage,sizing,$(MAKE) --no-print-directory sizing)
 	@$(call stage,views,$(MAKE) --no-print-directory views)
 	@$(call stage,routecheck,$(MAKE) --no-print-directory routecheck)
+	@$(call stage,characterise,$(MAKE) --no-print-directory lib)
 	@$(call stage,bench-router,$(MAKE) --no-print-directory bench-router)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 

@@ -360,7 +360,7 @@ impl<'a> Drawer<'a> {
             net: net.into(),
             layer: Layer::Metal3,
             rect,
-            direction: Direction::Input,
+            direction: self.stick.bias_direction.unwrap_or(Direction::Input),
             use_: PinUse::Bias,
         });
     }

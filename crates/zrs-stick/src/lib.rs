@@ -169,6 +169,8 @@ pub struct Stick {
     pub name: String,
     pub sites: i32,
     pub bias: Option<String>,
+    /// Input on a cell that takes the bias, output on the cell that makes it.
+    pub bias_direction: Option<Direction>,
     pub rows: Vec<Row>,
     pub resistors: Vec<Resistor>,
     pub wires: Vec<Wire>,
@@ -226,8 +228,15 @@ impl Stick {
                     sites_line = Some(line);
                 }
                 "bias" => {
-                    expect_count(&words, 2, &fail)?;
+                    if words.len() != 2 && words.len() != 3 {
+                        return Err(fail("'bias' takes a net and an optional direction".into()));
+                    }
                     stick.bias = Some(words[1].to_string());
+                    if let Some(word) = words.get(2) {
+                        let direction = Direction::parse(word)
+                            .ok_or_else(|| fail(format!("unknown bias direction '{}' (input, output)", word)))?;
+                        stick.bias_direction = Some(direction);
+                    }
                 }
                 "row" => stick.rows.push(parse_row(&words, line, &fail)?),
                 "res" => stick.resistors.push(parse_resistor(&words, line, &fail)?),

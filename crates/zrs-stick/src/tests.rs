@@ -122,3 +122,12 @@ fn a_missing_file_fails() {
     let error = Stick::load(Path::new("no/such/file.stk")).unwrap_err();
     assert!(error.to_string().contains("no/such/file.stk"));
 }
+
+#[test]
+fn a_bias_line_takes_a_direction() {
+    let stick = Stick::parse("cell x\nsites 2\nbias VBN output\n", "b.stk").unwrap();
+    assert_eq!(stick.bias_direction, Some(Direction::Output));
+    let stick = Stick::parse("cell x\nsites 2\nbias VBN\n", "b.stk").unwrap();
+    assert_eq!(stick.bias_direction, None);
+    assert!(error_of("cell x\nsites 2\nbias VBN sideways\n").message.contains("sideways"));
+}

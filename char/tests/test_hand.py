@@ -1,0 +1,60 @@
+"""Measurements against hand calculations"""
+
+import math
+import os
+import re
+import shutil
+import tempfile
+import unittest
+
+from zrs_char import run, waves
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+RC_DECK = """one RC driven by a fast edge
+vin in 0 pwl(0 0.9 1n 0.9 1.001n 1.2 1 1.2)
+r1 in out 15k
+c1 out 0 10f
+.control
+set wr_singlescale
+tran 0.5p 2n
+wrdata rc.txt v(in) v(out)
+quit
+.endc
+.end
+"""
+
+
+class SecondSimulation(unittest.TestCase):
+    def test_an_rc_in_ngspice_gives_ln2_and_ln4_rc(self):
+        if shutil.which("ngspice") is None:
+            self.fail("ngspice is not installed, so this check cannot run")
+        folder = tempfile.mkdtemp()
+        run.run_deck(folder, RC_DECK, os.environ.get("PDK_ROOT", "/opt/pdk"))
+        data = waves.read_table(os.path.join(folder, "rc.txt"), ["in", "out"])
+        rc = 15e3 * 10e-15
+        delay = waves.delay(data["time"], data["in"], data["out"], (0.9, 1.2))
+        slew = waves.transition(data["time"], data["out"])
+        print(f"  delay {delay * 1e12:.1f} ps against {math.log(2) * rc * 1e12:.1f}, "
+              f"transition {slew * 1e12:.1f} ps against {math.log(4) * rc * 1e12:.1f}")
+        self.assertAlmostEqual(delay, math.log(2) * rc, delta=0.03 * rc)
+        self.assertAlmostEqual(slew, math.log(4) * rc, delta=0.03 * rc)
+
+
+class Library(unittest.TestCase):
+    def test_the_buffer_transition_at_full_load_is_ln4_times_its_load_rc(self):
+        # The load resistance is the target swing over the target tail, 0.30 V / 20 uA.
+        # The bounds catch a factor of 2 on either side, not the cell's own capacitance.
+        path = os.path.join(ROOT, "lib", "zrs_typ_1p20V_25C.lib")
+        with open(path) as handle:
+            text = handle.read()
+        cell = text[text.index("cell (scl_buf_x1)"):]
+        arc = cell[cell.index('related_pin : "A"'):]
+        for kind in ("rise_transition", "fall_transition"):
+            block = arc[arc.index(kind):]
+            rows = re.findall(r'"([^"]+)"', block[:block.index(");")])
+            table = float(rows[0].split(",")[-1])
+            hand = math.log(4) * (0.30 / 20e-6) * 25e-15 * 1e9
+            print(f"  {kind} at 10 ps and 25 fF: {table:.3f} ns, hand {hand:.3f} ns")
+            self.assertGreater(table / hand, 0.7)
+            self.assertLess(table / hand, 1.4)

@@ -1,0 +1,107 @@
+"""Liberty writer."""
+
+import re
+
+from .config import level
+
+
+def lef_area(path):
+    """Cell area in um2 from the SIZE statement of its LEF."""
+    with open(path) as handle:
+        match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", handle.read())
+    if not match:
+        raise ValueError(f"{path}: no SIZE statement")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def numbers(values, scale=1.0):
+    return ", ".join(f"{v * scale:.6g}" for v in values)
+
+
+def table(name, template, rows):
+    lines = [f"        {name} ({template}) {{", "          values ( \\"]
+    lines += [f'            "{numbers(row)}"{"," if k < len(rows) - 1 else ""} \\' for k, row in enumerate(rows)]
+    lines += ["          );", "        }"]
+    return lines
+
+
+def write(config, corner, results, areas, generator):
+    """The whole Liberty text of one corner."""
+    library = config["library"]
+    vdd = corner["vdd"]
+    slews = library["slews_ns"]
+    loads = library["loads_pf"]
+    name = corner["library"]
+    out = [f"/* {generator} */", f"library ({name}) {{",
+           "  delay_model : table_lookup;", '  time_unit : "1ns";', '  voltage_unit : "1V";',
+           '  current_unit : "1uA";', '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
+           "  capacitive_load_unit (1, pf);", "  nom_process : 1;",
+           f"  nom_temperature : {corner['temp']};", f"  nom_voltage : {vdd};",
+           "  in_place_swap_mode : match_footprint;"]
+    for edge in ("rise", "fall"):
+        out += [f"  input_threshold_pct_{edge} : 50;", f"  output_threshold_pct_{edge} : 50;",
+                f"  slew_lower_threshold_pct_{edge} : 20;", f"  slew_upper_threshold_pct_{edge} : 80;"]
+    out += ["  slew_derate_from_library : 1;", f"  default_max_transition : {2 * slews[-1]:.6g};",
+            f"  operating_conditions ({corner['name']}) {{", "    process : 1;",
+            f"    temperature : {corner['temp']};", f"    voltage : {vdd};", "  }",
+            f"  default_operating_conditions : {corner['name']};",
+            f"  voltage_map (VDD, {vdd});", "  voltage_map (VSS, 0);"]
+
+    # SCL levels: each cell's outputs drive the next cell's inputs
+    scl = [c for c in config["cell"] if "output_levels" in c]
+    if scl:
+        low0, high1 = scl[0]["output_levels"]
+        floor = 0.70
+        out += ["  input_voltage (scl) {", f"    vil : {level(low0, vdd):.4g};", f"    vih : {level(high1, vdd):.4g};",
+                f"    vimin : {floor:.4g};", f"    vimax : {vdd:.4g};", "  }",
+                "  output_voltage (scl) {", f"    vol : {level(low0, vdd):.4g};", f"    voh : {level(high1, vdd):.4g};",
+                f"    vomin : {floor:.4g};", f"    vomax : {vdd:.4g};", "  }"]
+    out += ["  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{numbers(slews)}");', f'    index_2 ("{numbers(loads)}");', "  }"]
+
+    for cell in config["cell"]:
+        result = results.get(cell["name"], {"arcs": {}, "capacitance": {}})
+        out += [f"  cell ({cell['name']}) {{", f"    area : {areas[cell['name']]:.4f};",
+                "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+                "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+        for pin in cell.get("inputs", []):
+            value = result["capacitance"].get(pin["pin"])
+            if value is None:
+                raise ValueError(f"{cell['name']}: no capacitance measured for {pin['pin']}")
+            mean = sum(value) / len(value)
+            out += [f"    pin ({pin['pin']}) {{", "      direction : input;", "      input_voltage : scl;",
+                    f'      complementary_pin : "{pin["complement"]}";',
+                    f"      capacitance : {mean * 1e12:.6g};", "      related_power_pin : VDD;",
+                    "      related_ground_pin : VSS;", "    }"]
+        for pin in cell.get("bias", []):
+            out += [f"    pin ({pin}) {{", "      direction : input;", "      is_analog : true;",
+                    "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+        for pin in cell.get("bias_outputs", []):
+            out += [f"    pin ({pin}) {{", "      direction : output;", "      is_analog : true;",
+                    "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+        for output in cell.get("outputs", []):
+            out += [f"    pin ({output['pin']}) {{", "      direction : output;", "      output_voltage : scl;",
+                    f'      function : "{output["function"]}";', "      related_power_pin : VDD;",
+                    "      related_ground_pin : VSS;"]
+            for arc in [a for a in cell.get("arcs", []) if a["to"] == output["pin"]]:
+                tables = result["arcs"][(arc["from"], arc["to"])]
+                out += ["      timing () {", f'        related_pin : "{arc["from"]}";',
+                        f"        timing_sense : {arc['sense']}_unate;"]
+                for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    grid = tables[kind]
+                    rows = [[grid[key] * 1e9 for key in sorted_row(grid, ramp)] for ramp in ramps_of(grid)]
+                    out += table(kind, "delay_5x5", rows)
+                out += ["      }"]
+            out += ["    }"]
+        out += ["  }"]
+    out += ["}", ""]
+    return "\n".join(out)
+
+
+def ramps_of(grid):
+    return sorted({ramp for ramp, _ in grid}, key=float)
+
+
+def sorted_row(grid, ramp):
+    return sorted((key for key in grid if key[0] == ramp), key=lambda key: float(key[1]))

@@ -10,6 +10,7 @@ Every cell is drawn by the project's own generator on one slice template. Every 
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, logic, Liberty and the specification rows |
 | Rust (cargo) | the generator `slicegen` and its crates |
+| Python 3.11 | the characteriser in `char/`, which needs only the standard library |
 | ngspice 45 | sizing decks and benches |
 | KLayout, Magic, Netgen | called by `signoff` |
 | GNU make | the flow |
@@ -22,20 +23,21 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` me
 
 Run `make` to build every cell's GDS and LEF against the kit at `$PDK_ROOT`. The views go to `build/`, which is never committed.
 
-Run `make test` to run every test and the sign-off. It runs the Rust unit tests and the self-test of the sizing figure check, runs the sizing decks, rebuilds every view, checks every routed cell for shorts and opens, runs the router benchmark, and runs `signoff run signoff/zrs.toml` whole. Each stage prints its wall time. CI runs `.ci/run`, which installs what the tests use, calls `make test` and prints `signoff/pending`.
+Run `make test` to run every test and the sign-off. It runs the Rust unit tests, the characteriser's tests and the self-tests of the sizing figure checks, runs the sizing decks, rebuilds every view, checks every routed cell for shorts and opens, runs the router benchmark, extracts and characterises every cell, and runs `signoff run signoff/zrs.toml` whole. Each stage prints its wall time. CI runs `.ci/run`, which installs what the tests use, calls `make test` and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
 | `make` or `make views` | GDS and LEF of every cell, and the site LEF |
 | `make test` | unit tests, views and the whole sign-off |
-| `make unit` | Rust unit tests and the sizing self-test |
+| `make unit` | Rust unit tests, characteriser tests and the sizing self-tests |
+| `make lib` | extracted netlists (`signoff extract`), then Liberty for tt and ss and Verilog with specify delays |
 | `make routecheck` | every cell's GDS against its intended net list |
 | `make bench-router` | node expansions, wire length and vias of every cell, gated by a count of expansions |
 | `make signoff` | the sign-off alone |
-| `make update-views` | copies rebuilt LEF over the committed files in `lef/` after a deliberate change |
+| `make update-views` | copies rebuilt LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/` after a deliberate change |
 | `make sizing` | schematic sizing decks at tt, ss and ff, with their figure check |
 
-The committed LEF files under `lef/` must equal the rebuilt ones, and the sign-off's rebuilt check holds them to that. Every generated file names its generator in its first line.
+The committed LEF, Liberty and Verilog files under `lef/`, `lib/` and `verilog/` must equal the rebuilt ones, and the sign-off's rebuilt check holds them to that. Every generated file names its generator in its first line.
 
 ## Repository
 
@@ -45,6 +47,9 @@ The committed LEF files under `lef/` must equal the rebuilt ones, and the sign-o
 | `template/slice.toml` | the slice template, the only place its numbers are written |
 | `crates/` | `zrs-rules` (kit rules, tech LEF, layer map), `zrs-stick` (stick format), `zrs-template` (template and its rule check), `zrs-router` (grid router), `zrs-layout` (drawing, GDS and LEF), `slicegen` (the command), `routecheck` (short and open checker) |
 | `lef/` | committed cell and site LEF |
+| `lib/` | committed Liberty, `zrs_typ_1p20V_25C.lib` and `zrs_slow_1p08V_125C.lib` |
+| `verilog/` | committed Verilog models with specify delays from the typical Liberty file |
+| `char/` | the characteriser (`zrs_char`), its settings `char/zrs.toml` and its tests |
 | `benches/` | ngspice decks; `benches/sizing/` holds the schematic sizing decks |
 | `signoff/` | `zrs.toml`, the specification in `zrs.limits.toml`, and `pending` |
 | `doc/` | the design review table, and a page for each cell in `doc/cells/` |
@@ -99,12 +104,18 @@ Each cell's nets are routed on the template grid by an A* search: Metal1 and Met
 
 `slicegen cell ... --nets FILE` writes the intended connections of a cell, one terminal a line. `routecheck GDS NETS` reads the GDS through gds21, joins touching shapes on each layer and across Via1 and Via2, and reports every short and open. It shares no code with the router. `make routecheck` runs it on every cell, and `make bench-router` prints what the router did for every cell and fails a cell whose search expands more nodes than its budget in `benches/router/budget.txt`.
 
+## Characterisation
+
+`make lib` runs `signoff extract` on every cell and then the characteriser, `python3 -m zrs_char` with `char` on PYTHONPATH. The characteriser runs ngspice on the extracted netlists, the same netlists the sign-off simulates, at tt (mos_tt, 1.20 V, 25 C) and ss (mos_ss, 1.08 V, 125 C). Each arc's whole 5 x 5 table of input slew and output load runs in one ngspice process, with one thread and its own run folder under `build/char/`, and the arcs run on as many workers as the machine has cores. The characteriser prints its run count and mean run time.
+
+An SCL input switches together with its complement between VDD - 0.30 V and VDD, as a straight ramp whose 20 to 80 % time is the table's slew, and every output carries the table's load. Delays run from the input's 50 % point to the output's 50 % point, and transitions from 20 to 80 %, both measured on the output's own swing. SCL pins state their levels through the `scl` input and output voltage groups and their pairs through `complementary_pin`. VBN is an analog pin (`is_analog`). scl_bias has no arcs, and its start-up bench stands in for logic in the sign-off.
+
 ## Cells
 
 | Cell | Kind | Function | State |
 |---|---|---|---|
-| scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn and routed; drc, lvs, pex, lef, original, abutment and logic pass |
-| scl_bias | row | replica-bias mirror reference that sets VBN | drawn and routed; drc, lvs, pex, lef, original and abutment pass, and its start-up bench holds at tt and ss |
+| scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and its SCL rows pass at tt and ss |
+| scl_bias | row | replica-bias mirror reference that sets VBN | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment and liberty pass, and its start-up bench holds at tt and ss |
 
 Every other cell, bench, view and fault of the plan is listed in `signoff/pending` until it is built. In the sign-off, scl_buf_x1 takes VBN from scl_bias through a fixture, as it does in a row of SCL cells.
 

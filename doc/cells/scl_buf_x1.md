@@ -62,3 +62,21 @@ The deck drives VBN from a stand-in, an ideal 20 uA source from VDD into a diode
 ## Layout
 
 The cell is 13 sites (6.24 um) wide on the slice template. The pair and the tail sit on two NMOS diffusion rows and the two loads on one PMOS row. Y and Y_N are Metal2 pins over the pair's and the loads' drains, A and A_N are Metal2 pins over the pair's gate contacts, and VBN is the Metal3 bias line. The router joins every net. The sign-off run of `make test` passes drc, lvs, pex, lef, original, abutment and logic on it, the last with VBN from scl_bias.
+
+## Sign-off benches
+
+Two benches of the sign-off simulate the extracted netlists of this cell and of scl_bias, with VBN from scl_bias as in a row and the tail current sensed by a 0 V source in the VSS pin. scl_swing (benches/scl_swing.sp) holds one input at VDD and the other 0.30 V below it, in both states. cmos_drive (benches/cmos_drive.sp) drives the inputs from full-swing CMOS levels (VDD and 0 V) in both states, and then runs one transient with 50 ps edges whose levels are averaged over the last 0.5 ns of each half period. Each bench prints every figure for every state, so every printed value is judged against its row.
+
+You can reproduce the table with `signoff run signoff/zrs.toml`, which leaves the judged values in build/signoff/zrs/spec/values.csv and each run's log, with the tail current, in build/signoff/zrs/spec/BENCH/CORNER/run.log. Each level is the worst value over the states of its bench.
+
+| Figure | scl_swing, tt | scl_swing, ss | cmos_drive, tt | cmos_drive, ss | Limit at tt and ss |
+|---|---|---|---|---|---|
+| Differential swing (V) | 0.2976 | 0.2665 | 0.2993 | 0.2687 | 0.25 to 0.36 |
+| VDD less the output high level (mV) | 0.66 | 0.85 | 0.0002 | 0.0002 | at most 50 |
+| VDD less the output low level (V) | 0.2982 | 0.2673 | 0.2993 | 0.2687 | at least 0.20 |
+| Output low (V) | 0.902 | 0.813 | 0.901 | 0.811 | at least 0.70 |
+| Tail current (uA) | 20.07 | 11.89 | 20.07 to 20.08 | 11.89 | stated per corner |
+
+The levels from CMOS inputs are within 2.5 mV of those from SCL inputs. With SCL inputs the off pair device sees a gate only 0.30 V below the on device and carries a little current, which drops 0.66 mV at tt in the high side's load. From CMOS levels that device is off, and the high side sits about 0.2 uV below VDD.
+
+During the transient, the gate-drain capacitance of the pair couples each input edge onto the outputs. In the same run Y reaches 1.342 V at tt and 1.2315 V at ss, 0.14 V and 0.15 V above VDD, and falls to 0.854 V at tt and 0.698 V at ss. The rows judge the settled levels only, so these excursions gate nothing. Note that an SCL gate driven by this cell sees them on its inputs.
