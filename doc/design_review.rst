@@ -46,8 +46,8 @@ listed as ``zrs:spec:ROW``.
        "Multi-valued counter").
      - counter_truth at tt and ss, printing S - S_N and each Vout_k at every
        sum (``plan:bench:counter_truth``, ``zrs:spec:msb_split``,
-       ``zrs:spec:counter_patterns``), and scl_swing on scl_cmp_msb
-       (``plan:bench:scl_swing``).
+       ``zrs:spec:counter_patterns``), and the scl_swing bench of the sign-off
+       on scl_cmp_msb once that cell exists (``plan:cell:scl_cmp_msb``).
    * - DR-2
      - high
      - scl_buf_x1 with a fixed 20 uA tail swings 0.30 V at tt but 0.64 V at ss,
@@ -60,8 +60,9 @@ listed as ``zrs:spec:ROW``.
        the zero-current state. The IREF pin is removed (plan, section
        "Source-coupled logic"). scl_bias is built, and the sign-off simulates
        scl_buf_x1 with VBN from it.
-     - scl_swing on every SCL cell at tt and ss (``plan:bench:scl_swing``,
-       ``zrs:spec:scl_swing``), and the bias_startup bench of the sign-off
+     - The scl_swing bench of the sign-off on every SCL cell at tt and ss,
+       which passes on scl_buf_x1 with VBN from scl_bias, and the bias_startup
+       bench of the sign-off
        after supply ramps of 1 ns and 1 ms at tt and ss, on extracted
        netlists (rows vbn_settle and tail_settle, which pass). The sizing deck
        (``make sizing``) reproduces the failing case on the drawn sizes: with a
@@ -91,9 +92,9 @@ listed as ``zrs:spec:ROW``.
        lower levels are driven from in-cell followers. The cell draws about
        2.5 I_T and takes two gate delays (plan, section "Source-coupled
        logic").
-     - scl_swing on scl_ao21n at that vector at tt and ss
-       (``plan:bench:scl_swing``), and the sign-off logic check on all eight
-       vectors once the cell exists (``plan:cell:scl_ao21n``).
+     - The scl_swing bench on scl_ao21n at that vector at tt and ss, and the
+       sign-off logic check on all eight vectors, once the cell exists
+       (``plan:cell:scl_ao21n``).
    * - DR-5
      - medium
      - Next to its threshold a level comparator sees half a step (about 25 mV),
@@ -119,8 +120,8 @@ listed as ``zrs:spec:ROW``.
        come from CMOS through scl_buf_x1. The CML-to-CMOS slice is left to the
        next release (plan, section "Cells").
      - The array bench with all-zero operands and with a single 1
-       (``plan:bench:array_zero``), and cmos_drive on scl_buf_x1
-       (``plan:bench:cmos_drive``).
+       (``plan:bench:array_zero``), and the cmos_drive bench of the sign-off on
+       scl_buf_x1, which passes at tt and ss.
    * - DR-7
      - high
      - The earlier plan needed 52 minutes on 8 cores, and characterisation with
@@ -135,7 +136,7 @@ listed as ``zrs:spec:ROW``.
        section "Sign-off and CI").
      - ``make test`` timed on a 2-core machine with the wall time of each
        stage (``plan:ci:two_core_budget``), and the characteriser's log of run
-       count and mean run time (``plan:log:characteriser``). The fast corner
+       count and mean run time, which ``make lib`` prints. The fast corner
        waits for room in the budget (``plan:corner:ff``). ``make test`` and
        ``.ci/run`` already print the wall time of each stage.
    * - DR-8

@@ -58,3 +58,18 @@ class Library(unittest.TestCase):
             print(f"  {kind} at 10 ps and 25 fF: {table:.3f} ns, hand {hand:.3f} ns")
             self.assertGreater(table / hand, 0.7)
             self.assertLess(table / hand, 1.4)
+
+
+class FailedRun(unittest.TestCase):
+    def test_a_deck_that_ngspice_refuses_fails(self):
+        folder = tempfile.mkdtemp()
+        with self.assertRaises(run.RunError):
+            run.run_deck(folder, "broken deck\n.include /no/such/netlist.spice\n.end\n", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+    def test_an_arc_whose_runs_wrote_nothing_fails(self):
+        folder = tempfile.mkdtemp()
+        cell = {"name": "scl_buf_x1"}
+        arc = {"from": "A", "to": "Y", "sense": "positive"}
+        columns = ["A", "A_N", "Y", "Y_N", "i_A", "i_A_N"]
+        with self.assertRaisesRegex(run.RunError, "No such file"):
+            run.measure_arc(folder, cell, arc, columns, [("0.9", "1e-11", "1e-15")], 0.9, 1.2)

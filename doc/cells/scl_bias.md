@@ -103,10 +103,25 @@ The cell is 116 sites (55.68 um) wide on the slice template. The four rppd segme
 
 In the sign-off, the bias_startup bench (benches/bias_startup.sp) stands in for logic and arcs, because VBN has no logic level. It runs the extracted netlists of scl_bias and one scl_buf_x1 at tt and ss, ramps VDD in 1 ns and in 1 ms, and holds VBN and the buffer's tail current within 1 % of their final values within 2 us of the ramp's end.
 
+## Measured on the extracted layout
+
+These figures come from the sign-off benches on the extracted netlists of this cell and of scl_buf_x1, the buffer biased from VBN as in a row. You can reproduce them with `signoff run signoff/zrs.toml`, or with its benches alone through `signoff run signoff/zrs.toml --only spec`. The settle times are read from build/signoff/zrs/spec/values.csv, and the tail current and VBN from each run's log in build/signoff/zrs/spec/BENCH/CORNER/run.log.
+
+| Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | Bench | Limit |
+|---|---|---|---|---|
+| scl_buf_x1 tail current (uA) | 20.07 | 11.89 | scl_swing (benches/scl_swing.sp) | set by the loop |
+| Final VBN (V) | 0.526 | 0.501 | bias_startup (benches/bias_startup.sp) | |
+| VBN settle time, 1 ns ramp (us) | 0.017 | 0.034 | bias_startup | at most 2 |
+| VBN settle time, 1 ms ramp (us) | 0 | 0 | bias_startup | at most 2 |
+| scl_buf_x1 tail settle time, 1 ns ramp (us) | 0.019 | 0.039 | bias_startup | at most 2 |
+| scl_buf_x1 tail settle time, 1 ms ramp (us) | 0 | 0 | bias_startup | at most 2 |
+
+The tail current on the extracted layout is within 0.02 uA of the schematic figures at both corners, and VBN is unchanged to the millivolt. After the 1 ns ramp the settle times are 2 to 6 ns longer than in the schematic start-up table. Note that the schematic table times the replica tail and this one times the buffer's tail. The 1 ms runs resolve settle times to 0.1 us, as in the schematic bench.
+
 ## Verilog model
 
 The Verilog model declares VBN as an output and leaves it undriven, and VBN reads z in simulation. VBN has no logic level. It sits at 0.40 to 0.46 VDD, and a constant 1 would claim a level that the net does not have. The scl_buf_x1 model does not use its VBN input.
 
 ## Limits of these figures
 
-The figures come from nominal schematic runs. Offset from device mismatch in the amplifier moves the replica drop one for one and is not covered by `make sizing`. Most amplifier devices are 0.3 um wide, the narrowest the slice allows, to keep the amplifier poles well above the unity-gain frequency with only MN8 on VBN. Their mismatch is correspondingly large.
+The figures come from nominal runs, schematic and extracted. Offset from device mismatch in the amplifier moves the replica drop one for one and is not covered by `make sizing`. Most amplifier devices are 0.3 um wide, the narrowest the slice allows, to keep the amplifier poles well above the unity-gain frequency with only MN8 on VBN. Their mismatch is correspondingly large.

@@ -41,7 +41,7 @@ The pair is as wide as the slice's NMOS region allows at the shortest length, so
 
 ## Measured figures
 
-You can reproduce these figures with `make sizing`. Its target, defined in benches/sizing/sizing.mk, runs the deck benches/sizing/scl_buf_x1.sp at each corner in build/sizing/scl_buf_x1/CORNER and prints the lines below from its log. They are schematic figures without parasitics.
+You can reproduce these figures with `make sizing`. Its target, defined in benches/sizing/sizing.mk, runs the deck benches/sizing/scl_buf_x1.sp at each corner in build/sizing/scl_buf_x1/CORNER and prints the lines below from its log. They are schematic figures without parasitics, taken with a stand-in bias, and the figures of the extracted layout with VBN from scl_bias are under Measured on the extracted layout.
 
 | Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit at tt and ss |
 |---|---|---|---|---|
@@ -80,3 +80,32 @@ You can reproduce the table with `signoff run signoff/zrs.toml`, which leaves th
 The levels from CMOS inputs are within 2.5 mV of those from SCL inputs. With SCL inputs the off pair device sees a gate only 0.30 V below the on device and carries a little current, which drops 0.66 mV at tt in the high side's load. From CMOS levels that device is off, and the high side sits about 0.2 uV below VDD.
 
 During the transient, the gate-drain capacitance of the pair couples each input edge onto the outputs. In the same run Y reaches 1.342 V at tt and 1.2315 V at ss, 0.14 V and 0.15 V above VDD, and falls to 0.854 V at tt and 0.698 V at ss. The rows judge the settled levels only, so these excursions gate nothing. Note that an SCL gate driven by this cell sees them on its inputs.
+
+## Measured on the extracted layout
+
+These figures come from the extracted netlists of this cell and of scl_bias, with VBN from scl_bias. They supersede the schematic table under Measured figures, which was taken with a stand-in bias and is kept as the sizing record. Swing, output low and tail current are the scl_swing columns of the table under Sign-off benches, repeated here so that the datasheet stands in one table.
+
+| Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | Run that made it |
+|---|---|---|---|
+| Differential swing (V) | 0.2976 | 0.2665 | `signoff run signoff/zrs.toml`, scl_swing (benches/scl_swing.sp) |
+| Output low (V) | 0.902 | 0.813 | `signoff run signoff/zrs.toml`, scl_swing |
+| Tail current (uA) | 20.07 | 11.89 | `signoff run signoff/zrs.toml`, scl_swing |
+| Delay A to Y, Y rising (ps) | 96.2 | 147.8 | `make lib`, cell_rise |
+| Delay A to Y, Y falling (ps) | 99.8 | 157.2 | `make lib`, cell_fall |
+| Transition of Y, rising (ps) | 179.0 | 262.7 | `make lib`, rise_transition |
+| Transition of Y, falling (ps) | 220.7 | 355.1 | `make lib`, fall_transition |
+| Input capacitance of A (fF) | 3.357 | 3.139 | `make lib` |
+| Maximum toggle rate (GHz) | 2 | 1 | `signoff sim signoff/zrs.toml toggle_rate --corner tt` and `--corner ss` (benches/toggle_rate.sp) |
+
+The Liberty figures are read from lib/zrs_typ_1p20V_25C.lib and lib/zrs_slow_1p08V_125C.lib at the middle point of the 5 x 5 tables, an input slew of 0.06 ns and a load of 0.006 pF. Delays run from 50 % of the input swing to 50 % of the output swing, and transitions from 20 % to 80 % of the output swing.
+
+The toggle_rate bench drives this cell with a differential square wave at SCL levels (A between VDD - 0.30 V and VDD, A_N its complement) with 20 ps edges, and loads it with one more scl_buf_x1. At each rate of a fixed list (0.5, 1, 2, 3, 4, 5, 6 and 8 GHz) it runs 20 periods and takes the swing as half the peak-to-peak of Y - Y_N over the last two. Counted from the lowest rate, the maximum toggle rate is the last rate of the list before the first whose swing falls under 0.25 V, the least swing of the specification. The bench prints -1 when the lowest rate already misses. Because the rate is taken from the list, the true limit lies between the printed rate and the next one.
+
+| Rate (GHz) | 0.5 | 1 | 2 | 3 | 4 | 5 | 6 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Swing at tt (V) | 0.325 | 0.317 | 0.257 | 0.208 | 0.176 | 0.153 | 0.137 | 0.113 |
+| Swing at ss (V) | 0.308 | 0.277 | 0.206 | 0.166 | 0.142 | 0.124 | 0.112 | 0.094 |
+
+At low rates the swing exceeds the static 0.298 V because the peak-to-peak includes the kick of each input edge through the gate-drain capacitance of the pair. The sign-off does not run toggle_rate, because no row of the specification limits the toggle rate, so you run it with `signoff sim`.
+
+The characteriser tests hold the tt rate to a hand estimate. The load resistance is taken as 0.30 V / 20 uA = 15 kOhm. The capacitance is the input capacitance of A plus the output's own capacitance, 3.20 fF, which is the rise transition at the fastest input slew extrapolated linearly to zero load over the two lightest loads and divided by ln 4 times the load resistance. An output with that RC reaches 0.25 V of 0.30 V in half a period up to 2.84 GHz, and the printed 2 GHz is 0.70 of it.
