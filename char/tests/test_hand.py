@@ -73,3 +73,34 @@ class FailedRun(unittest.TestCase):
         columns = ["A", "A_N", "Y", "Y_N", "i_A", "i_A_N"]
         with self.assertRaisesRegex(run.RunError, "No such file"):
             run.measure_arc(folder, cell, arc, columns, [("0.9", "1e-11", "1e-15")], 0.9, 1.2)
+
+
+def bench_figures(path):
+    """Figures of one `signoff sim` summary line, such as 'scl_swing tt: swing_v=0.3, tail_ua=20'."""
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
+    if len(lines) != 1 or ":" not in lines[0]:
+        raise ValueError(f"{path}: expected one summary line")
+    figures = {}
+    for field in lines[0].split(":", 1)[1].split(","):
+        name, _, value = field.strip().partition("=")
+        figures[name] = float(value)
+    return figures
+
+
+class Swing(unittest.TestCase):
+    def test_the_buffer_swing_is_its_tail_times_the_load_resistance(self):
+        # The loads were sized for 0.30 V at 20 uA, so one load is 15 kOhm by design
+        figures = bench_figures(os.path.join(ROOT, "tests", "cases", "swing", "tt.txt"))
+        hand = figures["tail_ua"] * 1e-6 * (0.30 / 20e-6)
+        print(f"  swing {figures['swing_v']:.4f} V, tail times load {hand:.4f} V")
+        self.assertGreater(figures["swing_v"] / hand, 0.8)
+        self.assertLess(figures["swing_v"] / hand, 1.25)
+
+    def test_a_garbled_summary_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+            handle.write("scl_swing tt: swing_v=lots, tail_ua=20\n")
+        with self.assertRaises(ValueError):
+            bench_figures(handle.name)
+        with self.assertRaises(OSError):
+            bench_figures("/no/such/tt.txt")
