@@ -7,22 +7,7 @@ set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bench="$root/benches/router/bench.sh"
 stick="$root/cells/scl_buf_x1/scl_buf_x1.stk"
-passed=0
-failed=0
-
-# Compare one run's exit status with the expected outcome
-expect() {
-    local name=$1 outcome=$2
-    shift 2
-    if "$@" >/dev/null 2>&1; then got=pass; else got=fail; fi
-    if [ "$got" = "$outcome" ]; then
-        passed=$((passed + 1))
-        echo "ok   $name ($got)"
-    else
-        failed=$((failed + 1))
-        echo "FAIL $name: expected $outcome, got $got"
-    fi
-}
+source "$root/benches/expect.sh"
 
 # Read the cell's own count, then run just at and just past it
 count=$("$bench" "$stick" | awk '$1 == "scl_buf_x1" { print $2 }')

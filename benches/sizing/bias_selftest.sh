@@ -4,23 +4,15 @@ set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 check="$root/benches/sizing/bias_figures.sh"
 cases_dir="$root/tests/cases/sizing_bias"
-passed=0
-failed=0
+source "$root/benches/expect.sh"
 
-# Run one case and compare with the expected outcome
+# Run one case against the expected outcome
 # A case is named EXPECT_KIND_CORNER_WHAT.txt, for example fail_loop_ff_margin_low.txt.
 run_case() {
-    local log=$1 expect=$2 name kind corner
-    name=$(basename "$log" .txt)
+    local name kind corner
+    name=$(basename "$1" .txt)
     IFS=_ read -r _ kind corner _ <<< "$name"
-    if "$check" "$kind" "$log" "$corner" >/dev/null 2>&1; then outcome=pass; else outcome=fail; fi
-    if [ "$outcome" = "$expect" ]; then
-        passed=$((passed + 1))
-        echo "ok   $name ($outcome)"
-    else
-        failed=$((failed + 1))
-        echo "FAIL $name: expected $expect, got $outcome"
-    fi
+    expect "$name" "$2" "$check" "$kind" "$1" "$corner"
 }
 
 shopt -s nullglob

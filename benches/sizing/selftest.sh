@@ -6,21 +6,11 @@
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 check="$root/benches/sizing/figures.sh"
-passed=0
-failed=0
+source "$root/benches/expect.sh"
 
-# Run one case and compare with the expected outcome
+# Run one case against the expected outcome
 run_case() {
-    local log=$1 expect=$2 name
-    name=$(basename "$log" .txt)
-    if "$check" "$log" "$name" >/dev/null 2>&1; then outcome=pass; else outcome=fail; fi
-    if [ "$outcome" = "$expect" ]; then
-        passed=$((passed + 1))
-        echo "ok   $name ($outcome)"
-    else
-        failed=$((failed + 1))
-        echo "FAIL $name: expected $expect, got $outcome"
-    fi
+    expect "$(basename "$1" .txt)" "$2" "$check" "$1" "$(basename "$1" .txt)"
 }
 
 shopt -s nullglob

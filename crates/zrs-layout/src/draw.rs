@@ -260,12 +260,13 @@ impl<'a> Drawer<'a> {
     fn rails(&mut self) {
         let half = self.um(self.template.rails.width) / 2;
         let (width, height) = (self.cell.width, self.cell.height);
-        for (net, y, use_) in [("VSS", 0, PinUse::Ground), ("VDD", height, PinUse::Power)] {
+        let top = self.template.site.metal1_pitches as i32;
+        for (net, y, use_, row) in [("VSS", 0, PinUse::Ground, 1), ("VDD", height, PinUse::Power, top - 1)] {
             let rect = Rect::new(0, y - half, width, y + half);
             self.add("Metal1.drawing", rect, Some(net));
             self.add("Metal1.pin", rect, Some(net));
             self.cell.labels.push(Label { layer: "Metal1.text", text: net.into(), x: width / 2, y });
-            self.cell.terminals.push(Terminal { net: net.into(), layer: Layer::Metal1, rect });
+            self.cell.terminals.push(Terminal { net: net.into(), layer: Layer::Metal1, rect, rail_row: Some(row) });
             self.cell.pins.push(PinShape {
                 net: net.into(),
                 layer: Layer::Metal1,
@@ -355,7 +356,7 @@ impl<'a> Drawer<'a> {
         self.add("Metal3.drawing", rect, Some(net));
         self.add("Metal3.pin", rect, Some(net));
         self.cell.labels.push(Label { layer: "Metal3.text", text: net.into(), x: self.cell.width / 2, y });
-        self.cell.terminals.push(Terminal { net: net.into(), layer: Layer::Metal3, rect });
+        self.cell.terminals.push(Terminal { net: net.into(), layer: Layer::Metal3, rect, rail_row: None });
         self.cell.pins.push(PinShape {
             net: net.into(),
             layer: Layer::Metal3,
@@ -431,7 +432,7 @@ impl<'a> Drawer<'a> {
                 bar = Rect::new(x - wide / 2, low, x + wide / 2, low + tall);
             }
             self.add("Metal1.drawing", bar, Some(net));
-            self.cell.terminals.push(Terminal { net: net.clone(), layer: Layer::Metal1, rect: bar });
+            self.cell.terminals.push(Terminal { net: net.clone(), layer: Layer::Metal1, rect: bar, rail_row: None });
         }
 
         // Gates with a contacted head on one side
@@ -458,7 +459,7 @@ impl<'a> Drawer<'a> {
             self.add("Cont.drawing", Rect::centred(contact_x, gate_y, half, half), Some(net));
             let pad = Rect::centred(contact_x, gate_y, pad_width / 2, pad_height / 2);
             self.add("Metal1.drawing", pad, Some(net));
-            self.cell.terminals.push(Terminal { net: net.to_string(), layer: Layer::Metal1, rect: pad });
+            self.cell.terminals.push(Terminal { net: net.to_string(), layer: Layer::Metal1, rect: pad, rail_row: None });
         }
         Ok(())
     }
@@ -524,7 +525,7 @@ impl<'a> Drawer<'a> {
             self.add("Cont.drawing", Rect::centred(x, y, half, half), Some(net));
             let pad = Rect::centred(x, y, pad_width / 2, pad_height / 2);
             self.add("Metal1.drawing", pad, Some(net));
-            self.cell.terminals.push(Terminal { net: net.clone(), layer: Layer::Metal1, rect: pad });
+            self.cell.terminals.push(Terminal { net: net.clone(), layer: Layer::Metal1, rect: pad, rail_row: None });
         }
         Ok(())
     }
@@ -641,7 +642,7 @@ impl<'a> Drawer<'a> {
         let (x1, y1) = self.sizes.point(pin.to);
         let rect = Rect::new(x0.min(x1) - half, y0.min(y1) - half, x0.max(x1) + half, y0.max(y1) + half);
         self.add(layer_name(pin.layer, "pin"), rect, Some(&pin.net));
-        self.cell.terminals.push(Terminal { net: pin.net.clone(), layer: pin.layer, rect });
+        self.cell.terminals.push(Terminal { net: pin.net.clone(), layer: pin.layer, rect, rail_row: None });
         self.cell.labels.push(Label {
             layer: layer_name(pin.layer, "text"),
             text: pin.net.clone(),
@@ -734,16 +735,10 @@ impl<'a> Drawer<'a> {
 
         // Terminals: device contacts, pins, rails, the bias line and explicit wiring
         let mut pieces: Vec<(String, Vec<zrs_router::Node>)> = Vec::new();
-        let top = self.template.site.metal1_pitches as i32;
         for terminal in self.cell.terminals.clone() {
             // A rail is reached by a via on the track next to it, whose pads overlap the
             // rail and stay inside the slice, clear of the flipped row's pads
-            let rail_row = match (terminal.layer, terminal.rect.y0 <= 0 && terminal.rect.y1 >= 0, terminal.rect.y0 <= self.cell.height && terminal.rect.y1 >= self.cell.height) {
-                (Layer::Metal1, true, _) if terminal.rect.width() == self.cell.width => Some(1),
-                (Layer::Metal1, _, true) if terminal.rect.width() == self.cell.width => Some(top - 1),
-                _ => None,
-            };
-            let nodes = match rail_row {
+            let nodes = match terminal.rail_row {
                 Some(row) => (1..self.stick.sites).map(|x| zrs_router::Node::new(0, x, row)).collect(),
                 None => self.nodes_in(terminal.layer, &terminal.rect),
             };

@@ -54,6 +54,8 @@ pub struct Terminal {
     pub net: String,
     pub layer: Layer,
     pub rect: Rect,
+    /// The row beside a rail from which a via reaches it, for the rails only.
+    pub rail_row: Option<i32>,
 }
 
 /// What the router did for one cell.

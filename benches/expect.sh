@@ -1,0 +1,19 @@
+# Self-test outcomes
+#
+# Sourced by the self-tests. `expect NAME OUTCOME COMMAND...` runs the command, counts
+# it as passed when its exit status matches OUTCOME (pass or fail), and prints a line.
+passed=0
+failed=0
+
+expect() {
+    local name=$1 outcome=$2 got
+    shift 2
+    if "$@" >/dev/null 2>&1; then got=pass; else got=fail; fi
+    if [ "$got" = "$outcome" ]; then
+        passed=$((passed + 1))
+        echo "ok   $name ($got)"
+    else
+        failed=$((failed + 1))
+        echo "FAIL $name: expected $outcome, got $got"
+    fi
+}
