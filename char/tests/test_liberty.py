@@ -9,7 +9,7 @@ from zrs_char import liberty, verilog
 CONFIG = {
     "library": {"slews_ns": [0.01, 0.1], "loads_pf": [0.001, 0.01]},
     "cell": [{
-        "name": "buf", "input_levels": ["vdd - 0.3", "vdd"], "output_levels": ["vdd - 0.2", "vdd - 0.05"],
+        "name": "buf", "input_levels": ["vdd - 0.3", "vdd"], "output_levels": ["vdd - 0.2", "vdd - 0.05"], "output_floor": 0.7,
         "inputs": [{"pin": "A", "complement": "A_N"}], "bias": ["VBN"],
         "outputs": [{"pin": "Y", "function": "A"}],
         "arcs": [{"from": "A", "to": "Y", "sense": "positive"}],
@@ -47,6 +47,7 @@ class Liberty(unittest.TestCase):
         self.assertIn("input_voltage : scl;", text)
         self.assertIn("vol : 1;", text)
         self.assertIn("voh : 1.15;", text)
+        self.assertIn("vomin : 0.7;", text)
         self.assertIn("is_analog : true;", text)
         self.assertIn("capacitance : 0.004;", text)
 

@@ -51,7 +51,7 @@ def write(config, corner, results, areas, generator):
     scl = [c for c in config["cell"] if "output_levels" in c]
     if scl:
         low0, high1 = scl[0]["output_levels"]
-        floor = 0.70
+        floor = level(scl[0]["output_floor"], vdd)
         out += ["  input_voltage (scl) {", f"    vil : {level(low0, vdd):.4g};", f"    vih : {level(high1, vdd):.4g};",
                 f"    vimin : {floor:.4g};", f"    vimax : {vdd:.4g};", "  }",
                 "  output_voltage (scl) {", f"    vol : {level(low0, vdd):.4g};", f"    voh : {level(high1, vdd):.4g};",

@@ -27,6 +27,10 @@ struct Sizes {
     wire: [Nm; 3],
     m1_space: Nm,
     mn_space: Nm,
+    m1_wide_space: Nm,
+    mn_wide_space: Nm,
+    m1_wide_width: Nm,
+    mn_wide_width: Nm,
     rppd_width: Nm,
     rppd_length: Nm,
     rppd_psd: Nm,
@@ -64,6 +68,10 @@ impl Sizes {
             wire: [tech.width("Metal1")?, tech.width("Metal2")?, tech.width("Metal3")?],
             m1_space: rules.nm("M1_b")?,
             mn_space: rules.nm("Mn_b")?,
+            m1_wide_space: rules.nm("M1_e")?,
+            mn_wide_space: rules.nm("Mn_e")?,
+            m1_wide_width: rules.nm("M1_e_w")?,
+            mn_wide_width: rules.nm("Mn_e_w")?,
             rppd_width: rules.nm("Rppd_a")?,
             rppd_length: rules.nm("Rppd_e")?,
             rppd_psd: rules.nm("Rppd_b")?,
@@ -189,7 +197,6 @@ pub(crate) struct Drawer<'a> {
     stick: &'a Stick,
     template: &'a Template,
     sizes: Sizes,
-    kit_rules: zrs_rules::Rules,
     cell: Cell,
 }
 
@@ -206,7 +213,7 @@ impl<'a> Drawer<'a> {
             terminals: Vec::new(),
             routing: None,
         };
-        Ok(Drawer { stick, template, sizes, kit_rules: kit.rules.clone(), cell })
+        Ok(Drawer { stick, template, sizes, cell })
     }
 
     fn add(&mut self, layer: &'static str, rect: Rect, net: Option<&str>) {
@@ -674,30 +681,28 @@ fn layer_of(index: usize) -> Layer {
 
 impl<'a> Drawer<'a> {
     /// The routing grid of this cell, from the template and the kit's rules.
-    fn grid(&self) -> Result<zrs_router::Grid, LayoutError> {
-        let rules = &self.kit_rules;
+    fn grid(&self) -> zrs_router::Grid {
+        let sizes = &self.sizes;
         let top = self.template.site.metal1_pitches as i32;
-        let pad = self.sizes.via + 2 * self.sizes.via_endcap;
-        let layer = |wire: Nm, space: &str, wide: &str, width: &str, along_x: bool| -> Result<zrs_router::LayerRules, LayoutError> {
-            Ok(zrs_router::LayerRules {
-                wire,
-                pad,
-                space: rules.nm(space)?,
-                wide_space: rules.nm(wide)?,
-                wide_width: rules.nm(width)?,
-                along_x,
-            })
+        let pad = sizes.via + 2 * sizes.via_endcap;
+        let layer = |wire: Nm, metal1: bool, along_x: bool| zrs_router::LayerRules {
+            wire,
+            pad,
+            space: if metal1 { sizes.m1_space } else { sizes.mn_space },
+            wide_space: if metal1 { sizes.m1_wide_space } else { sizes.mn_wide_space },
+            wide_width: if metal1 { sizes.m1_wide_width } else { sizes.mn_wide_width },
+            along_x,
         };
         let bias_net = self.stick.bias.clone().unwrap_or_else(|| self.template.bias.net.clone());
         let settings = &self.template.router;
-        Ok(zrs_router::Grid {
+        zrs_router::Grid {
             columns: (1, self.stick.sites - 1),
             pitch_x: self.sizes.m2_pitch,
             pitch_y: self.sizes.m1_pitch,
             layers: [
-                layer(self.sizes.wire[0], "M1_b", "M1_e", "M1_e_w", true)?,
-                layer(self.sizes.wire[1], "Mn_b", "Mn_e", "Mn_e_w", false)?,
-                layer(self.sizes.wire[2], "Mn_b", "Mn_e", "Mn_e_w", true)?,
+                layer(sizes.wire[0], true, true),
+                layer(sizes.wire[1], false, false),
+                layer(sizes.wire[2], false, true),
             ],
             domain: zrs_router::Domain {
                 rows: [
@@ -711,7 +716,7 @@ impl<'a> Drawer<'a> {
             via_cost: settings.via_cost_pitches * self.sizes.m1_pitch,
             rip_up_limit: settings.rip_up_limit,
             expansion_limit: settings.expansion_limit,
-        })
+        }
     }
 
     /// Grid nodes inside a terminal's rectangle.
@@ -731,7 +736,7 @@ impl<'a> Drawer<'a> {
 
     /// Route every net that has terminals in more than one piece, and draw the routes.
     fn route(&mut self) -> Result<(), LayoutError> {
-        let grid = self.grid()?;
+        let grid = self.grid();
 
         // Terminals: device contacts, pins, rails, the bias line and explicit wiring
         let mut pieces: Vec<(String, Vec<zrs_router::Node>)> = Vec::new();
@@ -816,16 +821,16 @@ impl<'a> Drawer<'a> {
             report.length += routed.length(&grid);
             report.vias += routed.vias();
             report.nets += 1;
+            // Draw exactly the shapes the router kept its clearances to, and the cuts
+            for (layer, rect) in grid.shapes(routed) {
+                self.add(layer_name(layer_of(layer), "drawing"), rect, Some(&routed.net));
+            }
             for step in &routed.steps {
-                match *step {
-                    zrs_router::Step::Wire(a, b) => {
-                        let layer = layer_of(a.layer);
-                        self.wire(layer, &routed.net, &[(a.x, a.y), (b.x, b.y)], 0)?;
-                    }
-                    zrs_router::Step::Via(lower) => {
-                        let cut = if lower.layer == 0 { zrs_stick::Cut::Via1 } else { zrs_stick::Cut::Via2 };
-                        self.via(cut, &routed.net, (lower.x, lower.y));
-                    }
+                if let zrs_router::Step::Via(lower) = *step {
+                    let cut = if lower.layer == 0 { zrs_stick::Cut::Via1 } else { zrs_stick::Cut::Via2 };
+                    let (x, y) = self.sizes.point((lower.x, lower.y));
+                    let half = self.sizes.via / 2;
+                    self.add(cut_layers(cut).0, Rect::centred(x, y, half, half), Some(&routed.net));
                 }
             }
         }
