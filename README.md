@@ -9,11 +9,12 @@ Every cell is drawn by the project's own generator on one slice template. Every 
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, logic, Liberty and the specification rows |
-| Rust (cargo) | the generator `slicegen` and its crates |
+| Rust (cargo) | the generator `slicegen`, the route checker `routecheck` and their crates |
 | Python 3.11 | the characteriser in `char/`, which needs only the standard library |
 | ngspice 45 | sizing decks and benches |
 | KLayout, Magic, Netgen | called by `signoff` |
-| GNU make | the flow |
+| OpenROAD | placing and routing the block that uses every row cell (not built yet) |
+| GNU make, git | the flow and the repository |
 
 The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2` (the default `PDK_ROOT` is `/opt/pdk`).
 
@@ -21,9 +22,11 @@ Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` me
 
 ## Building and testing
 
-Run `make` to build every cell's GDS and LEF against the kit at `$PDK_ROOT`. The views go to `build/`, which is never committed.
+Run `make` to build every cell's GDS and LEF against the kit at `$PDK_ROOT`. The views go to `build/`, which is never committed. The first `make` fetches the crates from crates.io and compiles them, which takes about 1.5 minutes. Cargo finds its toolchain through `HOME`, so with an empty `HOME` you must set `RUSTUP_HOME=/root/.rustup` and `CARGO_HOME=/root/.cargo` first, as `.ci/run` does.
 
-Run `make test` to run every test and the sign-off. It runs the Rust unit tests, the characteriser's tests and the self-tests of the sizing figure checks, runs the sizing decks, rebuilds every view, checks every routed cell for shorts and opens, runs the router benchmark, extracts and characterises every cell, and runs `signoff run signoff/zrs.toml` whole. Each stage prints its wall time. CI runs `.ci/run`, which installs what the tests use, calls `make test` and prints `signoff/pending`.
+A recipe that fails deletes its target, so a failed build never leaves an older GDS, LEF or Liberty file behind for a later step to take as good.
+
+Run `make test` to run every test and the sign-off. It runs the Rust unit tests, the characteriser's tests and the self-tests of the sizing figure checks, runs the sizing decks, rebuilds every view, checks every routed cell for shorts and opens, runs the router benchmark, extracts and characterises every cell, and runs `signoff run signoff/zrs.toml` whole. Each stage prints its wall time. CI runs `.ci/run`. It installs make and git from Debian's packages where they are missing, fetches the crates, and stops with the tool's name if any of cargo, python3, signoff, ngspice, KLayout, Magic, Netgen, OpenROAD or the kit is missing. It does not install those EDA tools, which the machine must already have. It then calls `make test` and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
@@ -36,6 +39,7 @@ Run `make test` to run every test and the sign-off. It runs the Rust unit tests,
 | `make signoff` | the sign-off alone |
 | `make update-views` | copies rebuilt LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/` after a deliberate change |
 | `make sizing` | schematic sizing decks at tt, ss and ff, with their figure check |
+| `make clean` | removes `build/` |
 
 The committed LEF, Liberty and Verilog files under `lef/`, `lib/` and `verilog/` must equal the rebuilt ones, and the sign-off's rebuilt check holds them to that. Every generated file names its generator in its first line.
 
@@ -52,7 +56,7 @@ The committed LEF, Liberty and Verilog files under `lef/`, `lib/` and `verilog/`
 | `char/` | the characteriser (`zrs_char`), its settings `char/zrs.toml` and its tests |
 | `benches/` | ngspice decks; `benches/sizing/` holds the schematic sizing decks |
 | `signoff/` | `zrs.toml`, the specification in `zrs.limits.toml`, and `pending` |
-| `doc/` | the design review table, and a page for each cell in `doc/cells/` |
+| `doc/` | the design (`design.md`), the design review table, and a page for each cell in `doc/cells/` |
 | `tests/cases/` | test inputs written by the project |
 | `tests/faults/` | deliberate test bugs, applied by the sign-off to a copy of the project |
 
@@ -123,6 +127,6 @@ Every other cell, bench, view and fault of the plan is listed in `signoff/pendin
 
 GDS is written through gds21 and LEF through lef21, both at 3.0.0-pre.2, the release that crates.io serves. lef21 stops at the kit's tech LEF (at its MANUFACTURINGGRID statement) and keeps no LAYER definitions, so `zrs-rules` reads the LAYER and SITE statements it needs from the tech LEF itself. lef21's writer ends top-level SITE and MACRO lines with a semicolon and writes `CLASS CORE;` without a space, which OpenROAD's LEF reader refuses, so `zrs-layout` mends those lines after writing. Front-end GDS layer numbers are not in the kit's stream layer map, so they come from the kit's KLayout layer table, and the two must agree where both name a layer.
 
-## Design review
+## Design and review
 
-`doc/design_review.rst` lists the findings of the plan's review, DR-1 to DR-12, with the test or run that covers each and the pending row that holds it until that part is built.
+`doc/design.md` describes the design in full: the template, the SCL levels and their bias, the counter, the flow and the sign-off. `doc/design_review.rst` lists the findings of the plan's review, DR-1 to DR-12, with the test or run that covers each and the pending row that holds it until that part is built.
