@@ -3,19 +3,18 @@ Design review findings
 
 zeroripple-slices places a multi-valued current-mode (7,3) counter in
 source-coupled logic (SCL) at 1.2 V beside a guard-ringed static CMOS counter
-and a counter made from the kit's own cells. The design review judged that plan
+and a counter made from the kit's own cells. A design review judged the plan
 before any design work. It hunted three kinds of failure (ordinary operation at
 the typical corner, limits and mode changes, and budgets), and every one of its
-twelve findings changed the plan.
+twelve findings changed the design.
 
 The review worked each case with small ngspice runs on the kit's models, at
 schematic level without parasitics and with device sizes of its own choosing.
-Its numbers therefore show where the plan broke, and they are not figures of
-the cells you build. According to the review, the two findings DR-1 and DR-2
-were run again from its decks and reproduced. The full cases are in the
-document "Design review of the architecture", under the heading of each
-finding. The fixes are stated in full in the architecture plan
-("zeroripple-slices architecture"), in the sections named in the table.
+Its numbers therefore show where the earlier design broke, and they are not
+figures of the cells you build. According to the review, the two findings DR-1
+and DR-2 were run again from its decks and reproduced. The table gives each
+failing case in brief. Each fix is described in the project's design document,
+"zeroripple-slices design", in the section that the table names.
 
 Two findings are covered, in full or in part, by what exists now. scl_bias
 and its start-up bench answer DR-2, whose failing case the schematic sizing
@@ -42,8 +41,7 @@ listed as ``zrs:spec:ROW``.
        sum 4 as 101, so 70 of 128 patterns failed at tt.
      - scl_cmp_msb keeps the diode-loaded input stage and adds a gain stage at
        SCL levels, followed by in-cell followers that give S and S_N at the
-       lower level. S - S_N must reach 0.25 V at sums 3 and 4 (plan, section
-       "Multi-valued counter").
+       lower level. S - S_N must reach 0.25 V at sums 3 and 4 (design, section "Multi-valued counter").
      - counter_truth at tt and ss, printing S - S_N and each Vout_k at every
        sum (``plan:bench:counter_truth``, ``zrs:spec:msb_split``,
        ``zrs:spec:counter_patterns``), and the scl_swing bench of the sign-off
@@ -57,8 +55,7 @@ listed as ``zrs:spec:ROW``.
      - scl_bias is a replica-bias mirror reference. Its loop moves VBN until a
        replica load equal to that of scl_buf_x1 drops 0.25 VDD, every tail and
        every I0 copies the replica tail, and a start-up branch lifts VBN out of
-       the zero-current state. The IREF pin is removed (plan, section
-       "Source-coupled logic"). scl_bias is built, and the sign-off simulates
+       the zero-current state. The IREF pin is removed (design, section "Source-coupled logic"). scl_bias is built, and the sign-off simulates
        scl_buf_x1 with VBN from it.
      - The scl_swing bench of the sign-off on every SCL cell at tt and ss,
        which passes on scl_buf_x1 with VBN from scl_bias, and the bias_startup
@@ -79,7 +76,7 @@ listed as ``zrs:spec:ROW``.
      - Each reference branch copies a summing branch, with an always-on pair
        device between tail and load, and every I0 tail has L of at least
        0.5 um. Each V(k) must lie between VI(k - 1) and VI(k) at 0.5 +- 0.2 of
-       a step (plan, section "Multi-valued counter").
+       a step (design, section "Multi-valued counter").
      - ref_position at tt and ss with 30 mismatch samples
        (``plan:bench:ref_position``, ``zrs:spec:ref_position``).
    * - DR-4
@@ -90,7 +87,7 @@ listed as ``zrs:spec:ROW``.
        current at 8.7 uA and the swing at 0.13 V.
      - scl_ao21n is built in two stages, B !C and then A + (B !C), and both
        lower levels are driven from in-cell followers. The cell draws about
-       2.5 I_T and takes two gate delays (plan, section "Source-coupled
+       2.5 I_T and takes two gate delays (design, section "Source-coupled
        logic").
      - The scl_swing bench on scl_ao21n at that vector at tt and ss, and the
        sign-off logic check on all eight vectors, once the cell exists
@@ -103,8 +100,7 @@ listed as ``zrs:spec:ROW``.
        2, 5 and 6 (56 of 128 patterns).
      - A gain stage follows each mux, so that the chain from half a step to
        every counter output has a gain of at least 12. Any positive feedback
-       must keep the hysteresis under a quarter of a step (plan, section
-       "Multi-valued counter").
+       must keep the hysteresis under a quarter of a step (design, section "Multi-valued counter").
      - counter_truth printing the smallest swing of S0 to S2 over all 128
        patterns against a specification row (``plan:bench:counter_truth``,
        ``zrs:spec:counter_swing``, ``zrs:spec:level_gain``,
@@ -118,7 +114,7 @@ listed as ``zrs:spec:ROW``.
      - The array's (3,2) stage is cnt32_mv, built from the same SCL parts. SCL
        outputs leave the chip through sg13g2_IOPadAnalog pads, and SCL inputs
        come from CMOS through scl_buf_x1. The CML-to-CMOS slice is left to the
-       next release (plan, section "Cells").
+       next release (design, section "Source-coupled logic").
      - The array bench with all-zero operands and with a single 1
        (``plan:bench:array_zero``), and the cmos_drive bench of the sign-off on
        scl_buf_x1, which passes at tt and ss.
@@ -132,8 +128,7 @@ listed as ``zrs:spec:ROW``.
        characterise tt and ss, 15 for the block and 65 for the sign-off run.
        Each arc's table runs in one ngspice process, supply_ripple in CI runs
        64 vectors at 250 MHz and 1 GHz at tt only, and the long study runs
-       outside CI. A stage that outgrows its share is cut by count (plan,
-       section "Sign-off and CI").
+       outside CI. A stage that outgrows its share is cut by count (design, section "Sign-off, faults and CI").
      - ``make test`` timed on a 2-core machine with the wall time of each
        stage (``plan:ci:two_core_budget``), and the characteriser's log of run
        count and mean run time, which ``make lib`` prints. The fast corner
@@ -149,8 +144,8 @@ listed as ``zrs:spec:ROW``.
      - Clearance is signed. A via-pad case among the router test cases makes
        the router's own clearance test one catch, and a library cell with a
        route at exactly that clearance makes drc the other. Metal1 uses tracks
-       2 to 16, because tracks 1 and 17 leave 0.04 um to a 0.60 um rail (plan,
-       sections "Slice template" and "Symbolic format and router").
+       2 to 16, because tracks 1 and 17 leave 0.04 um to a 0.60 um rail (design,
+       sections "Slice template" and "Stick files and the router").
      - The router's own test on a via-pad case (``router_clearance_holds_beside_a_foreign_via_pad``
        in ``cargo test -p zrs-layout``, on the case in tests/cases/router), a test
        that scl_buf_x1 has routes at exactly the clearance
@@ -168,7 +163,7 @@ listed as ``zrs:spec:ROW``.
        build crash.
      - The patch goes into the shape writer and drops exactly that one Cont
        while the wire still lands on it. The build finishes and lvs sees the
-       open (plan, section "Sign-off and CI").
+       open (design, section "Sign-off, faults and CI").
      - The fault run alone and reported under lvs, not as a crash
        (``plan:fault:dffr_clock_contact``).
    * - DR-10
@@ -177,7 +172,7 @@ listed as ``zrs:spec:ROW``.
        minimum, 45 mV at the res bcs sheet resistance (235 ohm/sq) and 49.4 mV
        at -40 C. No planned corner ran the resistor corners.
      - The rppd loads are sized for the step at res bcs, and sum_levels runs at
-       res bcs and wcs (plan, section "Multi-valued counter").
+       res bcs and wcs (design, section "Multi-valued counter").
      - sum_levels at both resistor corners (``plan:bench:sum_levels``,
        ``zrs:spec:mv_step``).
    * - DR-11
@@ -190,7 +185,7 @@ listed as ``zrs:spec:ROW``.
        window is re-derived from its causes: a step of at least 40 mV (half a
        step is 5 sigma of a 4 mV offset) and a drop of at most 0.50 V (the
        source-well junction then passes under 1% of I0 at 125 C). See the
-       plan, section "Multi-valued counter".
+       design, section "Multi-valued counter".
      - sum_levels at tt, ss and ff with 30 mismatch samples
        (``plan:bench:sum_levels``, ``zrs:spec:mv_step``, ``zrs:spec:mv_drop``).
    * - DR-12
@@ -199,9 +194,9 @@ listed as ``zrs:spec:ROW``.
        1 GHz), so the SCL counter's 425 uA matches it only near 4 GHz. That
        is above the SCL counter's likely highest rate, and supply_ripple
        stopped at 1 GHz.
-     - The plan states the prediction. The study sweeps up to the SCL counter's
+     - The design states the prediction. The study sweeps up to the SCL counter's
        measured highest rate, fits each counter's charge per cycle and says
        plainly when the crossover is not reached. The supply-ripple figure is
-       the headline comparison (plan, section "Benches and study").
+       the headline comparison (design, section "Study").
      - ``make study``, with the predicted crossover checked against the swept
        range (``plan:study:counter``).
