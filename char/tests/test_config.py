@@ -1,4 +1,4 @@
-"""Settings and level expressions"""
+"""Settings, kit sections and level expressions"""
 
 import os
 import tempfile
@@ -6,66 +6,51 @@ import unittest
 
 from zrs_char import config
 
-GOOD = """
-[library]
-name = "zrs"
-netlist = "build/extracted/{cell}.spice"
-lef = "build/lef/{cell}.lef"
-slews_ns = [0.01, 0.03]
-loads_pf = [0.001, 0.003]
-settle_ns = 8
-[[corner]]
-name = "tt"
-[[cell]]
-name = "x"
-"""
-
-
-def write(text):
-    handle = tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False)
-    handle.write(text)
-    handle.close()
-    return handle.name
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+SETTINGS = os.path.join(ROOT, "char", "zrs.toml")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
 class Load(unittest.TestCase):
     def test_the_project_settings_load(self):
-        here = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-        loaded = config.load(os.path.join(here, "zrs.toml"))
+        loaded = config.load(SETTINGS, PDK_ROOT)
         self.assertEqual([c["name"] for c in loaded["corner"]], ["tt", "ss"])
 
-    def test_a_good_file_loads(self):
-        self.assertEqual(config.load(write(GOOD))["library"]["name"], "zrs")
-
     def test_a_missing_file_fails(self):
-        with self.assertRaises(config.ConfigError):
-            config.load("/no/such/zrs.toml")
+        with self.assertRaisesRegex(config.ConfigError, "/no/such/zrs.toml"):
+            config.load("/no/such/zrs.toml", PDK_ROOT)
 
-    def test_garbled_toml_fails(self):
-        with self.assertRaises(config.ConfigError):
-            config.load(write("[library\n"))
+    def test_settings_without_the_kit_fail_at_the_mos_key(self):
+        nokit = os.path.join(tempfile.mkdtemp(), "nokit")
+        with self.assertRaisesRegex(config.ConfigError, r"\[\[corner\]\] tt: mos: .*cornerMOSlv.lib"):
+            config.load(SETTINGS, nokit)
 
-    def test_a_missing_table_or_key_fails(self):
-        with self.assertRaisesRegex(config.ConfigError, "cell"):
-            config.load(write(GOOD.replace('[[cell]]\nname = "x"\n', "")))
-        with self.assertRaisesRegex(config.ConfigError, "settle_ns"):
-            config.load(write(GOOD.replace("settle_ns = 8\n", "")))
 
-    def test_index_values_must_rise(self):
-        with self.assertRaisesRegex(config.ConfigError, "slews_ns"):
-            config.load(write(GOOD.replace("[0.01, 0.03]", "[0.03, 0.01]")))
-        with self.assertRaisesRegex(config.ConfigError, "loads_pf"):
-            config.load(write(GOOD.replace("[0.001, 0.003]", "[0.003, 0.003]")))
-        with self.assertRaisesRegex(config.ConfigError, "slews_ns"):
-            config.load(write(GOOD.replace("[0.01, 0.03]", "[0, 0.03]")))
+class KitSections(unittest.TestCase):
+    def test_the_kit_sections_are_read(self):
+        models = config.models_folder(PDK_ROOT)
+        self.assertIn("mos_ss", config.model_sections(os.path.join(models, "cornerMOSlv.lib")))
+        self.assertIn("res_wcs", config.model_sections(os.path.join(models, "cornerRES.lib")))
+
+    def test_a_file_without_sections_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".lib", delete=False) as handle:
+            handle.write("* no sections\n.include other.lib mos_tt\n")
+        with self.assertRaisesRegex(config.ConfigError, "no .LIB sections"):
+            config.model_sections(handle.name)
+        os.unlink(handle.name)
 
 
 class Levels(unittest.TestCase):
     def test_levels_in_vdd(self):
         self.assertAlmostEqual(config.level("vdd - 0.3", 1.2), 0.9)
         self.assertAlmostEqual(config.level("vdd - 0.3", 1.08), 0.78)
+        self.assertAlmostEqual(config.level("-0.3 + (vdd * 2) / 2", 1.2), 0.9)
         self.assertEqual(config.level(0.7, 1.2), 0.7)
+        self.assertEqual(config.level(1, 1.2), 1.0)
 
     def test_anything_else_fails(self):
-        with self.assertRaises(config.ConfigError):
-            config.level("__import__('os')", 1.2)
+        refused = ("__import__('os')", "vd - 0.3", "vdd -", "vdd ** 2", "vdd / 0", "1e999", "", True, None, [1])
+        for expression in refused:
+            with self.subTest(expression=expression):
+                with self.assertRaises(config.ConfigError):
+                    config.level(expression, 1.2)

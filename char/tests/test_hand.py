@@ -68,11 +68,10 @@ class FailedRun(unittest.TestCase):
 
     def test_an_arc_whose_runs_wrote_nothing_fails(self):
         folder = tempfile.mkdtemp()
-        cell = {"name": "scl_buf_x1"}
         arc = {"from": "A", "to": "Y", "sense": "positive"}
         columns = ["A", "A_N", "Y", "Y_N", "i_A", "i_A_N"]
         with self.assertRaisesRegex(run.RunError, "No such file"):
-            run.measure_arc(folder, cell, arc, columns, [("0.9", "1e-11", "1e-15")], 0.9, 1.2)
+            run.measure_arc(folder, arc, columns, [("0.9", "1e-11", "1e-15")], 0.9, 1.2)
 
 
 def bench_figures(path):

@@ -32,6 +32,7 @@ def write(config, corner, results, areas, generator):
     slews = library["slews_ns"]
     loads = library["loads_pf"]
     name = corner["library"]
+    template = f"delay_{len(slews)}x{len(loads)}"
     out = [f"/* {generator} */", f"library ({name}) {{",
            "  delay_model : table_lookup;", '  time_unit : "1ns";', '  voltage_unit : "1V";',
            '  current_unit : "1uA";', '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
@@ -56,7 +57,7 @@ def write(config, corner, results, areas, generator):
                 f"    vimin : {floor:.4g};", f"    vimax : {vdd:.4g};", "  }",
                 "  output_voltage (scl) {", f"    vol : {level(low0, vdd):.4g};", f"    voh : {level(high1, vdd):.4g};",
                 f"    vomin : {floor:.4g};", f"    vomax : {vdd:.4g};", "  }"]
-    out += ["  lu_table_template (delay_5x5) {", "    variable_1 : input_net_transition;",
+    out += [f"  lu_table_template ({template}) {{", "    variable_1 : input_net_transition;",
             "    variable_2 : total_output_net_capacitance;",
             f'    index_1 ("{numbers(slews)}");', f'    index_2 ("{numbers(loads)}");', "  }"]
 
@@ -91,7 +92,7 @@ def write(config, corner, results, areas, generator):
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     grid = tables[kind]
                     rows = [[grid[key] * 1e9 for key in sorted_row(grid, ramp)] for ramp in ramps_of(grid)]
-                    out += table(kind, "delay_5x5", rows)
+                    out += table(kind, template, rows)
                 out += ["      }"]
             out += ["    }"]
         out += ["  }"]

@@ -1,0 +1,274 @@
+"""ngspice logs, run folders, progress, output files and the run lock"""
+
+import contextlib
+import io
+import os
+import shutil
+import tempfile
+import unittest
+from unittest import mock
+
+from zrs_char import __main__ as command
+from zrs_char import config, files, run
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+SETTINGS = os.path.join(ROOT, "char", "zrs.toml")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+HARMLESS = "Warning: m=xx on .subckt line will override multiplier m hierarchy!"
+
+GOOD_LOG = f"""{HARMLESS}
+
+Note: Compatibility modes selected: hs a
+
+Circuit: scl_buf_x1 arc from a at tt
+
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+ Reference value :  3.93833e-09Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 866
+ngspice-45 done
+"""
+
+RC_DECK = """one RC driven by a fast edge
+vin in 0 pwl(0 0.9 1n 0.9 1.001n 1.2 1 1.2)
+r1 in out 15k
+c1 out 0 10f
+.control
+set wr_singlescale
+tran {step} {stop}
+wrdata rc.txt v(in) v(out)
+quit
+.endc
+.end
+"""
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def need_ngspice(test):
+    if shutil.which("ngspice") is None:
+        test.fail("ngspice is not installed, so this check cannot run")
+
+
+class LogErrors(unittest.TestCase):
+    def test_a_good_log_holds_no_error(self):
+        self.assertEqual(run.log_errors(write(tempfile.mkdtemp(), "ngspice.txt", GOOD_LOG)), [])
+
+    def test_every_error_line_fails_with_its_line_number(self):
+        lines = {
+            "Error: TSTOP is invalid, must be greater than zero.": 3,
+            "ERROR, library file models/cornerMOSlv.lib, section definition mos_tx not found": 3,
+            "Error: unknown subckt: xdut a a_n y y_n vbn vdd vss scl_buf_x9": 3,
+            "Error: Could not find include file build/extracted/nosuch.spice": 3,
+            "Warning: Could not set temperature to hot": 3,
+            "Warning: a warning that no run has printed yet": 3,
+            "tran simulation(s) aborted": 3,
+            "doAnalyses: TRAN:  Timestep too small; time = 1e-10": 3,
+            "  xdut.m1 error: model not found": 3,
+        }
+        for line, number in lines.items():
+            with self.subTest(line=line):
+                text = GOOD_LOG.replace("\nNote: Compatibility", f"\n{line}\nNote: Compatibility", 1)
+                errors = run.log_errors(write(tempfile.mkdtemp(), "ngspice.txt", text))
+                self.assertEqual(errors[0], (number, line.strip()))
+                print(f"  refused: {line.strip()}")
+
+    def test_a_log_cut_short_fails(self):
+        text = GOOD_LOG.replace("ngspice-45 done\n", "")
+        errors = run.log_errors(write(tempfile.mkdtemp(), "ngspice.txt", text))
+        self.assertIn("done line", errors[0][1])
+
+    def test_a_missing_log_fails(self):
+        with self.assertRaisesRegex(run.RunError, "ngspice.txt"):
+            run.log_errors(os.path.join(tempfile.mkdtemp(), "ngspice.txt"))
+
+
+class RunDeck(unittest.TestCase):
+    def failing_run(self, deck, pattern):
+        need_ngspice(self)
+        folder = tempfile.mkdtemp()
+        with self.assertRaisesRegex(run.RunError, pattern) as caught:
+            run.run_deck(folder, deck, PDK_ROOT)
+        self.assertIn(os.path.join(folder, "ngspice.txt") + ":", str(caught.exception))
+        print(f"  {caught.exception}")
+
+    def test_a_negative_stop_time_fails_although_ngspice_exits_0(self):
+        self.failing_run(RC_DECK.format(step="0.5p", stop="-2n"), r"ngspice.txt:\d+: Error: TSTOP is invalid")
+
+    def test_an_unknown_model_section_fails(self):
+        models = config.models_folder(PDK_ROOT)
+        section = f".lib {models}/cornerMOSlv.lib mos_tx"
+        deck = RC_DECK.replace(".control", f"{section}\n.control").format(step="0.5p", stop="2n")
+        self.failing_run(deck, r"ngspice exited with 1: .*ngspice.txt:\d+: ERROR.*mos_tx not found")
+
+    def test_an_unknown_subcircuit_fails(self):
+        deck = RC_DECK.replace(".control", "xdut in out nosuch_cell\n.control").format(step="0.5p", stop="2n")
+        self.failing_run(deck, r"ngspice.txt:\d+: Error: unknown subckt")
+
+    def test_a_temperature_that_is_not_a_number_fails(self):
+        deck = RC_DECK.replace(".control", ".temp hot\n.control").format(step="0.5p", stop="2n")
+        self.failing_run(deck, r"ngspice.txt:\d+: Warning: Could not set temperature to hot")
+
+    def test_the_run_folder_is_emptied_before_the_run(self):
+        need_ngspice(self)
+        folder = tempfile.mkdtemp()
+        stale = write(folder, "rc.txt", "0 1 2\n")
+        with self.assertRaises(run.RunError):
+            run.run_deck(folder, RC_DECK.format(step="0.5p", stop="-2n"), PDK_ROOT)
+        self.assertFalse(os.path.exists(stale), "a wave file of an earlier run survived a failed run")
+        run.run_deck(folder, RC_DECK.format(step="0.5p", stop="2n"), PDK_ROOT)
+        self.assertEqual(sorted(os.listdir(folder)), [".spiceinit", "arc.sp", "ngspice.txt", "rc.txt"])
+
+
+def fake_tables(points):
+    grid = {(ramp, load): 1e-10 for _, ramp, load in points}
+    tables = {kind: dict(grid) for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    return tables, {"A": 3e-15, "A_N": 3e-15}
+
+
+def project_root():
+    """A project folder with the extracted netlists, LEF and Verilog sources that the command reads."""
+    root = tempfile.mkdtemp()
+    for cell in ("scl_buf_x1", "scl_bias"):
+        write(root, f"build/extracted/{cell}.spice", f".subckt {cell}\n.ends\n")
+        write(root, f"build/lef/{cell}.lef", f"MACRO {cell}\n  SIZE 6.24 BY 7.56 ;\nEND {cell}\n")
+        write(root, f"cells/{cell}/{cell}.v", f"module {cell} ();\nendmodule\n")
+    return root
+
+
+class Progress(unittest.TestCase):
+    def setUp(self):
+        self.settings = config.load(SETTINGS, PDK_ROOT)
+        self.corner = self.settings["corner"][0]
+        self.root = project_root()
+        self.lines = []
+
+    def test_every_arc_is_reported_as_it_ends(self):
+        def measure(folder, arc, columns, points, low, high):
+            self.lines.append(f"measured {arc['to']}")
+            return fake_tables(points)
+
+        with mock.patch.object(run, "run_deck", return_value=12.5), mock.patch.object(run, "measure_arc", measure):
+            results, times = run.characterise(self.settings, self.corner, self.root, PDK_ROOT, 1, self.lines.append)
+        print("\n".join(f"  {line}" for line in self.lines))
+        self.assertEqual(times, [12.5, 12.5])
+        self.assertEqual(self.lines[0], "measured Y")
+        self.assertEqual(self.lines[1], "char: tt scl_buf_x1 A to Y: 50 transients in 12.5 s (1 of 2 arcs)")
+        self.assertEqual(self.lines[3], "char: tt scl_buf_x1 A to Y_N: 50 transients in 12.5 s (2 of 2 arcs)")
+        self.assertIn("2 ngspice runs", self.lines[4])
+        self.assertEqual(sorted(results["scl_buf_x1"]["arcs"]), [("A", "Y"), ("A", "Y_N")])
+
+    def test_a_failed_arc_is_reported_and_names_itself(self):
+        def deck(folder, text, pdk_root):
+            if folder.endswith("-Y_N"):
+                raise run.RunError("build/char/tt/scl_buf_x1-A-Y_N/ngspice.txt:3: Error: TSTOP is invalid")
+            return 1.0
+
+        def measure(folder, arc, columns, points, low, high):
+            return fake_tables(points)
+
+        with mock.patch.object(run, "run_deck", deck), mock.patch.object(run, "measure_arc", measure):
+            with self.assertRaisesRegex(run.RunError, "tt scl_buf_x1 A to Y_N: .*TSTOP is invalid"):
+                run.characterise(self.settings, self.corner, self.root, PDK_ROOT, 1, self.lines.append)
+        self.assertIn("char: tt scl_buf_x1 A to Y_N: failed", self.lines)
+
+
+class WriteWhole(unittest.TestCase):
+    def test_a_complete_file_replaces_the_old_one(self):
+        folder = tempfile.mkdtemp()
+        path = write(folder, "zrs.lib", "old\n")
+        files.write_whole(path, "new\n")
+        with open(path) as handle:
+            self.assertEqual(handle.read(), "new\n")
+        self.assertEqual(os.listdir(folder), ["zrs.lib"])
+
+    def test_a_failed_write_leaves_the_old_file_and_no_temporary_file(self):
+        folder = tempfile.mkdtemp()
+        path = write(folder, "zrs.lib", "old\n")
+        with mock.patch.object(os, "replace", side_effect=OSError(28, "No space left on device")):
+            with self.assertRaises(OSError):
+                files.write_whole(path, "new\n")
+        with self.assertRaises(TypeError):
+            files.write_whole(os.path.join(folder, "other.lib"), None)
+        with open(path) as handle:
+            self.assertEqual(handle.read(), "old\n")
+        self.assertEqual(os.listdir(folder), ["zrs.lib"])
+
+
+class Lock(unittest.TestCase):
+    def test_a_second_run_stops_at_once(self):
+        path = os.path.join(tempfile.mkdtemp(), "build", "char", files.LOCK)
+        with files.exclusive(path):
+            held = f"{path} is held by another characteriser run \\(process {os.getpid()}\\)"
+            with self.assertRaisesRegex(files.LockError, held):
+                with files.exclusive(path):
+                    pass
+        with files.exclusive(path):
+            pass
+
+    def test_the_command_stops_when_the_lock_is_held(self):
+        root = project_root()
+        lock = os.path.join(root, "build", "char", files.LOCK)
+        errors = io.StringIO()
+        with files.exclusive(lock), mock.patch.object(run, "characterise") as characterise:
+            with contextlib.redirect_stderr(errors), mock.patch.dict(os.environ, {"PDK_ROOT": PDK_ROOT}):
+                status = command.main(["--config", SETTINGS, "--root", root, "--lib-dir", os.path.join(root, "lib"),
+                                       "--verilog-dir", os.path.join(root, "verilog")])
+        self.assertEqual(status, 1)
+        self.assertIn(f"char: error: {lock} is held by another characteriser run", errors.getvalue())
+        characterise.assert_not_called()
+        print(f"  {errors.getvalue().strip()}")
+
+
+class StaleOutput(unittest.TestCase):
+    def run_command(self, failing_corner):
+        root = project_root()
+        lib, models = os.path.join(root, "lib"), os.path.join(root, "verilog")
+        outputs = [os.path.join(lib, "zrs_typ_1p20V_25C.lib"), os.path.join(lib, "zrs_slow_1p08V_125C.lib"),
+                   os.path.join(models, "scl_buf_x1.v"), os.path.join(models, "scl_bias.v")]
+        for path in outputs:
+            write(root, path, "from an earlier run\n")
+
+        def characterise(settings, corner, *rest):
+            if corner["name"] == failing_corner:
+                raise run.RunError(f"{corner['name']} scl_buf_x1 A to Y: ngspice.txt:3: Error: TSTOP is invalid")
+            tables = {}
+            for arc in settings["cell"][0]["arcs"]:
+                points = [(None, f"{s:g}", f"{c:g}") for s in settings["library"]["slews_ns"]
+                          for c in settings["library"]["loads_pf"]]
+                tables[(arc["from"], arc["to"])] = fake_tables(points)[0]
+            return {"scl_buf_x1": {"arcs": tables, "capacitance": {"A": [3e-15], "A_N": [3e-15]}}}, [1.0]
+
+        errors = io.StringIO()
+        with mock.patch.object(run, "characterise", characterise), mock.patch.dict(os.environ, {"PDK_ROOT": PDK_ROOT}):
+            with contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
+                status = command.main(["--config", SETTINGS, "--root", root, "--lib-dir", lib, "--verilog-dir", models])
+        self.assertEqual(status, 1)
+        print(f"  {errors.getvalue().strip()}")
+        fresh = {}
+        for path in outputs:
+            if os.path.exists(path):
+                with open(path) as handle:
+                    fresh[os.path.basename(path)] = handle.read() != "from an earlier run\n"
+        return fresh, errors.getvalue(), os.listdir(lib) + os.listdir(models)
+
+    def test_a_failed_slow_corner_removes_its_old_liberty_alone(self):
+        fresh, message, names = self.run_command("ss")
+        self.assertEqual(fresh, {"zrs_typ_1p20V_25C.lib": True, "scl_buf_x1.v": True, "scl_bias.v": True})
+        self.assertIn("TSTOP is invalid", message)
+        self.assertIn("removed ", message)
+        self.assertIn("zrs_slow_1p08V_125C.lib", message)
+        self.assertFalse([name for name in names if name.endswith(".tmp")])
+
+    def test_a_failed_typical_corner_removes_every_old_output(self):
+        fresh, message, names = self.run_command("tt")
+        self.assertEqual(fresh, {})
+        for name in ("zrs_typ_1p20V_25C.lib", "zrs_slow_1p08V_125C.lib", "scl_buf_x1.v", "scl_bias.v"):
+            self.assertIn(name, message)
+        self.assertEqual(names, [])

@@ -1,0 +1,2 @@
+# An empty settings file
+# expect: top level: cell: missing
