@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use zrs_layout::{build, cell_lef, row_geometry, site_lef, write_gds};
+use zrs_layout::{build, cell_lef, gds_bytes, row_geometry, site_lef};
 use zrs_rules::Kit;
 use zrs_stick::Stick;
 use zrs_template::Template;
@@ -11,7 +11,10 @@ use zrs_template::Template;
 const USAGE: &str = "\
 usage: slicegen template [options]
        slicegen site --lef FILE [options]
-       slicegen cell STICK --gds FILE --lef FILE [--nets FILE] [--rows] [options]
+       slicegen cell STICK [--gds FILE] [--lef FILE] [--nets FILE] [--rows] [options]
+       slicegen help
+cell writes only the files named and needs at least one of them or --rows, which
+prints every row's columns. A failed run removes the files it was to write.
 options: --template FILE (template/slice.toml)  --kit NAME (ihp-sg13g2)  --pdk-root DIR ($PDK_ROOT)";
 
 struct Options {
@@ -19,11 +22,18 @@ struct Options {
     source: Option<PathBuf>,
     template: PathBuf,
     kit: String,
-    pdk_root: PathBuf,
+    pdk_root: Option<PathBuf>,
     gds: Option<PathBuf>,
     lef: Option<PathBuf>,
     nets: Option<PathBuf>,
     rows: bool,
+}
+
+impl Options {
+    /// Every file the command was asked to write.
+    fn outputs(&self) -> Vec<&Path> {
+        [&self.gds, &self.lef, &self.nets].into_iter().flatten().map(|p| p.as_path()).collect()
+    }
 }
 
 fn parse(args: &[String]) -> Result<Options, String> {
@@ -32,7 +42,7 @@ fn parse(args: &[String]) -> Result<Options, String> {
         source: None,
         template: PathBuf::from("template/slice.toml"),
         kit: "ihp-sg13g2".into(),
-        pdk_root: PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_default()),
+        pdk_root: None,
         gds: None,
         lef: None,
         nets: None,
@@ -45,21 +55,49 @@ fn parse(args: &[String]) -> Result<Options, String> {
         match word.as_str() {
             "--template" => options.template = value()?.into(),
             "--kit" => options.kit = value()?,
-            "--pdk-root" => options.pdk_root = value()?.into(),
+            "--pdk-root" => options.pdk_root = Some(value()?.into()),
             "--gds" => options.gds = Some(value()?.into()),
             "--lef" => options.lef = Some(value()?.into()),
             "--nets" => options.nets = Some(value()?.into()),
             "--rows" => options.rows = true,
-            other if !other.starts_with("--") && options.source.is_none() => {
+            other if !other.starts_with('-') && options.source.is_none() => {
                 options.source = Some(other.into())
             }
             other => return Err(format!("unknown argument '{}'", other)),
         }
     }
-    if options.pdk_root.as_os_str().is_empty() {
-        return Err("PDK_ROOT is not set and --pdk-root is not given".into());
+
+    // Check that the command has what it needs and nothing it would ignore
+    let cell_only = options.source.is_some() || options.gds.is_some() || options.nets.is_some() || options.rows;
+    match options.command.as_str() {
+        "template" if cell_only || options.lef.is_some() => {
+            return Err("template takes only --template, --kit and --pdk-root".into())
+        }
+        "site" if cell_only => return Err("site takes --lef and no stick file, --gds, --nets or --rows".into()),
+        "site" if options.lef.is_none() => return Err("site needs --lef".into()),
+        "cell" if options.source.is_none() => return Err("cell needs a stick file".into()),
+        "cell" if options.outputs().is_empty() && !options.rows => {
+            return Err("cell needs --gds, --lef, --nets or --rows, or it would do nothing".into())
+        }
+        "template" | "site" | "cell" => {}
+        other => return Err(format!("unknown command '{}'", other)),
+    }
+    let outputs = options.outputs();
+    for (i, path) in outputs.iter().enumerate() {
+        if outputs[..i].iter().any(|earlier| same_file(earlier, path)) {
+            return Err(format!("{} is named as two outputs", path.display()));
+        }
+        for input in options.source.iter().chain([&options.template]) {
+            if same_file(input, path) {
+                return Err(format!("{} is an input and cannot be written", path.display()));
+            }
+        }
     }
     Ok(options)
+}
+
+fn same_file(a: &Path, b: &Path) -> bool {
+    a == b || matches!((a.canonicalize(), b.canonicalize()), (Ok(a), Ok(b)) if a == b)
 }
 
 fn header(source: &str) -> String {
@@ -78,15 +116,63 @@ fn net_list(cell: &zrs_layout::Cell) -> String {
     lines.join("\n") + "\n"
 }
 
-fn write(path: &Path, text: &str) -> Result<(), String> {
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
+/// A name beside `path` that no other process writes.
+fn temporary(path: &Path) -> PathBuf {
+    let name = path.file_name().map(|n| n.to_string_lossy().to_string()).unwrap_or_default();
+    path.with_file_name(format!("{}.tmp{}", name, std::process::id()))
+}
+
+/// Write every output under its temporary name, then rename each over its own name, so
+/// that a reader never sees a part-written file. No temporary file outlives a failure.
+fn commit(outputs: &[(&Path, Vec<u8>)]) -> Result<(), String> {
+    let mut written: Vec<PathBuf> = Vec::new();
+    let mut write_all = || -> Result<(), String> {
+        for (path, bytes) in outputs {
+            if let Some(folder) = path.parent() {
+                std::fs::create_dir_all(folder).map_err(|e| format!("{}: {}", folder.display(), e))?;
+            }
+            let file = temporary(path);
+            written.push(file.clone());
+            std::fs::write(&file, bytes).map_err(|e| format!("{}: {}", file.display(), e))?;
+        }
+        for ((path, _), file) in outputs.iter().zip(&written) {
+            std::fs::rename(file, path).map_err(|e| format!("{}: {}", path.display(), e))?;
+        }
+        Ok(())
+    };
+    let result = write_all();
+    if result.is_err() {
+        for file in &written {
+            std::fs::remove_file(file).ok();
+        }
     }
-    std::fs::write(path, text).map_err(|e| format!("{}: {}", path.display(), e))
+    result
+}
+
+/// Remove every output a failed run was to write, whether an earlier run left it or a
+/// rename before the failure put it there, so that no later step takes it for good.
+fn remove_stale(outputs: &[&Path]) {
+    for path in outputs {
+        let Ok(metadata) = std::fs::symlink_metadata(path) else { continue };
+        if metadata.is_dir() {
+            continue;
+        }
+        match std::fs::remove_file(path) {
+            Ok(()) => eprintln!("slicegen: removed {} because the run failed", path.display()),
+            Err(e) => eprintln!("slicegen: cannot remove {}: {}", path.display(), e),
+        }
+    }
 }
 
 fn run(options: &Options) -> Result<(), String> {
-    let kit = Kit::open(&options.pdk_root, &options.kit).map_err(|e| e.to_string())?;
+    let pdk_root = match &options.pdk_root {
+        Some(folder) => folder.clone(),
+        None => PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_default()),
+    };
+    if pdk_root.as_os_str().is_empty() {
+        return Err("PDK_ROOT is not set and --pdk-root is not given".into());
+    }
+    let kit = Kit::open(&pdk_root, &options.kit).map_err(|e| e.to_string())?;
     let template = Template::load(&options.template).map_err(|e| e.to_string())?;
 
     // Check the template before anything is drawn on it
@@ -104,67 +190,85 @@ fn run(options: &Options) -> Result<(), String> {
                 stack.nmos[0], stack.nmos[1], stack.pmos[0], stack.pmos[1], stack.nwell);
         }
         "site" => {
-            let lef = options.lef.as_ref().ok_or("site needs --lef")?;
-            write(lef, &(header("the site") + &site_lef(&template).map_err(|e| e.to_string())?))?;
+            let lef = options.lef.as_deref().ok_or("site needs --lef")?;
+            let text = header("the site") + &site_lef(&template).map_err(|e| e.to_string())?;
+            commit(&[(lef, text.into_bytes())])?;
             println!("slicegen: site {} written to {}", template.site.name, lef.display());
         }
         "cell" => {
             let source = options.source.as_ref().ok_or("cell needs a stick file")?;
+            let file = source.display().to_string();
             let stick = Stick::load(source).map_err(|e| e.to_string())?;
-            let cell = build(&stick, &template, &kit).map_err(|e| format!("{}: {}", source.display(), e))?;
+
+            // Print the rows before routing, so that they are seen when it fails
             if options.rows {
                 for row in &stick.rows {
-                    let geometry = row_geometry(row, &template, &kit).map_err(|e| e.to_string())?;
+                    let geometry = row_geometry(row, &template, &kit).map_err(|e| e.in_file(&file))?;
+                    let active = geometry.active;
                     println!(
-                        "  row {}: pitch {}, diffusion columns {:?}, gate contacts {:?}, Activ y {} to {} nm",
+                        "  row {}: pitch {}, diffusion columns {:?}, gate contacts {:?}, Activ x {} to {} nm, y {} to {} nm",
                         geometry.name, geometry.pitch, geometry.diffusion_columns,
-                        geometry.gate_contact_columns, geometry.active.y0, geometry.active.y1
+                        geometry.gate_contact_columns, active.x0, active.x1, active.y0, active.y1
                     );
                 }
             }
-            let gds = options.gds.as_ref().ok_or("cell needs --gds")?;
-            let lef = options.lef.as_ref().ok_or("cell needs --lef")?;
-            if let Some(folder) = gds.parent() {
-                std::fs::create_dir_all(folder).map_err(|e| e.to_string())?;
-            }
-            write_gds(&cell, &kit.layers, gds).map_err(|e| e.to_string())?;
-            let text = cell_lef(&cell, &template).map_err(|e| e.to_string())?;
-            write(lef, &(header(&source.display().to_string()) + &text))?;
-            if let Some(nets) = options.nets.as_ref() {
-                write(nets, &(header(&source.display().to_string()) + &net_list(&cell)))?;
-            }
+            let cell = build(&stick, &template, &kit).map_err(|e| e.in_file(&file))?;
             if let Some(report) = &cell.routing {
                 println!(
                     "slicegen: {} routed {} nets, {} nm of wire, {} vias, {} node expansions, {} rip-ups",
                     cell.name, report.nets, report.length, report.vias, report.expansions, report.rip_ups
                 );
             }
+
+            // Write the files asked for, all or none
+            let mut outputs: Vec<(&Path, Vec<u8>)> = Vec::new();
+            if let Some(gds) = options.gds.as_deref() {
+                outputs.push((gds, gds_bytes(&cell, &kit.layers).map_err(|e| e.in_file(&file))?));
+            }
+            if let Some(lef) = options.lef.as_deref() {
+                let text = cell_lef(&cell, &template).map_err(|e| e.in_file(&file))?;
+                outputs.push((lef, (header(&file) + &text).into_bytes()));
+            }
+            if let Some(nets) = options.nets.as_deref() {
+                outputs.push((nets, (header(&file) + &net_list(&cell)).into_bytes()));
+            }
+            commit(&outputs)?;
+            let names: Vec<String> = outputs.iter().map(|(path, _)| path.display().to_string()).collect();
             println!(
-                "slicegen: {} is {} sites, {:.2} x {:.2} um, {} shapes, written to {} and {}",
+                "slicegen: {} is {} sites, {:.2} x {:.2} um, {} shapes, {}",
                 cell.name,
                 stick.sites,
                 cell.width as f64 / 1000.0,
                 cell.height as f64 / 1000.0,
                 cell.shapes.len(),
-                gds.display(),
-                lef.display()
+                if names.is_empty() { "nothing written".to_string() } else { format!("written to {}", names.join(", ")) }
             );
         }
-        other => return Err(format!("unknown command '{}'\n{}", other, USAGE)),
+        other => unreachable!("parse admits no command '{}'", other),
     }
     Ok(())
 }
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
-    let result = parse(&args).and_then(|options| run(&options));
-    match result {
+    if args.first().is_some_and(|a| a == "help") || args.iter().any(|a| a == "--help" || a == "-h") {
+        println!("{}", USAGE);
+        return ExitCode::SUCCESS;
+    }
+
+    // Refuse a bad command line before any file is touched
+    let options = match parse(&args) {
+        Ok(options) => options,
+        Err(message) => {
+            eprintln!("slicegen: error: {}\n{}", message, USAGE);
+            return ExitCode::FAILURE;
+        }
+    };
+    match run(&options) {
         Ok(()) => ExitCode::SUCCESS,
         Err(message) => {
+            remove_stale(&options.outputs());
             eprintln!("slicegen: error: {}", message);
-            if message == "no command" {
-                eprintln!("{}", USAGE);
-            }
             ExitCode::FAILURE
         }
     }

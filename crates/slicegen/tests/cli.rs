@@ -176,3 +176,207 @@ fn a_missing_rule_key_fails_with_its_name() {
     command.env("PDK_ROOT", kit_copy(&folder, Some("Cnt_a")));
     fails(command, &["Cnt_a", "missing"]);
 }
+
+// Usage
+
+#[test]
+fn help_prints_the_usage() {
+    for args in [&["--help"][..], &["-h"], &["help"], &["cell", "--help"]] {
+        let mut command = slicegen(args);
+        command.env_remove("PDK_ROOT");
+        let stdout = succeeds(command);
+        assert!(stdout.starts_with("usage: slicegen"), "{:?}: {}", args, stdout);
+        assert!(stdout.contains("slicegen cell STICK"), "{:?}: {}", args, stdout);
+    }
+}
+
+#[test]
+fn a_bad_command_line_fails_with_the_usage() {
+    let cases: [(&[&str], &str); 7] = [
+        (&[], "no command"),
+        (&["--hlep"], "unknown command '--hlep'"),
+        (&["template", "--hlep"], "unknown argument '--hlep'"),
+        (&["build"], "unknown command 'build'"),
+        (&["cell", "--gds"], "--gds needs a value"),
+        (&["site"], "site needs --lef"),
+        (&["template", "--lef", "x.lef"], "template takes only"),
+    ];
+    for (args, needle) in cases {
+        let message = fails(slicegen(args), &[needle]);
+        assert!(message.contains("usage: slicegen"), "{:?}: {}", args, message);
+    }
+}
+
+#[test]
+fn a_cell_with_nothing_to_do_fails() {
+    fails(slicegen(&["cell", "cells/scl_buf_x1/scl_buf_x1.stk"]), &["cell needs --gds, --lef, --nets or --rows"]);
+    fails(slicegen(&["cell", "--rows"]), &["cell needs a stick file"]);
+}
+
+#[test]
+fn one_file_named_as_two_outputs_fails() {
+    let folder = scratch("twice");
+    let path = folder.join("cell.gds");
+    let path = path.to_str().unwrap();
+    fails(slicegen(&["cell", "cells/scl_buf_x1/scl_buf_x1.stk", "--gds", path, "--lef", path]), &["named as two outputs"]);
+    assert!(!folder.join("cell.gds").exists());
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn an_input_named_as_an_output_fails_and_is_kept() {
+    let stick = "tests/cases/garbled_point.stk";
+    let before = std::fs::read(project_root().join(stick)).unwrap();
+    fails(slicegen(&["cell", stick, "--gds", "./tests/cases/garbled_point.stk"]), &["is an input and cannot be written"]);
+    fails(slicegen(&["cell", stick, "--nets", "template/slice.toml"]), &["is an input and cannot be written"]);
+    assert_eq!(std::fs::read(project_root().join(stick)).unwrap(), before);
+    assert!(project_root().join("template/slice.toml").exists());
+}
+
+// Rows alone
+
+#[test]
+fn rows_alone_print_and_write_nothing() {
+    let folder = scratch("rows-alone");
+    let root = project_root().canonicalize().unwrap();
+    let stick = root.join("cells/scl_buf_x1/scl_buf_x1.stk");
+    let template = root.join("template/slice.toml");
+    let mut command = slicegen(&["cell", stick.to_str().unwrap(), "--rows", "--template", template.to_str().unwrap()]);
+    command.current_dir(&folder);
+    let stdout = succeeds(command);
+    for needle in ["row pair: pitch 2", "row tail:", "row load:", "scl_buf_x1 routed", "nothing written"] {
+        assert!(stdout.contains(needle), "output lacks '{}': {}", needle, stdout);
+    }
+    let left: Vec<_> = std::fs::read_dir(&folder).unwrap().collect();
+    assert!(left.is_empty(), "--rows alone wrote {:?}", left);
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn rows_of_a_missing_stick_file_fail_with_its_name() {
+    fails(slicegen(&["cell", "cells/no_such_cell/no_such_cell.stk", "--rows"]), &["cells/no_such_cell/no_such_cell.stk"]);
+}
+
+#[test]
+fn rows_of_an_overlap_print_before_the_error() {
+    let stick = "tests/cases/stick/rows_overlap_same_nets.stk";
+    let output = run(slicegen(&["cell", stick, "--rows"]));
+    assert!(!output.status.success());
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stdout.contains("row tail2: pitch 3"), "{}", stdout);
+    let needle = format!("{}:8: row tail2 overlaps row tail (line 7)", stick);
+    assert!(stderr.contains(&needle), "message lacks '{}': {}", needle, stderr);
+}
+
+// Overlapping rows
+
+#[test]
+fn overlapping_rows_fail_with_file_line_and_both_rows() {
+    for case in ["rows_overlap_same_nets", "rows_overlap_other_nets"] {
+        let folder = scratch(case);
+        let stick = format!("tests/cases/stick/{}.stk", case);
+        let needle = format!("{}:8: row tail2 overlaps row tail (line 7)", stick);
+        fails(cell_command(&stick, &folder), &[&needle]);
+        assert!(!folder.join("cell.gds").exists() && !folder.join("cell.lef").exists());
+        std::fs::remove_dir_all(&folder).ok();
+    }
+}
+
+#[test]
+fn rows_just_clear_build_and_rows_just_close_fail() {
+    let folder = scratch("just-clear");
+    let stdout = succeeds(cell_command("tests/cases/stick/rows_just_clear.stk", &folder));
+    assert!(stdout.contains("rows_just_clear routed"), "{}", stdout);
+    std::fs::remove_dir_all(&folder).ok();
+
+    let folder = scratch("just-close");
+    let stick = "tests/cases/stick/rows_just_close.stk";
+    fails(cell_command(stick, &folder), &[&format!("{}:6: row b is too close to row a (line 5)", stick), "Act_b"]);
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn a_routing_error_names_the_stick_file() {
+    let stick = "tests/cases/stick/unroutable.stk";
+    let folder = scratch("unroutable");
+    fails(cell_command(stick, &folder), &[&format!("{}: routing: net X cannot be routed", stick)]);
+    std::fs::remove_dir_all(&folder).ok();
+    fails(slicegen(&["cell", stick, "--rows"]), &[&format!("{}: routing: net X", stick)]);
+}
+
+// Outputs all or none
+
+fn entries(folder: &Path) -> Vec<String> {
+    let mut names: Vec<String> = std::fs::read_dir(folder)
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().to_string())
+        .collect();
+    names.sort();
+    names
+}
+
+fn all_outputs(stick: &str, folder: &Path) -> Command {
+    let path = |name: &str| folder.join(name).to_str().unwrap().to_string();
+    let args = ["cell", stick, "--gds", &path("cell.gds"), "--lef", &path("cell.lef"), "--nets", &path("cell.nets")];
+    slicegen(&args)
+}
+
+#[test]
+fn a_good_build_leaves_exactly_its_outputs() {
+    let folder = scratch("exact");
+    succeeds(all_outputs("cells/scl_buf_x1/scl_buf_x1.stk", &folder));
+    assert_eq!(entries(&folder), ["cell.gds", "cell.lef", "cell.nets"]);
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn a_failed_build_removes_the_outputs_of_an_earlier_one() {
+    for stick in ["tests/cases/garbled_point.stk", "tests/cases/stick/rows_overlap_same_nets.stk", "tests/cases/stick/unroutable.stk"] {
+        let folder = scratch("stale");
+        for name in ["cell.gds", "cell.lef", "cell.nets"] {
+            std::fs::write(folder.join(name), "earlier run\n").unwrap();
+        }
+        fails(all_outputs(stick, &folder), &[stick]);
+        assert_eq!(entries(&folder), Vec::<String>::new(), "{} left files behind", stick);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+}
+
+#[test]
+fn a_failed_write_leaves_no_output_and_no_temporary_file() {
+    let folder = scratch("write");
+    std::fs::write(folder.join("cell.gds"), "earlier run\n").unwrap();
+    std::fs::write(folder.join("blocker"), "a file where the LEF folder should be\n").unwrap();
+    let gds = folder.join("cell.gds");
+    let lef = folder.join("blocker/cell.lef");
+    let command = slicegen(&["cell", "cells/scl_buf_x1/scl_buf_x1.stk", "--gds", gds.to_str().unwrap(), "--lef", lef.to_str().unwrap()]);
+    fails(command, &["blocker"]);
+    assert_eq!(entries(&folder), ["blocker"]);
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn a_failed_rename_leaves_no_output_and_no_temporary_file() {
+    let folder = scratch("rename");
+    std::fs::create_dir(folder.join("cell.nets")).unwrap();
+    fails(all_outputs("cells/scl_buf_x1/scl_buf_x1.stk", &folder), &["cell.nets"]);
+    assert_eq!(entries(&folder), ["cell.nets"]);
+    assert!(folder.join("cell.nets").is_dir());
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn a_failed_site_removes_the_earlier_site_lef() {
+    let folder = scratch("site");
+    let lef = folder.join("site.lef");
+    std::fs::write(&lef, "earlier run\n").unwrap();
+    let mut command = slicegen(&["site", "--lef", lef.to_str().unwrap(), "--kit", "nokit"]);
+    command.current_dir(project_root());
+    fails(command, &["nokit"]);
+    assert_eq!(entries(&folder), Vec::<String>::new());
+
+    succeeds(slicegen(&["site", "--lef", lef.to_str().unwrap()]));
+    assert_eq!(entries(&folder), ["site.lef"]);
+    std::fs::remove_dir_all(&folder).ok();
+}

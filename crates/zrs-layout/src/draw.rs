@@ -40,6 +40,9 @@ struct Sizes {
     extblock_to_psd: Nm,
     psd_space: Nm,
     extblock_space: Nm,
+    active_space: Nm,
+    poly_space: Nm,
+    poly_to_active: Nm,
 }
 
 impl Sizes {
@@ -81,6 +84,9 @@ impl Sizes {
             extblock_to_psd: rules.nm("EXTB_c")?,
             psd_space: rules.nm("pSD_b")?,
             extblock_space: rules.nm("EXTB_b")?,
+            active_space: rules.nm("Act_b")?,
+            poly_space: rules.nm("Gat_b")?,
+            poly_to_active: rules.nm("Gat_d")?,
         })
     }
 
@@ -137,6 +143,15 @@ fn snap_down(value: Nm) -> Nm {
 }
 
 const GRID: Nm = 5;
+
+fn drawn_on(shape: &Shape, layer: &str) -> bool {
+    shape.layer.strip_suffix(".drawing") == Some(layer)
+}
+
+/// Gaps between two rectangles in x and in y, negative where they overlap.
+fn gaps(a: &Rect, b: &Rect) -> (Nm, Nm) {
+    ((a.x0 - b.x1).max(b.x0 - a.x1), (a.y0 - b.y1).max(b.y0 - a.y1))
+}
 
 pub(crate) fn row_geometry(row: &Row, template: &Template, kit: &Kit) -> Result<RowGeometry, LayoutError> {
     let sizes = Sizes::read(kit)?;
@@ -230,8 +245,13 @@ impl<'a> Drawer<'a> {
         if rows.iter().any(|r| r.device == Device::Pmos) {
             self.pmos_implant();
         }
+        let mut placed: Vec<(&Row, Vec<Shape>)> = Vec::new();
         for row in &rows {
-            self.row(row)?;
+            let (shapes, terminals) = self.row(row)?;
+            self.check_clear(row, &shapes, &placed)?;
+            self.cell.shapes.extend(shapes.iter().cloned());
+            self.cell.terminals.extend(terminals);
+            placed.push((row, shapes));
         }
         for resistor in self.stick.resistors.clone() {
             self.resistor(&resistor)?;
@@ -375,7 +395,13 @@ impl<'a> Drawer<'a> {
 
     // Devices
 
-    fn row(&mut self, row: &Row) -> Result<(), LayoutError> {
+    /// Shapes and terminals of one row, drawn once it is clear of the rows before it.
+    fn row(&self, row: &Row) -> Result<(Vec<Shape>, Vec<Terminal>), LayoutError> {
+        let mut shapes = Vec::new();
+        let mut terminals = Vec::new();
+        let mut add = |layer: &'static str, rect: Rect, net: Option<&str>| {
+            shapes.push(Shape { layer, rect, net: net.map(|n| n.to_string()) });
+        };
         let geometry = geometry(row, self.template, &self.sizes)?;
         let fail = |message: String| LayoutError::Source { line: row.line, message };
         let stack = &self.template.stack;
@@ -410,7 +436,7 @@ impl<'a> Drawer<'a> {
                 row.name, reach_low, reach_high, region[0], region[1]
             )));
         }
-        self.add("Activ.drawing", active, None);
+        add("Activ.drawing", active, None);
 
         // Diffusion contacts and their Metal1 bars
         let pitch = self.sizes.contact + self.sizes.contact_space;
@@ -428,7 +454,7 @@ impl<'a> Drawer<'a> {
             let x = *column as Nm * self.sizes.m2_pitch;
             for k in 0..count {
                 let low = stack_low + k * pitch;
-                self.add("Cont.drawing", Rect::new(x - half, low, x + half, low + self.sizes.contact), Some(net));
+                add("Cont.drawing", Rect::new(x - half, low, x + half, low + self.sizes.contact), Some(net));
             }
             let mut bar = Rect::new(x - half, stack_low - self.sizes.m1_endcap, x + half, stack_low + span + self.sizes.m1_endcap);
             if bar.width() * bar.height() < self.sizes.m1_area {
@@ -438,8 +464,8 @@ impl<'a> Drawer<'a> {
                 let low = snap_down(centre - tall / 2);
                 bar = Rect::new(x - wide / 2, low, x + wide / 2, low + tall);
             }
-            self.add("Metal1.drawing", bar, Some(net));
-            self.cell.terminals.push(Terminal { net: net.clone(), layer: Layer::Metal1, rect: bar, rail_row: None });
+            add("Metal1.drawing", bar, Some(net));
+            terminals.push(Terminal { net: net.clone(), layer: Layer::Metal1, rect: bar, rail_row: None });
         }
 
         // Gates with a contacted head on one side
@@ -459,14 +485,60 @@ impl<'a> Drawer<'a> {
             };
             let gate_left = gate_x - snap_down(length / 2);
             let gate_right = gate_left + length;
-            self.add("GatPoly.drawing", Rect::new(gate_left, low, gate_right, high), Some(net));
-            self.add("GatPoly.drawing", Rect::centred(contact_x, gate_y, head_half, head_half), Some(net));
+            add("GatPoly.drawing", Rect::new(gate_left, low, gate_right, high), Some(net));
+            add("GatPoly.drawing", Rect::centred(contact_x, gate_y, head_half, head_half), Some(net));
             let poly_join = Rect::new(contact_x.min(gate_left), gate_y - head_half, contact_x.max(gate_right), gate_y + head_half);
-            self.add("GatPoly.drawing", poly_join, Some(net));
-            self.add("Cont.drawing", Rect::centred(contact_x, gate_y, half, half), Some(net));
+            add("GatPoly.drawing", poly_join, Some(net));
+            add("Cont.drawing", Rect::centred(contact_x, gate_y, half, half), Some(net));
             let pad = Rect::centred(contact_x, gate_y, pad_width / 2, pad_height / 2);
-            self.add("Metal1.drawing", pad, Some(net));
-            self.cell.terminals.push(Terminal { net: net.to_string(), layer: Layer::Metal1, rect: pad, rail_row: None });
+            add("Metal1.drawing", pad, Some(net));
+            terminals.push(Terminal { net: net.to_string(), layer: Layer::Metal1, rect: pad, rail_row: None });
+        }
+        Ok((shapes, terminals))
+    }
+
+    /// Refuse a row whose diffusion, gate poly, contacts or other nets' Metal1 meet or come
+    /// closer than the kit's space to those of a row placed before it. A meeting is reported
+    /// ahead of a short space, so a row drawn over another is always called an overlap.
+    pub(crate) fn check_clear(&self, row: &Row, shapes: &[Shape], placed: &[(&Row, Vec<Shape>)]) -> Result<(), LayoutError> {
+        let sizes = &self.sizes;
+        let pairs = [
+            ("Activ", "Activ", "Act_b", sizes.active_space, false),
+            ("GatPoly", "GatPoly", "Gat_b", sizes.poly_space, false),
+            ("GatPoly", "Activ", "Gat_d", sizes.poly_to_active, false),
+            ("Activ", "GatPoly", "Gat_d", sizes.poly_to_active, false),
+            ("Cont", "Cont", "Cnt_b", sizes.contact_space, false),
+            ("Metal1", "Metal1", "M1_b", sizes.m1_space, true),
+        ];
+        for (other, other_shapes) in placed {
+            let fail = |message: String| LayoutError::Source { line: row.line, message };
+            let mut short_space = None;
+            for &(mine, theirs, rule, space, other_nets_only) in &pairs {
+                for a in shapes.iter().filter(|s| drawn_on(s, mine)) {
+                    for b in other_shapes.iter().filter(|s| drawn_on(s, theirs)) {
+                        if other_nets_only && a.net == b.net {
+                            continue;
+                        }
+                        let (dx, dy) = gaps(&a.rect, &b.rect);
+                        if dx <= 0 && dy <= 0 {
+                            return Err(fail(format!(
+                                "row {} overlaps row {} (line {}): {}'s {} meets {}'s {}",
+                                row.name, other.name, other.line, row.name, mine, other.name, theirs
+                            )));
+                        }
+                        let squared = dx.max(0).pow(2) + dy.max(0).pow(2);
+                        if squared < space * space && short_space.is_none() {
+                            short_space = Some((squared, mine, theirs, rule, space));
+                        }
+                    }
+                }
+            }
+            if let Some((squared, mine, theirs, rule, space)) = short_space {
+                return Err(fail(format!(
+                    "row {} is too close to row {} (line {}): {}'s {} is {:.0} nm from {}'s {}, under the {} nm of {}",
+                    row.name, other.name, other.line, row.name, mine, (squared as f64).sqrt(), other.name, theirs, space, rule
+                )));
+            }
         }
         Ok(())
     }

@@ -1,15 +1,13 @@
 //! GDS writer
 
-use std::path::Path;
-
 use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use zrs_rules::LayerMap;
 
 use crate::{Cell, LayoutError};
 
-/// Write `cell` as the only structure of a GDS library, with fixed dates so that
-/// a rebuild gives the same bytes.
-pub fn write_gds(cell: &Cell, layers: &LayerMap, path: &Path) -> Result<(), LayoutError> {
+/// The GDS stream of `cell` as the only structure of its library, with fixed dates so
+/// that a rebuild gives the same bytes.
+pub fn gds_bytes(cell: &Cell, layers: &LayerMap) -> Result<Vec<u8>, LayoutError> {
     let mut structure = GdsStruct::new(cell.name.clone());
     for shape in &cell.shapes {
         let number = layers.get(shape.layer)?;
@@ -37,8 +35,10 @@ pub fn write_gds(cell: &Cell, layers: &LayerMap, path: &Path) -> Result<(), Layo
     library.units = GdsUnits::new(1e-3, 1e-9);
     library.structs.push(structure);
     library.set_all_dates(GdsDateTime { year: 100, month: 1, day: 1, hour: 0, minute: 0, second: 0 });
-    library.save(path).map_err(|e| LayoutError::Write {
-        path: path.display().to_string(),
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).map_err(|e| LayoutError::Write {
+        path: "GDS".into(),
         message: format!("{:?}", e),
-    })
+    })?;
+    Ok(bytes)
 }

@@ -12,7 +12,7 @@ mod draw;
 mod gds;
 mod lef;
 
-pub use gds::write_gds;
+pub use gds::gds_bytes;
 pub use lef::{cell_lef, site_lef};
 
 /// A drawn shape. `net` is set on conducting shapes whose net the source names.
@@ -112,6 +112,16 @@ impl fmt::Display for LayoutError {
             LayoutError::Source { line, message } => write!(f, "line {}: {}", line, message),
             LayoutError::Write { path, message } => write!(f, "{}: {}", path, message),
             LayoutError::Route(message) => write!(f, "routing: {}", message),
+        }
+    }
+}
+
+impl LayoutError {
+    /// The message led by the stick file, as FILE:LINE for an error of one statement.
+    pub fn in_file(&self, file: &str) -> String {
+        match self {
+            LayoutError::Source { line, message } => format!("{}:{}: {}", file, line, message),
+            other => format!("{}: {}", file, other),
         }
     }
 }

@@ -335,7 +335,7 @@ fn buffer_gds_reads_back() {
     let cell = buffer();
     let folder = scratch("gds");
     let path = folder.join("scl_buf_x1.gds");
-    write_gds(&cell, &kit.layers, &path).unwrap();
+    std::fs::write(&path, gds_bytes(&cell, &kit.layers).unwrap()).unwrap();
     let library = GdsLibrary::open(&path);
     std::fs::remove_dir_all(&folder).ok();
     let library = library.unwrap_or_else(|e| panic!("gds21 cannot read the cell GDS: {:?}", e));
@@ -353,16 +353,11 @@ fn buffer_gds_reads_back() {
 #[test]
 fn buffer_gds_is_the_same_twice() {
     let kit = kit();
-    let folder = scratch("gds-twice");
-    let first = folder.join("first.gds");
-    let second = folder.join("second.gds");
-    write_gds(&buffer(), &kit.layers, &first).unwrap();
-    write_gds(&buffer(), &kit.layers, &second).unwrap();
-    let (first, second) = (std::fs::read(&first).unwrap(), std::fs::read(&second).unwrap());
-    std::fs::remove_dir_all(&folder).ok();
+    let first = gds_bytes(&buffer(), &kit.layers).unwrap();
+    let second = gds_bytes(&buffer(), &kit.layers).unwrap();
     println!("  {} bytes", first.len());
     assert!(!first.is_empty());
-    assert!(first == second, "two writes of scl_buf_x1 differ");
+    assert!(first == second, "two streams of scl_buf_x1 differ");
 }
 
 // Source errors
@@ -860,4 +855,129 @@ fn a_resistor_keeps_its_implant_block_off_the_rings() {
     expect_source_error("res r1 rppd w=0.50 l=2.80 col=3 track=6 : A B\n", 3);
     expect_source_error("res r1 rppd w=0.50 l=2.80 col=2 track=3 : A B\n", 3);
     expect_source_error("res r1 rppd w=0.50 l=2.80 col=4 track=3 : A B\n", 3);
+}
+
+// Rows that meet or come too close
+
+/// An NMOS row on its own nets, so that nothing needs routing.
+fn nmos_row(name: &str, width: Nm, column: i32, gate: &str) -> String {
+    let nets: Vec<String> = (1..=3).map(|k| format!("{}{}", name.to_uppercase(), k)).collect();
+    format!("row {} sg13_lv_nmos w={} l=0.13 col={} gate={} : {}\n", name, um(width), column, gate, nets.join(" "))
+}
+
+fn expect_too_close(body: &str, line: usize, named: &str, rule: &str) {
+    let message = expect_source_error(body, line);
+    assert!(message.contains(named), "message lacks '{}': {}", named, message);
+    assert!(message.contains("too close") && message.contains(rule), "message lacks {}: {}", rule, message);
+}
+
+#[test]
+fn overlapping_rows_fail_on_the_later_line() {
+    let first = "row a sg13_lv_nmos w=1.00 l=0.13 col=2 gate=above:6 : A B C\n";
+    let same = "row b sg13_lv_nmos w=1.00 l=0.13 col=2 gate=above:6 : A B C\n";
+    let other = "row b sg13_lv_nmos w=1.00 l=0.13 col=4 gate=above:6 : D E F\n";
+    for second in [same, other] {
+        let message = expect_source_error(&format!("{}{}", first, second), 4);
+        assert!(message.contains("row b overlaps row a (line 3)"), "{}", message);
+    }
+
+    // Listed the other way round, the later row is the one refused
+    let message = expect_source_error(&format!("{}\n{}", other, first), 5);
+    assert!(message.contains("row a overlaps row b (line 3)"), "{}", message);
+}
+
+#[test]
+fn rows_side_by_side_at_the_activ_space() {
+    let kit = kit();
+    let limits = Limits::read(&kit);
+    let space = kit.rules.nm("Act_b").unwrap();
+    let reach = limits.contact / 2 + limits.contact_in_active;
+
+    // Row a's last column is 4, so b's first column sets the Activ gap
+    let clear = 4 + ((space + 2 * reach + limits.m2_pitch - 1) / limits.m2_pitch) as i32;
+    println!("  first clear column {}", clear);
+    let a = nmos_row("a", 1000, 2, "above:6");
+    expect_builds(&format!("{}{}", a, nmos_row("b", 1000, clear, "above:6")));
+    expect_too_close(&format!("{}{}", a, nmos_row("b", 1000, clear - 1, "above:6")), 4, "row b is too close to row a (line 3)", "Act_b");
+    expect_too_close(&format!("{}{}", nmos_row("b", 1000, clear - 1, "above:6"), a), 4, "row a is too close to row b (line 3)", "Act_b");
+}
+
+#[test]
+fn rows_corner_to_corner_at_the_activ_space() {
+    let kit = kit();
+    let limits = Limits::read(&kit);
+    let space = kit.rules.nm("Act_b").unwrap();
+    let reach = limits.contact / 2 + limits.contact_in_active;
+
+    // Row b starts one column past a's last and lies below it: the least gap in y on the 5 nm grid
+    let dx = limits.m2_pitch - 2 * reach;
+    let mut dy = 0;
+    while dx * dx + dy * dy < space * space {
+        dy += 5;
+    }
+    let upper = 600;
+    let lower = |dy: Nm| 4 * limits.m1_pitch - 2 * limits.head_offset - upper - dy;
+    println!("  dx {} nm, least dy {} nm, lower row {} nm wide", dx, dy, lower(dy));
+    let a = nmos_row("a", upper, 2, "above:6");
+    let b = |dy: Nm| nmos_row("b", lower(dy), 5, "below:2");
+    expect_builds(&format!("{}{}", a, b(dy)));
+    expect_too_close(&format!("{}{}", a, b(dy - 5)), 4, "row b is too close to row a (line 3)", "Act_b");
+    expect_too_close(&format!("{}{}", b(dy - 5), a), 4, "row a is too close to row b (line 3)", "Act_b");
+}
+
+#[test]
+fn stacked_rows_at_the_poly_space() {
+    let kit = kit();
+    let limits = Limits::read(&kit);
+    let space = kit.rules.nm("Gat_b").unwrap();
+
+    // Row a's gate endcap faces b's from below, on the same columns
+    let both = 4 * limits.m1_pitch - 2 * limits.head_offset - 2 * limits.endcap - space;
+    let lower = both / 2 / 5 * 5;
+    let upper = both - lower;
+    println!("  widths {} and {} nm leave {} nm of GatPoly space", lower, upper, space);
+    let a = |width: Nm| nmos_row("a", width, 2, "below:2");
+    let b = |width: Nm| nmos_row("b", width, 2, "above:6");
+    expect_builds(&format!("{}{}", a(lower), b(upper)));
+    for (first, second) in [(a(lower + 5), b(upper)), (a(lower), b(upper + 5))] {
+        expect_too_close(&format!("{}{}", first, second), 4, "row b is too close to row a (line 3)", "Gat_b");
+        expect_too_close(&format!("{}{}", second, first), 4, "row a is too close to row b (line 3)", "Gat_b");
+    }
+}
+
+#[test]
+fn every_device_layer_keeps_its_space_from_another_row() {
+    let (kit, template) = (kit(), template());
+    let stick = probe(&format!("{}{}", nmos_row("a", 1000, 2, "above:6"), nmos_row("b", 1000, 8, "above:6")));
+    let drawer = draw::Drawer::new(&stick, &template, &kit).unwrap();
+    let (a, b) = (&stick.rows[0], &stick.rows[1]);
+    let square = |layer: &'static str, x: Nm, net: &str| Shape { layer, rect: Rect::new(x, 0, x + 200, 200), net: Some(net.into()) };
+    let check = |mine: Shape, theirs: Shape| drawer.check_clear(b, &[mine], &[(a, vec![theirs])]);
+
+    // b's shape to the right of a's: at the space, 5 nm closer, and touching
+    let pairs = [
+        ("Activ.drawing", "Activ.drawing", "Act_b"),
+        ("GatPoly.drawing", "GatPoly.drawing", "Gat_b"),
+        ("GatPoly.drawing", "Activ.drawing", "Gat_d"),
+        ("Activ.drawing", "GatPoly.drawing", "Gat_d"),
+        ("Cont.drawing", "Cont.drawing", "Cnt_b"),
+        ("Metal1.drawing", "Metal1.drawing", "M1_b"),
+    ];
+    for (mine, theirs, rule) in pairs {
+        let space = kit.rules.nm(rule).unwrap();
+        println!("  {} to {}: {} nm ({})", mine, theirs, space, rule);
+        check(square(mine, 200 + space, "B"), square(theirs, 0, "A")).unwrap_or_else(|e| panic!("{} at {} nm: {}", rule, space, e));
+        match check(square(mine, 195 + space, "B"), square(theirs, 0, "A")) {
+            Err(LayoutError::Source { line: 4, message }) => assert!(message.contains(rule), "{}", message),
+            other => panic!("{} at {} nm: {:?}", rule, space - 5, other.map(|_| ())),
+        }
+        match check(square(mine, 200, "B"), square(theirs, 0, "A")) {
+            Err(LayoutError::Source { line: 4, message }) => assert!(message.contains("row b overlaps row a (line 3)"), "{}", message),
+            other => panic!("{} touching: {:?}", rule, other.map(|_| ())),
+        }
+    }
+
+    // Metal1 of one net may meet across rows, the router joins it
+    check(square("Metal1.drawing", 200, "A"), square("Metal1.drawing", 0, "A")).expect("Metal1 of one net");
+    check(square("Metal1.drawing", 100, "A"), square("Metal1.drawing", 0, "A")).expect("Metal1 of one net");
 }
