@@ -23,8 +23,12 @@ BUILT_LIB := $(CORNERS:%=build/lib/%.lib)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 NETS := $(CELLS:%=build/nets/%.nets)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
+ROUTECHECKS := $(CELLS:%=routecheck-%)
 
-.PHONY: all views lib unit char-test routecheck bench-router signoff test update-views sizing sizing-selftest clean
+.PHONY: all views lib unit char-test routecheck $(ROUTECHECKS) bench-router signoff test update-views sizing sizing-selftest clean
+
+# Delete a target whose recipe fails, so that no later step takes it for good
+.DELETE_ON_ERROR:
 
 all: views
 
@@ -71,10 +75,11 @@ sizing-selftest:
 	benches/sizing/selftest.sh
 
 # Every routed cell against its intended net list
-routecheck: views $(ROUTECHECK)
-	@for cell in $(CELLS); do \
-		$(ROUTECHECK) build/gds/$$cell.gds build/nets/$$cell.nets --cell $$cell || exit 1; \
-	done
+routecheck: $(ROUTECHECKS)
+
+# Check each cell once its own GDS and net list are complete
+$(ROUTECHECKS): routecheck-%: build/gds/%.gds build/nets/%.nets $(ROUTECHECK)
+	@$(ROUTECHECK) build/gds/$*.gds build/nets/$*.nets --cell $*
 
 bench-router: $(SLICEGEN)
 	benches/router/bench.sh $(foreach cell,$(CELLS),cells/$(cell)/$(cell).stk)
