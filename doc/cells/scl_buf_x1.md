@@ -95,17 +95,26 @@ These figures come from the extracted netlists of this cell and of scl_bias, wit
 | Transition of Y, rising (ps) | 179.0 | 262.7 | `make lib`, rise_transition |
 | Transition of Y, falling (ps) | 220.7 | 355.1 | `make lib`, fall_transition |
 | Input capacitance of A (fF) | 3.357 | 3.139 | `make lib` |
-| Maximum toggle rate (GHz) | 2 | 1 | `signoff sim signoff/zrs.toml toggle_rate --corner tt` and `--corner ss` (benches/toggle_rate.sp) |
+| Maximum toggle rate (GHz) | 1.527 | 0.715 | `signoff sim signoff/zrs.toml toggle_rate --corner tt` and `--corner ss` (benches/toggle_rate.sp) |
 
 The Liberty figures are read from lib/zrs_typ_1p20V_25C.lib and lib/zrs_slow_1p08V_125C.lib at the middle point of the 5 x 5 tables, an input slew of 0.06 ns and a load of 0.006 pF. Delays run from 50 % of the input swing to 50 % of the output swing, and transitions from 20 % to 80 % of the output swing.
 
-The toggle_rate bench drives this cell with a differential square wave at SCL levels (A between VDD - 0.30 V and VDD, A_N its complement) with 20 ps edges, and loads it with one more scl_buf_x1. At each rate of a fixed list (0.5, 1, 2, 3, 4, 5, 6 and 8 GHz) it runs 20 periods and takes the swing as half the peak-to-peak of Y - Y_N over the last two. Counted from the lowest rate, the maximum toggle rate is the last rate of the list before the first whose swing falls under 0.25 V, the least swing of the specification. The bench prints -1 when the lowest rate already misses. Because the rate is taken from the list, the true limit lies between the printed rate and the next one.
+The toggle_rate bench drives this cell with a differential square wave at SCL levels (A between VDD - 0.30 V and VDD, A_N its complement) with 20 ps edges, and loads it with one more scl_buf_x1. At each rate it runs 20 periods and samples Y - Y_N one two-hundredth of a period before each of the last four input edges. There the output has settled as far as it will in that half period, and the coupling kick of the next edge has not begun. A sample counts positive when Y - Y_N has the sign that the input gave it, so an output that does not follow the input counts as a miss, and the smallest of the four samples is the settled swing at that rate.
 
-| Rate (GHz) | 0.5 | 1 | 2 | 3 | 4 | 5 | 6 | 8 |
-|---|---|---|---|---|---|---|---|---|
-| Swing at tt (V) | 0.325 | 0.317 | 0.257 | 0.208 | 0.176 | 0.153 | 0.137 | 0.113 |
-| Swing at ss (V) | 0.308 | 0.277 | 0.206 | 0.166 | 0.142 | 0.124 | 0.112 | 0.094 |
+The rates 0.25, 0.5, 0.75, 1, 1.25, 1.5, 1.75, 2, 2.5, 3, 4, 6 and 8 GHz are tried from the lowest up to the first whose settled swing falls under 0.25 V, the least swing of the specification. The interval between the last rate that held and that first miss is then halved six times. The maximum toggle rate is the highest rate that held, and the bench prints it together with the lowest rate that missed, which lies about 4 MHz above it at both corners. A swing that recovers at a higher rate does not count. The bench prints no toggle rate when the lowest rate already misses or when no rate of the list misses.
 
-At low rates the swing exceeds the static 0.298 V because the peak-to-peak includes the kick of each input edge through the gate-drain capacitance of the pair. The sign-off does not run toggle_rate, because no row of the specification limits the toggle rate, so you run it with `signoff sim`.
+| Rate (GHz) | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 |
+|---|---|---|---|---|---|---|---|
+| Settled swing at tt (V) | 0.298 | 0.298 | 0.294 | 0.285 | 0.270 | 0.252 | 0.234 |
+| Settled swing at ss (V) | 0.267 | 0.263 | 0.247 | | | | |
 
-The characteriser tests hold the tt rate to a hand estimate. The load resistance is taken as 0.30 V / 20 uA = 15 kOhm. The capacitance is the input capacitance of A plus the output's own capacitance, 3.20 fF, which is the rise transition at the fastest input slew extrapolated linearly to zero load over the two lightest loads and divided by ln 4 times the load resistance. An output with that RC reaches 0.25 V of 0.30 V in half a period up to 2.84 GHz, and the printed 2 GHz is 0.70 of it.
+At ss the list stops at 0.75 GHz, its first miss. The halving ends between 1.527 GHz (0.2502 V) and 1.531 GHz (0.2499 V) at tt, and between 0.715 GHz (0.2502 V) and 0.719 GHz (0.2499 V) at ss. At 0.25 GHz the settled swing is within 0.2 mV of the static swing of scl_swing. An earlier version of the bench took half the peak-to-peak of Y - Y_N, which counts the coupling kick of each edge as swing, and it gave 2 GHz at tt and 1 GHz at ss. The sign-off does not run toggle_rate, because no row of the specification limits the toggle rate, so you run it with `signoff sim`.
+
+The characteriser tests hold both rates to a hand estimate. Each output is taken as a single RC that rises and falls with its own time constant, the 20 to 80 % transition of the Liberty table at the fastest input slew and a load of one input of A, divided by ln 4.
+
+| Time constant (ps) | Y rising | Y falling | Y_N rising | Y_N falling |
+|---|---|---|---|---|
+| tt | 92.0 | 124.8 | 98.4 | 138.9 |
+| ss | 134.3 | 192.0 | 143.8 | 214.0 |
+
+In steady state, an output whose rise and fall decay by the factors x and y over half a period ends its rise at (1 - x) / (1 - x y) of its static swing and its fall at y (1 - x) / (1 - x y). The settled swing is the smaller of the two differences between the high end of one output and the low end of the other. Scaled to the settled swing at the lowest rate, the model holds 0.25 V up to 1.741 GHz at tt and 0.799 GHz at ss, and the measured rates are 0.88 and 0.89 of these. The model leaves out the lag of each output behind its input edge, which lowers the measured rate. The test fails a ratio outside 0.7 to 1.1 and a static swing outside the scl_swing row, so a rate or a swing off by a factor of 2 fails it. It reads the saved output of both runs from tests/cases/toggle, and it refuses a saved output that is missing or garbled, or whose toggle rate does not follow from the swings printed above it.
