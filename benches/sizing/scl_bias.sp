@@ -94,16 +94,11 @@ op
 let check_drop_v = v(vdd) - v(vload)
 
 * take the worse of the two buffer states
-compose swings values ($high1 - $low1) ($high2 - $low2)
-compose highs values $high1 $high2
-compose lows values $low1 $low2
-let buffer_swing_v = vecmin(swings)
-let buffer_voh_v = vecmin(highs)
-let buffer_vol_v = vecmax(lows)
+.include worse_state.inc
 
-echo "buffer_swing_v = $&buffer_swing_v"
-echo "buffer_voh_v = $&buffer_voh_v"
-echo "buffer_vol_v = $&buffer_vol_v"
+echo "buffer_swing_v = $&worse_swing"
+echo "buffer_voh_v = $&worse_high"
+echo "buffer_vol_v = $&worse_low"
 echo "check_drop_v = $&check_drop_v"
 .endc
 

@@ -63,18 +63,13 @@ let load = i(vload) * 1e6
 set hand = $&load
 
 * take the worse of the two states
-compose swings values ($high1 - $low1) ($high2 - $low2)
-compose highs values $high1 $high2
-compose lows values $low1 $low2
-let swing_v = vecmin(swings)
-let voh_v = vecmin(highs)
-let vol_v = vecmax(lows)
+.include worse_state.inc
 let tail_ua = $tail1
 let load_ua = $hand
 
-echo "swing_v = $&swing_v"
-echo "voh_v = $&voh_v"
-echo "vol_v = $&vol_v"
+echo "swing_v = $&worse_swing"
+echo "voh_v = $&worse_high"
+echo "vol_v = $&worse_low"
 echo "tail_ua = $&tail_ua"
 echo "load_ua = $&load_ua"
 .endc
