@@ -1,6 +1,8 @@
 scl_swing: SCL output levels and tail current of scl_buf_x1 on VBN from scl_bias
 
+.param in_swing=0.30
 .csparam vsupply={vdd}
+.csparam in_swing={in_swing}
 
 * bias the buffer from scl_bias, as in a row
 VDD vdd 0 {vdd}
@@ -8,7 +10,7 @@ XBIAS vbn vdd 0 scl_bias
 
 * drive the buffer at SCL levels and sense its tail in its ground pin
 VA a 0 dc {vdd}
-VAN a_n 0 dc {vdd-0.30}
+VAN a_n 0 dc {vdd-in_swing}
 XBUF a a_n y y_n vbn vdd vss_buf scl_buf_x1
 VSENSE vss_buf 0 0
 
@@ -18,14 +20,14 @@ set num_threads=1
 * Every figure is printed for both input states, so each state is judged on its own.
 foreach state 1 2
 
-  * set A high then A_N high, the other input 0.30 V below VDD
+  * set A high then A_N high, the other input one input swing below VDD
   if $state eq 1
-    echo "A high, A_N 0.30 V below VDD"
+    echo "A high, A_N $&in_swing V below VDD"
     alter va dc = vsupply
-    alter van dc = vsupply - 0.30
+    alter van dc = vsupply - in_swing
   else
-    echo "A_N high, A 0.30 V below VDD"
-    alter va dc = vsupply - 0.30
+    echo "A_N high, A $&in_swing V below VDD"
+    alter va dc = vsupply - in_swing
     alter van dc = vsupply
   end
   op

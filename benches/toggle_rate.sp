@@ -1,14 +1,15 @@
 toggle_rate: highest toggle rate of scl_buf_x1 with a fanout of one, VBN from scl_bias
 
 .param period=2n
+.param in_swing=0.30
 
 * bias both buffers from scl_bias, as in a row
 VDD vdd 0 {vdd}
 XBIAS vbn vdd 0 scl_bias
 
 * drive the buffer with a square wave at SCL levels and 20 ps edges
-VA a 0 pulse({vdd-0.30} {vdd} 0 20p 20p {period/2-20p} {period})
-VAN a_n 0 pulse({vdd} {vdd-0.30} 0 20p 20p {period/2-20p} {period})
+VA a 0 pulse({vdd-in_swing} {vdd} 0 20p 20p {period/2-20p} {period})
+VAN a_n 0 pulse({vdd} {vdd-in_swing} 0 20p 20p {period/2-20p} {period})
 
 * load it with one more buffer
 XBUF a a_n y y_n vbn vdd 0 scl_buf_x1
