@@ -80,7 +80,7 @@ mv_ref3 holds three reference branches, each an exact copy of a summing branch (
 
 scl_cmp_msb decides s2 by comparing VI with VI_N, whose crossing lies at 3.5 I0. Its diode-loaded input stage is followed by a gain stage at SCL levels and by followers that give S and S_N at the lower level, and S - S_N must reach 0.25 V at sums 3 and 4. Each scl_cmp_level compares VI with V(k) while S is 0 and VI_N with V(4 - k) while S is 1, through a mux and a gain stage, so that the chain from half a step to each output has a gain of at least 12 and any hysteresis stays under a quarter of a step. The outputs follow Eq. 4 of the paper: s2 = VO, s1 = Vout2 and s0 = Vout1 !Vout2 + Vout3, which scl_ao21n computes with A = Vout3, B = Vout1 and C = Vout2. Three scl_buf_x1 drive S0 to S2.
 
-The rppd variant mv_sum7_rppd takes its tails' gate from VBR, set by scl_bias_rppd, whose replica rppd load at 7 I0 drops 0.35 VDD. A bias that follows the PMOS loads cannot serve linear loads, because I0 x R would then move about 2.4:1 over the corners against the 1.79:1 that the step and drop limits allow.
+The rppd variant mv_sum7_rppd takes its tails' gate from VBR, set by scl_bias_rppd, whose replica rppd load at 7 I0 drops 0.35 VDD. A bias that follows the PMOS loads cannot serve linear loads, because I0 x R would then move about 2.4:1 over the corners against the 1.79:1 that the step and drop limits allow. Its step and drop are held at every corner and at the res bcs and wcs resistor corners. VBR is an ordinary Metal3 pin that stops one track short of each cell edge and is joined at block level, because only track 3 is kept free in every slice.
 
 | Block of cnt73_mv | Current at tt |
 |---|---|
@@ -97,6 +97,14 @@ A kit-cell (7,3) counter switches about 155 fC a cycle at tt, so the SCL counter
 ## Characterisation
 
 The characteriser runs ngspice on the same extracted netlists that the sign-off simulates. Tables are 5 x 5 in input slew and output load, and each arc's whole table runs in one ngspice process with one thread and its own run folder. An SCL input switches together with its complement between VDD - 0.30 V and VDD. SCL pins state their levels in the `scl` voltage groups and their pairs through `complementary_pin`, and VBN is an analog pin. Every Liberty cell carries its static supply current as cell_leakage_power in each legal input state and internal_power on each arc, so the sign-off's arcs check simulates them again and OpenSTA can report a block's power.
+
+## Block and chip
+
+A block in OpenROAD places and routes every row cell, from a copy of the kit's ihp-sg13g2 platform that adds `zrs_site`, the library's LEF, Liberty and fill cells. VBN is routed there as an ordinary net that joins the abutted bias lines, and power straps on Metal2 and Metal4 keep every rail segment under 0.6 mA.
+
+An SCL output cannot leave the chip as it is. A 0.30 V swing on a 15 kOhm load gives a 75 ns time constant with 5 pF of pad, package and board, and a 100 ohm terminated receiver would see about 2 mV. Every output that is read at speed therefore goes through scl_buf_x4, scl_buf_x16 and scl_out_drv to a pair of sg13g2_IOPadAnalog pads. scl_out_drv is a CML driver whose drains go straight to the pads, and the receiver's 50 ohm terminations to 1.2 V are its loads. Its tail of about 2 mA mirrors an off-chip bias current IBO (100 uA nominal, ratio about 20), because a tail that followed VBN or rppd would lose too much current at ss for the eye to hold. The eye at the receiver must be at least 150 mV high at 1 Gb/s at tt and ss. The driver chain sits on its own VDDO and VSSO, so its current never flows in the slice rails or in a counter's supply. Outputs that are read only at DC go to sg13g2_IOPadAnalog pads directly.
+
+Each measured counter has a supply pair of its own, so that its supply current can be measured alone. The kit's pad ring joins every sg13g2_IOPadVdd to one ring net and has no break cell, so each separate supply enters through the direct pad terminal of sg13g2_IOPadAnalog with a local clamp, and the top cell's LVS must show it as a net of its own.
 
 ## Sign-off, faults and CI
 
