@@ -13,17 +13,28 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 class Load(unittest.TestCase):
     def test_the_project_settings_load(self):
-        loaded = config.load(SETTINGS, PDK_ROOT)
+        loaded = config.load(SETTINGS, PDK_ROOT, ROOT)
         self.assertEqual([c["name"] for c in loaded["corner"]], ["tt", "ss"])
+
+    def test_the_levels_come_from_the_signoff_settings(self):
+        loaded = config.load(SETTINGS, PDK_ROOT, ROOT)
+        buffer = loaded["cell"][0]
+        self.assertEqual(buffer["input_levels"], ["vdd - 0.3", "vdd"])
+        self.assertEqual(buffer["output_levels"], ["vdd - 0.2", "vdd - 0.05"])
+        self.assertNotIn("input_levels", loaded["cell"][1])
+
+    def test_the_levels_file_is_found_from_the_project_folder(self):
+        with self.assertRaisesRegex(config.ConfigError, r"levels_from: signoff/zrs.toml: No such file"):
+            config.load(SETTINGS, PDK_ROOT, tempfile.mkdtemp())
 
     def test_a_missing_file_fails(self):
         with self.assertRaisesRegex(config.ConfigError, "/no/such/zrs.toml"):
-            config.load("/no/such/zrs.toml", PDK_ROOT)
+            config.load("/no/such/zrs.toml", PDK_ROOT, ROOT)
 
     def test_settings_without_the_kit_fail_at_the_mos_key(self):
         nokit = os.path.join(tempfile.mkdtemp(), "nokit")
         with self.assertRaisesRegex(config.ConfigError, r"\[\[corner\]\] tt: mos: .*cornerMOSlv.lib"):
-            config.load(SETTINGS, nokit)
+            config.load(SETTINGS, nokit, ROOT)
 
 
 class KitSections(unittest.TestCase):

@@ -133,8 +133,10 @@ def fake_tables(points):
 
 
 def project_root():
-    """A project folder with the extracted netlists, LEF and Verilog sources that the command reads."""
+    """A project folder with the SCL levels, extracted netlists, LEF and Verilog sources that the command reads."""
     root = tempfile.mkdtemp()
+    with open(os.path.join(ROOT, "signoff", "zrs.toml")) as handle:
+        write(root, "signoff/zrs.toml", handle.read())
     for cell in ("scl_buf_x1", "scl_bias"):
         write(root, f"build/extracted/{cell}.spice", f".subckt {cell}\n.ends\n")
         write(root, f"build/lef/{cell}.lef", f"MACRO {cell}\n  SIZE 6.24 BY 7.56 ;\nEND {cell}\n")
@@ -144,7 +146,7 @@ def project_root():
 
 class Progress(unittest.TestCase):
     def setUp(self):
-        self.settings = config.load(SETTINGS, PDK_ROOT)
+        self.settings = config.load(SETTINGS, PDK_ROOT, ROOT)
         self.corner = self.settings["corner"][0]
         self.root = project_root()
         self.lines = []

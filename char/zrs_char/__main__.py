@@ -33,7 +33,7 @@ def main(argv=None):
         print("char: error: PDK_ROOT does not hold ihp-sg13g2", file=sys.stderr)
         return 1
     try:
-        config = settings.load(arguments.config, pdk_root)
+        config = settings.load(arguments.config, pdk_root, arguments.root)
         corners = chosen(config, arguments.corner, arguments.config)
         with files.exclusive(os.path.join(run.run_folder(arguments.root), files.LOCK)):
             characterise(config, corners, arguments, pdk_root)

@@ -31,11 +31,14 @@ TEMP_C = (-40.0, 125.0)
 MODEL_FILES = {"mos": "cornerMOSlv.lib", "res": "cornerRES.lib"}
 
 LIBRARY_KEYS = {"name", "netlist", "lef", "slews_ns", "loads_pf", "settle_ns"}
+LIBRARY_OPTIONAL = {"levels_from"}
 CORNER_KEYS = {"name", "library", "mos", "res", "vdd", "temp"}
 CELL_KEYS = {"name", "ports"}
-CELL_OPTIONAL = {"fixture", "netlists", "input_levels", "output_levels", "output_floor", "bias", "bias_outputs",
-                 "inputs", "outputs", "arcs"}
-LOGIC_KEYS = ("input_levels", "output_levels", "output_floor")
+CELL_OPTIONAL = {"fixture", "netlists", "output_floor", "bias", "bias_outputs", "inputs", "outputs", "arcs"}
+LOGIC_KEYS = ("output_floor",)
+
+# Keys that load() adds to each logic cell from the levels file
+LEVEL_KEYS = ("input_levels", "output_levels")
 
 
 def literal(value):
@@ -202,8 +205,9 @@ def models_folder(pdk_root):
     return os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
 
 
-def load(path, pdk_root):
-    """Read the settings and check every key, so that a bad one stops the run before ngspice starts."""
+def load(path, pdk_root, root=None):
+    """Read the settings and check every key, so that a bad one stops the run before ngspice starts.
+    Paths in the settings are relative to root, the project folder (default: the working folder)."""
     try:
         with open(path, "rb") as handle:
             config = tomllib.load(handle)
@@ -221,7 +225,8 @@ def load(path, pdk_root):
         if not isinstance(config[key], list) or not config[key] or not all(isinstance(c, dict) for c in config[key]):
             top.fail(key, f"must be one or more [[{key}]] tables")
 
-    check_library(Table(path, "[library]", config["library"]))
+    library = Table(path, "[library]", config["library"])
+    check_library(library)
     corners = [Table(path, label("corner", number, values), values) for number, values in enumerate(config["corner"])]
     for corner in corners:
         check_corner(corner, pdk_root)
@@ -231,9 +236,86 @@ def load(path, pdk_root):
     unique(cells, ("name",))
     for cell in cells:
         check_cell(cell, names)
+
+    # Take the SCL levels of the logic cells from the levels file
+    logic = [cell for cell in cells if is_logic(cell.values)]
+    if logic and "levels_from" not in library.values:
+        library.fail("levels_from", f"missing, and {logic[0].values['name']} has inputs, outputs or arcs, "
+                     f"whose levels it names")
+    if "levels_from" in library.values:
+        found = levels_file(library, os.getcwd() if root is None else root)
+        for cell in logic:
+            cell_levels(cell, found, config["corner"])
+    for cell in cells:
         check_cell_levels(cell, config["corner"])
     check_one_level_group(cells)
     return config
+
+
+def is_logic(values):
+    return any(values.get(key) for key in ("inputs", "outputs", "arcs"))
+
+
+def levels_file(library, root):
+    """The levels file's name as written and its [[cell]] tables by name."""
+    written = library.string("levels_from")
+    path = os.path.join(root, written)
+    try:
+        with open(path, "rb") as handle:
+            values = tomllib.load(handle)
+    except OSError as error:
+        library.fail("levels_from", f"{written}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        library.fail("levels_from", f"{written}: {error}{quoted_line(path, str(error))}")
+    cells = values.get("cell")
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, dict) for cell in cells):
+        library.fail("levels_from", f"{written} holds no [[cell]] tables")
+    return written, {cell["name"]: cell for cell in cells if isinstance(cell.get("name"), str)}
+
+
+def cell_levels(table, found, corners):
+    """Each input and output pin's levels from the levels file, which must agree for all inputs and for all outputs,
+    since a deck drives a pair between one low and one high level and the library has one scl level group."""
+    written, tables = found
+    name = table.values["name"]
+    if name not in tables:
+        table.fail("levels", f"{written} has no [[cell]] named {name}")
+    source = Table(written, f"[[cell]] {name}", tables[name])
+    try:
+        levels = source.values.get("levels")
+        if levels is None:
+            source.fail("levels", "missing, and the characteriser takes the cell's SCL levels from it")
+        if not isinstance(levels, dict):
+            source.fail("levels", f"must be a table of pins and their levels, not {literal(levels)}")
+        pins = Table(written, f"[[cell]] {name}", levels, "levels.")
+        inputs = [entry["pin"] for entry in table.values.get("inputs", [])]
+        outputs = [entry["pin"] for entry in table.values.get("outputs", [])]
+        for pin in levels:
+            if pin not in inputs + outputs:
+                pins.fail(pin, f"{literal(pin)} is neither an input nor an output of {name} in the characteriser's "
+                          f"settings {literal(inputs + outputs)}")
+        for key, group in (("input_levels", inputs), ("output_levels", outputs)):
+            for pin in group:
+                if pin not in levels:
+                    pins.fail(pin, f"missing, and {pin} is an {key.split('_')[0]} of {name}")
+                pins.levels(pin)
+            for corner in corners:
+                vdd = corner["vdd"]
+                at = f"at corner {corner['name']} (vdd {vdd:g} V)"
+                values = {pin: [pins.level_at(pin, entry, vdd) for entry in levels[pin]] for pin in group}
+                for pin, (low, high) in values.items():
+                    if not 0 <= low < high <= vdd:
+                        pins.fail(pin, f"{at} the levels are {low:.4g} V and {high:.4g} V, "
+                                  f"and they must rise within 0 V to vdd")
+                for pin, (low, high) in values.items():
+                    first_low, first_high = values[group[0]]
+                    if max(abs(low - first_low), abs(high - first_high)) > 1e-9:
+                        pins.fail(pin, f"{at} the levels are {low:.4g} V and {high:.4g} V, and they differ from "
+                                  f"those of {group[0]}, {first_low:.4g} V and {first_high:.4g} V")
+            if group:
+                table.values[key] = list(levels[group[0]])
+    except ConfigError as error:
+        table.fail("levels", str(error))
 
 
 def label(kind, number, values):
@@ -254,7 +336,7 @@ def unique(tables, keys):
 
 
 def check_library(table):
-    table.keys(LIBRARY_KEYS)
+    table.keys(LIBRARY_KEYS, LIBRARY_OPTIONAL)
     table.name("name")
     table.path_template("netlist")
     table.path_template("lef")
@@ -356,7 +438,7 @@ def check_cell(table, cells):
             entry.fail("to", f"the arc from {source} to {target} is listed twice")
         seen.add((source, target))
 
-    # Require levels on logic cells alone
+    # Require the output floor on logic cells alone
     if inputs or outputs or arcs:
         for key in LOGIC_KEYS:
             if key not in values:
@@ -365,9 +447,6 @@ def check_cell(table, cells):
         for key in LOGIC_KEYS:
             if key in values:
                 table.fail(key, "set on a cell without inputs, outputs or arcs")
-    for key in ("input_levels", "output_levels"):
-        if key in values:
-            table.levels(key)
     if "output_floor" in values:
         table.level("output_floor")
 
@@ -381,34 +460,30 @@ def check_pins(entries, ports, *keys):
 
 
 def check_cell_levels(table, corners):
-    """Levels at every corner: each pair rises within 0 V to vdd, and the floor lies under the output's low level."""
+    """The output floor lies from 0 V to under the output's low level at every corner."""
     values = table.values
+    if "output_floor" not in values or "output_levels" not in values:
+        return
     for corner in corners:
         vdd = corner["vdd"]
         at = f"at corner {corner['name']} (vdd {vdd:g} V)"
-        for key in ("input_levels", "output_levels"):
-            if key in values:
-                low, high = (table.level_at(key, entry, vdd) for entry in values[key])
-                if not 0 <= low < high <= vdd:
-                    table.fail(key, f"{at} the levels are {low:.4g} V and {high:.4g} V, "
-                               f"and they must rise within 0 V to vdd")
-        if "output_floor" in values:
-            floor = table.level_at("output_floor", values["output_floor"], vdd)
-            low = table.level_at("output_levels", values["output_levels"][0], vdd)
-            if not 0 <= floor < low:
-                table.fail("output_floor", f"{at} the floor is {floor:.4g} V, and it must lie from 0 V to under "
-                           f"the output low level of {low:.4g} V")
+        floor = table.level_at("output_floor", values["output_floor"], vdd)
+        low = level(values["output_levels"][0], vdd)
+        if not 0 <= floor < low:
+            table.fail("output_floor", f"{at} the floor is {floor:.4g} V, and it must lie from 0 V to under "
+                       f"the output low level of {low:.4g} V")
 
 
 def check_one_level_group(cells):
     """Every logic cell shares the one scl voltage group that the Liberty file writes."""
     logic = [cell for cell in cells if "output_levels" in cell.values]
     for cell in logic[1:]:
-        for key in LOGIC_KEYS:
-            value, first = cell.values[key], logic[0].values[key]
-            if value != first:
-                cell.fail(key, f"{literal(value)} differs from {literal(first)} of {logic[0].values['name']}, "
-                          f"and the library has one scl level group")
+        first = logic[0].values
+        for key in LEVEL_KEYS + LOGIC_KEYS:
+            if cell.values.get(key) != first.get(key):
+                where = "levels" if key in LEVEL_KEYS else key
+                cell.fail(where, f"{key} {literal(cell.values.get(key))} differs from {literal(first.get(key))} of "
+                          f"{first['name']}, and the library has one scl level group")
 
 
 OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
