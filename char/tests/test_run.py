@@ -9,7 +9,7 @@ import unittest
 from unittest import mock
 
 from zrs_char import __main__ as command
-from zrs_char import config, files, run
+from zrs_char import config, deck, files, run, waves
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SETTINGS = os.path.join(ROOT, "char", "zrs.toml")
@@ -128,8 +128,13 @@ class RunDeck(unittest.TestCase):
 
 def fake_tables(points):
     grid = {(ramp, load): 1e-10 for _, ramp, load in points}
-    tables = {kind: dict(grid) for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    kinds = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+    tables = {kind: dict(grid) for kind in kinds}
     return tables, {"A": 3e-15, "A_N": 3e-15}
+
+
+def fake_leakage(states):
+    return [(state, 24e-6) for state in states]
 
 
 def project_root():
@@ -151,20 +156,36 @@ class Progress(unittest.TestCase):
         self.root = project_root()
         self.lines = []
 
-    def test_every_arc_is_reported_as_it_ends(self):
-        def measure(folder, arc, columns, points, low, high):
-            self.lines.append(f"measured {arc['to']}")
+    def test_every_run_is_reported_as_it_ends(self):
+        def measure(folder, arc, columns, points, low, high, vdd, sharers):
+            self.lines.append(f"measured {arc['to']}, shared by {sharers}")
             return fake_tables(points)
 
-        with mock.patch.object(run, "run_deck", return_value=12.5), mock.patch.object(run, "measure_arc", measure):
+        def leakage(folder, states, vdd):
+            self.lines.append(f"measured {len(states)} states")
+            return fake_leakage(states)
+
+        with mock.patch.object(run, "run_deck", return_value=12.5), mock.patch.object(run, "measure_arc", measure), \
+                mock.patch.object(run, "measure_leakage", leakage):
             results, times = run.characterise(self.settings, self.corner, self.root, PDK_ROOT, 1, self.lines.append)
         print("\n".join(f"  {line}" for line in self.lines))
-        self.assertEqual(times, [12.5, 12.5])
-        self.assertEqual(self.lines[0], "measured Y")
-        self.assertEqual(self.lines[1], "char: tt scl_buf_x1 A to Y: 50 transients in 12.5 s (1 of 2 arcs)")
-        self.assertEqual(self.lines[3], "char: tt scl_buf_x1 A to Y_N: 50 transients in 12.5 s (2 of 2 arcs)")
-        self.assertIn("2 ngspice runs", self.lines[4])
+        self.assertEqual(times, [12.5] * 4)
+        self.assertEqual(self.lines[0], "measured Y, shared by 2")
+        self.assertEqual(sorted(line for line in self.lines if line.startswith("measured")),
+                         ["measured 1 states", "measured 2 states", "measured Y, shared by 2",
+                          "measured Y_N, shared by 2"])
+
+        # A worker may measure its next run before the main thread reports the last one
+        self.assertEqual([line for line in self.lines if line.startswith("char:")], [
+            "char: tt scl_buf_x1 A to Y: 50 transients in 12.5 s (1 of 4 runs)",
+            "char: tt scl_buf_x1 A to Y_N: 50 transients in 12.5 s (2 of 4 runs)",
+            "char: tt scl_buf_x1 leakage: 2 operating points in 12.5 s (3 of 4 runs)",
+            "char: tt scl_bias leakage: 1 operating point in 12.5 s (4 of 4 runs)",
+            "char: tt: 4 ngspice runs on 1 worker, mean 12.5 s a run"])
         self.assertEqual(sorted(results["scl_buf_x1"]["arcs"]), [("A", "Y"), ("A", "Y_N")])
+        self.assertEqual([state for state, _ in results["scl_buf_x1"]["leakage"]],
+                         [{"A": 1, "A_N": 0}, {"A": 0, "A_N": 1}])
+        self.assertEqual(results["scl_bias"]["leakage"], [({}, 24e-6)])
 
     def test_a_failed_arc_is_reported_and_names_itself(self):
         def deck(folder, text, pdk_root):
@@ -172,13 +193,24 @@ class Progress(unittest.TestCase):
                 raise run.RunError("build/char/tt/scl_buf_x1-A-Y_N/ngspice.txt:3: Error: TSTOP is invalid")
             return 1.0
 
-        def measure(folder, arc, columns, points, low, high):
+        def measure(folder, arc, columns, points, low, high, vdd, sharers):
             return fake_tables(points)
 
         with mock.patch.object(run, "run_deck", deck), mock.patch.object(run, "measure_arc", measure):
             with self.assertRaisesRegex(run.RunError, "tt scl_buf_x1 A to Y_N: .*TSTOP is invalid"):
                 run.characterise(self.settings, self.corner, self.root, PDK_ROOT, 1, self.lines.append)
         self.assertIn("char: tt scl_buf_x1 A to Y_N: failed", self.lines)
+
+    def test_a_failed_leakage_run_is_reported_and_names_itself(self):
+        def leakage(folder, states, vdd):
+            raise run.RunError("build/char/tt/scl_bias-leakage/state_0.txt: no samples")
+
+        with mock.patch.object(run, "run_deck", return_value=1.0), \
+                mock.patch.object(run, "measure_arc", lambda *arguments: fake_tables(arguments[3])), \
+                mock.patch.object(run, "measure_leakage", leakage):
+            with self.assertRaisesRegex(run.RunError, "tt scl_buf_x1 leakage: .*no samples"):
+                run.characterise(self.settings, self.corner, self.root, PDK_ROOT, 1, self.lines.append)
+        self.assertIn("char: tt scl_buf_x1 leakage: failed", self.lines)
 
 
 class WriteWhole(unittest.TestCase):
@@ -245,7 +277,9 @@ class StaleOutput(unittest.TestCase):
                 points = [(None, f"{s:g}", f"{c:g}") for s in settings["library"]["slews_ns"]
                           for c in settings["library"]["loads_pf"]]
                 tables[(arc["from"], arc["to"])] = fake_tables(points)[0]
-            return {"scl_buf_x1": {"arcs": tables, "capacitance": {"A": [3e-15], "A_N": [3e-15]}}}, [1.0]
+            return {"scl_buf_x1": {"arcs": tables, "capacitance": {"A": [3e-15], "A_N": [3e-15]},
+                                   "leakage": fake_leakage([{"A": 1, "A_N": 0}, {"A": 0, "A_N": 1}])},
+                    "scl_bias": {"arcs": {}, "capacitance": {}, "leakage": fake_leakage([{}])}}, [1.0]
 
         errors = io.StringIO()
         with mock.patch.object(run, "characterise", characterise), mock.patch.dict(os.environ, {"PDK_ROOT": PDK_ROOT}):
@@ -274,3 +308,73 @@ class StaleOutput(unittest.TestCase):
         for name in ("zrs_typ_1p20V_25C.lib", "zrs_slow_1p08V_125C.lib", "scl_buf_x1.v", "scl_bias.v"):
             self.assertIn(name, message)
         self.assertEqual(names, [])
+
+
+class Energy(unittest.TestCase):
+    def test_a_known_charge_shared_by_two_outputs_less_half_cv2(self):
+        # 1 fC beyond 20 uA at 1.2 V, shared by two outputs, is 0.6 fJ each; half of 1 fF times 1.44 V2 is 0.72 fJ
+        times = [0.0, 1e-10, 2e-10, 3e-10, 1e-9, 2e-9, 4e-9]
+        current = [20e-6, 20e-6, 20e-6 + 1e-15 / 1e-10, 20e-6, 20e-6, 20e-6, 20e-6]
+        energy = run.edge_energy(times, current, 1.2, 1e-15, 2)
+        print(f"  {energy * 1e15:.4f} fJ, by hand -0.12 fJ")
+        self.assertAlmostEqual(energy, 1.2 * 1e-15 / 2 - 0.5 * 1e-15 * 1.2 ** 2, delta=1e-20)
+        self.assertAlmostEqual(run.edge_energy(times, current, 1.2, 1e-15, 1), 1.2e-15 - 0.72e-15, delta=1e-20)
+
+    def test_an_edge_that_no_output_shares_fails(self):
+        with self.assertRaises(ValueError):
+            run.edge_energy([0.0, 1e-9, 2e-9], [1.0, 1.0, 1.0], 1.2, 1e-15, 0)
+
+
+class Leakage(unittest.TestCase):
+    STATES = [{"A": 1, "A_N": 0}, {"A": 0, "A_N": 1}]
+
+    def folder(self, *texts):
+        folder = tempfile.mkdtemp()
+        for number, text in enumerate(texts):
+            write(folder, f"state_{number}.txt", text)
+        return folder
+
+    def test_each_state_is_vdd_times_its_own_current_in_either_order(self):
+        for first, second in ((20e-6, 30e-6), (30e-6, 20e-6)):
+            folder = self.folder(f" 0.0 {first:.6e}\n", f" 0.0 {second:.6e}\n")
+            found = run.measure_leakage(folder, self.STATES, 1.2)
+            self.assertEqual([state for state, _ in found], self.STATES)
+            self.assertAlmostEqual(found[0][1], 1.2 * first, delta=1e-12)
+            self.assertAlmostEqual(found[1][1], 1.2 * second, delta=1e-12)
+
+    def test_a_missing_garbled_or_reversed_current_fails(self):
+        for texts, pattern in ((("0.0 2e-05\n",), "No such file"), (("0.0 2e-05\n", "0.0 lots\n"), ":1:"),
+                               (("0.0 2e-05\n", "0.0 2e-05\n1e-9 2e-05\n"), "2 samples"),
+                               (("0.0 2e-05\n", "0.0 -2e-05\n"), "takes in")):
+            with self.subTest(texts=texts):
+                with self.assertRaisesRegex((run.RunError, waves.WaveError), pattern):
+                    run.measure_leakage(self.folder(*texts), self.STATES, 1.2)
+
+
+BUFFER = {"name": "buf", "ports": ["A", "A_N", "Y", "VDD", "VSS"], "input_levels": ["vdd - 0.3", "vdd"],
+          "fixture": ["xbias VBN VDD VSS bias"],
+          "inputs": [{"pin": "A", "complement": "A_N"}, {"pin": "A_N", "complement": "A"}]}
+CORNER = {"name": "tt", "mos": "mos_tt", "res": "res_typ", "temp": 25, "vdd": 1.2}
+
+
+class LeakageDeck(unittest.TestCase):
+    def test_every_legal_state_and_its_condition(self):
+        self.assertEqual(deck.states(BUFFER), [{"A": 1, "A_N": 0}, {"A": 0, "A_N": 1}])
+        self.assertEqual([deck.when(state) for state in deck.states(BUFFER)], ["A & !A_N", "!A & A_N"])
+        two = dict(BUFFER, inputs=BUFFER["inputs"] + [{"pin": "B_N", "complement": "B"}, {"pin": "B", "complement": "B_N"}])
+        self.assertEqual([deck.when(state) for state in deck.states(two)],
+                         ["A & !A_N & B_N & !B", "A & !A_N & !B_N & B", "!A & A_N & B_N & !B", "!A & A_N & !B_N & B"])
+        self.assertEqual(deck.states({"name": "bias", "ports": ["VBN", "VDD", "VSS"]}), [{}])
+
+    def test_the_cell_alone_is_sensed_and_the_fixture_is_fed_beside_it(self):
+        text, states = deck.leakage_deck(BUFFER, CORNER, "models", ["buf.spice"])
+        lines = text.splitlines()
+        self.assertIn("xdut a a_n y vdd_cell vss buf", lines)
+        self.assertIn("vsense_vdd vdd vdd_cell 0", lines)
+        self.assertIn("xbias VBN VDD VSS bias", lines)
+        self.assertIn("va a 0 1.2", lines)
+        self.assertIn("va_n a_n 0 0.9", lines)
+        self.assertEqual(sum(line == "op" for line in lines), 2)
+        self.assertIn("alter va dc = 0.9", lines)
+        self.assertIn("alter va_n dc = 1.2", lines)
+        self.assertEqual(states, deck.states(BUFFER))

@@ -104,3 +104,48 @@ class Measure(unittest.TestCase):
     def test_charge_of_a_known_current(self):
         self.assertAlmostEqual(waves.charge([0, 1e-9, 2e-9], [0, 1e-6, 0]), 1e-15)
         self.assertAlmostEqual(waves.charge([0, 1e-9, 2e-9], [0, -1e-6, 0]), -1e-15)
+
+
+def supply(pulse_charge, standing, start=1e-9, width=0.2e-9, stop=10e-9, steps=2000):
+    """A standing current with one triangular pulse of the given charge that begins at start."""
+    times, current = [], []
+    peak = 2 * pulse_charge / width
+    for k in range(steps + 1):
+        t = stop * k / steps
+        rise = (t - start) / (width / 2)
+        share = rise if 0 <= rise <= 1 else 2 - rise if 1 < rise <= 2 else 0.0
+        times.append(t)
+        current.append(standing + peak * share)
+    return times, current
+
+
+class DrawnCharge(unittest.TestCase):
+    def test_a_pulse_beyond_a_standing_current_both_ways(self):
+        for charge in (1e-15, -1e-15):
+            times, current = supply(charge, 20e-6)
+            drawn = waves.drawn_charge(times, current, 0.5e-9)
+            print(f"  pulse of {charge * 1e15:+.1f} fC on 20 uA: {drawn * 1e15:+.4f} fC")
+            self.assertAlmostEqual(drawn, charge, delta=1e-18)
+
+    def test_a_window_that_starts_inside_a_sample_counts_from_its_start(self):
+        times, current = [0.0, 1.0, 2.0, 3.0], [1.0, 3.0, 1.0, 1.0]
+        self.assertAlmostEqual(waves.drawn_charge(times, current, 0.5), 0.5 * (1 + 2) * 0.5 + 1.0)
+
+    def test_a_last_sample_off_the_standing_current_fails(self):
+        times, current = supply(0.0, 20e-6)
+        current[-1] = 21e-6
+        with self.assertRaisesRegex(waves.WaveError, "does not settle"):
+            waves.drawn_charge(times, current, 0.5e-9)
+
+    def test_a_current_that_still_moves_fails(self):
+        times, current = supply(1e-15, 20e-6, start=8.5e-9)
+        with self.assertRaisesRegex(waves.WaveError, "does not settle"):
+            waves.drawn_charge(times, current, 0.5e-9)
+
+    def test_an_edge_outside_the_run_fails(self):
+        times, current = supply(1e-15, 20e-6)
+        for start in (-1e-9, 10e-9, 11e-9):
+            with self.assertRaisesRegex(waves.WaveError, "does not hold the edge"):
+                waves.drawn_charge(times, current, start)
+        with self.assertRaises(waves.WaveError):
+            waves.drawn_charge([0.0], [1.0], 0.0)

@@ -1,10 +1,16 @@
-"""ngspice decks for one arc."""
+"""ngspice decks for arcs and leakage."""
+
+import itertools
 
 from .config import level
 
 # Ramp of a straight edge whose 20 to 80 % time is the table's slew
 SLEW_SHARE = 0.6
 EDGE_START_NS = 0.1
+
+# A 0 V source in the cell's own VDD pin, so that a fixture's current is never counted as the cell's
+SENSE = "vsense_vdd"
+SUPPLY_COLUMN = "i_vdd"
 
 
 def ramp_ns(slew_ns):
@@ -19,9 +25,61 @@ def run_name(start, ramp, load):
     return f"run_{start}_{ramp}_{load}.txt"
 
 
+def state_name(number):
+    return f"state_{number}.txt"
+
+
 def input_levels(cell, vdd):
     low, high = (level(value, vdd) for value in cell["input_levels"])
     return low, high
+
+
+def cell_lines(cell, corner, models, netlists):
+    """Models, netlists, the cell with its own VDD sensed, the supplies and the fixture."""
+    ports = ["vdd_cell" if pin == "VDD" else node(pin) for pin in cell["ports"]]
+    lines = [f".lib {models}/cornerMOSlv.lib {corner['mos']}", f".lib {models}/cornerRES.lib {corner['res']}",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f'.include "{path}"' for path in netlists]
+    lines += ["", "* cell with its supplies and fixture",
+              f"xdut {' '.join(ports)} {cell['name']}",
+              f"{SENSE} vdd vdd_cell 0", f"vvdd vdd 0 {corner['vdd']}", "vvss vss 0 0"]
+    return lines + cell.get("fixture", [])
+
+
+def states(cell):
+    """Every legal input state, each complementary pair at either level, as {pin: 0 or 1}."""
+    pairs = []
+    for entry in cell.get("inputs", []):
+        if not any(entry["pin"] in pair for pair in pairs):
+            pairs.append((entry["pin"], entry["complement"]))
+    found = []
+    for values in itertools.product((1, 0), repeat=len(pairs)):
+        state = {}
+        for (pin, complement), value in zip(pairs, values):
+            state[pin], state[complement] = value, 1 - value
+        found.append(state)
+    return found
+
+
+def when(state):
+    """The Liberty condition of a state, such as 'A & !A_N'; empty for a cell without inputs."""
+    return " & ".join(pin if value else f"!{pin}" for pin, value in state.items())
+
+
+def leakage_deck(cell, corner, models, netlists):
+    """One deck that finds the operating point of every legal input state and writes the cell's own VDD current."""
+    found = states(cell)
+    volts = input_levels(cell, corner["vdd"]) if cell.get("inputs") else ()
+    lines = [f"{cell['name']} leakage at {corner['name']}", ""] + cell_lines(cell, corner, models, netlists)
+    lines += ["", "* inputs of the first state, altered below"]
+    lines += [f"v{node(pin)} {node(pin)} 0 {volts[value]:.6g}" for pin, value in found[0].items()]
+    lines += ["", ".option reltol=1e-4", "", ".control", "set num_threads=1", "set wr_singlescale"]
+    for number, state in enumerate(found):
+        if number:
+            lines += [f"alter v{node(pin)} dc = {volts[value]:.6g}" for pin, value in state.items()]
+        lines += ["op", f"wrdata {state_name(number)} i({SENSE})", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), found
 
 
 def arc_deck(cell, corner, library, models, netlists, arc):
@@ -37,16 +95,10 @@ def arc_deck(cell, corner, library, models, netlists, arc):
     loads = [f"{c * 1e-12:.6g}" for c in library["loads_pf"]]
     settle = library["settle_ns"] * 1e-9
     probes = " ".join([f"v({node(source)})", f"v({node(complement)})"] + [f"v({node(o)})" for o in outputs]
-                      + [f"i(v{node(source)})", f"i(v{node(complement)})"])
+                      + [f"i(v{node(source)})", f"i(v{node(complement)})", f"i({SENSE})"])
 
     lines = [f"{cell['name']} arc from {source} at {corner['name']}", ""]
-    lines += [f".lib {models}/cornerMOSlv.lib {corner['mos']}", f".lib {models}/cornerRES.lib {corner['res']}",
-              f".temp {corner['temp']}", f".param vdd={vdd}"]
-    lines += [f'.include "{path}"' for path in netlists]
-    lines += ["", "* cell with its supplies and fixture",
-              f"xdut {' '.join(node(p) for p in cell['ports'])} {cell['name']}",
-              f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
-    lines += cell.get("fixture", [])
+    lines += cell_lines(cell, corner, models, netlists)
     lines += ["", "* inputs, switched by alter below, and one load on every output",
               f"v{node(source)} {node(source)} 0 pwl(0 {starts[0]} 1 {starts[0]})",
               f"v{node(complement)} {node(complement)} 0 pwl(0 {starts[1]} 1 {starts[1]})"]
@@ -69,6 +121,6 @@ def arc_deck(cell, corner, library, models, netlists, arc):
               f"      wrdata run_{{$start}}_{{$ramp}}_{{$load}}.txt {probes}",
               "      destroy all",
               "    end", "  end", "end", "quit", ".endc", ".end", ""]
-    columns = [source, complement] + outputs + [f"i_{source}", f"i_{complement}"]
+    columns = [source, complement] + outputs + [f"i_{source}", f"i_{complement}", SUPPLY_COLUMN]
     points = [(start, r, c) for start in starts for r in ramps for c in loads]
     return "\n".join(lines), columns, points

@@ -3,6 +3,7 @@
 import re
 
 from .config import level
+from .deck import when
 
 
 def lef_area(path):
@@ -25,6 +26,38 @@ def table(name, template, rows):
     return lines
 
 
+def limit_load(loads, transitions, limit):
+    """The load at which a row of transitions, one at each rising load, first reaches the limit, linear between
+    loads. A row that stays under the limit gives its last load: the table says nothing beyond it."""
+    if len(loads) != len(transitions) or len(loads) < 2:
+        raise ValueError(f"{len(loads)} loads and {len(transitions)} transitions do not make a row")
+    if transitions[0] > limit:
+        raise ValueError(f"the transition at the lightest load, {loads[0]:.4g}, is {transitions[0]:.4g}, "
+                         f"already over the limit of {limit:.4g}")
+    for k in range(1, len(loads)):
+        if transitions[k] >= limit:
+            share = (limit - transitions[k - 1]) / (transitions[k] - transitions[k - 1])
+            return loads[k - 1] + share * (loads[k] - loads[k - 1])
+    return loads[-1]
+
+
+def max_capacitance(arcs, limit):
+    """The least load, over every arc into a pin and every input slew of its tables, at which the larger of
+    its rise and fall transitions reaches the limit."""
+    found = []
+    for tables in arcs:
+        rise, fall = tables["rise_transition"], tables["fall_transition"]
+        if set(rise) != set(fall):
+            raise ValueError("the rise and fall transition tables have different points")
+        for ramp in ramps_of(rise):
+            keys = sorted_row(rise, ramp)
+            loads = [float(load) for _, load in keys]
+            found.append(limit_load(loads, [max(rise[key], fall[key]) for key in keys], limit))
+    if not found:
+        raise ValueError("no transition table to take max_capacitance from")
+    return min(found)
+
+
 def write(config, corner, results, areas, generator):
     """The whole Liberty text of one corner."""
     library = config["library"]
@@ -33,6 +66,8 @@ def write(config, corner, results, areas, generator):
     loads = library["loads_pf"]
     name = corner["library"]
     template = f"delay_{len(slews)}x{len(loads)}"
+    power_template = f"power_{len(slews)}x{len(loads)}"
+    max_transition = 2 * slews[-1]
     out = [f"/* {generator} */", f"library ({name}) {{",
            "  delay_model : table_lookup;", '  time_unit : "1ns";', '  voltage_unit : "1V";',
            '  current_unit : "1uA";', '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
@@ -42,7 +77,7 @@ def write(config, corner, results, areas, generator):
     for edge in ("rise", "fall"):
         out += [f"  input_threshold_pct_{edge} : 50;", f"  output_threshold_pct_{edge} : 50;",
                 f"  slew_lower_threshold_pct_{edge} : 20;", f"  slew_upper_threshold_pct_{edge} : 80;"]
-    out += ["  slew_derate_from_library : 1;", f"  default_max_transition : {2 * slews[-1]:.6g};",
+    out += ["  slew_derate_from_library : 1;", f"  default_max_transition : {max_transition:.6g};",
             f"  operating_conditions ({corner['name']}) {{", "    process : 1;",
             f"    temperature : {corner['temp']};", f"    voltage : {vdd};", "  }",
             f"  default_operating_conditions : {corner['name']};",
@@ -59,13 +94,25 @@ def write(config, corner, results, areas, generator):
                 f"    vomin : {floor:.4g};", f"    vomax : {vdd:.4g};", "  }"]
     out += [f"  lu_table_template ({template}) {{", "    variable_1 : input_net_transition;",
             "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{numbers(slews)}");', f'    index_2 ("{numbers(loads)}");', "  }",
+            f"  power_lut_template ({power_template}) {{", "    variable_1 : input_transition_time;",
+            "    variable_2 : total_output_net_capacitance;",
             f'    index_1 ("{numbers(slews)}");', f'    index_2 ("{numbers(loads)}");', "  }"]
 
     for cell in config["cell"]:
-        result = results.get(cell["name"], {"arcs": {}, "capacitance": {}})
+        result = results.get(cell["name"], {"arcs": {}, "capacitance": {}, "leakage": []})
+        leakage = result.get("leakage", [])
+        if not leakage:
+            raise ValueError(f"{cell['name']}: no leakage measured")
+        mean = sum(watts for _, watts in leakage) / len(leakage)
         out += [f"  cell ({cell['name']}) {{", f"    area : {areas[cell['name']]:.4f};",
+                f"    cell_leakage_power : {mean * 1e9:.6g};",
                 "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
                 "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+        for state, watts in leakage:
+            if state:
+                out += ["    leakage_power () {", f'      when : "{when(state)}";', f"      value : {watts * 1e9:.6g};",
+                        "    }"]
         for pin in cell.get("inputs", []):
             value = result["capacitance"].get(pin["pin"])
             if value is None:
@@ -82,22 +129,40 @@ def write(config, corner, results, areas, generator):
             out += [f"    pin ({pin}) {{", "      direction : output;", "      is_analog : true;",
                     "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
         for output in cell.get("outputs", []):
+            arcs = [a for a in cell.get("arcs", []) if a["to"] == output["pin"]]
             out += [f"    pin ({output['pin']}) {{", "      direction : output;", "      output_voltage : scl;",
                     f'      function : "{output["function"]}";', "      related_power_pin : VDD;",
                     "      related_ground_pin : VSS;"]
-            for arc in [a for a in cell.get("arcs", []) if a["to"] == output["pin"]]:
+            if arcs:
+                try:
+                    limit = max_capacitance([result["arcs"][(a["from"], a["to"])] for a in arcs],
+                                            max_transition * 1e-9)
+                except ValueError as error:
+                    raise ValueError(f"{cell['name']} pin {output['pin']}: max_capacitance (loads in F, "
+                                     f"transitions in s): {error}") from None
+                out += [f"      max_capacitance : {limit * 1e12:.6g};"]
+            for arc in arcs:
                 tables = result["arcs"][(arc["from"], arc["to"])]
                 out += ["      timing () {", f'        related_pin : "{arc["from"]}";',
                         f"        timing_sense : {arc['sense']}_unate;"]
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    grid = tables[kind]
-                    rows = [[grid[key] * 1e9 for key in sorted_row(grid, ramp)] for ramp in ramps_of(grid)]
-                    out += table(kind, template, rows)
+                    out += table(kind, template, rows_of(tables[kind], 1e9))
+                out += ["      }"]
+            for arc in arcs:
+                tables = result["arcs"][(arc["from"], arc["to"])]
+                out += ["      internal_power () {", f'        related_pin : "{arc["from"]}";']
+                for kind in ("rise_power", "fall_power"):
+                    out += table(kind, power_template, rows_of(tables[kind], 1e12))
                 out += ["      }"]
             out += ["    }"]
         out += ["  }"]
     out += ["}", ""]
     return "\n".join(out)
+
+
+def rows_of(grid, scale):
+    """A table's values by slew, then by load, in the library's units."""
+    return [[grid[key] * scale for key in sorted_row(grid, ramp)] for ramp in ramps_of(grid)]
 
 
 def ramps_of(grid):

@@ -85,8 +85,18 @@ def run_deck(folder, text, pdk_root):
     return time.monotonic() - began
 
 
-def measure_arc(folder, arc, columns, points, low, high):
-    """Delay and transition tables of one arc, and the charge per volt of each switched input."""
+def edge_energy(times, supply, vdd, load, sharers):
+    """Internal energy of one output edge: the energy that the cell's own VDD delivers from the input edge
+    to the end of the run beyond its settled current, shared equally among the outputs that the input
+    switches, less half the output's load times VDD squared, which OpenSTA adds as switching power."""
+    if sharers < 1:
+        raise ValueError(f"an edge is shared among {sharers} outputs")
+    drawn = vdd * waves.drawn_charge(times, supply, deck.EDGE_START_NS * 1e-9)
+    return drawn / sharers - 0.5 * load * vdd ** 2
+
+
+def measure_arc(folder, arc, columns, points, low, high, vdd, sharers):
+    """Delay, transition and internal energy tables of one arc, and the charge per volt of each switched input."""
     source = arc["from"]
     complement = columns[1]
     target = arc["to"]
@@ -101,27 +111,56 @@ def measure_arc(folder, arc, columns, points, low, high):
             levels = (low, high) if rising_input else (high, low)
             delay = waves.delay(data["time"], data[source], data[target], levels)
             slew = waves.transition(data["time"], data[target])
+            energy = edge_energy(data["time"], data[deck.SUPPLY_COLUMN], vdd, float(load), sharers)
         except waves.WaveError as error:
             raise RunError(f"start {start} V, ramp {ramp} s, load {load} F: {error}") from error
         output_rises = rising_input == positive
         edge = "rise" if output_rises else "fall"
         tables.setdefault(f"cell_{edge}", {})[(ramp, load)] = delay
         tables.setdefault(f"{edge}_transition", {})[(ramp, load)] = slew
+        tables.setdefault(f"{edge}_power", {})[(ramp, load)] = energy
         for pin in (source, complement):
             capacitance[pin].append(abs(waves.charge(data["time"], data[f"i_{pin}"])) / (high - low))
     return tables, {pin: sum(values) / len(values) for pin, values in capacitance.items()}
 
 
-def run_arc(task, pdk_root):
-    """Run one arc's deck and measure its tables; return them with the run's wall time."""
+def measure_leakage(folder, states, vdd):
+    """The static power that the cell's own VDD delivers in each state, as (state, watts)."""
+    found = []
+    for number, state in enumerate(states):
+        path = os.path.join(folder, deck.state_name(number))
+        data = waves.read_table(path, [deck.SUPPLY_COLUMN])
+        if len(data["time"]) != 1:
+            raise RunError(f"{shown(path)}: {len(data['time'])} samples, expected the one operating point")
+        current = data[deck.SUPPLY_COLUMN][0]
+        if current < 0:
+            raise RunError(f"{shown(path)}: the cell's VDD takes in {-current:.4g} A at its operating point, "
+                           f"where it must draw current")
+        found.append((state, vdd * current))
+    return found
+
+
+def run_task(task, pdk_root):
+    """Run one deck and measure it; return the measurements with the run's wall time."""
     seconds = run_deck(task["folder"], task["text"], pdk_root)
-    low, high = deck.input_levels(task["cell"], task["corner"]["vdd"])
-    tables, capacitance = measure_arc(task["folder"], task["arc"], task["columns"], task["points"], low, high)
-    return tables, capacitance, seconds
+    vdd = task["corner"]["vdd"]
+    if task["kind"] == "leakage":
+        return measure_leakage(task["folder"], task["states"], vdd), seconds
+    low, high = deck.input_levels(task["cell"], vdd)
+    sharers = sum(1 for arc in task["cell"]["arcs"] if arc["from"] == task["arc"]["from"])
+    measured = measure_arc(task["folder"], task["arc"], task["columns"], task["points"], low, high, vdd, sharers)
+    return measured, seconds
 
 
-def arc_name(task):
-    return f"{task['corner']['name']} {task['cell']['name']} {task['arc']['from']} to {task['arc']['to']}"
+def task_name(task):
+    what = "leakage" if task["kind"] == "leakage" else f"{task['arc']['from']} to {task['arc']['to']}"
+    return f"{task['corner']['name']} {task['cell']['name']} {what}"
+
+
+def task_size(task):
+    if task["kind"] == "leakage":
+        return count_of(len(task["states"]), "operating point")
+    return count_of(len(task["points"]), "transient")
 
 
 def say(message):
@@ -142,15 +181,19 @@ def characterise(config, corner, root, pdk_root, jobs=None, log=say):
         for arc in cell.get("arcs", []):
             text, columns, points = deck.arc_deck(cell, corner, library, models, netlists, arc)
             folder = os.path.join(run_folder(root), corner["name"], f"{cell['name']}-{arc['from']}-{arc['to']}")
-            tasks.append({"cell": cell, "arc": arc, "corner": corner, "folder": folder, "text": text,
+            tasks.append({"kind": "arc", "cell": cell, "arc": arc, "corner": corner, "folder": folder, "text": text,
                           "columns": columns, "points": points})
+        text, states = deck.leakage_deck(cell, corner, models, netlists)
+        folder = os.path.join(run_folder(root), corner["name"], f"{cell['name']}-leakage")
+        tasks.append({"kind": "leakage", "cell": cell, "corner": corner, "folder": folder, "text": text,
+                      "states": states})
 
-    # Run the arcs, and start no new one once an arc has failed
+    # Run the decks, and start no new one once a deck has failed
     count = jobs or workers()
     outcomes = {}
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
-        futures = {pool.submit(run_arc, task, pdk_root): number for number, task in enumerate(tasks)}
+        futures = {pool.submit(run_task, task, pdk_root): number for number, task in enumerate(tasks)}
         for future in concurrent.futures.as_completed(futures):
             number = futures[future]
             task = tasks[number]
@@ -160,32 +203,36 @@ def characterise(config, corner, root, pdk_root, jobs=None, log=say):
                 outcomes[number] = future.result()
             except (RunError, waves.WaveError, OSError, ValueError) as error:
                 failures.append((number, error))
-                log(f"char: {arc_name(task)}: failed")
+                log(f"char: {task_name(task)}: failed")
                 for other in futures:
                     other.cancel()
                 continue
-            log(f"char: {arc_name(task)}: {len(task['points'])} transients in {outcomes[number][2]:.1f} s "
-                f"({len(outcomes)} of {len(tasks)} arcs)")
+            log(f"char: {task_name(task)}: {task_size(task)} in {outcomes[number][1]:.1f} s "
+                f"({len(outcomes)} of {len(tasks)} runs)")
     if failures:
         failures.sort(key=lambda failure: failure[0])
         number, error = failures[0]
         skipped = len(tasks) - len(outcomes) - len(failures)
-        rest = f"; {count_of(len(failures) - 1, 'more arc')} failed" if len(failures) > 1 else ""
-        rest += f"; {count_of(skipped, 'arc')} not run" if skipped else ""
-        raise RunError(f"{arc_name(tasks[number])}: {error}{rest}")
+        rest = f"; {count_of(len(failures) - 1, 'more run')} failed" if len(failures) > 1 else ""
+        rest += f"; {count_of(skipped, 'run')} not run" if skipped else ""
+        raise RunError(f"{task_name(tasks[number])}: {error}{rest}")
 
     # Gather the tables in the settings' order
     results = {}
     times = []
     for number, task in enumerate(tasks):
-        tables, capacitance, seconds = outcomes[number]
+        measured, seconds = outcomes[number]
         times.append(seconds)
-        entry = results.setdefault(task["cell"]["name"], {"arcs": {}, "capacitance": {}})
+        entry = results.setdefault(task["cell"]["name"], {"arcs": {}, "capacitance": {}, "leakage": []})
+        if task["kind"] == "leakage":
+            entry["leakage"] = measured
+            continue
+        tables, capacitance = measured
         entry["arcs"][(task["arc"]["from"], task["arc"]["to"])] = tables
         for pin, value in capacitance.items():
             entry["capacitance"].setdefault(pin, []).append(value)
     if times:
-        log(f"char: {corner['name']}: {len(times)} ngspice runs on {count} workers, "
+        log(f"char: {corner['name']}: {len(times)} ngspice runs on {count_of(count, 'worker')}, "
             f"mean {sum(times) / len(times):.1f} s a run")
     return results, times
 

@@ -79,3 +79,40 @@ def charge(times, current):
         total += 0.5 * (current[k] + current[k - 1]) * (times[k] - times[k - 1])
     return total
 
+
+
+def interpolate(times, values, time):
+    """The waveform's value at one time, linear between samples."""
+    for k in range(1, len(times)):
+        if times[k] >= time:
+            if times[k] == times[k - 1]:
+                return values[k]
+            return values[k - 1] + (values[k] - values[k - 1]) * (time - times[k - 1]) / (times[k] - times[k - 1])
+    raise WaveError(f"the run ends at {times[-1]:.4g} s, before {time:.4g} s")
+
+
+def drawn_charge(times, current, start, settled_share=0.25, tolerance=0.01):
+    """Charge that a supply current delivers from start to the end of the run beyond its settled value,
+    the last sample. The current must have settled over the last share of that window, to within the
+    tolerance of its largest excursion, or the window is too short for the charge to mean anything."""
+    if len(times) < 2 or not times[0] <= start < times[-1]:
+        raise WaveError(f"the run from {times[0]:.4g} s to {times[-1]:.4g} s does not hold the edge at {start:.4g} s")
+    settled = current[-1]
+    total = 0.0
+    excursion = 0.0
+    late = times[-1] - settled_share * (times[-1] - start)
+    moving = 0.0
+    previous = (start, interpolate(times, current, start) - settled)
+    for time, value in zip(times, current):
+        if time <= start:
+            continue
+        excess = value - settled
+        total += 0.5 * (previous[1] + excess) * (time - previous[0])
+        excursion = max(excursion, abs(excess))
+        if time >= late:
+            moving = max(moving, abs(excess))
+        previous = (time, excess)
+    if moving > tolerance * excursion:
+        raise WaveError(f"the supply current still moves by {moving:.4g} A in the last {settled_share:.0%} of the run, "
+                        f"against an excursion of {excursion:.4g} A; the run does not settle")
+    return total
