@@ -80,3 +80,49 @@ endef
 $(foreach corner,$(SIZING_CORNERS),$(eval $(call bias_run,op,$(corner))))
 $(foreach corner,$(SIZING_CORNERS),$(eval $(call bias_run,loop,$(corner))))
 $(foreach corner,$(BIAS_STARTUP_CORNERS),$(eval $(call bias_run,startup,$(corner))))
+
+# mv_sum7 and mv_ref3 sizing runs
+MV_DIR := $(ROOT)/build/sizing
+MV_CELLS := mv_sum7 mv_ref3
+MV_RUNS := $(foreach cell,$(MV_CELLS),$(addprefix sizing-$(cell)-,$(SIZING_CORNERS)))
+
+# figure check kind and schematics of each deck
+mv_kind_mv_sum7 := sum
+mv_kind_mv_ref3 := ref
+mv_schematics_mv_sum7 := scl_bias mv_sum7
+mv_schematics_mv_ref3 := scl_bias mv_sum7 mv_ref3
+
+.PHONY: sizing-mv-selftest $(MV_RUNS)
+
+sizing: $(MV_RUNS)
+
+sizing-selftest: sizing-mv-selftest
+
+sizing-mv-selftest:
+	benches/sizing/mv_selftest.sh
+
+# One run of the deck of cell $(1) at corner $(2), in its own folder
+define mv_run
+sizing-$(1)-$(2): $(foreach cell,$(mv_schematics_$(1)),cells/$(cell)/$(cell).cdl)
+	$$(if $$(PDK_ROOT),,$$(error PDK_ROOT is not set))
+	@echo "sizing $(1) at $(2)"
+
+	@# prepare the run folder
+	@mkdir -p $(MV_DIR)/$(1)/$(2)
+	@cp $$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(MV_DIR)/$(1)/$(2)/.spiceinit
+	@echo 'set num_threads=1' >> $(MV_DIR)/$(1)/$(2)/.spiceinit
+	@printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_typ\n.temp %s\n.param vdd=%s\n' \
+		$(2) $(sizing_temp_$(2)) $(sizing_vdd_$(2)) > $(MV_DIR)/$(1)/$(2)/corner.inc
+
+	@# write each schematic as an ngspice netlist beside the deck
+	@$(foreach cell,$(mv_schematics_$(1)),$(ROOT)/benches/sizing/cdl_netlist.sh $(ROOT)/cells/$(cell)/$(cell).cdl $(MV_DIR)/$(1)/$(2)/$(cell).spice &&) true
+
+	@# run the deck
+	@rm -f $(MV_DIR)/$(1)/$(2)/$(1).log
+	@cd $(MV_DIR)/$(1)/$(2) && PDK=ihp-sg13g2 ngspice -b $(ROOT)/benches/sizing/$(1).sp > $(1).log 2>&1 \
+		|| { echo "ngspice failed for $(1) at $(2), see $(MV_DIR)/$(1)/$(2)/$(1).log"; exit 1; }
+
+	@# print the figures and check them
+	@$(ROOT)/benches/sizing/mv_figures.sh $(mv_kind_$(1)) $(MV_DIR)/$(1)/$(2)/$(1).log $(2)
+endef
+$(foreach cell,$(MV_CELLS),$(foreach corner,$(SIZING_CORNERS),$(eval $(call mv_run,$(cell),$(corner)))))
