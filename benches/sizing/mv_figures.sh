@@ -7,6 +7,13 @@ corner=$3
 
 [ -r "$log" ] || { echo "$corner: no log $log"; exit 1; }
 
+# Refuse a run in which ngspice reported an error
+# A failed operating point leaves the levels of the one before it to be printed again.
+if line=$(grep -n -i -m 1 'error' "$log"); then
+    echo "$corner: ngspice reported an error in $log, line ${line%%:*}: ${line#*:}"
+    exit 1
+fi
+
 # Name the figures of each deck
 levels=""
 for sum in 0 1 2 3 4 5 6 7; do

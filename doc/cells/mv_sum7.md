@@ -1,0 +1,103 @@
+# mv_sum7
+
+mv_sum7 is the summing stage of the multi-valued (7,3) counter cnt73_mv. Seven NMOS pairs each steer a unit current I0 into one of two summing loads. An input Xk at 1 (Xk above Xk_N) sends its I0 into the load on VI, and an input at 0 sends it into the load on VI_N. At a sum of s inputs at 1, the VI load carries s I0 and the VI_N load carries (7 - s) I0, so VI falls one step for each input at 1 and VI_N rises one step. The two outputs cross between sums 3 and 4, where scl_cmp_msb decides s2, and the level comparators compare VI and VI_N with the references of mv_ref3.
+
+Each unit tail is a half-scale copy of the replica tail of scl_bias, so I0 is 10 uA at tt and follows VBN at every corner. The scl_bias loop sets VBN so that a load of scl_buf_x1 drops 0.25 VDD, and I0 then follows the PMOS load resistance over process and temperature, as the tail of every SCL cell does.
+
+The loads are PMOS devices with their gates on VSS and their bulks tied to their drains. The forward body bias of the drain-bulk tie flattens the load's curve, so the steps grow only slowly with the current and the step and drop limits hold together. Each load needs an NWell island of its own, which is at most about 0.9 um wide, so a load is three fingers in parallel.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| X0 to X6 | input | true inputs, at SCL levels |
+| X0_N to X6_N | input | complement inputs |
+| VI | output | summing level, one step lower for each input at 1 |
+| VI_N | output | complement summing level, one step higher for each input at 1 |
+| VBN | input | tail bias, shared with the SCL cells |
+| VDD | supply | 1.2 V |
+| VSS | supply | ground |
+
+An input switches together with its complement between VDD - 0.30 V and VDD.
+
+| Sum s | Current in the VI load | Current in the VI_N load | VI at tt (V) | VI_N at tt (V) |
+|---|---|---|---|---|
+| 0 | 0 | 7 I0 | 1.1994 | 0.7954 |
+| 1 | I0 | 6 I0 | 1.1479 | 0.8618 |
+| 2 | 2 I0 | 5 I0 | 1.0950 | 0.9241 |
+| 3 | 3 I0 | 4 I0 | 1.0402 | 0.9834 |
+| 4 | 4 I0 | 3 I0 | 0.9834 | 1.0402 |
+| 5 | 5 I0 | 2 I0 | 0.9241 | 1.0950 |
+| 6 | 6 I0 | I0 | 0.8618 | 1.1479 |
+| 7 | 7 I0 | 0 | 0.7954 | 1.1994 |
+
+The levels come from the sizing deck at tt (benches/sizing/mv_sum7.sp), with X0 to X(s - 1) at 1. At sum 0, VI sits 0.61 mV under VDD because the seven off pair devices leak into its load.
+
+## Devices
+
+Every device has one finger (ng=1, m=1). The NMOS bulks are on VSS, and each PMOS bulk is on its own drain. The cell has 34 devices.
+
+| Name | Type | W (um) | L (um) | Role |
+|---|---|---|---|---|
+| MP0 to MP2 | sg13_lv_pmos | 0.82 | 1.00 | load on VI, three fingers, gate on VSS, bulk on VI |
+| MP3 to MP5 | sg13_lv_pmos | 0.82 | 1.00 | load on VI_N, three fingers, gate on VSS, bulk on VI_N |
+| MN0, MN2 to MN12 | sg13_lv_nmos | 1.60 | 0.13 | pair device of input k (MN2k), gate Xk, drain VI, source TAILk |
+| MN1, MN3 to MN13 | sg13_lv_nmos | 1.60 | 0.13 | pair device of input k (MN2k + 1), gate Xk_N, drain VI_N, source TAILk |
+| MN14 to MN27 | sg13_lv_nmos | 0.69 | 2.00 | half-tails, two in parallel on each TAILk, gate VBN |
+
+Each unit tail is two half-tails in parallel, so that the reference branches of mv_ref3, built from one, three and five of the same half-tails, match the units. The half-tails have L = 2 um. At the same VBN, a tail of that length carries a share of the replica tail that stays within 0.4 % over tt, ss and ff (a 0.8/2 um device carries 0.2896, 0.2906 and 0.2887 of it), while a 0.4/1 um device, the direct half-width copy of the replica, carries 0.246, 0.240 and 0.253 because of its narrow width. W = 0.69 um sets the unit to 10.01 uA at tt. The 1.38 um2 of gate of each half-tail also nearly halves the current mismatch of a 0.4/1 um device.
+
+The pair devices are those of scl_buf_x1. They switch I0 fully for the 0.30 V input swing, and at sum 7 the on devices still have 0.20 V between drain and source at tt and ss, and 0.16 V at ff.
+
+The loads were sized on the two limits that bind at the corners, the smallest step at ss and the drop at 7 I0 at ff. Three fingers of 0.84 um gave 43.3 mV at ss and 0.447 V at ff, and three of 0.80 um gave 45.3 mV and 0.469 V. Three fingers of 0.82 um leave 10.7 % above the step limit at ss and 8.4 % under the drop limit at ff.
+
+## Measured figures
+
+You can reproduce these figures with `make sizing`. Its targets, defined in benches/sizing/sizing.mk, write the schematics of scl_bias and mv_sum7 as ngspice netlists into build/sizing/mv_sum7/CORNER, run benches/sizing/mv_sum7.sp there, and check the figures with benches/sizing/mv_figures.sh. The deck biases the cell from the schematic of scl_bias, as in a row. They are schematic figures without parasitics or mismatch.
+
+| Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit at every corner |
+|---|---|---|---|---|
+| VBN (V) | 0.526 | 0.501 | 0.527 | |
+| Replica tail of scl_bias (uA) | 20.06 | 11.89 | 31.08 | |
+| I0, the stage current over 7 (uA) | 10.01 | 5.85 | 15.78 | 10 at tt |
+| I0 over the replica tail | 0.499 | 0.492 | 0.508 | 0.475 to 0.525 (check) |
+| Stage current (uA) | 70.07 | 40.95 | 110.47 | |
+| Steps of VI from sum 0 to 4 (mV) | 51.45, 52.99, 54.75, 56.80 | 44.27, 45.97, 47.92, 50.17 | 60.33, 61.56, 62.97, 64.59 | |
+| Smallest step from 0 to 4 I0 (mV) | 51.45 | 44.27 | 60.33 | at least 40 |
+| Drop VDD - VI at 7 I0 (V) | 0.4046 | 0.3591 | 0.4578 | at most 0.50 |
+| One load alone, smallest step from 0 to 4 I0 (mV) | 51.43 | 44.38 | 60.30 | within 5 % of the stage (check) |
+| One load alone, drop at 7 I0 (V) | 0.4055 | 0.3608 | 0.4584 | within 2 % of the stage (check) |
+
+VI_N has the same levels as VI in reverse order, and the check takes the smallest step and the largest drop over both loads. The ff corner is held to the limits by this check only, because the sign-off judges tt and ss.
+
+The last two rows are the deck's own check. A second mv_sum7 with its tails off has its VI load fed from an ideal current source at 0 to 7 times the measured I0, so its levels are those of one load alone, without tails or pairs in the path. Its smallest step and its drop at 7 I0 must match those of the stage, and I0 must lie within 5 % of half the replica tail and, at tt, within 10 % of 10 uA. benches/sizing/mv_figures.sh fails the run otherwise, and also on a figure that is missing or not a number. At the higher sums the stage's steps fall behind the load alone (66.41 against 67.16 mV from sum 6 to 7 at tt), because the on pair devices approach the linear region and the tails lose a little current.
+
+## Sign-off benches
+
+The sum_levels bench (benches/sum_levels.sp) biases the cell from scl_bias as in a row and raises X0, X1 and so on one at a time, with a DC operating point at each sum from 0 to 7. It prints the smallest step from 0 to 4 I0 and the drop at 7 I0 for each of the two loads, VI from sum 0 to 4 and VI_N from sum 7 to 3, so every printed value is judged. The stage current is sensed in its ground pin.
+
+Until the cell is drawn, the sign-off simulates the schematic of mv_sum7 with the extracted netlist of scl_bias, and rows mv_step, mv_drop and their mismatch rows fail as "no layout yet" while their items mv_step/schematic and so on pass. You can reproduce the table with `signoff run signoff/zrs.toml`, which leaves the judged values in build/signoff/zrs/spec/values.csv and each run's log in build/signoff/zrs/spec/sum_levels/CORNER/run.log, or with `signoff sim signoff/zrs.toml sum_levels --corner tt --schematic`, which takes the schematic of scl_bias as well.
+
+| Figure | tt | ss | Row and limit |
+|---|---|---|---|
+| Smallest step from 0 to 4 I0 (mV) | 51.48 | 44.26 | mv_step, at least 40 |
+| Drop at 7 I0 (V) | 0.4049 | 0.3590 | mv_drop, at most 0.50 |
+| Stage current (uA) | 70.12 | 40.94 | |
+
+The mismatch rows run 30 samples at tt (mos_tt_mismatch and res_typ_mismatch, samples 1 to 30 with ngspice seeds 1 to 30), in which scl_bias carries its own mismatch.
+
+| Figure, 30 samples at tt | Least | Mean | Sigma | Greatest | Row and limit |
+|---|---|---|---|---|---|
+| Smallest step of each sample (mV) | 43.47 (sample 6) | 50.94 | 3.53 | 59.46 | mv_step_mismatch, at least 40 |
+| Largest drop of each sample (V) | 0.3360 | 0.4067 | 0.0330 | 0.4822 (sample 7) | mv_drop_mismatch, at most 0.50 |
+| Stage current (uA) | 59.94 | 70.13 | 4.59 | 80.48 | |
+
+The stage current spreads by 6.5 % at one sigma, far more than the mismatch of the seven unit tails would give (about 1 % at one sigma, if a 10 uA tail's current mismatch is taken as 4 % um / sqrt(W L)), and the largest drop follows it with a correlation of 0.999 over the samples. Most of the spread therefore comes from VBN, through the mismatch of scl_bias, and not from the stage itself. The worst sample leaves 3.5 mV above the step limit and 18 mV under the drop limit.
+
+## Layout
+
+The cell is not drawn yet and has no stick source. Each load's three fingers need an NWell island of their own, at least 1.8 um (NW.b1) from the VDD NWell, with the island's top edge at most at y = 1.98 um in the NMOS region. Until the layout exists, the sign-off's drawn checks, LEF and Liberty list the cell as open, and sum_levels stands in for logic and arcs, because VI and VI_N are multi-valued levels with no logic function.
+
+## Limits of these figures
+
+Every figure here is a schematic figure without parasitics. The order in which the inputs are raised is fixed (X0 first), so the mismatch samples show one sequence of tails for each sum and not every pattern that has that sum.
