@@ -54,20 +54,29 @@ foreach sum 1 2 3 4 5 6 7
   echo "sum $sum: VI $&v(vi) V, VI_N $&v(vi_n) V, stage current $&current uA"
 end
 
-* take the smallest step of each load from 0 to 4 I0, on VI from sum 0 to 4 and on VI_N from sum 7 to 3
+* print every step of each load from 0 to 4 I0, so that each one is judged
 * Both loads are judged, because the level comparators read VI_N as well as VI.
-compose vi_steps values ($vi_0 - $vi_1) ($vi_1 - $vi_2) ($vi_2 - $vi_3) ($vi_3 - $vi_4)
-compose vi_n_steps values ($vi_n_7 - $vi_n_6) ($vi_n_6 - $vi_n_5) ($vi_n_5 - $vi_n_4) ($vi_n_4 - $vi_n_3)
-let step_vi = vecmin(vi_steps) * 1e3
-let step_vi_n = vecmin(vi_n_steps) * 1e3
-echo "step_min_mv = $&step_vi"
-echo "step_min_mv = $&step_vi_n"
+compose vi values $vi_0 $vi_1 $vi_2 $vi_3 $vi_4 $vi_5 $vi_6 $vi_7
+compose vi_n values $vi_n_0 $vi_n_1 $vi_n_2 $vi_n_3 $vi_n_4 $vi_n_5 $vi_n_6 $vi_n_7
+foreach units 1 2 3 4
+  let below = $units - 1
+  let above = 8 - $units
+  let under = 7 - $units
+  let step = (vi[below] - vi[$units]) * 1e3
+  echo "VI from sum $&below to $units"
+  echo "step_min_mv = $&step"
+  let step = (vi_n[above] - vi_n[under]) * 1e3
+  echo "VI_N from sum $&above to $&under"
+  echo "step_min_mv = $&step"
+end
 
 * take each load's drop at 7 I0
-let drop_vi = vsupply - $vi_7
-let drop_vi_n = vsupply - $vi_n_0
-echo "drop_max_v = $&drop_vi"
-echo "drop_max_v = $&drop_vi_n"
+let drop = vsupply - vi[7]
+echo "VI at sum 7"
+echo "drop_max_v = $&drop"
+let drop = vsupply - vi_n[0]
+echo "VI_N at sum 0"
+echo "drop_max_v = $&drop"
 echo "current_ua = $&current"
 .endc
 

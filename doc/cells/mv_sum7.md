@@ -74,7 +74,7 @@ The last two rows are the deck's own check. A second mv_sum7 with its tails off 
 
 ## Sign-off benches
 
-The sum_levels bench (benches/sum_levels.sp) biases the cell from scl_bias as in a row and raises X0, X1 and so on one at a time, with a DC operating point at each sum from 0 to 7. It prints the smallest step from 0 to 4 I0 and the drop at 7 I0 for each of the two loads, VI from sum 0 to 4 and VI_N from sum 7 to 3, so every printed value is judged. The stage current is sensed in its ground pin.
+The sum_levels bench (benches/sum_levels.sp) biases the cell from scl_bias as in a row and raises X0, X1 and so on one at a time, with a DC operating point at each sum from 0 to 7. It prints every step of both loads from 0 to 4 I0 under one name (VI from sum 0 to 4 and VI_N from sum 7 to 3) and the drop at 7 I0 of each load under another, so every step and both drops are judged and the bench itself picks no worst. The stage current is sensed in its ground pin.
 
 Until the cell is drawn, the sign-off simulates the schematic of mv_sum7 with the extracted netlist of scl_bias, and rows mv_step, mv_drop and their mismatch rows fail as "no layout yet" while their items mv_step/schematic and so on pass. You can reproduce the table with `signoff run signoff/zrs.toml`, which leaves the judged values in build/signoff/zrs/spec/values.csv and each run's log in build/signoff/zrs/spec/sum_levels/CORNER/run.log, or with `signoff sim signoff/zrs.toml sum_levels --corner tt --schematic`, which takes the schematic of scl_bias as well.
 
