@@ -2,7 +2,7 @@
 
 mv_ref3 gives the comparison levels V(1), V(2) and V(3) of the multi-valued (7,3) counter, at 0.5, 1.5 and 2.5 I0. Each level comes from a reference branch that is an exact copy of a summing branch of mv_sum7, scaled to its current. A branch holds a tail of 1, 3 or 5 half-tails on VBN, an always-on pair device whose gate sits at the input high level (VDD), and a replica of one summing load. V(k) is the replica load's drain, which sits where VI would sit at k - 0.5 I0, halfway between VI(k - 1) and VI(k). The level comparators compare VI with V(k) while S is 0 and VI_N with V(4 - k) while S is 1.
 
-The always-on device gives each reference tail the drain voltage of a summing tail. A tail at a higher drain voltage carries more current through channel-length modulation, which moved the references past the sums in the review's failing case (Design review of the architecture, DR-3). The device is scaled with its branch's current: branch k has 2k - 1 half-size pair devices in parallel, so each runs at the current density of a summing pair device and has its gate-source voltage. With the same devices, a branch that keeps a single half-size pair device for 3 or 5 half-tails raises V(2) by 1.1 mV and V(3) by 3.1 mV at tt, and its tail drain sits 0.08 to 0.13 V lower.
+The always-on device gives each reference tail the drain voltage of a summing tail. A tail at a higher drain voltage carries more current through channel-length modulation, which moved the references past the sums in the review's failing case (Design review of the architecture, DR-3). The device is scaled with its branch's current: branch k has 2k - 1 half-size pair devices in parallel, so each runs at the current density of a summing pair device and has its gate-source voltage. In an exploratory run with the same devices, which is not one of the committed decks, branches that kept a single half-size pair device for 3 or 5 half-tails raised V(2) by 1.1 mV and V(3) by 3.1 mV at tt, and their tail drains sat 0.08 to 0.13 V lower.
 
 ## Pins
 

@@ -45,11 +45,11 @@ Every device has one finger (ng=1, m=1). The NMOS bulks are on VSS, and each PMO
 | MN1, MN3 to MN13 | sg13_lv_nmos | 1.60 | 0.13 | pair device of input k (MN2k + 1), gate Xk_N, drain VI_N, source TAILk |
 | MN14 to MN27 | sg13_lv_nmos | 0.69 | 2.00 | half-tails, two in parallel on each TAILk, gate VBN |
 
-Each unit tail is two half-tails in parallel, so that the reference branches of mv_ref3, built from one, three and five of the same half-tails, match the units. The half-tails have L = 2 um. At the same VBN, a tail of that length carries a share of the replica tail that stays within 0.4 % over tt, ss and ff (a 0.8/2 um device carries 0.2896, 0.2906 and 0.2887 of it), while a 0.4/1 um device, the direct half-width copy of the replica, carries 0.246, 0.240 and 0.253 because of its narrow width. W = 0.69 um sets the unit to 10.01 uA at tt. The 1.38 um2 of gate of each half-tail also nearly halves the current mismatch of a 0.4/1 um device.
+Each unit tail is two half-tails in parallel, so that the reference branches of mv_ref3, built from one, three and five of the same half-tails, match the units. The half-tails have L = 2 um, twice the length of the replica tail. That gives each half-tail 1.38 um2 of gate, which nearly halves the current mismatch of a 0.4/1 um half-width copy of the replica tail, and it lowers the change of the tail current with its drain voltage. W = 0.69 um sets the unit to 10.01 uA at tt. Because its length differs from the replica's, a half-tail does not carry exactly its W/L share of the replica current, and I0 lies between 0.492 and 0.508 of the replica tail over tt, ss and ff (table below).
 
-The pair devices are those of scl_buf_x1. They switch I0 fully for the 0.30 V input swing, and at sum 7 the on devices still have 0.20 V between drain and source at tt and ss, and 0.16 V at ff.
+The pair devices are those of scl_buf_x1. They switch I0 fully for the 0.30 V input swing. At sum 7 the on devices approach the linear region, and in an exploratory run they had 0.20 V between drain and source at tt and ss and 0.16 V at ff.
 
-The loads were sized on the two limits that bind at the corners, the smallest step at ss and the drop at 7 I0 at ff. Three fingers of 0.84 um gave 43.3 mV at ss and 0.447 V at ff, and three of 0.80 um gave 45.3 mV and 0.469 V. Three fingers of 0.82 um leave 10.7 % above the step limit at ss and 8.4 % under the drop limit at ff.
+The loads were sized on the two limits that bind at the corners, the smallest step at ss and the drop at 7 I0 at ff. In exploratory runs of the same circuit, three fingers of 0.84 um gave 43.3 mV at ss and 0.447 V at ff, and three of 0.80 um gave 45.3 mV and 0.469 V. Three fingers of 0.82 um leave 10.7 % above the step limit at ss and 8.4 % under the drop limit at ff.
 
 ## Measured figures
 
