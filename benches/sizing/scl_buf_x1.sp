@@ -1,33 +1,31 @@
 scl_buf_x1 sizing bench with a stand-in 20 uA tail bias
 
 .include corner.inc
+.param in_swing=0.30
 .csparam vsupply={vdd}
-.param wload=0.52u lload=0.5u
+.csparam in_swing={in_swing}
 
-* cell under test
-.subckt scl_buf_x1 A A_N Y Y_N VBN VDD VSS
-XMP0 Y VSS VDD VDD sg13_lv_pmos w={wload} l={lload} ng=1 m=1
-XMP1 Y_N VSS VDD VDD sg13_lv_pmos w={wload} l={lload} ng=1 m=1
-XMN0 Y_N A TAIL VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XMN1 Y A_N TAIL VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XMN2 TAIL VBN VSS VSS sg13_lv_nmos w=1.6u l=1.0u ng=1 m=1
-.ends
+* cell, from its schematic as the make target writes it for ngspice
+.include scl_buf_x1.spice
 
 * supply
 VDD vdd 0 {vdd}
 
-* stand-in bias until scl_bias exists
-* The diode device must stay equal to XMN2 so that the tail copies 20 uA.
+* stand-in bias: 20 uA into the tail of a second scl_buf_x1
+* A is high, so its pair device on Y_N passes the current to the tail, whose gate and
+* drain side both sit on VBN. Y, Y_N and VDD of this copy are tied to VBN as well, so its
+* loads carry nothing and the diode is exactly the cell's own tail.
 IBIAS vdd vbn 20u
-XMBIAS vbn vbn 0 0 sg13_lv_nmos w=1.6u l=1.0u ng=1 m=1
+XREF vdd 0 vbn vbn vbn vbn 0 scl_buf_x1
 
 * inputs
 VA a 0 dc {vdd}
-VAN a_n 0 dc {vdd-0.30}
+VAN a_n 0 dc {vdd-in_swing}
 
-* one load alone with its drain held at the measured output low, for the hand check
-XLOAD vload 0 vdd vdd sg13_lv_pmos w={wload} l={lload} ng=1 m=1
-VLOAD vload 0 dc 0.9
+* one load alone, held at the measured output low, for the hand check
+* This copy's tail is off, so the Y load carries all the current of VLOAD.
+VLOAD vload 0 dc {vdd-in_swing}
+XLONE 0 0 vload vdd 0 vdd 0 scl_buf_x1
 
 * cell with its ground current sensed
 VSENSE vss 0 0
@@ -38,7 +36,7 @@ set num_threads=1
 
 * A high, A_N low
 alter va dc = vsupply
-alter van dc = vsupply - 0.30
+alter van dc = vsupply - in_swing
 op
 let high = v(y)
 let low = v(y_n)
@@ -48,7 +46,7 @@ set low1 = $&low
 set tail1 = $&tail
 
 * A low, A_N high
-alter va dc = vsupply - 0.30
+alter va dc = vsupply - in_swing
 alter van dc = vsupply
 op
 let high = v(y_n)

@@ -18,12 +18,14 @@ sizing_vdd_ff := 1.32
 
 sizing: $(SIZING_RUNS)
 
-$(SIZING_RUNS): sizing-$(SIZING_CELL)-%:
+$(SIZING_RUNS): sizing-$(SIZING_CELL)-%: cells/$(SIZING_CELL)/$(SIZING_CELL).cdl
 	$(if $(PDK_ROOT),,$(error PDK_ROOT is not set))
 	@echo "sizing $(SIZING_CELL) at $*"
 
-	@# prepare the run folder
+	@# prepare the run folder with the cell's schematic
+	@rm -rf $(SIZING_DIR)/$*
 	@mkdir -p $(SIZING_DIR)/$*
+	@$(ROOT)/benches/sizing/cdl_netlist.sh $(ROOT)/cells/$(SIZING_CELL)/$(SIZING_CELL).cdl $(SIZING_DIR)/$*/$(SIZING_CELL).spice
 	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SIZING_DIR)/$*/.spiceinit
 	@echo 'set num_threads=1' >> $(SIZING_DIR)/$*/.spiceinit
 	@printf '.lib cornerMOSlv.lib mos_%s\n.temp %s\n.param vdd=%s\n' \
