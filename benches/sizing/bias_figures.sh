@@ -40,7 +40,8 @@ for figure in $figures; do
 done
 
 # Check the operating point
-# The buffer limits hold at tt and ss only and the divider limit at tt only.
+# The buffer limits hold at tt and ss only, and the divider and cell current limits
+# at tt only.
 # The check load carries the replica tail current, so its drop must match the
 # replica drop within a factor of 1.02.
 if [ "$kind" = op ]; then
@@ -71,6 +72,10 @@ if [ "$kind" = op ]; then
         }
         if (corner == "tt" && divider_ua > 40) {
             printf "%s: divider current %.2f uA is over 40 uA\n", corner, divider_ua
+            status = 1
+        }
+        if (corner == "tt" && supply_ua > 45) {
+            printf "%s: cell current %.2f uA is over 45 uA\n", corner, supply_ua
             status = 1
         }
         exit status
