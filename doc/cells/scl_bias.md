@@ -14,38 +14,40 @@ scl_bias sets VBN, the gate voltage of every SCL tail, so that a load equal to o
 
 The amplifier is a current-mirror transconductance amplifier with one high-impedance node, VBN. The input pair MN2 and MN3 has its drains on the diode loads MP1 and MP2. MP3 copies the current of MN2 into VBN, and MP4, MN5 and MN6 copy the current of MN3 out of VBN. When REP rises above VREF, the replica carries too little current, so MN2 takes more of the amplifier tail and VBN rises.
 
-A five-transistor amplifier with its output on VBN is not used. VBN sits at 0.50 to 0.53 V and VREF at 0.81 to 0.99 V, so VBN is less than a threshold below VREF and an input device with its drain on VBN would sit at the edge of saturation. In this amplifier the input drains sit on the diode loads, well above the pair's common source.
+A five-transistor amplifier with its output on VBN is not used. VBN sits at 0.50 to 0.53 V and VREF at 0.81 to 0.99 V, so VBN is less than a threshold below VREF and an input device with its drain on VBN would sit at the edge of saturation. In this amplifier the input drains sit on the diode loads.
 
-The amplifier tail MN4 has its gate on VBN and carries about 0.375 times the replica tail current at every corner. MN5 and MN6 run at the current density and length of the replica tail, which puts the mirror node DM close to VBN. MP3 and MP4, and MN5 and MN6, then see nearly equal drain voltages, and the replica drop stays within 0.4 % of 0.25 VDD at every corner.
+The diodes MP1 and MP2 have two fingers each and the copies MP3 and MP4 one, so each output branch carries half the current of an input device. This halves the transconductance into VBN and so lowers the unity-gain frequency against the poles at DA, DB and DM, which lets a smaller MN8 hold the phase margin. The amplifier tail MN4 has its gate on VBN and carries two thirds of the amplifier current.
+
+The replica drop follows the amplifier's input offset one for one, so the amplifier is sized for matching. The input pair is wide for a high transconductance per current, which makes the mismatch of the mirrors count for less at the input. Headroom limits this. The input drains sit one PMOS diode voltage below VDD and the common source one input gate voltage below VREF, so the diodes may only exceed the input gate voltage by about 0.25 VDD less the saturation voltage of MN2. MP1 to MP4 therefore run in moderate inversion, with L = 1 um. MN5 and MN6 are long (L = 3 um). This lowers their transconductance per current, and with it the weight of their mismatch at the input, and it lessens the error from their drains sitting at different voltages (DM and VBN). The replica drop lies within 1 % of 0.25 VDD at every corner (Measured figures, below).
 
 ## Start-up and decoupling
 
-With no current in the cell, VBN is at VSS, the amplifier tail is off and DA, the drain of MN2, floats up towards VDD. MN7 has its gate on DA and its source on VBN and pulls VBN up until the amplifier conducts. Once the loop runs, DA falls close to VBN and MN7 carries at most 21 pA (the start-up device current below). MN8 is a MOS capacitor of 1.6 by 2 um on VBN. Together with the gates of the replica and amplifier tails it sets the dominant pole of the loop.
+With no current in the cell, VBN is at VSS, the amplifier tail is off and DA, the drain of MN2, floats up towards VDD. MN7 has its gate on DA and its source on VBN and pulls VBN up until the amplifier conducts. Once the loop runs, DA sits less than a threshold above VBN, and MN7 is long (L = 12 um) to keep its current small against that of an output branch, a sixth of the amplifier current (0.4 uA at tt). Its current is 2.8 nA at tt and 63 nA at ff (the start-up device current below), where it pushes the replica drop above 0.25 VDD. MN8 is a MOS capacitor of 1.6 by 10.6 um on VBN. Together with the gates of the replica and amplifier tails it sets the dominant pole of the loop.
 
 ## Devices
 
-Every MOS device has one finger (ng=1, m=1). The NMOS bulks are on VSS and the PMOS bulks on VDD. The cell has 18 devices: 14 MOS devices and 4 rppd segments.
+The NMOS bulks are on VSS and the PMOS bulks on VDD. The schematic has 14 MOS devices and 4 rppd segments. MP1 and MP2 have two fingers each (m=2), and every other MOS device has one (ng=1, m=1).
 
-| Name | Type | W (um) | L (um) | Role |
-|---|---|---|---|---|
-| MP0 | sg13_lv_pmos | 0.52 | 0.50 | replica load, gate on VSS, drain REP |
-| MN0 | sg13_lv_nmos | 1.60 | 0.13 | replica pair device, gate on VDD |
-| MN1 | sg13_lv_nmos | 1.60 | 1.00 | replica tail, gate VBN |
-| MN2 | sg13_lv_nmos | 0.30 | 1.00 | amplifier input, gate REP |
-| MN3 | sg13_lv_nmos | 0.30 | 1.00 | amplifier input, gate VREF |
-| MN4 | sg13_lv_nmos | 0.60 | 1.00 | amplifier tail, gate VBN |
-| MP1 | sg13_lv_pmos | 0.30 | 0.50 | diode load of MN2 (DA) |
-| MP2 | sg13_lv_pmos | 0.30 | 0.50 | diode load of MN3 (DB) |
-| MP3 | sg13_lv_pmos | 0.30 | 0.50 | output source into VBN, gate DA |
-| MP4 | sg13_lv_pmos | 0.30 | 0.50 | mirror of MN3 into DM, gate DB |
-| MN5 | sg13_lv_nmos | 0.30 | 1.00 | diode of the output mirror (DM) |
-| MN6 | sg13_lv_nmos | 0.30 | 1.00 | output sink from VBN, gate DM |
-| MN7 | sg13_lv_nmos | 0.30 | 2.00 | start-up, drain VDD, gate DA, source VBN |
-| MN8 | sg13_lv_nmos | 1.60 | 2.00 | MOS capacitor, gate VBN, source, drain and bulk on VSS |
-| RR0 | rppd | 0.50 | 14.80 | divider segment from VDD to VREF |
-| RR1 to RR3 | rppd | 0.50 | 14.80 | divider segments from VREF to VSS |
+| Name | Type | W (um) | L (um) | m | Role |
+|---|---|---|---|---|---|
+| MP0 | sg13_lv_pmos | 0.52 | 0.50 | 1 | replica load, gate on VSS, drain REP |
+| MN0 | sg13_lv_nmos | 1.60 | 0.13 | 1 | replica pair device, gate on VDD |
+| MN1 | sg13_lv_nmos | 1.60 | 1.00 | 1 | replica tail, gate VBN |
+| MN2 | sg13_lv_nmos | 1.60 | 1.50 | 1 | amplifier input, gate REP |
+| MN3 | sg13_lv_nmos | 1.60 | 1.50 | 1 | amplifier input, gate VREF |
+| MN4 | sg13_lv_nmos | 0.30 | 3.00 | 1 | amplifier tail, gate VBN |
+| MP1 | sg13_lv_pmos | 0.50 | 1.00 | 2 | diode load of MN2 (DA) |
+| MP2 | sg13_lv_pmos | 0.50 | 1.00 | 2 | diode load of MN3 (DB) |
+| MP3 | sg13_lv_pmos | 0.50 | 1.00 | 1 | output source into VBN, gate DA |
+| MP4 | sg13_lv_pmos | 0.50 | 1.00 | 1 | mirror of MN3 into DM, gate DB |
+| MN5 | sg13_lv_nmos | 0.30 | 3.00 | 1 | diode of the output mirror (DM) |
+| MN6 | sg13_lv_nmos | 0.30 | 3.00 | 1 | output sink from VBN, gate DM |
+| MN7 | sg13_lv_nmos | 0.30 | 12.00 | 1 | start-up, drain VDD, gate DA, source VBN |
+| MN8 | sg13_lv_nmos | 1.60 | 10.60 | 1 | MOS capacitor, gate VBN, source, drain and bulk on VSS |
+| RR0 | rppd | 0.50 | 26.80 | 1 | divider segment from VDD to VREF |
+| RR1 to RR3 | rppd | 0.50 | 26.80 | 1 | divider segments from VREF to VSS |
 
-The divider has one segment above VREF and three below, which makes VREF exactly 0.75 VDD whatever the sheet resistance. Each segment has l = 0.48 k - 0.56 um with k = 32 and a nominal resistance of 7.745 kOhm. It is the shortest segment that keeps the divider current under 40 uA at tt.
+The replica devices MP0, MN0 and MN1 equal the load, a pair device and the tail of scl_buf_x1. The divider has one segment above VREF and three below, which makes VREF exactly 0.75 VDD whatever the sheet resistance. Each segment has l = 0.48 k - 0.56 um with k = 57. The four segments draw 21.8 uA at tt, 13.7 kOhm each, in the operating-point run of `make sizing`. This is the shortest segment that keeps the cell under 45 uA at tt.
 
 ## Measured figures
 
@@ -53,53 +55,82 @@ You can reproduce these figures with `make sizing`. Its targets, defined in benc
 
 | Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit |
 |---|---|---|---|---|
-| VBN (V) | 0.526 | 0.501 | 0.527 | |
-| Replica drop VDD - REP (V) | 0.2990 | 0.2689 | 0.3291 | 0.25 VDD within 2 % at every corner |
+| VBN (V) | 0.526 | 0.501 | 0.528 | |
+| Replica drop VDD - REP (V) | 0.2979 | 0.2674 | 0.3325 | 0.25 VDD within 2 % at every corner |
 | 0.25 VDD (V) | 0.300 | 0.270 | 0.330 | |
-| Replica tail current (uA) | 20.06 | 11.89 | 31.09 | set by the loop |
-| scl_buf_x1 tail current (uA) | 20.06 | 11.90 | 31.09 | set by the loop |
-| scl_buf_x1 differential swing (V) | 0.297 | 0.267 | 0.327 | 0.25 to 0.36 at tt and ss |
+| Replica tail current (uA) | 20.00 | 11.85 | 31.33 | set by the loop |
+| scl_buf_x1 tail current (uA) | 20.00 | 11.85 | 31.34 | set by the loop |
+| scl_buf_x1 differential swing (V) | 0.296 | 0.265 | 0.331 | 0.25 to 0.36 at tt and ss |
 | scl_buf_x1 output high (V) | 1.199 | 1.079 | 1.319 | at least VDD - 0.05 at tt and ss |
-| scl_buf_x1 output low (V) | 0.902 | 0.813 | 0.992 | at most VDD - 0.20 and at least 0.70 at tt and ss |
-| Cell supply current (uA) | 72.8 | 54.2 | 96.4 | |
-| Divider current (uA) | 39.2 | 34.6 | 43.5 | at most 40 at tt |
-| Start-up device current (nA) | 0.002 | 0.015 | 0.021 | |
-| One load alone at the replica tail current, drop (V) | 0.2990 | 0.2689 | 0.3291 | within a factor of 1.02 of the replica drop (check) |
+| scl_buf_x1 output low (V) | 0.903 | 0.814 | 0.989 | at most VDD - 0.20 and at least 0.70 at tt and ss |
+| Cell supply current (uA) | 44.2 | 32.5 | 59.6 | at most 45 at tt |
+| Divider current (uA) | 21.8 | 19.3 | 24.2 | at most 40 at tt |
+| Start-up device current (nA) | 2.8 | 2.4 | 62.7 | |
+| One load alone at the replica tail current, drop (V) | 0.2979 | 0.2674 | 0.3325 | within a factor of 1.02 of the replica drop (check) |
 
-The replica drop lies 0.33 % (tt), 0.40 % (ss) and 0.29 % (ff) under 0.25 VDD. The last row is the deck's own check. A single load equal to MP0, simulated alone with the measured replica tail current forced through it, must drop what the replica load drops. A tail current read from the wrong device or with a wrong scale shows here.
+The replica drop lies 0.70 % (tt) and 0.95 % (ss) under 0.25 VDD and 0.76 % (ff) over it. At ff the start-up device current pushes it up. The last row is the deck's own check. A single load equal to MP0, simulated alone with the measured replica tail current forced through it, must drop what the replica load drops. A tail current read from the wrong device or with a wrong scale shows here.
 
-Of the 72.8 uA drawn at tt, 39.2 uA flows in the divider, 20.1 uA in the replica and 13.6 uA in the amplifier. The divider current reaches 43.5 uA at ff, where it has no limit.
+The cell current splits as follows, the amplifier taking what the divider and the replica tail leave.
 
-With the stand-in bias of benches/sizing/scl_buf_x1.sp, also run by `make sizing`, scl_buf_x1 swings 0.300 V at tt, 0.646 V at ss and 0.207 V at ff. With scl_bias the swing is 0.297 V, 0.267 V and 0.327 V, and the output low at ss rises from 0.408 V to 0.813 V. The tail current falls to 11.9 uA at ss and rises to 31.1 uA at ff, which is how the loop follows the load resistance.
+| Branch (uA) | tt | ss | ff |
+|---|---|---|---|
+| Divider | 21.8 | 19.3 | 24.2 |
+| Replica | 20.0 | 11.8 | 31.3 |
+| Amplifier and start-up device | 2.4 | 1.4 | 4.0 |
+| Cell | 44.2 | 32.5 | 59.6 |
+
+With the stand-in bias of benches/sizing/scl_buf_x1.sp, also run by `make sizing`, scl_buf_x1 swings 0.300 V at tt, 0.646 V at ss and 0.207 V at ff. With scl_bias the swing is 0.296 V, 0.265 V and 0.331 V, and the output low at ss rises from 0.408 V to 0.814 V. The tail current falls to 11.8 uA at ss and rises to 31.3 uA at ff, which is how the loop follows the load resistance.
 
 ## Loop stability
 
-benches/sizing/scl_bias_loop.sp opens the loop at the gate of the replica tail MN1. A 1 GH inductor keeps the loop closed at DC, a 1 F capacitor injects the AC signal at the gate, and the loop gain is the negative of VBN over the injected gate voltage. A copy of MN1 with its drain held at the replica tail node keeps the gate load on VBN. The cell runs alone, which is the least capacitance VBN will carry. Every tail on VBN adds capacitance at the dominant pole and lowers the unity-gain frequency.
+benches/sizing/scl_bias_loop.sp opens the loop at the gate of the replica tail MN1. A 1 GH inductor keeps the loop closed at DC, a 1 F capacitor injects the AC signal at the gate, and the loop gain is the negative of VBN over the injected gate voltage. A copy of MN1 with its drain held at the replica tail node keeps the gate load on VBN. The cell runs alone, which is the least capacitance VBN will carry. Every tail on VBN adds capacitance at the dominant pole and lowers the unity-gain frequency. The figures come from the loop runs of `make sizing`.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Loop gain at 1 kHz (dB) | 45.0 | 40.1 | 47.0 | |
-| Unity-gain frequency (MHz) | 103 | 51 | 176 | |
-| Phase margin (deg) | 70.8 | 75.6 | 66.7 | at least 60 |
+| Loop gain at 1 kHz (dB) | 40.6 | 36.8 | 25.3 | |
+| Unity-gain frequency (MHz) | 14.6 | 6.5 | 22.2 | |
+| Phase margin (deg) | 69.5 | 75.5 | 63.9 | at least 60 |
 
-The deck prints a phase margin of -1 when the loop phase at 1 kHz is not near zero, which means that the feedback is positive.
+The loop gain at ff is low because MN7 conducts there and loads VBN. The deck prints a phase margin of -1 when the loop phase at 1 kHz is not near zero, which means that the feedback is positive.
 
 ## Start-up
 
-benches/sizing/bias_startup.sp ramps VDD from 0 V to its corner value in 1 ns and in 1 ms, with every node starting at 0 V and one scl_buf_x1 on VBN. Each run lasts 10 us past the end of the ramp, and the final value is the one at the end of the run. A settle time is the time after the end of the ramp from which VBN, or the replica tail current, stays within 1 % of its final value. The 1 ms run uses steps of at most 100 ns, so its settle times are resolved to 0.1 us.
+benches/sizing/bias_startup.sp ramps VDD from 0 V to its corner value in 1 ns and in 1 ms, with every node starting at 0 V and one scl_buf_x1 on VBN. Each run lasts 10 us past the end of the ramp, and the final value is the one at the end of the run. A settle time is the time after the end of the ramp from which VBN, or the replica tail current, stays within 1 % of its final value. The 1 ms run uses steps of at most 100 ns, so its settle times are resolved to 0.1 us. The figures come from the start-up runs of `make sizing`.
 
 | Figure | tt, 1 ns | tt, 1 ms | ss, 1 ns | ss, 1 ms | Limit |
 |---|---|---|---|---|---|
-| VBN settle time (us) | 0.015 | 0 | 0.030 | 0 | at most 2 |
-| Replica tail settle time (us) | 0.017 | 0 | 0.033 | 0 | at most 2 |
+| VBN settle time (us) | 0.158 | 0 | 0.301 | 0 | at most 2 |
+| Replica tail settle time (us) | 0.164 | 0 | 0.321 | 0 | at most 2 |
 | Final VBN (V) | 0.526 | 0.526 | 0.501 | 0.501 | |
-| Final replica tail current (uA) | 20.06 | 20.06 | 11.89 | 11.89 | |
+| Final replica tail current (uA) | 20.00 | 20.00 | 11.85 | 11.85 | |
 
 During the 1 ms ramp the loop tracks the supply, and both values are already within 1 % when the ramp ends. The deck prints a settle time of -1, with a line that says why, when the replica tail ends under 1 uA (the zero-current state) or when a value still moves in the last microsecond of the run. The figure check fails on either.
 
+## Mismatch
+
+The bias_offset bench (benches/bias_offset.sp) runs the cell alone and prints, for each mismatch sample, the offset of the replica drop from 0.25 VDD (offset_mv), split into the amplifier's part (VREF - REP, amplifier_mv) and the divider's part (0.75 VDD - VREF, divider_mv). Three rows of the sign-off apply the kit's mismatch at tt with 30 samples of fixed seeds. Row scl_swing_mismatch holds the swing of scl_buf_x1 on VBN within 0.25 to 0.36 V in every sample, and row scl_output_low_mismatch its output low at 0.70 V or more. Row bias_offset holds the mean offset plus and minus three sigma within 36 mV. At tt the swing's lower limit lies 50 mV under VSW. On the extracted netlists the swing has a sigma of 13.8 mV and the offset one of 7.3 mV, which leaves 11.7 mV for the buffer's own tail and loads. At three sigma these take 35 mV. Added in quadrature, 36 mV of the 50 mV remain for the bias cell.
+
+You can reproduce these figures with `signoff sim signoff/zrs.toml BENCH --corner tt --samples 30`, adding `--schematic` for the schematic column.
+
+| Figure, 30 samples at tt | Schematic | Extracted | Limit |
+|---|---|---|---|
+| Offset of the replica drop, least to greatest (mV) | -16.0 to 10.1 | -17.0 to 13.4 | |
+| Offset, sigma (mV) | 6.5 | 7.3 | |
+| Offset, mean less and plus three sigma (mV) | -21.9 and 17.0 | -23.3 and 20.3 | -36 to 36 |
+| Amplifier part, sigma (mV) | 6.2 | 7.0 | |
+| Divider part, sigma (mV) | 1.5 | 1.5 | |
+| scl_buf_x1 swing, least to greatest (V) | 0.275 to 0.337 | 0.265 to 0.327 | 0.25 to 0.36 |
+| scl_buf_x1 swing, sigma (V) | 0.0129 | 0.0138 | |
+| scl_buf_x1 output low, least (V) | 0.862 | 0.872 | at least 0.70 |
+| scl_buf_x1 tail current, sigma (uA) | 0.58 | 0.72 | |
+
+The swing spreads about twice as far as the replica drop. Most of the rest comes from the buffer's own tail against the replica tail and its loads against the replica load, which scl_bias cannot remove. Note that the sign-off applies mismatch at tt only. At ss, where VSW is 0.27 V, the same 30 samples of scl_swing (`--corner ss --samples 30`) give swings from 0.235 to 0.296 V, and 6 of the 60 values lie under 0.25 V.
+
 ## Layout
 
-The cell is 116 sites (55.68 um) wide on the slice template. The four rppd segments lie on Metal1 tracks 3 and 5 of the NMOS region over the left 33 um, one pair on each track, and the NMOS devices follow to their right. The PMOS devices sit above the NMOS devices. VBN is the Metal3 bias line, so the cell passes VBN to every SCL cell that abuts it, and the router joins every other net. The sign-off run of `make test` passes drc, lvs, pex, lef, original and abutment on it, and the row of scl_buf_x1 is simulated with VBN from this cell.
+The cell is 193 sites (92.64 um) wide on the slice template, 700.4 um2. The four rppd segments lie on Metal1 tracks 3 and 5 of the NMOS region over the left 58 um, two on each track. RR0 and RR1 end in VREF at the right end of both tracks, next to the input pair, and RR2 and RR3 start from DIV2 at the left end. The NMOS devices follow to the right of the divider, and the PMOS devices sit above them. MN5, MN6 and MN4 sit in the lower half of the NMOS region, and MN7 in the upper half above them. A via stack drawn in the stick source joins the VBN diffusions of MN6 and MN7 to the bias line, because the router's own joint there leaves a Metal2 notch that fails M2.b. VBN is the Metal3 bias line, so the cell passes VBN to every SCL cell that abuts it, and the router joins every other net. The sign-off run passes drc, lvs, pex, lef, original and abutment on it, and the row of scl_buf_x1 is simulated with VBN from this cell.
+
+The divider sets the width. An rppd of the least width (0.50 um) fits the NMOS region only on Metal1 tracks 3 and 5 together, so the divider's length, and with it its current, fixes most of the cell's width. The divider takes 117 of the 193 sites. A cell of 60 sites would hold segments of at most 11.92 um (k = 26). Scaled from the 13.7 kOhm of a 26.80 um segment (Devices, above), such a divider alone would draw about 49 uA at tt.
 
 In the sign-off, the bias_startup bench (benches/bias_startup.sp) stands in for logic and arcs, because VBN has no logic level. It runs the extracted netlists of scl_bias and one scl_buf_x1 at tt and ss, ramps VDD in 1 ns and in 1 ms, and holds VBN and the buffer's tail current within 1 % of their final values within 2 us of the ramp's end.
 
@@ -109,14 +140,15 @@ These figures come from the sign-off benches on the extracted netlists of this c
 
 | Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | Bench | Limit |
 |---|---|---|---|---|
-| scl_buf_x1 tail current (uA) | 20.07 | 11.89 | scl_swing (benches/scl_swing.sp) | set by the loop |
+| scl_buf_x1 differential swing (V) | 0.296 | 0.265 | scl_swing (benches/scl_swing.sp) | 0.25 to 0.36 |
+| scl_buf_x1 tail current (uA) | 20.00 | 11.85 | scl_swing | set by the loop |
 | Final VBN (V) | 0.526 | 0.501 | bias_startup (benches/bias_startup.sp) | |
-| VBN settle time, 1 ns ramp (us) | 0.017 | 0.034 | bias_startup | at most 2 |
+| VBN settle time, 1 ns ramp (us) | 0.167 | 0.317 | bias_startup | at most 2 |
 | VBN settle time, 1 ms ramp (us) | 0 | 0 | bias_startup | at most 2 |
-| scl_buf_x1 tail settle time, 1 ns ramp (us) | 0.019 | 0.039 | bias_startup | at most 2 |
+| scl_buf_x1 tail settle time, 1 ns ramp (us) | 0.185 | 0.351 | bias_startup | at most 2 |
 | scl_buf_x1 tail settle time, 1 ms ramp (us) | 0 | 0 | bias_startup | at most 2 |
 
-The tail current on the extracted layout is within 0.02 uA of the schematic figures at both corners, and VBN is unchanged to the millivolt. After the 1 ns ramp the settle times are 2 to 6 ns longer than in the schematic start-up table. Note that the schematic table times the replica tail and this one times the buffer's tail. The 1 ms runs resolve settle times to 0.1 us, as in the schematic bench.
+The tail current and VBN on the extracted layout equal the schematic figures to the shown digits at both corners. After the 1 ns ramp the settle times are 9 to 30 ns longer than in the schematic start-up table. Note that the schematic table times the replica tail and this one times the buffer's tail. The 1 ms runs resolve settle times to 0.1 us, as in the schematic bench.
 
 ## Verilog model
 
@@ -124,4 +156,4 @@ The Verilog model declares VBN as an output and leaves it undriven, and VBN read
 
 ## Limits of these figures
 
-The figures come from nominal runs, schematic and extracted. Offset from device mismatch in the amplifier moves the replica drop one for one and is not covered by `make sizing`. Most amplifier devices are 0.3 um wide, the narrowest the slice allows, to keep the amplifier poles well above the unity-gain frequency with only MN8 on VBN. Their mismatch is correspondingly large.
+The operating point, loop and start-up figures come from nominal runs, schematic and extracted. Mismatch is measured at tt only, in the sign-off's 30 samples, and the ss figures in the Mismatch section come from one run outside the sign-off. The loop is measured on the schematic only. MN2 and MN3 sit close to the edge of saturation at ss, where the headroom described under Amplifier is least, and no figure on this page measures that margin.
