@@ -22,7 +22,7 @@ module scl_buf_x1 (Y, Y_N, A, A_N, VBN);
 
 	// Delays from the typical Liberty file, at its middle slew and load
 	specify
-		(A => Y) = (0.096, 0.100);
+		(A => Y) = (0.096, 0.099);
 		(A => Y_N) = (0.101, 0.107);
 	endspecify
 
