@@ -354,10 +354,11 @@ class SavedRun(unittest.TestCase):
 
 
 class Library(unittest.TestCase):
-    def garbled(self, old, new):
+    def garbled(self, pattern, replacement):
         text = read_text(LIBRARIES["tt"])
-        self.assertIn(old, text)
-        return write(text.replace(old, new, 1))
+        changed, count = re.subn(pattern, replacement, text, count=1)
+        self.assertEqual(count, 1, f"no match for {pattern}")
+        return write(changed)
 
     def test_a_missing_library_fails(self):
         with self.assertRaises(InputError):
@@ -365,11 +366,11 @@ class Library(unittest.TestCase):
 
     def test_a_garbled_library_fails(self):
         cases = {
-            "no buffer": ("cell (scl_buf_x1)", "cell (scl_buf_x2)"),
-            "no load index": ("index_2 (", "index_3 ("),
-            "capacitance not a number": ("capacitance : 0.00335657;", "capacitance : 0.0033S657;"),
-            "no pin Y_N": ("pin (Y_N)", "pin (Z_N)"),
-            "short row": ('"0.0847406, 0.121079, ', '"0.121079, '),
+            "no buffer": (r"cell \(scl_buf_x1\)", "cell (scl_buf_x2)"),
+            "no load index": (r"index_2 \(", "index_3 ("),
+            "capacitance not a number": (r"capacitance : [0-9.]+;", "capacitance : 0.0033S657;"),
+            "no pin Y_N": (r"pin \(Y_N\)", "pin (Z_N)"),
+            "short row": (r'(rise_transition \(delay_5x5\) \{\n\s+values \( \\\n\s+")[-0-9.e]+, ', r"\1"),
             "no fall table": ("fall_transition", "fall_transit"),
         }
         for name, (old, new) in cases.items():
@@ -381,7 +382,7 @@ class Library(unittest.TestCase):
                 print(f"  {name}: refused ({str(raised.exception).split(': ', 1)[1]})")
 
     def test_a_load_outside_the_index_fails(self):
-        path = self.garbled("capacitance : 0.00335657;", "capacitance : 0.0335657;")
+        path = self.garbled(r"capacitance : ([0-9.]+);", lambda match: f"capacitance : {float(match.group(1)) * 10:.6g};")
         with self.assertRaises(InputError) as raised:
             time_constants(read_library(path), path)
         os.unlink(path)
