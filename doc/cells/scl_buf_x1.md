@@ -63,6 +63,8 @@ The deck drives VBN from a stand-in, an ideal 20 uA source from VDD into a diode
 
 The cell is 13 sites (6.24 um) wide on the slice template. The pair and the tail sit on two NMOS diffusion rows and the two loads on one PMOS row. Y and Y_N are Metal2 pins over the pair's and the loads' drains, A and A_N are Metal2 pins over the pair's gate contacts, and VBN is the Metal3 bias line. The router joins every net. The sign-off run of `make test` passes drc, lvs, pex, lef, original, abutment and logic on it, the last with VBN from scl_bias.
 
+With these devices the cell cannot be made narrower on the template. An NMOS row can be at most 1.64 um wide, with its gate contacts on Metal1 track 6, and two rows stacked in the NMOS region hold less than 1.64 um between them, because each row needs its own gate contacts and poly endcaps. Every NMOS device is therefore drawn at its full 1.6 um, and the rows sit side by side. The pair's two fingers take four track pitches and the tail's 1 um gate takes three. TAIL is the pair's middle column, so the tail cannot share a diffusion column with the pair. It sits in a diffusion island of its own, two pitches from the pair to keep Act.b, and its last column falls on track 11, the last that a 13-site cell allows.
+
 ## Sign-off benches
 
 Two benches of the sign-off simulate the extracted netlists of this cell and of scl_bias, with VBN from scl_bias as in a row and the tail current sensed by a 0 V source in the VSS pin. scl_swing (benches/scl_swing.sp) holds one input at VDD and the other 0.30 V below it, in both states. cmos_drive (benches/cmos_drive.sp) drives the inputs from full-swing CMOS levels (VDD and 0 V) in both states, and then runs one transient with 50 ps edges whose levels are averaged over the last 0.5 ns of each half period. Each bench prints every figure for every state, so every printed value is judged against its row.
