@@ -63,9 +63,9 @@ listed as ``zrs:spec:ROW``.
        after supply ramps of 1 ns and 1 ms at tt and ss, on extracted
        netlists (rows vbn_settle and tail_settle, which pass). The sizing deck
        (``make sizing``) reproduces the failing case on the drawn sizes: with a
-       stand-in 20 uA tail, scl_buf_x1 swings 0.300 V at tt and 0.646 V at ss,
-       where its output low is 0.408 V. With VBN from scl_bias the same deck
-       family gives 0.297 V at tt and 0.267 V at ss.
+       stand-in 20 uA tail, scl_buf_x1 swings 0.304 V at tt and 0.655 V at ss,
+       where its output low is 0.390 V. With VBN from scl_bias the same deck
+       family gives 0.296 V at tt and 0.265 V at ss.
    * - DR-3
      - high
      - The tails of mv_ref3 had their drains at about 1.15 V while the summing

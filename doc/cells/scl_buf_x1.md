@@ -39,25 +39,50 @@ Every device has one finger (ng=1, m=1). The NMOS bulks are on VSS and the PMOS 
 
 The pair is as wide as the slice's NMOS region allows at the shortest length, so that it switches the tail fully for a small input swing. The tail has L = 1 um to limit the current error from channel-length modulation, since a tail and the diode that biases it sit at different drain voltages.
 
-## Measured figures
+## Measured on the extracted layout
 
-You can reproduce these figures with `make sizing`. Its target, defined in benches/sizing/sizing.mk, runs the deck benches/sizing/scl_buf_x1.sp at each corner in build/sizing/scl_buf_x1/CORNER and prints the lines below from its log. They are schematic figures without parasitics, taken with a stand-in bias, and the figures of the extracted layout with VBN from scl_bias are under Measured on the extracted layout.
+These figures come from the extracted netlists of this cell and of scl_bias, with VBN from scl_bias as in a row. Swing, output low and tail current are the scl_swing columns of the table under Sign-off benches, repeated here so that the datasheet stands in one table. The schematic figures under Sizing record were taken earlier with a stand-in bias and are kept only as the record of how the devices were sized.
 
-| Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit at tt and ss |
+| Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, res_wcs, 1.08 V, 125 C) | Run that made it |
+|---|---|---|---|
+| Differential swing (V) | 0.2962 | 0.2651 | `signoff run signoff/zrs.toml`, scl_swing (benches/scl_swing.sp) |
+| Output low (V) | 0.903 | 0.814 | `signoff run signoff/zrs.toml`, scl_swing |
+| Tail current (uA) | 20.00 | 11.85 | `signoff run signoff/zrs.toml`, scl_swing |
+| Swing over 30 mismatch samples (V) | 0.2649 to 0.3273 | | `signoff run signoff/zrs.toml`, row scl_swing_mismatch |
+| Output low over 30 mismatch samples (V) | 0.872 to 0.934 | | `signoff run signoff/zrs.toml`, row scl_output_low_mismatch |
+| Delay A to Y, Y rising (ps) | 96.1 | 147.7 | `make lib`, cell_rise |
+| Delay A to Y, Y falling (ps) | 99.2 | 156.4 | `make lib`, cell_fall |
+| Transition of Y, rising (ps) | 178.9 | 262.6 | `make lib`, rise_transition |
+| Transition of Y, falling (ps) | 220.1 | 354.3 | `make lib`, fall_transition |
+| Input capacitance of A (fF) | 3.351 | 3.134 | `make lib` |
+| Leakage power, either state (uW) | 24.00 | 12.80 | `make lib`, leakage_power |
+| Internal energy of Y, rising and falling (fJ) | -4.44, -4.21 | -3.59, -3.40 | `make lib`, rise_power and fall_power |
+| Maximum capacitance on Y and Y_N (fF) | 16.83, 16.05 | 9.36, 8.56 | `make lib`, max_capacitance |
+| Maximum toggle rate (GHz) | 1.527 | 0.715 | `signoff sim signoff/zrs.toml toggle_rate --corner tt` and `--corner ss` (benches/toggle_rate.sp) |
+
+The Liberty figures are read from lib/zrs_typ_1p20V_25C.lib and lib/zrs_slow_1p08V_125C.lib at the middle point of the 5 x 5 tables, an input slew of 0.06 ns and a load of 0.006 pF. Delays run from 50 % of the input swing to 50 % of the output swing, and transitions from 20 % to 80 % of the output swing.
+
+The cell draws its tail current in every legal input state, so its leakage power is the tail current times VDD (20.00 uA x 1.20 V = 24.00 uW at tt), and the characteriser tests hold it to that product. The internal energy is the energy drawn from VDD after the input edge above the settled current, less half the load's C VDD^2, which OpenSTA adds as switching power. The supply current of an SCL cell barely moves when it switches, so the internal energy is negative and nearly cancels the switching power that OpenSTA computes. The maximum capacitance is the least load, over every input slew of the tables, at which an output's transition reaches the library's 0.5 ns maximum. It is set by the fall transition at the fastest slew at both corners. The leakage of scl_bias is listed on its own page. In a row, count it once for every row of SCL cells that it biases.
+
+The toggle_rate bench drives this cell with a differential square wave at SCL levels (A between VDD - 0.30 V and VDD, A_N its complement) with 20 ps edges, and loads it with one more scl_buf_x1. At each rate it runs 20 periods and samples Y - Y_N one two-hundredth of a period before each of the last four input edges. There the output has settled as far as it will in that half period, and the coupling kick of the next edge has not begun. A sample counts positive when Y - Y_N has the sign that the input gave it, so an output that does not follow the input counts as a miss, and the smallest of the four samples is the settled swing at that rate.
+
+The rates 0.25, 0.5, 0.75, 1, 1.25, 1.5, 1.75, 2, 2.5, 3, 4, 6 and 8 GHz are tried from the lowest up to the first whose settled swing falls under 0.25 V, the least swing of the specification. The interval between the last rate that held and that first miss is then halved six times. The maximum toggle rate is the highest rate that held, and the bench prints it together with the lowest rate that missed, which lies about 4 MHz above it at both corners. A swing that recovers at a higher rate does not count. The bench prints no toggle rate when the lowest rate already misses or when no rate of the list misses.
+
+| Rate (GHz) | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 |
+|---|---|---|---|---|---|---|---|
+| Settled swing at tt (V) | 0.298 | 0.298 | 0.294 | 0.285 | 0.270 | 0.252 | 0.234 |
+| Settled swing at ss (V) | 0.267 | 0.263 | 0.247 | | | | |
+
+At ss the list stops at 0.75 GHz, its first miss. The halving ends between 1.527 GHz (0.2502 V) and 1.531 GHz (0.2499 V) at tt, and between 0.715 GHz (0.2502 V) and 0.719 GHz (0.2499 V) at ss. At 0.25 GHz the settled swing is within 0.2 mV of the static swing of scl_swing. An earlier version of the bench took half the peak-to-peak of Y - Y_N, which counts the coupling kick of each edge as swing, and it gave 2 GHz at tt and 1 GHz at ss. The sign-off does not run toggle_rate, because no row of the specification limits the toggle rate, so you run it with `signoff sim`.
+
+The characteriser tests hold both rates to a hand estimate. Each output is taken as a single RC that rises and falls with its own time constant, the 20 to 80 % transition of the Liberty table at the fastest input slew and a load of one input of A, divided by ln 4.
+
+| Time constant (ps) | Y rising | Y falling | Y_N rising | Y_N falling |
 |---|---|---|---|---|
-| Differential swing (V) | 0.300 | 0.646 | 0.207 | 0.25 to 0.36 |
-| Output high (V) | 1.199 | 1.054 | 1.320 | at least VDD - 0.05 |
-| Output low (V) | 0.900 | 0.408 | 1.113 | at most VDD - 0.20, at least 0.70 |
-| Tail current (uA) | 20.18 | 18.87 | 21.16 | 20 at tt |
-| One load alone at the output low (uA) | 20.12 | 17.43 | 21.14 | within 0.8 to 1.25 of the tail (check) |
+| tt | 92.0 | 124.8 | 98.4 | 138.9 |
+| ss | 134.3 | 192.0 | 143.8 | 214.0 |
 
-The deck applies A = VDD with A_N = VDD - 0.30 V and then the reverse, and it reports the worse of the two states (the smaller swing, the lower output high and the higher output low). The ff corner is reported but does not gate.
-
-The last row is the deck's own check. A single load, simulated alone with its drain held at the measured output low, must carry about the tail current, and the tail must lie within 16 to 24 uA of its 20 uA reference. benches/sizing/figures.sh fails the run otherwise, and also on a figure that is missing or not a number. At ss the load carries 8% less than the tail because the low output pushes the on pair device into triode and part of the tail flows in the off device.
-
-## Bias and the slow corner
-
-The deck drives VBN from a stand-in, an ideal 20 uA source from VDD into a diode-connected NMOS equal to MN2. With that fixed tail the cell misses its limits at ss. The swing is 0.646 V against a maximum of 0.36 V, and the output low of 0.408 V is under the 0.70 V minimum. At ff the swing falls to 0.207 V. These misses come from the spread of the load resistance. The swing divided by the tail current gives about 15 kOhm at tt, 34 kOhm at ss and 10 kOhm at ff. The ss value is 2.3 times the tt value, more than the ratio of 1.44 between the swing limits, so with a fixed tail the loads are left sized for tt. scl_bias fixes this. Its replica loop moves VBN until a load equal to MP0 drops 0.25 VDD, so I_T follows the load resistance, and doc/cells/scl_bias.md gives the swing of this cell on VBN from scl_bias at every corner.
+In steady state, an output whose rise and fall decay by the factors x and y over half a period ends its rise at (1 - x) / (1 - x y) of its static swing and its fall at y (1 - x) / (1 - x y). The settled swing is the smaller of the two differences between the high end of one output and the low end of the other. Scaled to the settled swing at the lowest rate, the model holds 0.25 V up to 1.741 GHz at tt and 0.799 GHz at ss, and the measured rates are 0.88 and 0.89 of these. The model leaves out the lag of each output behind its input edge, which lowers the measured rate. The test fails a ratio outside 0.7 to 1.1 and a static swing outside the scl_swing row, so a rate or a swing off by a factor of 2 fails it. It reads the saved output of both runs from tests/cases/toggle, and it refuses a saved output that is missing or garbled, or whose toggle rate does not follow from the swings printed above it.
 
 ## Layout
 
@@ -83,40 +108,20 @@ The levels from CMOS inputs are within 2.5 mV of those from SCL inputs. With SCL
 
 During the transient, the gate-drain capacitance of the pair couples each input edge onto the outputs. In the same run Y reaches 1.342 V at tt and 1.2315 V at ss, 0.14 V and 0.15 V above VDD, and falls to 0.854 V at tt and 0.698 V at ss. The rows judge the settled levels only, so these excursions gate nothing. Note that an SCL gate driven by this cell sees them on its inputs.
 
-## Measured on the extracted layout
+## Sizing record
 
-These figures come from the extracted netlists of this cell and of scl_bias, with VBN from scl_bias. They supersede the schematic table under Measured figures, which was taken with a stand-in bias and is kept as the sizing record. Swing, output low and tail current are the scl_swing columns of the table under Sign-off benches, repeated here so that the datasheet stands in one table.
+You can reproduce these figures with `make sizing`. Its target, defined in benches/sizing/sizing.mk, runs the deck benches/sizing/scl_buf_x1.sp at each corner in build/sizing/scl_buf_x1/CORNER and prints the lines below from its log. They are schematic figures without parasitics, taken with a stand-in bias, and the figures of the extracted layout with VBN from scl_bias are under Measured on the extracted layout.
 
-| Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | Run that made it |
-|---|---|---|---|
-| Differential swing (V) | 0.2976 | 0.2665 | `signoff run signoff/zrs.toml`, scl_swing (benches/scl_swing.sp) |
-| Output low (V) | 0.902 | 0.813 | `signoff run signoff/zrs.toml`, scl_swing |
-| Tail current (uA) | 20.07 | 11.89 | `signoff run signoff/zrs.toml`, scl_swing |
-| Delay A to Y, Y rising (ps) | 96.2 | 147.8 | `make lib`, cell_rise |
-| Delay A to Y, Y falling (ps) | 99.8 | 157.2 | `make lib`, cell_fall |
-| Transition of Y, rising (ps) | 179.0 | 262.7 | `make lib`, rise_transition |
-| Transition of Y, falling (ps) | 220.7 | 355.1 | `make lib`, fall_transition |
-| Input capacitance of A (fF) | 3.357 | 3.139 | `make lib` |
-| Maximum toggle rate (GHz) | 1.527 | 0.715 | `signoff sim signoff/zrs.toml toggle_rate --corner tt` and `--corner ss` (benches/toggle_rate.sp) |
-
-The Liberty figures are read from lib/zrs_typ_1p20V_25C.lib and lib/zrs_slow_1p08V_125C.lib at the middle point of the 5 x 5 tables, an input slew of 0.06 ns and a load of 0.006 pF. Delays run from 50 % of the input swing to 50 % of the output swing, and transitions from 20 % to 80 % of the output swing.
-
-The toggle_rate bench drives this cell with a differential square wave at SCL levels (A between VDD - 0.30 V and VDD, A_N its complement) with 20 ps edges, and loads it with one more scl_buf_x1. At each rate it runs 20 periods and samples Y - Y_N one two-hundredth of a period before each of the last four input edges. There the output has settled as far as it will in that half period, and the coupling kick of the next edge has not begun. A sample counts positive when Y - Y_N has the sign that the input gave it, so an output that does not follow the input counts as a miss, and the smallest of the four samples is the settled swing at that rate.
-
-The rates 0.25, 0.5, 0.75, 1, 1.25, 1.5, 1.75, 2, 2.5, 3, 4, 6 and 8 GHz are tried from the lowest up to the first whose settled swing falls under 0.25 V, the least swing of the specification. The interval between the last rate that held and that first miss is then halved six times. The maximum toggle rate is the highest rate that held, and the bench prints it together with the lowest rate that missed, which lies about 4 MHz above it at both corners. A swing that recovers at a higher rate does not count. The bench prints no toggle rate when the lowest rate already misses or when no rate of the list misses.
-
-| Rate (GHz) | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 |
-|---|---|---|---|---|---|---|---|
-| Settled swing at tt (V) | 0.298 | 0.298 | 0.294 | 0.285 | 0.270 | 0.252 | 0.234 |
-| Settled swing at ss (V) | 0.267 | 0.263 | 0.247 | | | | |
-
-At ss the list stops at 0.75 GHz, its first miss. The halving ends between 1.527 GHz (0.2502 V) and 1.531 GHz (0.2499 V) at tt, and between 0.715 GHz (0.2502 V) and 0.719 GHz (0.2499 V) at ss. At 0.25 GHz the settled swing is within 0.2 mV of the static swing of scl_swing. An earlier version of the bench took half the peak-to-peak of Y - Y_N, which counts the coupling kick of each edge as swing, and it gave 2 GHz at tt and 1 GHz at ss. The sign-off does not run toggle_rate, because no row of the specification limits the toggle rate, so you run it with `signoff sim`.
-
-The characteriser tests hold both rates to a hand estimate. Each output is taken as a single RC that rises and falls with its own time constant, the 20 to 80 % transition of the Liberty table at the fastest input slew and a load of one input of A, divided by ln 4.
-
-| Time constant (ps) | Y rising | Y falling | Y_N rising | Y_N falling |
+| Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit at tt and ss |
 |---|---|---|---|---|
-| tt | 92.0 | 124.8 | 98.4 | 138.9 |
-| ss | 134.3 | 192.0 | 143.8 | 214.0 |
+| Differential swing (V) | 0.304 | 0.655 | 0.208 | 0.25 to 0.36 |
+| Output high (V) | 1.199 | 1.044 | 1.320 | at least VDD - 0.05 |
+| Output low (V) | 0.895 | 0.390 | 1.112 | at most VDD - 0.20, at least 0.70 |
+| Tail current (uA) | 20.41 | 19.46 | 21.26 | 20 at tt |
+| One load alone at the output low (uA) | 20.35 | 17.49 | 21.24 | within 0.8 to 1.25 of the tail (check) |
 
-In steady state, an output whose rise and fall decay by the factors x and y over half a period ends its rise at (1 - x) / (1 - x y) of its static swing and its fall at y (1 - x) / (1 - x y). The settled swing is the smaller of the two differences between the high end of one output and the low end of the other. Scaled to the settled swing at the lowest rate, the model holds 0.25 V up to 1.741 GHz at tt and 0.799 GHz at ss, and the measured rates are 0.88 and 0.89 of these. The model leaves out the lag of each output behind its input edge, which lowers the measured rate. The test fails a ratio outside 0.7 to 1.1 and a static swing outside the scl_swing row, so a rate or a swing off by a factor of 2 fails it. It reads the saved output of both runs from tests/cases/toggle, and it refuses a saved output that is missing or garbled, or whose toggle rate does not follow from the swings printed above it.
+The deck applies A = VDD with A_N = VDD - 0.30 V and then the reverse, and it reports the worse of the two states (the smaller swing, the lower output high and the higher output low). The ff corner is reported but does not gate.
+
+The last row is the deck's own check. A single load, simulated alone with its drain held at the measured output low, must carry about the tail current, and the tail must lie within 16 to 24 uA of its 20 uA reference. benches/sizing/figures.sh fails the run otherwise, and also on a figure that is missing or not a number. At ss the load carries 10 % less than the tail because the low output pushes the on pair device into triode and part of the tail flows in the off device.
+
+The deck includes the cell's own schematic and drives VBN from a stand-in, an ideal 20 uA source into the tail of a second copy of the cell. That copy's pair device on Y_N is on and passes the current, and its loads carry nothing, so the diode is exactly the cell's tail with a small drop in series. The lone load of the check is the Y load of a third copy whose tail is off. With the fixed tail the cell misses its limits at ss. The swing is 0.655 V against a maximum of 0.36 V, and the output low of 0.390 V is under the 0.70 V minimum. At ff the swing falls to 0.208 V. These misses come from the spread of the load resistance. The swing divided by the tail current gives about 15 kOhm at tt, 34 kOhm at ss and 10 kOhm at ff. The ss value is 2.3 times the tt value, more than the ratio of 1.44 between the swing limits, so with a fixed tail the loads are left sized for tt. scl_bias fixes this. Its replica loop moves VBN until a load equal to MP0 drops 0.25 VDD, so I_T follows the load resistance, and doc/cells/scl_bias.md gives the swing of this cell on VBN from scl_bias at every corner.
