@@ -125,9 +125,11 @@ Every cell carries its power. A short operating-point deck for each cell and cor
 | Cell | Kind | Function | State |
 |---|---|---|---|
 | scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and its SCL rows pass at tt and ss |
-| scl_bias | row | replica-bias mirror reference that sets VBN | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment and liberty pass, and its start-up bench holds at tt and ss |
+| scl_bias | row | replica-bias mirror reference that sets VBN | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment and liberty pass, its start-up bench holds at tt and ss, and the swing of scl_buf_x1 on it holds in 30 mismatch samples |
+| mv_sum7 | row | seven pairs steering I0 into two drain-bulk PMOS loads | schematic sized; sum_levels holds the step and drop rows on it at tt and ss and in 30 mismatch samples; not drawn yet |
+| mv_ref3 | row | replica references V1, V2, V3 | schematic sized; ref_position holds on it at tt and ss and in 30 mismatch samples; not drawn yet |
 
-Every other cell, bench, view and fault of the plan is listed in `signoff/pending` until it is built. In the sign-off, scl_buf_x1 takes VBN from scl_bias through a fixture, as it does in a row of SCL cells.
+Every other cell, bench, view and fault of the specification is listed in `signoff/pending` until it is built. A cell that is sized but not drawn is listed in the sign-off with no layout, so that its rows are judged on its schematic (the items ROW/schematic) while its drawn checks stand open in `signoff/pending`. In the sign-off, scl_buf_x1 takes VBN from scl_bias through a fixture, as it does in a row of SCL cells.
 
 ## Package notes
 
