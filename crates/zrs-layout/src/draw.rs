@@ -43,6 +43,11 @@ struct Sizes {
     active_space: Nm,
     poly_space: Nm,
     poly_to_active: Nm,
+    salblock_space: Nm,
+    salblock_to_unrelated: Nm,
+    salblock_to_contact: Nm,
+    psd_to_nactive: Nm,
+    psd_to_ngate: Nm,
 }
 
 impl Sizes {
@@ -87,6 +92,11 @@ impl Sizes {
             active_space: rules.nm("Act_b")?,
             poly_space: rules.nm("Gat_b")?,
             poly_to_active: rules.nm("Gat_d")?,
+            salblock_space: rules.nm("Sal_b")?,
+            salblock_to_unrelated: rules.nm("Sal_d")?,
+            salblock_to_contact: rules.nm("Sal_e")?,
+            psd_to_nactive: rules.nm("pSD_d")?,
+            psd_to_ngate: rules.nm("pSD_j")?,
         })
     }
 
@@ -151,6 +161,67 @@ fn drawn_on(shape: &Shape, layer: &str) -> bool {
 /// Gaps between two rectangles in x and in y, negative where they overlap.
 fn gaps(a: &Rect, b: &Rect) -> (Nm, Nm) {
     ((a.x0 - b.x1).max(b.x0 - a.x1), (a.y0 - b.y1).max(b.y0 - a.y1))
+}
+
+/// A drawn shape by its bare layer name, for clearance checks.
+struct Part {
+    layer: &'static str,
+    rect: Rect,
+    net: Option<String>,
+}
+
+/// How two shapes are measured against a space.
+#[derive(Clone, Copy)]
+enum Measure {
+    /// Corner to corner, and they may not meet
+    Any,
+    /// As Any, between shapes of different nets only
+    OtherNets,
+    /// Corner to corner where they lie apart; shapes that meet merge
+    Apart,
+    /// Across y only, where their spans in x overlap
+    Beside,
+}
+
+/// Layers to check, with their rule name, space and measure.
+type Pair = (&'static str, &'static str, &'static str, Nm, Measure);
+
+fn parts(shapes: &[Shape]) -> Vec<Part> {
+    shapes
+        .iter()
+        .filter_map(|s| s.layer.strip_suffix(".drawing").map(|layer| Part { layer, rect: s.rect, net: s.net.clone() }))
+        .collect()
+}
+
+/// The contacted ends of a resistor's poly beyond its body, which no SalBlock covers.
+fn resistor_heads(shapes: &[Shape]) -> Vec<Part> {
+    let mut heads = Vec::new();
+    for poly in shapes.iter().filter(|s| drawn_on(s, "GatPoly")) {
+        for body in shapes.iter().filter(|s| drawn_on(s, "PolyRes")) {
+            let (p, b) = (poly.rect, body.rect);
+            for (x0, x1) in [(p.x0, b.x0), (b.x1, p.x1)] {
+                if x0 < x1 {
+                    heads.push(Part { layer: "GatPoly head", rect: Rect::new(x0, p.y0, x1, p.y1), net: None });
+                }
+            }
+        }
+    }
+    heads
+}
+
+/// Gate poly over Activ of an NMOS row, which pSD.j keeps pSD away from.
+fn nfet_gates(shapes: &[Shape]) -> Vec<Part> {
+    let mut gates = Vec::new();
+    for active in shapes.iter().filter(|s| drawn_on(s, "Activ")) {
+        for poly in shapes.iter().filter(|s| drawn_on(s, "GatPoly")) {
+            let (a, p) = (active.rect, poly.rect);
+            let (x0, y0, x1, y1) = (a.x0.max(p.x0), a.y0.max(p.y0), a.x1.min(p.x1), a.y1.min(p.y1));
+            if x0 < x1 && y0 < y1 {
+                gates.push(Part { layer: "NFET gate", rect: Rect::new(x0, y0, x1, y1), net: poly.net.clone() });
+            }
+        }
+    }
+    gates
 }
 
 pub(crate) fn row_geometry(row: &Row, template: &Template, kit: &Kit) -> Result<RowGeometry, LayoutError> {
@@ -242,7 +313,9 @@ impl<'a> Drawer<'a> {
             self.bias_line(&net);
         }
         let rows = self.stick.rows.clone();
-        if rows.iter().any(|r| r.device == Device::Pmos) {
+        let resistors = self.stick.resistors.clone();
+        let pmos_resistor = resistors.iter().any(|r| self.resistor_region(r) == Some(Device::Pmos));
+        if rows.iter().any(|r| r.device == Device::Pmos) || pmos_resistor {
             self.pmos_implant();
         }
         let mut placed: Vec<(&Row, Vec<Shape>)> = Vec::new();
@@ -253,8 +326,13 @@ impl<'a> Drawer<'a> {
             self.cell.terminals.extend(terminals);
             placed.push((row, shapes));
         }
-        for resistor in self.stick.resistors.clone() {
-            self.resistor(&resistor)?;
+        let mut drawn: Vec<(&Resistor, Vec<Shape>)> = Vec::new();
+        for resistor in &resistors {
+            let (shapes, terminals) = self.resistor(resistor)?;
+            self.check_resistor_clear(resistor, &shapes, &placed, &drawn)?;
+            self.cell.shapes.extend(shapes.iter().cloned());
+            self.cell.terminals.extend(terminals);
+            drawn.push((resistor, shapes));
         }
         for wire in self.stick.wires.clone() {
             self.wire(wire.layer, &wire.net, &wire.points, wire.line)?;
@@ -365,12 +443,17 @@ impl<'a> Drawer<'a> {
         }
     }
 
-    fn pmos_implant(&mut self) {
+    /// The pSD over the PMOS region, clear of the ntap1 ring by pSD.d1.
+    fn pmos_implant_rect(&self) -> Rect {
         let side = self.um(self.template.ring.side);
         let gap = self.sizes.psd_to_ntap;
         let [_, ntap_high] = self.template.stack.ntap_bottom.map(um_to_nm);
         let [cap_low, _] = self.template.stack.ntap_top.map(um_to_nm);
-        let rect = Rect::new(side + gap, ntap_high + gap, self.cell.width - side - gap, cap_low - gap);
+        Rect::new(side + gap, ntap_high + gap, self.cell.width - side - gap, cap_low - gap)
+    }
+
+    fn pmos_implant(&mut self) {
+        let rect = self.pmos_implant_rect();
         self.add("pSD.drawing", rect, None);
     }
 
@@ -545,9 +628,18 @@ impl<'a> Drawer<'a> {
 
     // Resistors
 
+    /// The device region whose Metal1 track the resistor lies on.
+    fn resistor_region(&self, resistor: &Resistor) -> Option<Device> {
+        let y = resistor.track as Nm * self.sizes.m1_pitch;
+        [(Device::Nmos, self.template.stack.nmos), (Device::Pmos, self.template.stack.pmos)]
+            .into_iter()
+            .find(|(_, [low, high])| y >= um_to_nm(*low) && y <= um_to_nm(*high))
+            .map(|(device, _)| device)
+    }
+
     /// An rppd body along x between two contacted heads: SalBlock over the body ends
     /// exactly Rppd.c from each contact, and pSD and EXTBlock enclose the poly.
-    fn resistor(&mut self, resistor: &Resistor) -> Result<(), LayoutError> {
+    fn resistor(&self, resistor: &Resistor) -> Result<(Vec<Shape>, Vec<Terminal>), LayoutError> {
         let fail = |message: String| LayoutError::Source { line: resistor.line, message };
         let sizes = &self.sizes;
         let (width, length) = (resistor.width_nm, resistor.length_nm);
@@ -571,40 +663,191 @@ impl<'a> Drawer<'a> {
         let right = left + span;
         let y = resistor.track as Nm * sizes.m1_pitch;
 
-        // Keep the implant block clear of the ring's pSD
-        let side = um_to_nm(self.template.ring.side);
-        let [_, ptap_high] = self.template.stack.ptap_bottom.map(um_to_nm);
-        let [top_low, _] = self.template.stack.ptap_top.map(um_to_nm);
-        let head_half = sizes.contact / 2 + sizes.poly_over_contact;
-        let outer = Rect::new(left - head_half, y - width / 2, right + head_half, y + width / 2).grow(sizes.rppd_psd.max(sizes.rppd_extblock));
-        let keep = sizes.psd_tie + sizes.extblock_to_psd;
-        let room = Rect::new(side + keep, ptap_high + keep, self.cell.width - side - keep, top_low - keep);
-        if !room.contains(&outer) {
-            return Err(fail(format!(
-                "resistor '{}' reaches x {} to {} nm, y {} to {} nm, outside the NMOS room x {} to {} nm, y {} to {} nm",
-                resistor.name, outer.x0, outer.x1, outer.y0, outer.y1, room.x0, room.x1, room.y0, room.y1
-            )));
-        }
-
         // Poly, body markers and implants
+        let head_half = sizes.contact / 2 + sizes.poly_over_contact;
         let poly = Rect::new(left - head_half, y - width / 2, right + head_half, y + width / 2);
         let body = Rect::new(left + head, y - width / 2, right - head, y + width / 2);
         let block = Rect::new(body.x0, body.y0 - sizes.salblock_over_poly, body.x1, body.y1 + sizes.salblock_over_poly);
-        self.add("GatPoly.drawing", poly, None);
-        self.add("PolyRes.drawing", body, None);
-        self.add("SalBlock.drawing", block, None);
-        self.add("pSD.drawing", poly.grow(self.sizes.rppd_psd), None);
-        self.add("EXTBlock.drawing", poly.grow(self.sizes.rppd_extblock), None);
-        self.add("EXTBlock.drawing", block, None);
+        let implant = poly.grow(sizes.rppd_psd);
+        let extblock = poly.grow(sizes.rppd_extblock);
+        let outer = Rect::new(
+            implant.x0.min(extblock.x0).min(block.x0),
+            implant.y0.min(extblock.y0).min(block.y0),
+            implant.x1.max(extblock.x1).max(block.x1),
+            implant.y1.max(extblock.y1).max(block.y1),
+        );
+        self.check_resistor_room(resistor, &outer, &block)?;
+
+        let mut shapes = Vec::new();
+        let mut add = |layer: &'static str, rect: Rect, net: Option<&String>| {
+            shapes.push(Shape { layer, rect, net: net.cloned() });
+        };
+        add("GatPoly.drawing", poly, None);
+        add("PolyRes.drawing", body, None);
+        add("SalBlock.drawing", block, None);
+        add("pSD.drawing", implant, None);
+        add("EXTBlock.drawing", extblock, None);
+        add("EXTBlock.drawing", block, None);
 
         // Contacted heads
-        let half = self.sizes.contact / 2;
-        let (pad_width, pad_height) = self.sizes.gate_pad();
+        let half = sizes.contact / 2;
+        let (pad_width, pad_height) = sizes.gate_pad();
+        let mut terminals = Vec::new();
         for (x, net) in [(left, &resistor.nets[0]), (right, &resistor.nets[1])] {
-            self.add("Cont.drawing", Rect::centred(x, y, half, half), Some(net));
+            add("Cont.drawing", Rect::centred(x, y, half, half), Some(net));
             let pad = Rect::centred(x, y, pad_width / 2, pad_height / 2);
-            self.add("Metal1.drawing", pad, Some(net));
-            self.cell.terminals.push(Terminal { net: net.clone(), layer: Layer::Metal1, rect: pad, rail_row: None });
+            add("Metal1.drawing", pad, Some(net));
+            terminals.push(Terminal { net: net.clone(), layer: Layer::Metal1, rect: pad, rail_row: None });
+        }
+        Ok((shapes, terminals))
+    }
+
+    /// Keep a resistor's implants inside the room of its region. In the NMOS region they
+    /// keep EXTB.c from the ptap1 ring's pSD. In the PMOS region they lie inside the PMOS
+    /// implant, whose pSD encloses the EXTBlock, and the SalBlock keeps Sal.d from the ntap1 ring.
+    fn check_resistor_room(&self, resistor: &Resistor, outer: &Rect, block: &Rect) -> Result<(), LayoutError> {
+        let fail = |message: String| LayoutError::Source { line: resistor.line, message };
+        let side = um_to_nm(self.template.ring.side);
+        let width = self.cell.width;
+        let reach = |rect: &Rect| format!("x {} to {} nm, y {} to {} nm", rect.x0, rect.x1, rect.y0, rect.y1);
+        match self.resistor_region(resistor) {
+            Some(Device::Nmos) => {
+                let [_, ptap_high] = self.template.stack.ptap_bottom.map(um_to_nm);
+                let [top_low, _] = self.template.stack.ptap_top.map(um_to_nm);
+                let keep = self.sizes.psd_tie + self.sizes.extblock_to_psd;
+                let room = Rect::new(side + keep, ptap_high + keep, width - side - keep, top_low - keep);
+                if !room.contains(outer) {
+                    return Err(fail(format!(
+                        "resistor '{}' reaches {}, outside the NMOS room {}",
+                        resistor.name, reach(outer), reach(&room)
+                    )));
+                }
+            }
+            Some(Device::Pmos) => {
+                let room = self.pmos_implant_rect();
+                if !room.contains(outer) {
+                    return Err(fail(format!(
+                        "resistor '{}' reaches {}, outside the PMOS implant {}",
+                        resistor.name, reach(outer), reach(&room)
+                    )));
+                }
+                let [_, ntap_high] = self.template.stack.ntap_bottom.map(um_to_nm);
+                let [cap_low, _] = self.template.stack.ntap_top.map(um_to_nm);
+                let keep = self.sizes.salblock_to_unrelated;
+                let ring = Rect::new(side + keep, ntap_high + keep, width - side - keep, cap_low - keep);
+                if !ring.contains(block) {
+                    return Err(fail(format!(
+                        "resistor '{}' has its SalBlock at {}, within {} nm (Sal_d) of the ntap1 ring",
+                        resistor.name, reach(block), keep
+                    )));
+                }
+            }
+            _ => {
+                let pitch = self.sizes.m1_pitch;
+                let tracks = |[low, high]: [f64; 2]| {
+                    let (low, high) = (um_to_nm(low), um_to_nm(high));
+                    format!("{} to {}", (low + pitch - 1) / pitch, high / pitch)
+                };
+                return Err(fail(format!(
+                    "resistor '{}' on track {} lies in neither device region: NMOS tracks {}, PMOS tracks {}",
+                    resistor.name,
+                    resistor.track,
+                    tracks(self.template.stack.nmos),
+                    tracks(self.template.stack.pmos)
+                )));
+            }
+        }
+        Ok(())
+    }
+
+    /// Refuse a resistor whose shapes meet or come closer than the kit's space to a row's
+    /// or to an earlier resistor's. A meeting is reported ahead of a short space.
+    pub(crate) fn check_resistor_clear(
+        &self,
+        resistor: &Resistor,
+        shapes: &[Shape],
+        rows: &[(&Row, Vec<Shape>)],
+        resistors: &[(&Resistor, Vec<Shape>)],
+    ) -> Result<(), LayoutError> {
+        let sizes = &self.sizes;
+        let to_row = [
+            ("GatPoly", "GatPoly", "Gat_b", sizes.poly_space, Measure::Any),
+            ("GatPoly", "Activ", "Gat_d", sizes.poly_to_active, Measure::Any),
+            ("GatPoly", "Cont", "Cnt_f", sizes.contact_to_gate, Measure::Any),
+            ("Cont", "Activ", "Cnt_e", sizes.poly_contact_to_active, Measure::Any),
+            ("Cont", "Cont", "Cnt_b", sizes.contact_space, Measure::Any),
+            ("SalBlock", "Activ", "Sal_d", sizes.salblock_to_unrelated, Measure::Any),
+            ("SalBlock", "GatPoly", "Sal_d", sizes.salblock_to_unrelated, Measure::Any),
+            ("SalBlock", "Cont", "Sal_e", sizes.salblock_to_contact, Measure::Any),
+            ("Metal1", "Metal1", "M1_b", sizes.m1_space, Measure::OtherNets),
+        ];
+        let to_nmos = [
+            ("pSD", "Activ", "pSD_d", sizes.psd_to_nactive, Measure::Any),
+            ("pSD", "NFET gate", "pSD_j", sizes.psd_to_ngate, Measure::Any),
+        ];
+
+        // SalBlocks of two resistors merge where they meet, so a head only faces another
+        // resistor's SalBlock where it lies within that SalBlock's span in x.
+        let to_resistor = [
+            ("GatPoly", "GatPoly", "Gat_b", sizes.poly_space, Measure::Any),
+            ("Cont", "Cont", "Cnt_b", sizes.contact_space, Measure::Any),
+            ("Metal1", "Metal1", "M1_b", sizes.m1_space, Measure::OtherNets),
+            ("SalBlock", "SalBlock", "Sal_b", sizes.salblock_space, Measure::Apart),
+            ("SalBlock", "GatPoly head", "Sal_d", sizes.salblock_to_unrelated, Measure::Beside),
+            ("GatPoly head", "SalBlock", "Sal_d", sizes.salblock_to_unrelated, Measure::Beside),
+        ];
+        let mut mine = parts(shapes);
+        mine.extend(resistor_heads(shapes));
+        let mut others: Vec<(String, usize, Vec<Part>, Vec<Pair>)> = Vec::new();
+        for (row, row_shapes) in rows {
+            let mut theirs = parts(row_shapes);
+            let mut pairs = to_row.to_vec();
+            if row.device == Device::Nmos {
+                theirs.extend(nfet_gates(row_shapes));
+                pairs.extend(to_nmos);
+            }
+            others.push((format!("row {}", row.name), row.line, theirs, pairs));
+        }
+        for (other, other_shapes) in resistors {
+            let mut theirs = parts(other_shapes);
+            theirs.extend(resistor_heads(other_shapes));
+            others.push((format!("resistor {}", other.name), other.line, theirs, to_resistor.to_vec()));
+        }
+
+        let name = &resistor.name;
+        for (other, line, theirs, pairs) in &others {
+            let fail = |message: String| LayoutError::Source { line: resistor.line, message };
+            let mut short_space = None;
+            for &(my_layer, their_layer, rule, space, measure) in pairs {
+                for a in mine.iter().filter(|p| p.layer == my_layer) {
+                    for b in theirs.iter().filter(|p| p.layer == their_layer) {
+                        let (dx, dy) = gaps(&a.rect, &b.rect);
+                        let meet = dx <= 0 && dy <= 0;
+                        let squared = match measure {
+                            Measure::OtherNets if a.net == b.net => continue,
+                            Measure::Apart if meet => continue,
+                            Measure::Beside if dx >= 0 => continue,
+                            Measure::Beside => dy.max(0).pow(2),
+                            _ => dx.max(0).pow(2) + dy.max(0).pow(2),
+                        };
+                        if meet {
+                            return Err(fail(format!(
+                                "resistor {} overlaps {} (line {}): {}'s {} meets its {}",
+                                name, other, line, name, my_layer, their_layer
+                            )));
+                        }
+                        if squared < space * space && short_space.is_none() {
+                            short_space = Some((squared, my_layer, their_layer, rule, space));
+                        }
+                    }
+                }
+            }
+            if let Some((squared, my_layer, their_layer, rule, space)) = short_space {
+                return Err(fail(format!(
+                    "resistor {} is too close to {} (line {}): {}'s {} is {:.0} nm from its {}, under the {} nm of {}",
+                    name, other, line, name, my_layer, (squared as f64).sqrt(), their_layer, space, rule
+                )));
+            }
         }
         Ok(())
     }

@@ -857,6 +857,256 @@ fn a_resistor_keeps_its_implant_block_off_the_rings() {
     expect_source_error("res r1 rppd w=0.50 l=2.80 col=4 track=3 : A B\n", 3);
 }
 
+/// The widest resistor on a PMOS track whose SalBlock keeps Sal.d from both ntap1 strips.
+fn widest_on_pmos_track(kit: &Kit, template: &Template, track: i32) -> Nm {
+    let y = track as Nm * kit.tech.pitch("Metal1").unwrap();
+    let below = zrs_rules::um_to_nm(template.stack.ntap_bottom[1]);
+    let above = zrs_rules::um_to_nm(template.stack.ntap_top[0]);
+    let keep = kit.rules.nm("Sal_d").unwrap() + kit.rules.nm("Sal_c").unwrap();
+    2 * (y - below - keep).min(above - keep - y)
+}
+
+#[test]
+fn a_resistor_builds_on_every_pmos_track() {
+    for track in 12..=16 {
+        let body = format!("res r1 rppd w=0.50 l=2.80 col=3 track={} : A B\n", track);
+        let cell = build_probe(&body).unwrap_or_else(|e| panic!("track {}: {}", track, e));
+
+        // The PMOS implant is drawn for the resistor alone and encloses its pSD and EXTBlock
+        let implants: Vec<Rect> = cell.on("pSD.drawing").map(|s| s.rect).collect();
+        let region = region(&template(), Device::Pmos);
+        let implant = implants
+            .iter()
+            .find(|r| r.y0 <= region.y0 && r.y1 >= region.y1)
+            .unwrap_or_else(|| panic!("track {}: no PMOS implant", track));
+        for layer in ["pSD.drawing", "EXTBlock.drawing", "SalBlock.drawing", "GatPoly.drawing"] {
+            for shape in cell.on(layer).filter(|s| s.rect.y0 > region.y0 - 1000) {
+                assert!(implant.contains(&shape.rect), "track {}: {} {:?} leaves the PMOS implant {:?}", track, layer, shape.rect, implant);
+            }
+        }
+    }
+}
+
+#[test]
+fn a_resistor_keeps_its_salblock_off_the_ntap_ring() {
+    let (kit, template) = (kit(), template());
+    for track in [12, 16] {
+        let widest = widest_on_pmos_track(&kit, &template, track);
+        println!("  track {}: widest resistor {} nm", track, widest);
+        expect_builds(&format!("res r1 rppd w={} l=2.80 col=3 track={} : A B\n", um(widest), track));
+        let message = expect_source_error(&format!("res r1 rppd w={} l=2.80 col=3 track={} : A B\n", um(widest + 10), track), 3);
+        assert!(message.contains("Sal_d") && message.contains("ntap1 ring"), "{}", message);
+    }
+}
+
+#[test]
+fn a_resistor_stays_inside_the_pmos_implant() {
+    expect_builds("res r1 rppd w=0.50 l=2.80 col=2 track=14 : A B\n");
+    expect_builds("res r1 rppd w=0.50 l=2.80 col=4 track=14 : A B\n");
+    for body in [
+        "res r1 rppd w=0.50 l=2.80 col=1 track=14 : A B\n",
+        "res r1 rppd w=0.50 l=2.80 col=5 track=14 : A B\n",
+        "res r1 rppd w=1.00 l=2.80 col=3 track=12 : A B\n",
+        "res r1 rppd w=1.00 l=2.80 col=3 track=16 : A B\n",
+    ] {
+        let message = expect_source_error(body, 3);
+        assert!(message.contains("outside the PMOS implant"), "{}", message);
+    }
+}
+
+#[test]
+fn a_resistor_between_the_regions_fails() {
+    for track in [1, 7, 8, 11, 17] {
+        let message = expect_source_error(&format!("res r1 rppd w=0.50 l=2.80 col=3 track={} : A B\n", track), 3);
+        assert!(message.contains("lies in neither device region"), "{}", message);
+    }
+}
+
+/// A resistor on track 16 and a PMOS row under it, its gate contacts on track 12.
+fn row_under_track_16(resistor_width: Nm, row_width: Nm) -> String {
+    format!(
+        "res r1 rppd w={} l=2.80 col=3 track=16 : A B\nrow p sg13_lv_pmos w={} l=0.50 col=3 gate=below:12 : C D E\n",
+        um(resistor_width),
+        um(row_width)
+    )
+}
+
+#[test]
+fn a_pmos_row_fits_under_a_resistor_at_the_salblock_space() {
+    let kit = kit();
+    let limits = Limits::read(&kit);
+    let space = kit.rules.nm("Sal_d").unwrap();
+    let resistor_width = kit.rules.nm("Rppd_a").unwrap();
+
+    // The row's gate endcap faces the SalBlock, which reaches Sal.c under the resistor's poly
+    let block_low = 16 * limits.m1_pitch - resistor_width / 2 - kit.rules.nm("Sal_c").unwrap();
+    let widest = block_low - space - limits.endcap - (12 * limits.m1_pitch + limits.head_offset);
+    println!("  widest PMOS row under track 16: {} nm", widest);
+    expect_builds(&row_under_track_16(resistor_width, widest));
+    let message = expect_source_error(&row_under_track_16(resistor_width, widest + 5), 3);
+    assert!(message.contains("resistor r1 is too close to row p (line 4)") && message.contains("Sal_d"), "{}", message);
+}
+
+#[test]
+fn an_nmos_row_fits_over_and_under_a_resistor() {
+    expect_builds("res r1 rppd w=0.50 l=2.80 col=3 track=3 : A B\nrow n sg13_lv_nmos w=0.30 l=0.50 col=3 gate=below:5 : C D E\n");
+    expect_builds("res r1 rppd w=0.50 l=2.80 col=3 track=5 : A B\nrow n sg13_lv_nmos w=0.30 l=0.50 col=3 gate=above:3 : C D E\n");
+
+    // With its gate on the far side the row's endcap comes too close to the SalBlock
+    let message = expect_source_error("res r1 rppd w=0.50 l=2.80 col=3 track=3 : A B\nrow n sg13_lv_nmos w=0.30 l=0.50 col=3 gate=above:6 : C D E\n", 3);
+    assert!(message.contains("resistor r1 is too close to row n (line 4)"), "{}", message);
+    let message = expect_source_error("res r1 rppd w=0.50 l=2.80 col=3 track=3 : A B\nrow n sg13_lv_nmos w=1.60 l=0.50 col=3 gate=above:6 : C D E\n", 3);
+    assert!(message.contains("resistor r1 overlaps row n (line 4)"), "{}", message);
+}
+
+#[test]
+fn every_resistor_layer_keeps_its_space_from_a_row() {
+    let (kit, template) = (kit(), template());
+    let body = format!("res r1 rppd w=0.50 l=2.80 col=3 track=3 : A B\n{}{}", nmos_row("a", 1000, 2, "above:6"), "row b sg13_lv_pmos w=0.50 l=0.50 col=2 gate=below:12 : P Q R\n");
+    let stick = probe(&body);
+    let drawer = draw::Drawer::new(&stick, &template, &kit).unwrap();
+    let (resistor, nmos, pmos) = (&stick.resistors[0], &stick.rows[0], &stick.rows[1]);
+    let square = |layer: &'static str, x: Nm, net: &str| Shape { layer, rect: Rect::new(x, 0, x + 200, 200), net: Some(net.into()) };
+    let check = |mine: Shape, row: &Row, theirs: Vec<Shape>| drawer.check_resistor_clear(resistor, &[mine], &[(row, theirs)], &[]);
+
+    // The resistor's shape to the right of the row's: at the space, 5 nm closer, and touching
+    let pairs = [
+        ("GatPoly.drawing", "GatPoly.drawing", "Gat_b"),
+        ("GatPoly.drawing", "Activ.drawing", "Gat_d"),
+        ("GatPoly.drawing", "Cont.drawing", "Cnt_f"),
+        ("Cont.drawing", "Activ.drawing", "Cnt_e"),
+        ("Cont.drawing", "Cont.drawing", "Cnt_b"),
+        ("SalBlock.drawing", "Activ.drawing", "Sal_d"),
+        ("SalBlock.drawing", "GatPoly.drawing", "Sal_d"),
+        ("SalBlock.drawing", "Cont.drawing", "Sal_e"),
+        ("Metal1.drawing", "Metal1.drawing", "M1_b"),
+        ("pSD.drawing", "Activ.drawing", "pSD_d"),
+    ];
+    for (mine, theirs, rule) in pairs {
+        let space = kit.rules.nm(rule).unwrap();
+        println!("  {} to {}: {} nm ({})", mine, theirs, space, rule);
+        check(square(mine, 200 + space, "B"), nmos, vec![square(theirs, 0, "A")]).unwrap_or_else(|e| panic!("{} at {} nm: {}", rule, space, e));
+        match check(square(mine, 195 + space, "B"), nmos, vec![square(theirs, 0, "A")]) {
+            Err(LayoutError::Source { line: 3, message }) => assert!(message.contains(rule) && message.contains("row a (line 4)"), "{}", message),
+            other => panic!("{} at {} nm: {:?}", rule, space - 5, other.map(|_| ())),
+        }
+        match check(square(mine, 200, "B"), nmos, vec![square(theirs, 0, "A")]) {
+            Err(LayoutError::Source { line: 3, message }) => assert!(message.contains("resistor r1 overlaps row a (line 4)"), "{}", message),
+            other => panic!("{} touching: {:?}", rule, other.map(|_| ())),
+        }
+    }
+
+    // pSD keeps pSD.j from an NFET gate, the part of its poly over Activ
+    let space = kit.rules.nm("pSD_j").unwrap();
+    let gate = || vec![square("Activ.drawing", 0, "A"), Shape { layer: "GatPoly.drawing", rect: Rect::new(50, -100, 150, 300), net: Some("G".into()) }];
+    let above = |gap: Nm| Shape { layer: "pSD.drawing", rect: Rect::new(50, 200 + gap, 150, 400 + gap), net: None };
+    println!("  pSD.drawing to NFET gate: {} nm (pSD_j)", space);
+    check(above(space), nmos, gate()).unwrap_or_else(|e| panic!("pSD_j at {} nm: {}", space, e));
+    match check(above(space - 5), nmos, gate()) {
+        Err(LayoutError::Source { line: 3, message }) => assert!(message.contains("NFET gate") && message.contains("pSD_j"), "{}", message),
+        other => panic!("pSD_j at {} nm: {:?}", space - 5, other.map(|_| ())),
+    }
+
+    // A PMOS row lies in pSD, so pSD may come as close to it as it likes
+    check(square("pSD.drawing", 200, "B"), pmos, gate()).expect("pSD over a PMOS row");
+
+    // Metal1 of one net may meet, the router joins it
+    check(square("Metal1.drawing", 100, "A"), nmos, vec![square("Metal1.drawing", 0, "A")]).expect("Metal1 of one net");
+}
+
+#[test]
+fn a_resistor_keeps_its_space_from_an_earlier_resistor() {
+    let kit = kit();
+    let limits = Limits::read(&kit);
+    let space = kit.rules.nm("Gat_b").unwrap();
+
+    // End to end on one track, one column apart, the heads' poly lies Gat.b apart
+    let gap = limits.m2_pitch - 2 * limits.head_half;
+    println!("  heads one column apart leave {} nm of GatPoly, {} nm needed", gap, space);
+    assert!(gap >= space);
+    expect_builds("res r1 rppd w=0.50 l=0.88 col=2 track=14 : A B\nres r2 rppd w=0.50 l=0.88 col=6 track=14 : B C\n");
+    let message = expect_source_error("res r1 rppd w=0.50 l=0.88 col=2 track=14 : A B\nres r2 rppd w=0.50 l=0.88 col=5 track=14 : B C\n", 4);
+    assert!(message.contains("resistor r2 overlaps resistor r1 (line 3)"), "{}", message);
+
+    // On neighbouring tracks the poly overlaps, two tracks apart it clears
+    expect_builds("res r1 rppd w=0.50 l=2.80 col=3 track=12 : A B\nres r2 rppd w=0.50 l=2.80 col=3 track=14 : C D\n");
+    let message = expect_source_error("res r1 rppd w=0.50 l=2.80 col=3 track=12 : A B\nres r2 rppd w=0.50 l=2.80 col=3 track=13 : C D\n", 4);
+    assert!(message.contains("resistor r2 overlaps resistor r1 (line 3)"), "{}", message);
+
+    // Heads of different nets one column apart break M1.b
+    let message = expect_source_error("res r1 rppd w=0.50 l=0.88 col=2 track=14 : A B\nres r2 rppd w=0.50 l=0.88 col=6 track=14 : C D\n", 4);
+    assert!(message.contains("too close to resistor r1 (line 3)") && message.contains("M1_b"), "{}", message);
+}
+
+#[test]
+fn a_resistor_keeps_its_salblock_from_another_resistor() {
+    let (kit, template) = (kit(), template());
+    let stick = probe("res r1 rppd w=0.50 l=2.80 col=3 track=12 : A B\nres r2 rppd w=0.50 l=2.80 col=3 track=14 : C D\n");
+    let drawer = draw::Drawer::new(&stick, &template, &kit).unwrap();
+    let (first, second) = (&stick.resistors[0], &stick.resistors[1]);
+    let shape = |layer: &'static str, rect: Rect| Shape { layer, rect, net: None };
+    let check = |mine: Vec<Shape>, theirs: Vec<Shape>| drawer.check_resistor_clear(second, &mine, &[], &[(first, theirs)]);
+    let expect_short = |result: Result<(), LayoutError>, rule: &str| match result {
+        Err(LayoutError::Source { line: 4, message }) => {
+            assert!(message.contains("resistor r2 is too close to resistor r1 (line 3)") && message.contains(rule), "{}", message)
+        }
+        other => panic!("{}: {:?}", rule, other.map(|_| ())),
+    };
+
+    // SalBlocks that meet merge, and apart they keep Sal.b
+    let space = kit.rules.nm("Sal_b").unwrap();
+    let block = |y: Nm| shape("SalBlock.drawing", Rect::new(0, y, 1000, y + 900));
+    println!("  SalBlock to SalBlock: {} nm (Sal_b)", space);
+    check(vec![block(900 + space)], vec![block(0)]).unwrap_or_else(|e| panic!("Sal_b at {} nm: {}", space, e));
+    expect_short(check(vec![block(895 + space)], vec![block(0)]), "Sal_b");
+    check(vec![block(800)], vec![block(0)]).expect("overlapping SalBlocks merge");
+
+    // A head faces the other's SalBlock only within its span in x
+    let space = kit.rules.nm("Sal_d").unwrap();
+    let poly = || vec![shape("GatPoly.drawing", Rect::new(0, 0, 1430, 500)), shape("PolyRes.drawing", Rect::new(0, 0, 1000, 500))];
+    let over = |x0: Nm, gap: Nm| vec![shape("SalBlock.drawing", Rect::new(x0, 500 + gap, 3000, 1400 + gap))];
+    println!("  SalBlock to head: {} nm (Sal_d)", space);
+    let beside = |x1: Nm, gap: Nm| vec![shape("SalBlock.drawing", Rect::new(-2000, 500 + gap, x1, 1400 + gap))];
+    println!("  SalBlock to head: {} nm (Sal_d)", space);
+    check(over(1200, space), poly()).unwrap_or_else(|e| panic!("Sal_d at {} nm: {}", space, e));
+    expect_short(check(over(1200, space - 5), poly()), "Sal_d");
+    check(over(1430, space - 60), poly()).expect("a SalBlock that starts where the head ends");
+    expect_short(check(over(1425, space - 60), poly()), "Sal_d");
+    check(beside(1000, space - 60), poly()).expect("a SalBlock that ends where the body ends");
+    expect_short(check(beside(1005, space - 60), poly()), "Sal_d");
+}
+
+#[test]
+fn a_folded_divider_builds_and_routes() {
+    let stick = Stick::load(&project_root().join("tests/cases/stick/resistors_folded.stk")).expect("resistors_folded parses");
+    let cell = build(&stick, &template(), &kit()).unwrap_or_else(|e| panic!("resistors_folded does not build: {}", e));
+    println!("  resistors_folded: {:?}", cell.routing);
+    for net in ["MID", "HIGH", "VREF", "LOW", "OUT"] {
+        assert!(is_one_piece(&cell, net), "net {} is not one piece", net);
+    }
+    assert_eq!(cell.on("PolyRes.drawing").count(), 5);
+}
+
+#[test]
+fn a_divider_too_close_to_a_row_or_a_head_fails_with_both_names() {
+    let cases = [
+        ("resistor_row_too_close", 10, "resistor bottom is too close to row sense (line 13)"),
+        ("resistor_head_under_salblock", 7, "resistor middle is too close to resistor top (line 6)"),
+    ];
+    for (case, line, needle) in cases {
+        let stick = Stick::load(&project_root().join(format!("tests/cases/stick/{}.stk", case))).expect("case parses");
+        match build(&stick, &template(), &kit()) {
+            Err(LayoutError::Source { line: found, message }) => {
+                println!("  {}:{}: {}", case, found, message);
+                assert_eq!(found, line, "{}", message);
+                assert!(message.contains(needle) && message.contains("Sal_d"), "{}", message);
+            }
+            Err(other) => panic!("{}: {}", case, other),
+            Ok(_) => panic!("{} builds", case),
+        }
+    }
+}
+
 // Rows that meet or come too close
 
 /// An NMOS row on its own nets, so that nothing needs routing.
