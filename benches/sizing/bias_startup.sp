@@ -3,36 +3,9 @@ bias_startup bench of scl_bias with scl_buf_x1 on VBN, supply ramps of 1 ns and 
 .include corner.inc
 .param ramp=1n
 
-* cell under test, as in its schematic
-.subckt scl_bias VBN VDD VSS
-XRR0 VDD VREF VSS rppd w=0.5e-6 l=26.8e-6
-XRR1 VREF DIV1 VSS rppd w=0.5e-6 l=26.8e-6
-XRR2 DIV1 DIV2 VSS rppd w=0.5e-6 l=26.8e-6
-XRR3 DIV2 VSS VSS rppd w=0.5e-6 l=26.8e-6
-XMP0 REP VSS VDD VDD sg13_lv_pmos w=0.52u l=0.5u ng=1 m=1
-XMN0 REP VDD TAIL VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XMN1 TAIL VBN VSS VSS sg13_lv_nmos w=1.6u l=1.0u ng=1 m=1
-XMN2 DA REP COM VSS sg13_lv_nmos w=1.6u l=1.5u ng=1 m=1
-XMN3 DB VREF COM VSS sg13_lv_nmos w=1.6u l=1.5u ng=1 m=1
-XMN4 COM VBN VSS VSS sg13_lv_nmos w=0.3u l=3.0u ng=1 m=1
-XMP1 DA DA VDD VDD sg13_lv_pmos w=0.5u l=1.0u ng=1 m=2
-XMP2 DB DB VDD VDD sg13_lv_pmos w=0.5u l=1.0u ng=1 m=2
-XMP3 VBN DA VDD VDD sg13_lv_pmos w=0.5u l=1.0u ng=1 m=1
-XMP4 DM DB VDD VDD sg13_lv_pmos w=0.5u l=1.0u ng=1 m=1
-XMN5 DM DM VSS VSS sg13_lv_nmos w=0.3u l=3.0u ng=1 m=1
-XMN6 VBN DM VSS VSS sg13_lv_nmos w=0.3u l=3.0u ng=1 m=1
-XMN7 VDD DA VBN VSS sg13_lv_nmos w=0.3u l=12.0u ng=1 m=1
-XMN8 VSS VBN VSS VSS sg13_lv_nmos w=1.6u l=10.6u ng=1 m=1
-.ends
-
-* load, as in the scl_buf_x1 schematic
-.subckt scl_buf_x1 A A_N Y Y_N VBN VDD VSS
-XMP0 Y VSS VDD VDD sg13_lv_pmos w=0.52u l=0.5u ng=1 m=1
-XMP1 Y_N VSS VDD VDD sg13_lv_pmos w=0.52u l=0.5u ng=1 m=1
-XMN0 Y_N A TAIL VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XMN1 Y A_N TAIL VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XMN2 TAIL VBN VSS VSS sg13_lv_nmos w=1.6u l=1.0u ng=1 m=1
-.ends
+* cells, from their schematics as the make target writes them for ngspice
+.include scl_bias.spice
+.include scl_buf_x1.spice
 
 * supply ramp from 0 V, with every node starting at 0 V
 VDD vdd 0 pwl(0 0 {ramp} {vdd})

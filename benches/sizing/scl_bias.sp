@@ -1,38 +1,13 @@
 scl_bias sizing bench with scl_buf_x1 on its VBN
 
 .include corner.inc
+.param in_swing=0.30
 .csparam vsupply={vdd}
+.csparam in_swing={in_swing}
 
-* cell under test, as in its schematic
-.subckt scl_bias VBN VDD VSS
-XRR0 VDD VREF VSS rppd w=0.5e-6 l=26.8e-6
-XRR1 VREF DIV1 VSS rppd w=0.5e-6 l=26.8e-6
-XRR2 DIV1 DIV2 VSS rppd w=0.5e-6 l=26.8e-6
-XRR3 DIV2 VSS VSS rppd w=0.5e-6 l=26.8e-6
-XMP0 REP VSS VDD VDD sg13_lv_pmos w=0.52u l=0.5u ng=1 m=1
-XMN0 REP VDD TAIL VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XMN1 TAIL VBN VSS VSS sg13_lv_nmos w=1.6u l=1.0u ng=1 m=1
-XMN2 DA REP COM VSS sg13_lv_nmos w=1.6u l=1.5u ng=1 m=1
-XMN3 DB VREF COM VSS sg13_lv_nmos w=1.6u l=1.5u ng=1 m=1
-XMN4 COM VBN VSS VSS sg13_lv_nmos w=0.3u l=3.0u ng=1 m=1
-XMP1 DA DA VDD VDD sg13_lv_pmos w=0.5u l=1.0u ng=1 m=2
-XMP2 DB DB VDD VDD sg13_lv_pmos w=0.5u l=1.0u ng=1 m=2
-XMP3 VBN DA VDD VDD sg13_lv_pmos w=0.5u l=1.0u ng=1 m=1
-XMP4 DM DB VDD VDD sg13_lv_pmos w=0.5u l=1.0u ng=1 m=1
-XMN5 DM DM VSS VSS sg13_lv_nmos w=0.3u l=3.0u ng=1 m=1
-XMN6 VBN DM VSS VSS sg13_lv_nmos w=0.3u l=3.0u ng=1 m=1
-XMN7 VDD DA VBN VSS sg13_lv_nmos w=0.3u l=12.0u ng=1 m=1
-XMN8 VSS VBN VSS VSS sg13_lv_nmos w=1.6u l=10.6u ng=1 m=1
-.ends
-
-* load, as in the scl_buf_x1 schematic
-.subckt scl_buf_x1 A A_N Y Y_N VBN VDD VSS
-XMP0 Y VSS VDD VDD sg13_lv_pmos w=0.52u l=0.5u ng=1 m=1
-XMP1 Y_N VSS VDD VDD sg13_lv_pmos w=0.52u l=0.5u ng=1 m=1
-XMN0 Y_N A TAIL VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XMN1 Y A_N TAIL VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XMN2 TAIL VBN VSS VSS sg13_lv_nmos w=1.6u l=1.0u ng=1 m=1
-.ends
+* cells, from their schematics as the make target writes them for ngspice
+.include scl_bias.spice
+.include scl_buf_x1.spice
 
 * supply, with the bias cell on its own sense source
 VDD vdd 0 {vdd}
@@ -41,12 +16,14 @@ XBIAS vbn vdd_cell 0 scl_bias
 
 * buffer on VBN, with its tail current sensed in its ground
 VA a 0 dc {vdd}
-VAN a_n 0 dc {vdd-0.30}
+VAN a_n 0 dc {vdd-in_swing}
 VSENSE vss 0 0
 XBUF a a_n y y_n vbn vdd vss scl_buf_x1
 
 * one load alone, fed the measured replica tail current for the check
-XLOAD vload 0 vdd vdd sg13_lv_pmos w=0.52u l=0.5u ng=1 m=1
+* This copy's tail is off, so its Y load, the load that MP0 replicates, carries all
+* the current of ILOAD.
+XLONE 0 0 vload vdd 0 vdd 0 scl_buf_x1
 ILOAD vload 0 dc 20u
 
 .control
@@ -60,9 +37,9 @@ let replica_drop_v = v(vdd) - v(xbias.rep)
 let vsw_target_v = 0.25 * v(vdd)
 let tail_ua = @n.xbias.xmn1.nsg13_lv_nmos[ids] * 1e6
 let supply_ua = i(vcell) * 1e6
-let divider_ua = abs(@n.xbias.xrr0.nr1[ibody]) * 1e6
+let divider_ua = abs(@n.xbias.xr0.nr1[ibody]) * 1e6
 let buffer_tail_ua = i(vsense) * 1e6
-let startup_na = @n.xbias.xmn7.nsg13_lv_nmos[ids] * 1e9
+let startup_na = @n.xbias.xmn7a.nsg13_lv_nmos[ids] * 1e9
 let high = v(y)
 let low = v(y_n)
 set high1 = $&high
@@ -80,7 +57,7 @@ echo "buffer_tail_ua = $&buffer_tail_ua"
 echo "startup_na = $&startup_na"
 
 * A low, A_N high
-alter va dc = vsupply - 0.30
+alter va dc = vsupply - in_swing
 alter van dc = vsupply
 op
 let high = v(y_n)

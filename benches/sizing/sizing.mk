@@ -44,10 +44,16 @@ BIAS_STARTUP_CORNERS := tt ss
 BIAS_RUNS := $(foreach corner,$(SIZING_CORNERS),sizing-scl_bias-op-$(corner) sizing-scl_bias-loop-$(corner)) \
 	$(addprefix sizing-scl_bias-startup-,$(BIAS_STARTUP_CORNERS))
 
-# deck of each kind of run
+# deck and schematics of each kind of run
 bias_deck_op := scl_bias
 bias_deck_loop := scl_bias_loop
 bias_deck_startup := bias_startup
+bias_schematics_op := scl_bias scl_buf_x1
+bias_schematics_loop := scl_bias
+bias_schematics_startup := scl_bias scl_buf_x1
+
+# The loop run opens the loop at the replica tail gate, in a copy of the schematic.
+bias_open_loop = $(ROOT)/benches/sizing/loop_netlist.sh $(1)/scl_bias.spice scl_bias XMN1 $(1)/scl_bias_open.spice &&
 
 .PHONY: sizing-bias-selftest $(BIAS_RUNS)
 
@@ -61,16 +67,21 @@ sizing-bias-selftest:
 
 # One run of deck kind $(1) at corner $(2), in its own folder
 define bias_run
-sizing-scl_bias-$(1)-$(2):
+sizing-scl_bias-$(1)-$(2): $(foreach cell,$(bias_schematics_$(1)),cells/$(cell)/$(cell).cdl)
 	$$(if $$(PDK_ROOT),,$$(error PDK_ROOT is not set))
 	@echo "sizing scl_bias $(1) at $(2)"
 
 	@# prepare the run folder
+	@rm -rf $(BIAS_DIR)/$(1)/$(2)
 	@mkdir -p $(BIAS_DIR)/$(1)/$(2)
 	@cp $$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BIAS_DIR)/$(1)/$(2)/.spiceinit
 	@echo 'set num_threads=1' >> $(BIAS_DIR)/$(1)/$(2)/.spiceinit
 	@printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_typ\n.temp %s\n.param vdd=%s\n' \
 		$(2) $(sizing_temp_$(2)) $(sizing_vdd_$(2)) > $(BIAS_DIR)/$(1)/$(2)/corner.inc
+
+	@# write each schematic as an ngspice netlist beside the deck
+	@$(foreach cell,$(bias_schematics_$(1)),$(ROOT)/benches/sizing/cdl_netlist.sh $(ROOT)/cells/$(cell)/$(cell).cdl $(BIAS_DIR)/$(1)/$(2)/$(cell).spice &&) \
+		$(call bias_open_$(1),$(BIAS_DIR)/$(1)/$(2)) true
 
 	@# run the deck
 	@cd $(BIAS_DIR)/$(1)/$(2) && PDK=ihp-sg13g2 ngspice -b $(ROOT)/benches/sizing/$(bias_deck_$(1)).sp > $(bias_deck_$(1)).log 2>&1 \

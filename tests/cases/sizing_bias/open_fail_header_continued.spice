@@ -1,0 +1,5 @@
+* the ports of cell go on to a second line
+.SUBCKT cell BIAS VDD
++ VSS
+XTAIL OUT BIAS VSS VSS sg13_lv_nmos m=1 w=1.60u l=1.000u ng=1
+.ENDS

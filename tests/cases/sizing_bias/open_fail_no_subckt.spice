@@ -1,0 +1,4 @@
+* the subcircuit is named other, not cell
+.SUBCKT other BIAS VDD VSS
+XTAIL OUT BIAS VSS VSS sg13_lv_nmos m=1 w=1.60u l=1.000u ng=1
+.ENDS

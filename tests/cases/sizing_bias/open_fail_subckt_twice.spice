@@ -1,0 +1,7 @@
+* cell is defined twice
+.SUBCKT cell BIAS VDD VSS
+XTAIL OUT BIAS VSS VSS sg13_lv_nmos m=1 w=1.60u l=1.000u ng=1
+.ENDS
+.SUBCKT cell BIAS VDD VSS
+XTAIL OUT BIAS VSS VSS sg13_lv_nmos m=1 w=1.60u l=1.000u ng=1
+.ENDS
