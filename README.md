@@ -95,7 +95,7 @@ pin Y Metal2 6,4 6,13 output
 | `cell NAME`, `sites N` | cell name and width in sites |
 | `bias NET` | draws the Metal3 bias line and makes it the pin NET |
 | `row NAME DEVICE w= l= col= gate=above:Y` | one diffusion strip; its nets alternate diffusion, gate, diffusion; the first diffusion column is at x = col; gate contacts sit on Metal1 track Y above (or below) the strip |
-| `res NAME rppd w= l= col= track= : A B` | an rppd resistor along x in the NMOS region, its head contacts on Metal1 track `track` at x = col and at the column that the length reaches; l must be 0.48 k - 0.56 um so that the second contact lands on a track |
+| `res NAME rppd w= l= col= track= : A B` | an rppd resistor along x in the NMOS region or, over NWell, in the PMOS region (whose resistors take VDD as their bulk in the CDL), its head contacts on Metal1 track `track` at x = col and at the column that the length reaches; l must be 0.48 k - 0.56 um so that the second contact lands on a track, and a resistor may not come within the kit's spacing of a row or another resistor |
 | `pin NET LAYER x,y x,y DIRECTION` | a pin wire, its label and its LEF port |
 | `wire LAYER NET x,y x,y ...` | a wire drawn as written, which the router then treats as part of its net |
 | `via1 NET x,y`, `via2 NET x,y` | a via with its pads, drawn as written |
