@@ -41,15 +41,15 @@ A position is where V(k) lies below VI(k - 1), in steps of VI(k - 1) - VI(k). On
 
 | Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit at every corner |
 |---|---|---|---|---|
-| V1 (V) | 1.1744 | 1.0579 | 1.2899 | |
-| V2 (V) | 1.1221 | 1.0127 | 1.2289 | |
-| V3 (V) | 1.0682 | 0.9656 | 1.1666 | |
-| Position of V1 (steps) | 0.486 | 0.476 | 0.491 | 0.3 to 0.7 |
-| Position of V2 (steps) | 0.488 | 0.480 | 0.492 | 0.3 to 0.7 |
+| V1 (V) | 1.1745 | 1.0580 | 1.2897 | |
+| V2 (V) | 1.1224 | 1.0130 | 1.2284 | |
+| V3 (V) | 1.0686 | 0.9661 | 1.1657 | |
+| Position of V1 (steps) | 0.486 | 0.476 | 0.490 | 0.3 to 0.7 |
+| Position of V2 (steps) | 0.488 | 0.480 | 0.491 | 0.3 to 0.7 |
 | Position of V3 (steps) | 0.488 | 0.483 | 0.492 | 0.3 to 0.7 |
-| Cell current (uA) | 45.14 | 26.38 | 71.17 | |
+| Cell current (uA) | 45.01 | 26.27 | 71.59 | |
 | Cell current over 4.5 I0 | 1.002 | 1.002 | 1.002 | 0.98 to 1.02 (check) |
-| One load alone at k - 0.5 I0, V1, V2, V3 (V) | 1.1745, 1.1223, 1.0685 | 1.0578, 1.0126, 0.9656 | 1.2900, 1.2291, 1.1669 | within 0.05 steps of V(k) (check) |
+| One load alone at k - 0.5 I0, V1, V2, V3 (V) | 1.1745, 1.1225, 1.0689 | 1.0579, 1.0129, 0.9661 | 1.2898, 1.2286, 1.1660 | within 0.05 steps of V(k) (check) |
 
 The positions on VI and on VI_N are equal to the last digit without mismatch. They lie a little under 0.5 because the steps grow with the current, and at ss also because the off pair devices of mv_sum7 leak into VI at 125 C while the references have no off devices.
 
@@ -63,21 +63,21 @@ Until the cells are drawn, the sign-off simulates the schematics of mv_sum7 and 
 
 | Figure | tt | ss | Row and limit |
 |---|---|---|---|
-| Position of V1, V2, V3 (steps) | 0.486, 0.487, 0.488 | 0.476, 0.480, 0.483 | ref_position_corner, 0.3 to 0.7 |
-| Cell current (uA) | 45.17 | 26.38 | |
+| Position of V1, V2, V3 (steps) | 0.486, 0.488, 0.488 | 0.476, 0.480, 0.483 | ref_position_corner, 0.3 to 0.7 |
+| Cell current (uA) | 45.01 | 26.27 | |
 
 Row ref_position runs 30 samples at tt (mos_tt_mismatch and res_typ_mismatch, samples 1 to 30 with ngspice seeds 1 to 30), with mismatch in scl_bias, mv_sum7 and mv_ref3.
 
 | Position, 30 samples at tt (steps) | Least | Mean | Sigma | Greatest |
 |---|---|---|---|---|
-| V1 on VI | 0.462 | 0.485 | 0.012 | 0.508 |
-| V1 on VI_N | 0.458 | 0.484 | 0.014 | 0.506 |
-| V2 on VI | 0.448 | 0.497 | 0.029 | 0.595 |
-| V2 on VI_N | 0.449 | 0.496 | 0.022 | 0.542 |
-| V3 on VI | 0.411 | 0.485 | 0.040 | 0.597 |
-| V3 on VI_N | 0.389 | 0.486 | 0.043 | 0.590 |
+| V1 on VI | 0.453 | 0.482 | 0.013 | 0.513 |
+| V1 on VI_N | 0.465 | 0.485 | 0.012 | 0.513 |
+| V2 on VI | 0.454 | 0.491 | 0.019 | 0.536 |
+| V2 on VI_N | 0.435 | 0.495 | 0.025 | 0.545 |
+| V3 on VI | 0.413 | 0.482 | 0.031 | 0.574 |
+| V3 on VI_N | 0.391 | 0.485 | 0.034 | 0.547 |
 
-Every one of the 180 values lies within 0.3 to 0.7, the closest at 0.389, 0.089 steps inside the limit. The spread grows with k because V(k) and the two sums around it draw on more tails, whose mismatch adds. The cell current spreads from 38.6 to 51.7 uA (sigma 3.05 uA), mostly through VBN, which moves the references and the sums together and hardly moves the positions.
+Every one of the 180 values lies within 0.3 to 0.7, the closest at 0.391, 0.091 steps inside the limit. The spread grows with k because V(k) and the two sums around it draw on more tails, whose mismatch adds. The cell current spreads from 42.9 to 46.4 uA (sigma 0.91 uA), mostly through VBN, which moves the references and the sums together and hardly moves the positions.
 
 ## Layout
 

@@ -45,11 +45,11 @@ Every device has one finger (ng=1, m=1). The NMOS bulks are on VSS, and each PMO
 | MN1, MN3 to MN13 | sg13_lv_nmos | 1.60 | 0.13 | pair device of input k (MN2k + 1), gate Xk_N, drain VI_N, source TAILk |
 | MN14 to MN27 | sg13_lv_nmos | 0.69 | 2.00 | half-tails, two in parallel on each TAILk, gate VBN |
 
-Each unit tail is two half-tails in parallel, so that the reference branches of mv_ref3, built from one, three and five of the same half-tails, match the units. The half-tails have L = 2 um, twice the length of the replica tail. That gives each half-tail 1.38 um2 of gate, which nearly halves the current mismatch of a 0.4/1 um half-width copy of the replica tail, and it lowers the change of the tail current with its drain voltage. W = 0.69 um sets the unit to 10.01 uA at tt. Because its length differs from the replica's, a half-tail does not carry exactly its W/L share of the replica current, and I0 lies between 0.492 and 0.508 of the replica tail over tt, ss and ff (table below).
+Each unit tail is two half-tails in parallel, so that the reference branches of mv_ref3, built from one, three and five of the same half-tails, match the units. The half-tails have L = 2 um, twice the length of the replica tail. That gives each half-tail 1.38 um2 of gate, which nearly halves the current mismatch of a 0.4/1 um half-width copy of the replica tail, and it lowers the change of the tail current with its drain voltage. W = 0.69 um sets the unit to 9.98 uA at tt. Because its length differs from the replica's, a half-tail does not carry exactly its W/L share of the replica current, and I0 lies between 0.492 and 0.508 of the replica tail over tt, ss and ff (table below).
 
 The pair devices are those of scl_buf_x1. They switch I0 fully for the 0.30 V input swing. At sum 7 the on devices approach the linear region, and in an exploratory run they had 0.20 V between drain and source at tt and ss and 0.16 V at ff.
 
-The loads were sized on the two limits that bind at the corners, the smallest step at ss and the drop at 7 I0 at ff. In exploratory runs of the same circuit, three fingers of 0.84 um gave 43.3 mV at ss and 0.447 V at ff, and three of 0.80 um gave 45.3 mV and 0.469 V. Three fingers of 0.82 um leave 10.7 % above the step limit at ss and 8.4 % under the drop limit at ff.
+The loads were sized on the two limits that bind at the corners, the smallest step at ss and the drop at 7 I0 at ff. In exploratory runs of the same circuit, three fingers of 0.84 um gave 43.3 mV at ss and 0.447 V at ff, and three of 0.80 um gave 45.3 mV and 0.469 V. Three fingers of 0.82 um leave 10.2 % above the step limit at ss and 7.8 % under the drop limit at ff.
 
 ## Measured figures
 
@@ -57,20 +57,20 @@ You can reproduce these figures with `make sizing`. Its targets, defined in benc
 
 | Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit at every corner |
 |---|---|---|---|---|
-| VBN (V) | 0.526 | 0.501 | 0.527 | |
-| Replica tail of scl_bias (uA) | 20.06 | 11.89 | 31.08 | |
-| I0, the stage current over 7 (uA) | 10.01 | 5.85 | 15.78 | 10 at tt |
+| VBN (V) | 0.525 | 0.501 | 0.528 | |
+| Replica tail of scl_bias (uA) | 19.99 | 11.84 | 31.28 | |
+| I0, the stage current over 7 (uA) | 9.98 | 5.83 | 15.87 | 10 at tt |
 | I0 over the replica tail | 0.499 | 0.492 | 0.508 | 0.475 to 0.525 (check) |
-| Stage current (uA) | 70.07 | 40.95 | 110.47 | |
-| Steps of VI from sum 0 to 4 (mV) | 51.45, 52.99, 54.75, 56.80 | 44.27, 45.97, 47.92, 50.17 | 60.33, 61.56, 62.97, 64.59 | |
-| Smallest step from 0 to 4 I0 (mV) | 51.45 | 44.27 | 60.33 | at least 40 |
-| Drop VDD - VI at 7 I0 (V) | 0.4046 | 0.3591 | 0.4578 | at most 0.50 |
-| One load alone, smallest step from 0 to 4 I0 (mV) | 51.43 | 44.38 | 60.30 | within 5 % of the stage (check) |
-| One load alone, drop at 7 I0 (V) | 0.4055 | 0.3608 | 0.4584 | within 2 % of the stage (check) |
+| Stage current (uA) | 69.87 | 40.78 | 111.12 | |
+| Steps of VI from sum 0 to 4 (mV) | 51.30, 52.83, 54.58, 56.60 | 44.07, 45.77, 47.69, 49.92 | 60.69, 61.93, 63.36, 65.01 | |
+| Smallest step from 0 to 4 I0 (mV) | 51.30 | 44.07 | 60.69 | at least 40 |
+| Drop VDD - VI at 7 I0 (V) | 0.4032 | 0.3571 | 0.4609 | at most 0.50 |
+| One load alone, smallest step from 0 to 4 I0 (mV) | 51.27 | 44.19 | 60.66 | within 5 % of the stage (check) |
+| One load alone, drop at 7 I0 (V) | 0.4040 | 0.3588 | 0.4615 | within 2 % of the stage (check) |
 
 VI_N has the same levels as VI in reverse order, and the check takes the smallest step and the largest drop over both loads. The ff corner is held to the limits by this check only, because the sign-off judges tt and ss.
 
-The last two rows are the deck's own check. A second mv_sum7 with its tails off has its VI load fed from an ideal current source at 0 to 7 times the measured I0, so its levels are those of one load alone, without tails or pairs in the path. Its smallest step and its drop at 7 I0 must match those of the stage, and I0 must lie within 5 % of half the replica tail and, at tt, within 10 % of 10 uA. benches/sizing/mv_figures.sh fails the run otherwise, and also on a figure that is missing or not a number. At the higher sums the stage's steps fall behind the load alone (66.41 against 67.16 mV from sum 6 to 7 at tt), because the on pair devices approach the linear region and the tails lose a little current.
+The last two rows are the deck's own check. A second mv_sum7 with its tails off has its VI load fed from an ideal current source at 0 to 7 times the measured I0, so its levels are those of one load alone, without tails or pairs in the path. Its smallest step and its drop at 7 I0 must match those of the stage, and I0 must lie within 5 % of half the replica tail and, at tt, within 10 % of 10 uA. benches/sizing/mv_figures.sh fails the run otherwise, and also on a figure that is missing or not a number. At the higher sums the stage's steps fall behind the load alone (66.12 against 66.86 mV from sum 6 to 7 at tt), because the on pair devices approach the linear region and the tails lose a little current.
 
 ## Sign-off benches
 
@@ -80,19 +80,19 @@ Until the cell is drawn, the sign-off simulates the schematic of mv_sum7 with th
 
 | Figure | tt | ss | Row and limit |
 |---|---|---|---|
-| Smallest step from 0 to 4 I0 (mV) | 51.48 | 44.26 | mv_step, at least 40 |
-| Drop at 7 I0 (V) | 0.4049 | 0.3590 | mv_drop, at most 0.50 |
-| Stage current (uA) | 70.12 | 40.94 | |
+| Smallest step from 0 to 4 I0 (mV) | 51.30 | 44.07 | mv_step, at least 40 |
+| Drop at 7 I0 (V) | 0.4032 | 0.3571 | mv_drop, at most 0.50 |
+| Stage current at sum 7 (uA) | 69.87 | 40.78 | |
 
 The mismatch rows run 30 samples at tt (mos_tt_mismatch and res_typ_mismatch, samples 1 to 30 with ngspice seeds 1 to 30), in which scl_bias carries its own mismatch.
 
 | Figure, 30 samples at tt | Least | Mean | Sigma | Greatest | Row and limit |
 |---|---|---|---|---|---|
-| Smallest step of each sample (mV) | 43.47 (sample 6) | 50.94 | 3.53 | 59.46 | mv_step_mismatch, at least 40 |
-| Largest drop of each sample (V) | 0.3360 | 0.4067 | 0.0330 | 0.4822 (sample 7) | mv_drop_mismatch, at most 0.50 |
-| Stage current (uA) | 59.94 | 70.13 | 4.59 | 80.48 | |
+| Smallest step of each sample (mV) | 47.62 (sample 18) | 50.41 | 1.19 | 52.95 | mv_step_mismatch, at least 40 |
+| Largest drop of each sample (V) | 0.3816 | 0.4016 | 0.0101 | 0.4217 (sample 1) | mv_drop_mismatch, at most 0.50 |
+| Stage current at sum 7 (uA) | 66.36 | 69.47 | 1.47 | 72.33 | |
 
-The stage current spreads by 6.5 % at one sigma, far more than the mismatch of the seven unit tails would give (about 1 % at one sigma, if a 10 uA tail's current mismatch is taken as 4 % um / sqrt(W L)), and the largest drop follows it with a correlation of 0.999 over the samples. Most of the spread therefore comes from VBN, through the mismatch of scl_bias, and not from the stage itself. The worst sample leaves 3.5 mV above the step limit and 18 mV under the drop limit.
+The stage current spreads by 2.1 % at one sigma. Before scl_bias was resized for matching, the same bench gave 6.5 % and a drop that followed the stage current with a correlation of 0.999, so most of the spread then came through VBN from the mismatch of scl_bias. The worst sample now leaves 7.6 mV above the step limit and 78 mV under the drop limit.
 
 ## Layout
 
