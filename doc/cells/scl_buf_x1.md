@@ -45,19 +45,19 @@ These figures come from the extracted netlists of this cell and of scl_bias, wit
 
 | Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, res_wcs, 1.08 V, 125 C) | Run that made it |
 |---|---|---|---|
-| Differential swing (V) | 0.2962 | 0.2651 | `signoff run signoff/zrs.toml`, scl_swing (benches/scl_swing.sp) |
+| Differential swing (V) | 0.2960 | 0.2648 | `signoff run signoff/zrs.toml`, scl_swing (benches/scl_swing.sp) |
 | Output low (V) | 0.903 | 0.814 | `signoff run signoff/zrs.toml`, scl_swing |
-| Tail current (uA) | 20.00 | 11.85 | `signoff run signoff/zrs.toml`, scl_swing |
-| Swing over 30 mismatch samples (V) | 0.2649 to 0.3273 | | `signoff run signoff/zrs.toml`, row scl_swing_mismatch |
-| Output low over 30 mismatch samples (V) | 0.872 to 0.934 | | `signoff run signoff/zrs.toml`, row scl_output_low_mismatch |
+| Tail current (uA) | 20.00 | 11.84 | `signoff run signoff/zrs.toml`, scl_swing |
+| Swing over 30 mismatch samples (V) | 0.2663 to 0.3215 | | `signoff run signoff/zrs.toml`, row scl_swing_mismatch |
+| Output low over 30 mismatch samples (V) | 0.877 to 0.933 | | `signoff run signoff/zrs.toml`, row scl_output_low_mismatch |
 | Delay A to Y, Y rising (ps) | 96.1 | 147.7 | `make lib`, cell_rise |
 | Delay A to Y, Y falling (ps) | 99.2 | 156.4 | `make lib`, cell_fall |
 | Transition of Y, rising (ps) | 178.9 | 262.6 | `make lib`, rise_transition |
 | Transition of Y, falling (ps) | 220.1 | 354.3 | `make lib`, fall_transition |
-| Input capacitance of A (fF) | 3.351 | 3.134 | `make lib` |
-| Leakage power, either state (uW) | 24.00 | 12.80 | `make lib`, leakage_power |
+| Input capacitance of A (fF) | 3.351 | 3.133 | `make lib` |
+| Leakage power, either state (uW) | 24.00 | 12.79 | `make lib`, leakage_power |
 | Internal energy of Y, rising and falling (fJ) | -4.44, -4.21 | -3.59, -3.40 | `make lib`, rise_power and fall_power |
-| Maximum capacitance on Y and Y_N (fF) | 16.83, 16.05 | 9.36, 8.56 | `make lib`, max_capacitance |
+| Maximum capacitance on Y and Y_N (fF) | 16.83, 16.05 | 9.36, 8.57 | `make lib`, max_capacitance |
 | Maximum toggle rate (GHz) | 1.527 | 0.715 | `signoff sim signoff/zrs.toml toggle_rate --corner tt` and `--corner ss` (benches/toggle_rate.sp) |
 
 The Liberty figures are read from lib/zrs_typ_1p20V_25C.lib and lib/zrs_slow_1p08V_125C.lib at the middle point of the 5 x 5 tables, an input slew of 0.06 ns and a load of 0.006 pF. Delays run from 50 % of the input swing to 50 % of the output swing, and transitions from 20 % to 80 % of the output swing.
@@ -98,15 +98,15 @@ You can reproduce the table with `signoff run signoff/zrs.toml`, which leaves th
 
 | Figure | scl_swing, tt | scl_swing, ss | cmos_drive, tt | cmos_drive, ss | Limit at tt and ss |
 |---|---|---|---|---|---|
-| Differential swing (V) | 0.2976 | 0.2665 | 0.2993 | 0.2687 | 0.25 to 0.36 |
-| VDD less the output high level (mV) | 0.66 | 0.85 | 0.0002 | 0.0002 | at most 50 |
-| VDD less the output low level (V) | 0.2982 | 0.2673 | 0.2993 | 0.2687 | at least 0.20 |
-| Output low (V) | 0.902 | 0.813 | 0.901 | 0.811 | at least 0.70 |
-| Tail current (uA) | 20.07 | 11.89 | 20.07 to 20.08 | 11.89 | stated per corner |
+| Differential swing (V) | 0.2960 | 0.2648 | 0.2977 | 0.2671 | 0.25 to 0.36 |
+| VDD less the output high level (mV) | 0.65 | 0.84 | 0.0001 | 0.0001 | at most 50 |
+| VDD less the output low level (V) | 0.2967 | 0.2657 | 0.2977 | 0.2671 | at least 0.20 |
+| Output low (V) | 0.903 | 0.814 | 0.902 | 0.813 | at least 0.70 |
+| Tail current (uA) | 20.00 | 11.84 | 19.99 to 20.00 | 11.84 | stated per corner |
 
-The levels from CMOS inputs are within 2.5 mV of those from SCL inputs. With SCL inputs the off pair device sees a gate only 0.30 V below the on device and carries a little current, which drops 0.66 mV at tt in the high side's load. From CMOS levels that device is off, and the high side sits about 0.2 uV below VDD.
+The levels from CMOS inputs are within 2.5 mV of those from SCL inputs. With SCL inputs the off pair device sees a gate only 0.30 V below the on device and carries a little current, which drops 0.65 mV at tt in the high side's load. From CMOS levels that device is off, and the high side sits about 0.1 uV below VDD.
 
-During the transient, the gate-drain capacitance of the pair couples each input edge onto the outputs. In the same run Y reaches 1.342 V at tt and 1.2315 V at ss, 0.14 V and 0.15 V above VDD, and falls to 0.854 V at tt and 0.698 V at ss. The rows judge the settled levels only, so these excursions gate nothing. Note that an SCL gate driven by this cell sees them on its inputs.
+During the transient, the gate-drain capacitance of the pair couples each input edge onto the outputs. In a run of this bench on the earlier scl_bias (read from its waveforms, because the bench prints only settled levels), Y reached 1.342 V at tt and 1.2315 V at ss, 0.14 V and 0.15 V above VDD, and fell to 0.854 V at tt and 0.698 V at ss. The rows judge the settled levels only, so these excursions gate nothing. Note that an SCL gate driven by this cell sees them on its inputs.
 
 ## Sizing record
 
