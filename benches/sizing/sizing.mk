@@ -94,48 +94,59 @@ $(foreach corner,$(SIZING_CORNERS),$(eval $(call bias_run,op,$(corner))))
 $(foreach corner,$(SIZING_CORNERS),$(eval $(call bias_run,loop,$(corner))))
 $(foreach corner,$(BIAS_STARTUP_CORNERS),$(eval $(call bias_run,startup,$(corner))))
 
-# mv_sum7 and mv_ref3 sizing runs
-MV_DIR := $(ROOT)/build/sizing
-MV_CELLS := mv_sum7 mv_ref3
-MV_RUNS := $(foreach cell,$(MV_CELLS),$(addprefix sizing-$(cell)-,$(SIZING_CORNERS)))
+# Schematic sizing runs of the cells that are sized before they are drawn
+SCHEMATIC_DIR := $(ROOT)/build/sizing
+SCHEMATIC_CELLS := mv_sum7 mv_ref3 scl_cmp_msb scl_cmp_level
+SCHEMATIC_RUNS := $(foreach cell,$(SCHEMATIC_CELLS),$(addprefix sizing-$(cell)-,$(SIZING_CORNERS)))
 
-# figure check kind and schematics of each deck
-mv_kind_mv_sum7 := sum
-mv_kind_mv_ref3 := ref
-mv_schematics_mv_sum7 := scl_bias mv_sum7
-mv_schematics_mv_ref3 := scl_bias mv_sum7 mv_ref3
+# figure check with its kind, and the schematics that each deck includes
+check_mv_sum7 := mv_figures.sh sum
+check_mv_ref3 := mv_figures.sh ref
+check_scl_cmp_msb := cmp_figures.sh msb
+check_scl_cmp_level := cmp_figures.sh level
+schematics_mv_sum7 := scl_bias mv_sum7
+schematics_mv_ref3 := scl_bias mv_sum7 mv_ref3
+schematics_scl_cmp_msb := scl_bias scl_cmp_msb
+schematics_scl_cmp_level := scl_bias scl_cmp_msb scl_cmp_level
 
-.PHONY: sizing-mv-selftest $(MV_RUNS)
+.PHONY: sizing-mv-selftest sizing-cmp-selftest $(SCHEMATIC_RUNS)
 
-sizing: $(MV_RUNS)
+sizing: $(SCHEMATIC_RUNS)
 
-sizing-selftest: sizing-mv-selftest
+sizing-selftest: sizing-mv-selftest sizing-cmp-selftest
 
 sizing-mv-selftest:
 	benches/sizing/mv_selftest.sh
 
+sizing-cmp-selftest:
+	benches/sizing/cmp_selftest.sh
+
 # One run of the deck of cell $(1) at corner $(2), in its own folder
-define mv_run
-sizing-$(1)-$(2): $(foreach cell,$(mv_schematics_$(1)),cells/$(cell)/$(cell).cdl)
+define schematic_run
+sizing-$(1)-$(2): $(foreach cell,$(schematics_$(1)),cells/$(cell)/$(cell).cdl)
 	$$(if $$(PDK_ROOT),,$$(error PDK_ROOT is not set))
 	@echo "sizing $(1) at $(2)"
 
 	@# prepare the run folder
-	@mkdir -p $(MV_DIR)/$(1)/$(2)
-	@cp $$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(MV_DIR)/$(1)/$(2)/.spiceinit
-	@echo 'set num_threads=1' >> $(MV_DIR)/$(1)/$(2)/.spiceinit
-	@printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_typ\n.temp %s\n.param vdd=%s\n' \
-		$(2) $(sizing_temp_$(2)) $(sizing_vdd_$(2)) > $(MV_DIR)/$(1)/$(2)/corner.inc
+	@rm -rf $(SCHEMATIC_DIR)/$(1)/$(2)
+	@mkdir -p $(SCHEMATIC_DIR)/$(1)/$(2)
+	@cp $$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SCHEMATIC_DIR)/$(1)/$(2)/.spiceinit
+	@echo 'set num_threads=1' >> $(SCHEMATIC_DIR)/$(1)/$(2)/.spiceinit
+	@printf '.lib cornerMOSlv.lib mos_%s
+.lib cornerRES.lib res_typ
+.temp %s
+.param vdd=%s
+' \
+		$(2) $(sizing_temp_$(2)) $(sizing_vdd_$(2)) > $(SCHEMATIC_DIR)/$(1)/$(2)/corner.inc
 
 	@# write each schematic as an ngspice netlist beside the deck
-	@$(foreach cell,$(mv_schematics_$(1)),$(ROOT)/benches/sizing/cdl_netlist.sh $(ROOT)/cells/$(cell)/$(cell).cdl $(MV_DIR)/$(1)/$(2)/$(cell).spice &&) true
+	@$(foreach cell,$(schematics_$(1)),$(ROOT)/benches/sizing/cdl_netlist.sh $(ROOT)/cells/$(cell)/$(cell).cdl $(SCHEMATIC_DIR)/$(1)/$(2)/$(cell).spice &&) true
 
 	@# run the deck
-	@rm -f $(MV_DIR)/$(1)/$(2)/$(1).log
-	@cd $(MV_DIR)/$(1)/$(2) && PDK=ihp-sg13g2 ngspice -b $(ROOT)/benches/sizing/$(1).sp > $(1).log 2>&1 \
-		|| { echo "ngspice failed for $(1) at $(2), see $(MV_DIR)/$(1)/$(2)/$(1).log"; exit 1; }
+	@cd $(SCHEMATIC_DIR)/$(1)/$(2) && PDK=ihp-sg13g2 ngspice -b $(ROOT)/benches/sizing/$(1).sp > $(1).log 2>&1 \
+		|| { echo "ngspice failed for $(1) at $(2), see $(SCHEMATIC_DIR)/$(1)/$(2)/$(1).log"; exit 1; }
 
 	@# print the figures and check them
-	@$(ROOT)/benches/sizing/mv_figures.sh $(mv_kind_$(1)) $(MV_DIR)/$(1)/$(2)/$(1).log $(2)
+	@$(ROOT)/benches/sizing/$(word 1,$(check_$(1))) $(word 2,$(check_$(1))) $(SCHEMATIC_DIR)/$(1)/$(2)/$(1).log $(2)
 endef
-$(foreach cell,$(MV_CELLS),$(foreach corner,$(SIZING_CORNERS),$(eval $(call mv_run,$(cell),$(corner)))))
+$(foreach cell,$(SCHEMATIC_CELLS),$(foreach corner,$(SIZING_CORNERS),$(eval $(call schematic_run,$(cell),$(corner)))))

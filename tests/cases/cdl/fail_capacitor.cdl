@@ -1,0 +1,4 @@
+.SUBCKT pair A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.60u l=130.00n ng=1
+C0 Y VSS 1f
+.ENDS

@@ -1,0 +1,2 @@
+* no subcircuit
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=1.60u l=130.00n ng=1
