@@ -4,11 +4,13 @@ cmp_offset: input offset of scl_cmp_msb and scl_cmp_level, VBN from scl_bias
 .param common=0.19
 .param reference=0.075
 .param window=0.05
+.param other=0.30
 .csparam vsupply={vdd}
 .csparam in_swing={in_swing}
 .csparam common={common}
 .csparam reference={reference}
 .csparam window={window}
+.csparam other={other}
 
 * bias both comparators from scl_bias
 VDD vdd 0 {vdd}
@@ -19,10 +21,11 @@ VMI vim 0 dc {vdd-common}
 VMN vimn 0 dc {vdd-common}
 XMSB vim vimn y0 yn0 s s_n vbn vdd 0 scl_cmp_msb
 
-* scl_cmp_level with both references in the middle of the range it compares
+* scl_cmp_level with both references in the middle of the range that it compares, and
+* the input that the mux leaves out at a summing level of the other half of the sums
 VREF ref 0 dc {vdd-reference}
 VLI vil 0 dc {vdd-reference}
-VLN viln 0 dc {vdd-reference}
+VLN viln 0 dc {vdd-other}
 XLEV vil viln ref ref s s_n y1 yn1 vbn vdd 0 scl_cmp_level
 
 .control
@@ -37,10 +40,10 @@ let start = vsupply - common - window
 let stop = vsupply - common + window
 set start = $&start
 set stop = $&stop
-dc vmi $start $stop 0.0005
+dc vmi $start $stop 0.001
 meas dc trip find v(vim) when v(y0)=v(yn0)
 set up = $&trip
-dc vmi $stop $start -0.0005
+dc vmi $stop $start -0.001
 meas dc trip find v(vim) when v(y0)=v(yn0)
 let const.offsets[0] = ($up + trip) / 2 - (vsupply - common)
 let const.hysteresis[0] = abs($up - trip)
@@ -52,10 +55,10 @@ let start = vsupply - reference - window
 let stop = vsupply - reference + window
 set start = $&start
 set stop = $&stop
-dc vli $start $stop 0.0005
+dc vli $start $stop 0.001
 meas dc trip find v(vil) when v(y1)=v(yn1)
 set up = $&trip
-dc vli $stop $start -0.0005
+dc vli $stop $start -0.001
 meas dc trip find v(vil) when v(y1)=v(yn1)
 let const.offsets[1] = ($up + trip) / 2 - (vsupply - reference)
 let const.hysteresis[1] = abs($up - trip)
@@ -63,11 +66,11 @@ let const.hysteresis[1] = abs($up - trip)
 * scl_cmp_level with S at 1: sweep VI_N across RHI
 alter vmi dc = vsupply - in_swing
 alter vmn dc = vsupply
-alter vli dc = vsupply - reference
-dc vln $start $stop 0.0005
+alter vli dc = vsupply - other
+dc vln $start $stop 0.001
 meas dc trip find v(viln) when v(y1)=v(yn1)
 set up = $&trip
-dc vln $stop $start -0.0005
+dc vln $stop $start -0.001
 meas dc trip find v(viln) when v(y1)=v(yn1)
 let const.offsets[2] = ($up + trip) / 2 - (vsupply - reference)
 let const.hysteresis[2] = abs($up - trip)

@@ -1,48 +1,63 @@
 level_margin: distance from each summing level to the trip point of the comparator that decides it, VBN from scl_bias
 
 .param in_swing=0.30
-.param window=0.06
-.csparam vsupply={vdd}
-.csparam in_swing={in_swing}
+.param window=0.04
+.param resolution=0.001
 .csparam window={window}
+.csparam resolution={resolution}
 
 * bias every cell from one scl_bias, as in cnt73_mv
 VDD vdd 0 {vdd}
 XBIAS vbn vdd 0 scl_bias
 
-* summing stage, every input at 0 to begin with
-VX0 x0 0 dc {vdd-in_swing}
-VX1 x1 0 dc {vdd-in_swing}
-VX2 x2 0 dc {vdd-in_swing}
-VX3 x3 0 dc {vdd-in_swing}
-VX4 x4 0 dc {vdd-in_swing}
-VX5 x5 0 dc {vdd-in_swing}
-VX6 x6 0 dc {vdd-in_swing}
-VXN0 x0_n 0 dc {vdd}
-VXN1 x1_n 0 dc {vdd}
-VXN2 x2_n 0 dc {vdd}
-VXN3 x3_n 0 dc {vdd}
-VXN4 x4_n 0 dc {vdd}
-VXN5 x5_n 0 dc {vdd}
-VXN6 x6_n 0 dc {vdd}
+* summing stage: with SUM at s, inputs X0 to X(s - 1) are at 1 and the others at 0
+* Between two sums one input moves linearly, so that a sweep of SUM converges point to point.
+VSUM sum 0 dc 0
+BX0 x0 0 V = {vdd-in_swing} + {in_swing} * min(max(v(sum) - 0, 0), 1)
+BX1 x1 0 V = {vdd-in_swing} + {in_swing} * min(max(v(sum) - 1, 0), 1)
+BX2 x2 0 V = {vdd-in_swing} + {in_swing} * min(max(v(sum) - 2, 0), 1)
+BX3 x3 0 V = {vdd-in_swing} + {in_swing} * min(max(v(sum) - 3, 0), 1)
+BX4 x4 0 V = {vdd-in_swing} + {in_swing} * min(max(v(sum) - 4, 0), 1)
+BX5 x5 0 V = {vdd-in_swing} + {in_swing} * min(max(v(sum) - 5, 0), 1)
+BX6 x6 0 V = {vdd-in_swing} + {in_swing} * min(max(v(sum) - 6, 0), 1)
+BXN0 x0_n 0 V = {vdd} - {in_swing} * min(max(v(sum) - 0, 0), 1)
+BXN1 x1_n 0 V = {vdd} - {in_swing} * min(max(v(sum) - 1, 0), 1)
+BXN2 x2_n 0 V = {vdd} - {in_swing} * min(max(v(sum) - 2, 0), 1)
+BXN3 x3_n 0 V = {vdd} - {in_swing} * min(max(v(sum) - 3, 0), 1)
+BXN4 x4_n 0 V = {vdd} - {in_swing} * min(max(v(sum) - 4, 0), 1)
+BXN5 x5_n 0 V = {vdd} - {in_swing} * min(max(v(sum) - 5, 0), 1)
+BXN6 x6_n 0 V = {vdd} - {in_swing} * min(max(v(sum) - 6, 0), 1)
 XSUM x0 x1 x2 x3 x4 x5 x6 x0_n x1_n x2_n x3_n x4_n x5_n x6_n vi vi_n vbn vdd 0 mv_sum7
 
 * references V(1) to V(3)
 XREF v1 v2 v3 vbn vdd 0 mv_ref3
 
-* s2 comparator, its VI moved by a source in series for the sweep
-VSM vim vi dc 0
+* Start each analysis near the bias and the references, which its first operating point
+* otherwise reaches only through source stepping.
+.nodeset v(vbn)=0.5 v(v1)={vdd-0.03} v(v2)={vdd-0.08} v(v3)={vdd-0.13}
+
+* A sweep of U runs RAMP from -window up to +window and back, so one sweep finds the trip
+* point in both directions. LOW, HIGH and MSB choose the inputs that RAMP moves: VI of each
+* level comparator about V(k), VI_N about V(4 - k), or VI of scl_cmp_msb about VI_N.
+VU u 0 dc 0
+BRAMP ramp 0 V = {window} - abs(v(u) - 2 * {window})
+VLOW low 0 dc 0
+VHIGH high 0 dc 0
+VMSB msb 0 dc 0
+
+* s2 comparator
+BIM vim 0 V = v(vi) + v(msb) * (v(vi_n) + v(ramp) - v(vi))
 XMSB vim vi_n y0 yn0 s s_n vbn vdd 0 scl_cmp_msb
 
-* level comparators k = 1 to 3 with RLO = V(k) and RHI = V(4 - k), each input moved by a source in series
-VSI1 vi1 vi dc 0
-VSN1 vin1 vi_n dc 0
+* level comparators k = 1 to 3 with RLO = V(k) and RHI = V(4 - k)
+BI1 vi1 0 V = v(vi) + v(low) * (v(v1) + v(ramp) - v(vi))
+BN1 vin1 0 V = v(vi_n) + v(high) * (v(v3) + v(ramp) - v(vi_n))
 XCMP1 vi1 vin1 v1 v3 s s_n y1 yn1 vbn vdd 0 scl_cmp_level
-VSI2 vi2 vi dc 0
-VSN2 vin2 vi_n dc 0
+BI2 vi2 0 V = v(vi) + v(low) * (v(v2) + v(ramp) - v(vi))
+BN2 vin2 0 V = v(vi_n) + v(high) * (v(v2) + v(ramp) - v(vi_n))
 XCMP2 vi2 vin2 v2 v2 s s_n y2 yn2 vbn vdd 0 scl_cmp_level
-VSI3 vi3 vi dc 0
-VSN3 vin3 vi_n dc 0
+BI3 vi3 0 V = v(vi) + v(low) * (v(v3) + v(ramp) - v(vi))
+BN3 vin3 0 V = v(vi_n) + v(high) * (v(v1) + v(ramp) - v(vi_n))
 XCMP3 vi3 vin3 v3 v1 s s_n y3 yn3 vbn vdd 0 scl_cmp_level
 
 .control
@@ -61,73 +76,56 @@ let msb_up = vector(2)
 let msb_down = vector(2)
 let margins = vector(8)
 let hysteresis = vector(8)
+let turn = 2 * window
+let end = 4 * window
+set turn = $&turn
+set end = $&end
 
+* Take the summing levels at sums 7 down to 0, every fourth point, and the references.
+* The sums at which each analysis starts are those whose first operating point converges
+* fastest, and any sum of the half that a comparison needs gives the same trip point.
+dc vsum 7 0 -0.25
 foreach sum 0 1 2 3 4 5 6 7
+  let const.vi_level[$sum] = v(vi)[28 - 4 * $sum]
+  let const.vi_n_level[$sum] = v(vi_n)[28 - 4 * $sum]
+end
+let const.ref_level[1] = v(v1)[0]
+let const.ref_level[2] = v(v2)[0]
+let const.ref_level[3] = v(v3)[0]
 
-  * set X0 to X(sum - 1) at 1 and the others at 0
-  foreach input 0 1 2 3 4 5 6
-    if $input lt $sum
-      alter vx$input dc = vsupply
-      alter vxn$input dc = vsupply - in_swing
-    else
-      alter vx$input dc = vsupply - in_swing
-      alter vxn$input dc = vsupply
-    end
-  end
+* At sum 2, S is 0, so each level comparator compares VI with V(k).
+alter vsum dc = 2
+alter vlow dc = 1
+dc vu 0 $end $&resolution
+foreach k 1 2 3
+  meas dc trip find v(vi$k) when v(y$k)=v(yn$k) from=0 to=$turn
+  let const.low_up[$k] = trip
+  meas dc trip find v(vi$k) when v(y$k)=v(yn$k) from=$turn to=$end
+  let const.low_down[$k] = trip
+end
 
-  * take the summing levels and the references
-  op
-  let const.vi_level[$sum] = v(vi)
-  let const.vi_n_level[$sum] = v(vi_n)
-  let const.ref_level[1] = v(v1)
-  let const.ref_level[2] = v(v2)
-  let const.ref_level[3] = v(v3)
+* At sum 4, S is 1, so each level comparator compares VI_N with V(4 - k).
+alter vsum dc = 4
+alter vlow dc = 0
+alter vhigh dc = 1
+dc vu 0 $end $&resolution
+foreach k 1 2 3
+  meas dc trip find v(vin$k) when v(y$k)=v(yn$k) from=0 to=$turn
+  let const.high_up[$k] = trip
+  meas dc trip find v(vin$k) when v(y$k)=v(yn$k) from=$turn to=$end
+  let const.high_down[$k] = trip
+end
 
-  * At sum 0, S is 0, so each level comparator compares VI with V(k).
-  if $sum eq 0
-    foreach k 1 2 3
-      let start = const.ref_level[$k] - window - const.vi_level[0]
-      let stop = const.ref_level[$k] + window - const.vi_level[0]
-      set start = $&start
-      set stop = $&stop
-      dc vsi$k $start $stop 0.0005
-      meas dc trip find v(vi$k) when v(y$k)=v(yn$k)
-      let const.low_up[$k] = trip
-      dc vsi$k $stop $start -0.0005
-      meas dc trip find v(vi$k) when v(y$k)=v(yn$k)
-      let const.low_down[$k] = trip
-    end
-  end
-
-  * At sums 3 and 4, scl_cmp_msb compares VI with VI_N, whose level it keeps.
-  if ($sum eq 3) or ($sum eq 4)
-    let start = const.vi_n_level[$sum] - window - const.vi_level[$sum]
-    let stop = const.vi_n_level[$sum] + window - const.vi_level[$sum]
-    set start = $&start
-    set stop = $&stop
-    dc vsm $start $stop 0.0005
-    meas dc trip find v(vim) when v(y0)=v(yn0)
-    let const.msb_up[$sum - 3] = trip - const.vi_n_level[$sum]
-    dc vsm $stop $start -0.0005
-    meas dc trip find v(vim) when v(y0)=v(yn0)
-    let const.msb_down[$sum - 3] = trip - const.vi_n_level[$sum]
-  end
-
-  * At sum 7, S is 1, so each level comparator compares VI_N with V(4 - k).
-  if $sum eq 7
-    foreach k 1 2 3
-      let start = const.ref_level[4 - $k] - window - const.vi_n_level[7]
-      let stop = const.ref_level[4 - $k] + window - const.vi_n_level[7]
-      set start = $&start
-      set stop = $&stop
-      dc vsn$k $start $stop 0.0005
-      meas dc trip find v(vin$k) when v(y$k)=v(yn$k)
-      let const.high_up[$k] = trip
-      dc vsn$k $stop $start -0.0005
-      meas dc trip find v(vin$k) when v(y$k)=v(yn$k)
-      let const.high_down[$k] = trip
-    end
-  end
+* At sums 3 and 4, scl_cmp_msb compares VI with VI_N, whose level it keeps.
+alter vhigh dc = 0
+alter vmsb dc = 1
+foreach sum 3 4
+  alter vsum dc = $sum
+  dc vu 0 $end $&resolution
+  meas dc trip find v(vim) when v(y0)=v(yn0) from=0 to=$turn
+  let const.msb_up[$sum - 3] = trip - const.vi_n_level[$sum]
+  meas dc trip find v(vim) when v(y0)=v(yn0) from=$turn to=$end
+  let const.msb_down[$sum - 3] = trip - const.vi_n_level[$sum]
 end
 
 setplot const
@@ -171,7 +169,17 @@ foreach k 1 2 3
   let hysteresis[2 * $k + 1] = side_hysteresis
 end
 
-* print every side, then the least margin of the sample
+* print the levels and references, every side, then the least margin of the sample
+foreach sum 0 1 2 3 4 5 6 7
+  let level = vi_level[$sum]
+  echo "vi_sum{$sum}_v = $&level"
+  let level = vi_n_level[$sum]
+  echo "vi_n_sum{$sum}_v = $&level"
+end
+foreach k 1 2 3
+  let level = ref_level[$k]
+  echo "ref{$k}_v = $&level"
+end
 let margins_mv = margins * 1000
 let hysteresis_mv = hysteresis * 1000
 set sides = ( s2_low s2_high k1_low k1_high k2_low k2_high k3_low k3_high )
