@@ -6,8 +6,8 @@
 
 .SUBCKT scl_cmp_msb VI VI_N Y Y_N S S_N VBN VDD VSS
 *.PININFO VI:I VI_N:I VBN:I Y:O Y_N:O S:O S_N:O VDD:B VSS:B
-MN0 DI VI TI VSS sg13_lv_nmos m=1 w=8.00u l=2.000u ng=1
-MN1 DN VI_N TI VSS sg13_lv_nmos m=1 w=8.00u l=2.000u ng=1
+MN0 DI VI TI VSS sg13_lv_nmos m=1 w=4.00u l=4.000u ng=1
+MN1 DN VI_N TI VSS sg13_lv_nmos m=1 w=4.00u l=4.000u ng=1
 MN2 TI VBN VSS VSS sg13_lv_nmos m=1 w=800.00n l=1.000u ng=1
 MP0 DI DI VDD VDD sg13_lv_pmos m=1 w=3.33u l=1.000u ng=1
 MP1 DN DN VDD VDD sg13_lv_pmos m=1 w=3.33u l=1.000u ng=1
