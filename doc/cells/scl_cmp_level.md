@@ -93,22 +93,22 @@ The trip points come from sweeps of VI and VI_N across the reference in 0.2 mV s
 
 The level_margin bench (benches/level_margin.sp) builds the comparison part of cnt73_mv from schematics: mv_sum7, mv_ref3, scl_cmp_msb and three scl_cmp_level, all on one VBN from scl_bias. It sweeps the sum from 7 down to 0 and takes VI and VI_N at every sum. It then finds the trip point of every comparison in both directions with the real references and summing levels in place: each level comparator's VI about V(k) at sum 2, where S is 0, its VI_N about V(4 - k) at sum 4, where S is 1, and the VI of scl_cmp_msb about VI_N at sums 3 and 4. Each sweep runs 40 mV each way from the reference in 1 mV steps. For each comparison side it takes the distance from every summing level of that half of the sums to the mean of the two trip points, on the side where the level must lie, less half the hysteresis. margin_mv is the least of these in the sample, and a level on the wrong side gives a negative margin. The rows level_margin_mean and level_margin_sigma hold its mean over 30 samples at tt to at least 20 mV and its sigma to at most 4 mV.
 
-The figures below come from `signoff sim signoff/zrs.toml level_margin --corner tt --schematic`, with samples 1 to 30 and seeds 1 to 30.
+The figures below come from `signoff run signoff/zrs.toml`, which simulates the schematics of mv_sum7, mv_ref3 and the comparators with the extracted netlist of scl_bias, with samples 1 to 30 and seeds 1 to 30.
 
 | Figure, 30 samples at tt | Mean | Sigma | Least | Greatest | Row and limit |
 |---|---|---|---|---|---|
-| Level margin, margin_mv (mV) | 22.05 | 1.92 | 17.79 (sample 26) | 25.42 (sample 20) | level_margin_mean at least 20, level_margin_sigma at most 4 |
-| Vout1 with S at 0 (mV) | 23.88 | 1.78 | 20.41 | 28.02 | |
-| Vout2 with S at 0 (mV) | 24.43 | 2.50 | 18.94 | 28.74 | |
-| Vout3 with S at 0 (mV) | 25.38 | 2.56 | 19.83 | 29.13 | |
-| Vout1 with S at 1 (mV) | 24.77 | 1.87 | 21.12 | 29.47 | |
-| Vout2 with S at 1 (mV) | 24.71 | 2.19 | 19.52 | 29.03 | |
-| Vout3 with S at 1 (mV) | 23.34 | 2.33 | 17.79 | 27.58 | |
-| Largest hysteresis (mV) | 0.006 | 0.006 | 0.000 | 0.016 | |
+| Level margin, margin_mv (mV) | 22.19 | 2.68 | 15.42 (sample 6) | 27.51 (sample 28) | level_margin_mean at least 20, level_margin_sigma at most 4 |
+| Vout1 with S at 0 (mV) | 24.02 | 2.52 | 19.18 | 29.69 | |
+| Vout2 with S at 0 (mV) | 24.50 | 2.98 | 17.38 | 29.86 | |
+| Vout3 with S at 0 (mV) | 25.19 | 2.62 | 20.10 | 30.47 | |
+| Vout1 with S at 1 (mV) | 25.11 | 3.07 | 15.42 | 30.42 | |
+| Vout2 with S at 1 (mV) | 24.95 | 2.16 | 20.74 | 28.64 | |
+| Vout3 with S at 1 (mV) | 23.79 | 2.22 | 18.27 | 27.71 | |
+| Largest hysteresis (mV) | 0.006 | 0.005 | 0.000 | 0.016 | |
 
-The sigma is the sample sigma that the sign-off takes. Without mismatch (`--samples 0`) the margin is 25.02 mV at tt and 21.24 mV at ss, set by Vout1 with S at 0 and Vout3 with S at 1. That figure can be checked by hand from the levels that the bench prints at tt: V1 = 1.17439 V lies 25.00 mV under VI(0) = 1.19939 V and 26.45 mV over VI(1) = 1.14794 V, and the bench gives 25.03 mV, the difference being the comparator's own offset of 0.03 mV. The smallest half step at tt is 25.7 mV, from sum 0 to 1. V1 sits 0.7 mV off its middle, and mismatch takes another 3.0 mV from the mean, shared by the comparators' offset, the references and the summing stage.
+The sigma is the sample sigma that the sign-off takes. With the schematic of scl_bias as well (`signoff sim signoff/zrs.toml level_margin --corner tt --schematic`) the same seeds draw other samples, and the margin's mean is 22.05 mV and its sigma 1.92 mV, with the least 17.79 mV in sample 26. Both draws meet the rows, and the two sigmas show how far a sigma over 30 samples moves from one draw to another. Without mismatch (`signoff sim signoff/zrs.toml level_margin --corner tt --schematic --samples 0`, and `--corner ss`) the margin is 25.02 mV at tt and 21.24 mV at ss, set by Vout1 with S at 0 and Vout3 with S at 1. That figure can be checked by hand from the levels that the bench prints at tt: V1 = 1.17439 V lies 25.00 mV under VI(0) = 1.19939 V and 26.45 mV over VI(1) = 1.14794 V, and the bench gives 25.03 mV, the difference being the comparator's own offset of 0.03 mV. The smallest half step at tt is 25.7 mV, from sum 0 to 1. V1 sits 0.7 mV off its middle, and mismatch takes another 2.8 mV from the mean in the sign-off run, shared by the comparators' offset, the references and the summing stage.
 
-The cmp_offset bench measures the comparator alone. Its figures at tt over the same 30 samples are an offset of -0.10 mV mean and 1.46 mV sigma with S at 0, and -0.23 mV mean and 1.86 mV sigma with S at 1, with VI_N or VI at VDD - 0.30 V on the pair that the mux leaves out. The row cmp_offset holds one sigma of the offset of largest magnitude of scl_cmp_msb and both sides of scl_cmp_level, 2.66 mV against 4 mV. doc/cells/scl_cmp_msb.md gives that bench in full.
+The cmp_offset bench measures the comparator alone. In the same sign-off run its offset at tt over 30 samples has a mean of -0.27 mV and a sigma of 2.03 mV with S at 0, and a mean of 0.24 mV and a sigma of 1.45 mV with S at 1, with VI_N or VI at VDD - 0.30 V on the pair that the mux leaves out. The row cmp_offset holds one sigma of the offset of largest magnitude of scl_cmp_msb and both sides of scl_cmp_level, 2.72 mV against 4 mV. doc/cells/scl_cmp_msb.md gives that bench in full.
 
 ## Verilog model
 

@@ -87,15 +87,19 @@ The ff corner is reported but does not gate. The trip points come from sweeps of
 
 ## Offset under mismatch
 
-The cmp_offset bench (benches/cmp_offset.sp) biases scl_cmp_msb and one scl_cmp_level from scl_bias, holds VI_N at VDD - 0.19 V and sweeps VI across it in 1 mV steps, up and then down. It measures scl_cmp_level the same way, and it prints in each sample the offset of largest magnitude of the three comparisons, with its sign, as offset_mv. The row cmp_offset holds one sigma of that figure over 30 samples at tt to 4 mV. The figures below come from `signoff sim signoff/zrs.toml cmp_offset --corner tt --schematic`, with samples 1 to 30 and the seeds that the sign-off gives them, 1 to 30.
+The cmp_offset bench (benches/cmp_offset.sp) biases scl_cmp_msb and one scl_cmp_level from scl_bias, holds VI_N at VDD - 0.19 V and sweeps VI across it in 1 mV steps, up and then down. It measures scl_cmp_level the same way, and it prints in each sample the offset of largest magnitude of the three comparisons, with its sign, as offset_mv. The row cmp_offset holds one sigma of that figure over 30 samples at tt to 4 mV.
+
+The figures below come from `signoff run signoff/zrs.toml`, which simulates the schematics of the comparators with the extracted netlist of scl_bias, with samples 1 to 30 and the seeds that the sign-off gives them, 1 to 30. The sigma is the sample sigma that the sign-off takes.
 
 | Figure, 30 samples at tt | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| Offset of scl_cmp_msb (mV) | -0.10 | 1.98 | -4.20 (sample 20) | 5.25 (sample 19) |
-| Offset of largest magnitude, offset_mv (mV) | -0.24 | 2.66 | -5.04 (sample 23) | 5.25 (sample 19) |
-| Hysteresis, largest of the three (mV) | 0.009 | 0.005 | 0.002 | 0.019 |
+| Offset of scl_cmp_msb (mV) | 0.32 | 2.08 | -3.76 (sample 8) | 3.78 (sample 25) |
+| Offset of largest magnitude, offset_mv (mV) | 0.01 | 2.72 | -4.69 (sample 19) | 3.78 (sample 25) |
+| Hysteresis, largest of the three (mV) | 0.010 | 0.004 | 0.003 | 0.018 |
 
-The sigma is the sample sigma that the sign-off takes, 2.66 mV against the limit of 4 mV. scl_cmp_msb makes its decision with a full step between its inputs, 57 mV at tt, so its own margin is about 28 sigma of its offset. In the level_margin bench its smallest margin over 30 samples is 43.6 mV, at sum 3 of sample 7.
+The row is met with 2.72 mV against 4 mV. With the schematic of scl_bias as well (`signoff sim signoff/zrs.toml cmp_offset --corner tt --schematic`) the same seeds draw other samples, and the sigmas are 1.98 mV for scl_cmp_msb and 2.66 mV for offset_mv, which shows how far a sigma over 30 samples moves from one draw to another.
+
+scl_cmp_msb makes its decision with a full step between its inputs, 57 mV at tt, so its own distance to the trip point is about 28 sigma of its offset. In the level_margin bench of the same sign-off run its smallest margin over 30 samples is 44.6 mV, at sum 4 of sample 30.
 
 ## Verilog model
 
