@@ -31,6 +31,7 @@ XLEV vil viln ref ref s s_n y1 yn1 vbn vdd 0 scl_cmp_level
 .control
 set num_threads=1
 
+* keep the results in the constants plot, which later analyses leave in place
 setplot const
 let offsets = vector(3)
 let hysteresis = vector(3)
