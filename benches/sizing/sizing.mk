@@ -132,11 +132,7 @@ sizing-$(1)-$(2): $(foreach cell,$(schematics_$(1)),cells/$(cell)/$(cell).cdl)
 	@mkdir -p $(SCHEMATIC_DIR)/$(1)/$(2)
 	@cp $$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SCHEMATIC_DIR)/$(1)/$(2)/.spiceinit
 	@echo 'set num_threads=1' >> $(SCHEMATIC_DIR)/$(1)/$(2)/.spiceinit
-	@printf '.lib cornerMOSlv.lib mos_%s
-.lib cornerRES.lib res_typ
-.temp %s
-.param vdd=%s
-' \
+	@printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_typ\n.temp %s\n.param vdd=%s\n' \
 		$(2) $(sizing_temp_$(2)) $(sizing_vdd_$(2)) > $(SCHEMATIC_DIR)/$(1)/$(2)/corner.inc
 
 	@# write each schematic as an ngspice netlist beside the deck
