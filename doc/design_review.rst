@@ -6,7 +6,7 @@ source-coupled logic (SCL) at 1.2 V beside a guard-ringed static CMOS counter
 and a counter made from the kit's own cells. A design review judged the plan
 before any design work. It hunted three kinds of failure (ordinary operation at
 the typical corner, limits and mode changes, and budgets), and every one of its
-twelve findings changed the design.
+twelve findings changed the design. A second review of the changed plan found DR-13 to DR-16 by reading it, and a third, with short ngspice runs on the kit's models and pad netlist, found DR-17 to DR-19.
 
 The review worked each case with small ngspice runs on the kit's models, at
 schematic level without parasitics and with device sizes of its own choosing.
@@ -200,3 +200,104 @@ listed as ``zrs:spec:ROW``.
        the headline comparison (design, section "Study").
      - ``make study``, with the predicted crossover checked against the swept
        range (``plan:study:counter``).
+   * - DR-13
+     - high
+     - With a 40 mV step and V(k) at 0.5 +- 0.2 of a step, a level may lie
+       only 12 mV from a reference. A hysteresis just under a quarter step
+       moves the trip point by another 5 mV, which leaves 7 mV, or 1.75 sigma
+       of a 4 mV offset, so about 4 % of comparators would misread that sum.
+       Reference and summing mismatch add to it, and counter_truth ran
+       without mismatch.
+     - The level margin combines the comparator's offset, the reference
+       mismatch and the summing mismatch in one figure. Over 30 samples at tt
+       its mean must be at least 20 mV and its sigma at most 4 mV. A static
+       bench reads all 128 patterns of cnt73_mv in each of 30 mismatch
+       samples (design, section "Multi-valued counter").
+     - The level_margin bench on the schematics of mv_sum7, mv_ref3,
+       scl_cmp_msb and scl_cmp_level with scl_bias, rows level_margin_mean
+       and level_margin_sigma, which pass on the schematics in 30 samples at
+       tt and wait for the layouts (``zrs:spec:level_margin_mean``,
+       ``zrs:spec:level_margin_sigma``), and the cmp_offset row
+       (``zrs:spec:cmp_offset``). The static counter bench is not built yet
+       (``plan:bench:counter_static``).
+   * - DR-14
+     - high
+     - scl_buf_x2's 40 uA tail and 0.30 V swing give a 7.5 kOhm load. A
+       100 ohm terminated receiver sees about 2 mV, and an unterminated one
+       behind 5 pF of pad, package and board has a 37 ns time constant, so a
+       250 MHz signal shrinks to about 5 mV. No bench had a pad or receiver
+       load.
+     - At-speed SCL outputs go through scl_buf_x4, scl_buf_x16 and
+       scl_out_drv, a CML driver with a tail of about 2 mA on its own VDDO and
+       VSSO, open drain into the receiver's 50 ohm terminations. DC outputs go
+       to analog pads and are read with a high-impedance meter (design,
+       section "Block and chip").
+     - pad_drive at tt and ss with the kit's pad netlist, bond wire, board
+       capacitance and terminations, eye at least 150 mV at 1 Gb/s. Not built
+       yet (``plan:cell:scl_out_drv``, ``plan:cell:scl_buf_x4``,
+       ``plan:cell:scl_buf_x16``, ``plan:bench:pad_drive``).
+   * - DR-15
+     - high
+     - Linear loads allow I0 x R to vary by 0.50 / 0.28 = 1.79 between the
+       smallest step and the largest drop. VBN moves I0 with the PMOS load
+       resistance (2:1 from ff to ss) and with VDD (1.08 to 1.32 V), about
+       2.4:1 in all, and rppd does not follow it. If R gives 40 mV at ss, the
+       drop at ff is about 0.68 V.
+     - mv_sum7_rppd takes VBR from scl_bias_rppd, whose replica rppd load at
+       7 I0 drops 0.35 VDD. The step is then 0.05 VDD and the drop 0.38 to
+       0.46 V at every corner and resistor corner (design, section
+       "Multi-valued counter").
+     - sum_levels on mv_sum7_rppd at tt, ss, ff and at res bcs and wcs, and
+       bias_rppd_startup. Not built yet (``plan:cell:mv_sum7_rppd``,
+       ``plan:cell:scl_bias_rppd``, ``plan:bench:bias_rppd_startup``).
+   * - DR-16
+     - medium
+     - The sign-off runs a row that has samples only at the typical corner
+       (or at the corners the row names). The step and drop rows of the
+       summing stage had samples = 30, so their limits at ss were never
+       judged, and ss is where DR-11 and DR-15 fail.
+     - Each limit that holds at every corner is a row without samples, and
+       its mismatch limit is a second row with samples = 30 at tt (design,
+       section "Sign-off, faults and CI").
+     - The two pairs of rows mv_step and mv_step_mismatch, mv_drop and
+       mv_drop_mismatch in the specification, and ref_position_corner beside
+       ref_position. Each passes on the schematics of mv_sum7 and mv_ref3
+       (items ROW/schematic) and waits for their layouts
+       (``zrs:spec:mv_step``, ``zrs:spec:mv_step_mismatch``,
+       ``zrs:spec:mv_drop``, ``zrs:spec:mv_drop_mismatch``,
+       ``zrs:spec:ref_position_corner``).
+   * - DR-17
+     - high
+     - No cell made the pad driver's bias. A tail mirrored from VBN carries
+       0.52 to 0.58 of its tt current at ss, and an NMOS pair into the kit's
+       sg13g2_IOPadAnalog, 1 nH, 1 pF and 50 ohm to 1.2 V then gave a 114 mV
+       eye at 1 Gb/s, under 150 mV. An rppd reference keeps 0.81 of its
+       current at res wcs, ss and 125 C, about 126 mV.
+     - scl_out_drv mirrors an off-chip bias current IBO (100 uA nominal,
+       ratio about 20) through an analog pad, and pad_drive models IBO at its
+       nominal value at tt and ss (design, section "Block and chip").
+     - pad_drive at tt and ss, eye at least 150 mV. Not built yet
+       (``plan:cell:scl_out_drv``, ``plan:bench:pad_drive``).
+   * - DR-18
+     - high
+     - sg13g2_IOPadVdd ties its pad to the ring's vdd, the ring pins run the
+       full width of every pad, filler and corner cell, and the kit has no
+       break cell. Every VDD pad, and every VSS pad, is one net, so no
+       counter's supply current could be measured alone.
+     - Every separate supply enters through the direct pad terminal of
+       sg13g2_IOPadAnalog with a local clamp, the ring's vdd and vss feed only
+       the kit's IO cells, and the top cell's LVS shows each separate supply
+       as its own net (design, section "Block and chip").
+     - LVS of the top cell with the separate supplies as distinct ports. Not
+       built yet (``plan:structure:chip``).
+   * - DR-19
+     - medium
+     - VBR spanned mv_sum7_rppd on Metal3 track 5 to its edges, where a
+       neighbouring cell's own Metal3 route on track 5 would short to it or
+       break Mn.b, and a CMOS slice leaves only track 3 empty.
+     - VBR is an ordinary Metal3 pin that stops one track short of each cell
+       edge and is routed at block level (design, section "Multi-valued
+       counter").
+     - The abutment check on every pair and flip of row cells once
+       mv_sum7_rppd and scl_bias_rppd are drawn (``plan:cell:mv_sum7_rppd``,
+       ``plan:cell:scl_bias_rppd``).

@@ -6,7 +6,7 @@ Vout_k is 1 when the sum's level lies beyond the reference on the selected side.
 
 The first stage stacks two levels on one tail. The mux pair MN1 and MN2 sits on the lower level with its gates on S_N and S, which come from the followers of scl_cmp_msb about 0.44 V below the SCL levels. Above it sit two comparison pairs, MN3 and MN4 (VI against RLO) and MN5 and MN6 (VI_N against RHI), on the upper level, whose drains cross onto one pair of loads P and PN. Only the selected pair carries current, so the other pair's inputs do not count. The comparison pairs are 8 by 2 um for offset, and the loads (0.52/1.2 um, gates on VSS) are longer than those of scl_buf_x1 so that half a step at the input gives about 85 mV between P and PN at tt and 60 mV at ss. A gain stage with long loads (0.52/2.5 um) and an SCL output stage with the loads of scl_buf_x1 and a tail of 1.05 tails follow, so that half a step of 20 mV drives Y and Y_N to within 4 % of their full swing at tt and ss. The cell has no positive feedback and no hysteresis.
 
-The cell draws 2.5 tails of scl_buf_x1: one in the first stage, half in the gain stage and 1.05 in the output stage. At tt that is 48.8 uA. The first-stage tail carries 18.2 uA at tt rather than 20 uA, because the mux leaves it 0.26 V between drain and source.
+The cell draws 2.5 tails of scl_buf_x1: one in the first stage, half in the gain stage and 1.05 in the output stage. At tt that is 48.6 uA. The first-stage tail carries 18.2 uA at tt rather than 20 uA, because the mux leaves it 0.26 V between drain and source.
 
 ## Pins
 
@@ -69,23 +69,23 @@ Devices wider than the 2.4 um NMOS region of the slice must be split into finger
 
 ## Measured figures
 
-You can reproduce these figures with `make sizing`. Its targets, defined in benches/sizing/sizing.mk, run benches/sizing/scl_cmp_level.sp at each corner in build/sizing/scl_cmp_level/CORNER and check the figures with benches/sizing/cmp_figures.sh. The deck biases the cell from the schematic of scl_bias, takes S and S_N from the followers of a scl_cmp_msb whose inputs lie 0.40 V apart, and ties RLO and RHI to one source at VDD - 0.075 V, about V(2). It applies half a step of 20 mV, half the smallest step that the mv_step row allows, on either side of the reference with S at 0 and at 1. The SCL levels are taken at the two ends of the compared range, VI at VDD and at VDD - 0.20 V. They are schematic figures without parasitics.
+You can reproduce these figures with `make sizing`, whose run of `make test` after scl_bias was folded to 93 sites gave the table below. Its targets, defined in benches/sizing/sizing.mk, run benches/sizing/scl_cmp_level.sp at each corner in build/sizing/scl_cmp_level/CORNER and check the figures with benches/sizing/cmp_figures.sh. The deck biases the cell from the schematic of scl_bias, takes S and S_N from the followers of a scl_cmp_msb whose inputs lie 0.40 V apart, and ties RLO and RHI to one source at VDD - 0.075 V, about V(2). It applies half a step of 20 mV, half the smallest step that the mv_step row allows, on either side of the reference with S at 0 and at 1. The SCL levels are taken at the two ends of the compared range, VI at VDD and at VDD - 0.20 V. They are schematic figures without parasitics.
 
 | Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit at tt and ss |
 |---|---|---|---|---|
-| Gain from half a step to Y - Y_N, least of four | 15.8 | 13.9 | 17.3 | at least 12 |
-| Differential swing, smallest (V) | 0.3185 | 0.2860 | 0.3481 | 0.25 to 0.36 |
-| Differential swing, largest (V) | 0.3203 | 0.2881 | 0.3502 | 0.25 to 0.36 |
+| Gain from half a step to Y - Y_N, least of four | 15.8 | 13.8 | 17.4 | at least 12 |
+| Differential swing, smallest (V) | 0.3173 | 0.2843 | 0.3506 | 0.25 to 0.36 |
+| Differential swing, largest (V) | 0.3191 | 0.2864 | 0.3527 | 0.25 to 0.36 |
 | Output high, lowest (V) | 1.2000 | 1.0799 | 1.3200 | at least VDD - 0.05 |
-| Output low, highest (V) | 0.8815 | 0.7939 | 0.9719 | at most VDD - 0.20 |
-| Output low, lowest (V) | 0.8797 | 0.7919 | 0.9698 | at least 0.70 |
-| Offset with S at 0 and at 1 (mV) | -0.02, -0.02 | -0.16, -0.16 | 0.00, 0.00 | |
+| Output low, highest (V) | 0.8827 | 0.7956 | 0.9694 | at most VDD - 0.20 |
+| Output low, lowest (V) | 0.8809 | 0.7936 | 0.9673 | at least 0.70 |
+| Offset with S at 0 and at 1 (mV) | -0.02, -0.02 | -0.17, -0.17 | 0.00, 0.00 | |
 | Hysteresis (mV) | 0.00 | 0.00 | 0.00 | under a quarter of a step, 10 mV |
 | Hysteresis (steps of 40 mV) | 0.000 | 0.000 | 0.000 | under 0.25 |
-| Supply current (uA) | 48.76 | 28.65 | 76.12 | |
-| Tail of scl_buf_x1 on the same VBN (uA) | 19.75 | 11.93 | 29.99 | |
+| Supply current (uA) | 48.62 | 28.54 | 76.57 | |
+| Tail of scl_buf_x1 on the same VBN (uA) | 19.69 | 11.88 | 30.18 | |
 
-The gain is (Y - Y_N) at half a step from the reference, divided by 20 mV, with the sign that the function table asks for, and the least of the four states. At ss the full swing is only 0.288 V, so no stage could give more than 14.4 from 20 mV, and the cell reaches 13.9. The chain to the counter outputs continues through scl_ao21n or scl_buf_x1, which restore the full swing. The ff corner is reported but does not gate.
+The gain is (Y - Y_N) at half a step from the reference, divided by 20 mV, with the sign that the function table asks for, and the least of the four states. At ss the full swing is only 0.286 V, so no stage could give more than 14.3 from 20 mV, and the cell reaches 13.8. The chain to the counter outputs continues through scl_ao21n or scl_buf_x1, which restore the full swing. The ff corner is reported but does not gate.
 
 The trip points come from sweeps of VI and VI_N across the reference in 0.2 mV steps, up and then down. At ss the trip point lies 0.16 mV under the reference, because the mux device that is off leaks a little of the unselected pair's current at 125 C. The figure check also holds the cell to two hand checks and a bound. The supply current must be 2.5 tails within 10 % (2.47 at tt). One output load alone, its drain held at the measured output low, must carry 0.8 to 1.25 output tails (1.06 at tt). No half-step state may swing more than 1.02 times the largest swing at the ends of the range, which a gain computed on the wrong scale would break.
 
@@ -93,22 +93,22 @@ The trip points come from sweeps of VI and VI_N across the reference in 0.2 mV s
 
 The level_margin bench (benches/level_margin.sp) builds the comparison part of cnt73_mv from schematics: mv_sum7, mv_ref3, scl_cmp_msb and three scl_cmp_level, all on one VBN from scl_bias. It sweeps the sum from 7 down to 0 and takes VI and VI_N at every sum. It then finds the trip point of every comparison in both directions with the real references and summing levels in place: each level comparator's VI about V(k) at sum 2, where S is 0, its VI_N about V(4 - k) at sum 4, where S is 1, and the VI of scl_cmp_msb about VI_N at sums 3 and 4. Each sweep runs 40 mV each way from the reference in 1 mV steps. For each comparison side it takes the distance from every summing level of that half of the sums to the mean of the two trip points, on the side where the level must lie, less half the hysteresis. margin_mv is the least of these in the sample, and a level on the wrong side gives a negative margin. The rows level_margin_mean and level_margin_sigma hold its mean over 30 samples at tt to at least 20 mV and its sigma to at most 4 mV.
 
-The figures below come from `signoff run signoff/zrs.toml`, which simulates the schematics of mv_sum7, mv_ref3 and the comparators with the extracted netlist of scl_bias, with samples 1 to 30 and seeds 1 to 30.
+The figures below come from the `signoff run signoff/zrs.toml` of `make test` after scl_bias was folded to 93 sites, which simulates the schematics of mv_sum7, mv_ref3 and the comparators with the extracted netlist of scl_bias, with samples 1 to 30 and seeds 1 to 30.
 
 | Figure, 30 samples at tt | Mean | Sigma | Least | Greatest | Row and limit |
 |---|---|---|---|---|---|
-| Level margin, margin_mv (mV) | 22.19 | 2.68 | 15.42 (sample 6) | 27.51 (sample 28) | level_margin_mean at least 20, level_margin_sigma at most 4 |
-| Vout1 with S at 0 (mV) | 24.02 | 2.52 | 19.18 | 29.69 | |
-| Vout2 with S at 0 (mV) | 24.50 | 2.98 | 17.38 | 29.86 | |
-| Vout3 with S at 0 (mV) | 25.19 | 2.62 | 20.10 | 30.47 | |
-| Vout1 with S at 1 (mV) | 25.11 | 3.07 | 15.42 | 30.42 | |
-| Vout2 with S at 1 (mV) | 24.95 | 2.16 | 20.74 | 28.64 | |
-| Vout3 with S at 1 (mV) | 23.79 | 2.22 | 18.27 | 27.71 | |
-| Largest hysteresis (mV) | 0.006 | 0.005 | 0.000 | 0.016 | |
+| Level margin, margin_mv (mV) | 22.08 | 1.30 | 19.11 (sample 10) | 24.28 (sample 1) | level_margin_mean at least 20, level_margin_sigma at most 4 |
+| Vout1 with S at 0 (mV) | 23.54 | 1.72 | 19.87 | 25.84 | |
+| Vout2 with S at 0 (mV) | 24.68 | 1.28 | 21.54 | 26.36 | |
+| Vout3 with S at 0 (mV) | 25.24 | 1.43 | 22.76 | 27.80 | |
+| Vout1 with S at 1 (mV) | 25.15 | 1.87 | 19.11 | 27.94 | |
+| Vout2 with S at 1 (mV) | 24.57 | 1.67 | 21.16 | 27.36 | |
+| Vout3 with S at 1 (mV) | 23.67 | 1.44 | 20.47 | 26.34 | |
+| Largest hysteresis (mV) | 0.007 | 0.005 | 0.000 | 0.017 | |
 
-The sigma is the sample sigma that the sign-off takes. With the schematic of scl_bias as well (`signoff sim signoff/zrs.toml level_margin --corner tt --schematic`) the same seeds draw other samples, and the margin's mean is 22.05 mV and its sigma 1.92 mV, with the least 17.79 mV in sample 26. Both draws meet the rows, and the two sigmas show how far a sigma over 30 samples moves from one draw to another. Without mismatch (`signoff sim signoff/zrs.toml level_margin --corner tt --schematic --samples 0`, and `--corner ss`) the margin is 25.02 mV at tt and 21.24 mV at ss, set by Vout1 with S at 0 and Vout3 with S at 1. That figure can be checked by hand from the levels that the bench prints at tt: V1 = 1.17439 V lies 25.00 mV under VI(0) = 1.19939 V and 26.45 mV over VI(1) = 1.14794 V, and the bench gives 25.03 mV, the difference being the comparator's own offset of 0.03 mV. The smallest half step at tt is 25.7 mV, from sum 0 to 1. V1 sits 0.7 mV off its middle, and mismatch takes another 2.8 mV from the mean in the sign-off run, shared by the comparators' offset, the references and the summing stage.
+The sigma is the sample sigma that the sign-off takes. With the schematic of scl_bias as well (`signoff sim signoff/zrs.toml level_margin --corner tt --schematic --samples 30`) the same seeds draw other samples, and the margin's mean is 22.52 mV and its sigma 1.55 mV, with the least 19.49 mV in sample 1. Both draws meet the rows, and the two sigmas show how far a sigma over 30 samples moves from one draw to another. An earlier draw, taken before scl_bias was resized for matching, gave a sigma of 2.68 mV, so part of the spread came through VBN. Without mismatch (`signoff sim signoff/zrs.toml level_margin --corner tt --schematic --samples 0`, and `--corner ss`) the margin is 24.96 mV at tt and 21.13 mV at ss, set by Vout1 with S at 0 at tt and by Vout3 with S at 1 at ss. The tt figure can be checked by hand from the levels that the bench prints: V1 = 1.17446 V lies 24.94 mV under VI(0) = 1.1994 V and 26.36 mV over VI(1) = 1.1481 V, and the bench gives 24.96 mV, within the 0.05 mV to which it prints VI. The smallest half step at tt is 25.65 mV, from sum 0 to 1. V1 sits 0.7 mV off its middle, and mismatch takes another 2.9 mV from the mean in the sign-off run, shared by the comparators' offset, the references and the summing stage.
 
-The cmp_offset bench measures the comparator alone. In the same sign-off run its offset at tt over 30 samples has a mean of -0.27 mV and a sigma of 2.03 mV with S at 0, and a mean of 0.24 mV and a sigma of 1.45 mV with S at 1, with VI_N or VI at VDD - 0.30 V on the pair that the mux leaves out. The row cmp_offset holds one sigma of the offset of largest magnitude of scl_cmp_msb and both sides of scl_cmp_level, 2.72 mV against 4 mV. doc/cells/scl_cmp_msb.md gives that bench in full.
+The cmp_offset bench measures the comparator alone. In the same sign-off run its offset at tt over 30 samples has a mean of -0.63 mV and a sigma of 1.83 mV with S at 0, and a mean of 0.05 mV and a sigma of 2.08 mV with S at 1, with VI_N or VI at VDD - 0.30 V on the pair that the mux leaves out. The row cmp_offset holds one sigma of the offset of largest magnitude of scl_cmp_msb and both sides of scl_cmp_level, 2.78 mV against 4 mV. doc/cells/scl_cmp_msb.md gives that bench in full.
 
 ## Verilog model
 

@@ -6,7 +6,7 @@ The input stage is the diode-loaded pair of the s2 comparator in "A Multi-Operan
 
 The gain stage is a pair with long PMOS loads (0.52/2.5 um, gates on VSS), whose outputs G and GN swing about 0.5 V. The output stage is an SCL pair with the loads of scl_buf_x1 and a tail 1.05 times the x1 tail, which drives Y and Y_N at SCL levels. Under each output load a short PMOS (MP8, MP9) adds a tap Z that drops 1.2 times as far as Y. Source followers from Z and Z_N give S and S_N. A follower passes only 0.85 of its input swing because of its body effect, so from Y alone S - S_N would reach 0.25 V at ss with no margin for the 0.25 V that scl_cmp_level needs. The followers are wide (8/0.13 um) so that S sits about 0.44 V below Z at tt, the lower level of the SCL convention.
 
-The cell draws 2.5 tails of scl_buf_x1: half a tail in the input stage, half in the gain stage, 1.05 in the output stage and a quarter in each follower. At tt that is 49.9 uA.
+The cell draws 2.5 tails of scl_buf_x1: half a tail in the input stage, half in the gain stage, 1.05 in the output stage and a quarter in each follower. At tt that is 49.7 uA.
 
 ## Pins
 
@@ -65,23 +65,23 @@ The input and gain pairs are sized for offset, 16 um2 of gate each. Devices wide
 
 ## Measured figures
 
-You can reproduce these figures with `make sizing`. Its targets, defined in benches/sizing/sizing.mk, run benches/sizing/scl_cmp_msb.sp at each corner in build/sizing/scl_cmp_msb/CORNER, with VBN from the schematic of scl_bias, and check the figures with benches/sizing/cmp_figures.sh. They are schematic figures without parasitics.
+You can reproduce these figures with `make sizing`, whose run of `make test` after scl_bias was folded to 93 sites gave the table below. Its targets, defined in benches/sizing/sizing.mk, run benches/sizing/scl_cmp_msb.sp at each corner in build/sizing/scl_cmp_msb/CORNER, with VBN from the schematic of scl_bias, and check the figures with benches/sizing/cmp_figures.sh. They are schematic figures without parasitics.
 
 The deck drives VI and VI_N as two ideal sources. Sums 3 and 4 lie 20 mV on either side of VDD - 0.19 V, so one step is 40 mV, the smallest step that the mv_step row allows. Sums 0 and 7 lie 0.40 V apart, about the full spread of mv_sum7. Each figure is the worst of the four states.
 
 | Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit at tt and ss |
 |---|---|---|---|---|
-| Differential swing, smallest (V) | 0.3236 (sum 3) | 0.2911 (sum 3) | 0.3532 | 0.25 to 0.36 |
-| Differential swing, largest (V) | 0.3251 (sum 0) | 0.2929 (sum 0) | 0.3548 | 0.25 to 0.36 |
+| Differential swing, smallest (V) | 0.3223 (sum 3) | 0.2894 (sum 3) | 0.3559 | 0.25 to 0.36 |
+| Differential swing, largest (V) | 0.3238 (sum 0) | 0.2911 (sum 0) | 0.3574 | 0.25 to 0.36 |
 | Output high, lowest (V) | 1.2000 | 1.0800 | 1.3200 | at least VDD - 0.05 |
-| Output low, highest (V) | 0.8764 | 0.7888 | 0.9668 | at most VDD - 0.20 |
-| Output low, lowest (V) | 0.8749 | 0.7871 | 0.9652 | at least 0.70 |
-| S - S_N at sums 3 and 4 (V) | 0.3460 | 0.3122 | 0.3700 | at least 0.25 |
-| S at 1, S_N at 0 (V) | 0.763, 0.417 | 0.687, 0.379 | 0.867, 0.498 | |
+| Output low, highest (V) | 0.8777 | 0.7906 | 0.9641 | at most VDD - 0.20 |
+| Output low, lowest (V) | 0.8762 | 0.7889 | 0.9626 | at least 0.70 |
+| S - S_N at sums 3 and 4 (V) | 0.3443 | 0.3098 | 0.3732 | at least 0.25 |
+| S at 1, S_N at 0 (V) | 0.763, 0.417 | 0.688, 0.375 | 0.867, 0.492 | |
 | Offset, VI against VI_N (mV) | 0.00 | 0.00 | 0.00 | |
 | Hysteresis (mV) | 0.00 | 0.00 | 0.00 | under a quarter of a step, 10 mV |
-| Supply current (uA) | 49.88 | 29.26 | 78.54 | |
-| Tail of scl_buf_x1 on the same VBN (uA) | 19.75 | 11.93 | 29.99 | |
+| Supply current (uA) | 49.74 | 29.14 | 78.99 | |
+| Tail of scl_buf_x1 on the same VBN (uA) | 19.69 | 11.88 | 30.18 | |
 
 The ff corner is reported but does not gate. The trip points come from sweeps of VI across VI_N in 0.2 mV steps, up and then down, and the offset and hysteresis from their mean and difference. The figure check also holds the cell to three hand checks. The supply current must be 2.5 tails within 10 % (2.53 at tt). One output load alone, its drain held at the measured output low, must carry about the output tail (0.8 to 1.25 tails, 1.08 at tt, which is the 1.05 of MN8). One follower alone, its gate held at the measured high and low of Z, must move its source by the measured S - S_N within 3 %. A swing off by a factor of 2, an output of the wrong sense or a follower read from the wrong node fails the run.
 
@@ -89,17 +89,17 @@ The ff corner is reported but does not gate. The trip points come from sweeps of
 
 The cmp_offset bench (benches/cmp_offset.sp) biases scl_cmp_msb and one scl_cmp_level from scl_bias, holds VI_N at VDD - 0.19 V and sweeps VI across it in 1 mV steps, up and then down. It measures scl_cmp_level the same way, and it prints in each sample the offset of largest magnitude of the three comparisons, with its sign, as offset_mv. The row cmp_offset holds one sigma of that figure over 30 samples at tt to 4 mV.
 
-The figures below come from `signoff run signoff/zrs.toml`, which simulates the schematics of the comparators with the extracted netlist of scl_bias, with samples 1 to 30 and the seeds that the sign-off gives them, 1 to 30. The sigma is the sample sigma that the sign-off takes.
+The figures below come from the `signoff run signoff/zrs.toml` of `make test` after scl_bias was folded to 93 sites, which simulates the schematics of the comparators with the extracted netlist of scl_bias, with samples 1 to 30 and the seeds that the sign-off gives them, 1 to 30. The sigma is the sample sigma that the sign-off takes.
 
 | Figure, 30 samples at tt | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| Offset of scl_cmp_msb (mV) | 0.32 | 2.08 | -3.76 (sample 8) | 3.78 (sample 25) |
-| Offset of largest magnitude, offset_mv (mV) | 0.01 | 2.72 | -4.69 (sample 19) | 3.78 (sample 25) |
-| Hysteresis, largest of the three (mV) | 0.010 | 0.004 | 0.003 | 0.018 |
+| Offset of scl_cmp_msb (mV) | -0.84 | 1.94 | -5.44 (sample 10) | 2.10 (sample 9) |
+| Offset of largest magnitude, offset_mv (mV) | -0.78 | 2.78 | -5.44 (sample 10) | 6.21 (sample 12) |
+| Hysteresis, largest of the three (mV) | 0.012 | 0.005 | 0.002 | 0.021 |
 
-The row is met with 2.72 mV against 4 mV. With the schematic of scl_bias as well (`signoff sim signoff/zrs.toml cmp_offset --corner tt --schematic`) the same seeds draw other samples, and the sigmas are 1.98 mV for scl_cmp_msb and 2.66 mV for offset_mv, which shows how far a sigma over 30 samples moves from one draw to another.
+The row is met with 2.78 mV against 4 mV. With the schematic of scl_bias as well (`signoff sim signoff/zrs.toml cmp_offset --corner tt --schematic --samples 30`) the same seeds draw other samples, and the sigmas are 1.93 mV for scl_cmp_msb and 2.96 mV for offset_mv, which shows how far a sigma over 30 samples moves from one draw to another.
 
-scl_cmp_msb makes its decision with a full step between its inputs, 57 mV at tt, so its own distance to the trip point is about 28 sigma of its offset. In the level_margin bench of the same sign-off run its smallest margin over 30 samples is 44.6 mV, at sum 4 of sample 30.
+scl_cmp_msb makes its decision with a full step between its inputs, 57 mV at tt, so its own distance to the trip point is about 28 sigma of its offset. In the level_margin bench of the same sign-off run its smallest margin over 30 samples is 50.1 mV, in sample 2.
 
 ## Verilog model
 
