@@ -16,13 +16,16 @@ and DR-2 were run again from its decks and reproduced. The table gives each
 failing case in brief. Each fix is described in the project's design document,
 "zeroripple-slices design", in the section that the table names.
 
-Two findings are covered, in full or in part, by what exists now. scl_bias
-and its start-up bench answer DR-2, whose failing case the schematic sizing
-deck of scl_buf_x1 reproduces, and the router's clearance tests, the template
-test and the router spacing fault cover DR-8. Every other covering bench, fault or
-study stands as a row of the sign-off pending list until it is built, and the
-table gives that row's key. Specification rows that wait for their bench are
-listed as ``zrs:spec:ROW``.
+Several findings are covered, in full or in part, by what exists now.
+scl_bias and its start-up bench answer DR-2, whose failing case the schematic
+sizing deck of scl_buf_x1 reproduces, and the router's clearance tests, the
+template test and the router spacing fault cover DR-8. The summing stage,
+the references and the comparators are sized on their schematics, and the
+sign-off holds them to the rows of DR-3, DR-11, DR-13 and DR-16 on those
+schematics until they are drawn. Every other covering bench, fault or study
+stands as a row of the sign-off pending list until it is built, and the
+table gives that row's key. Specification rows that wait for their bench or
+layout are listed as ``zrs:spec:ROW``.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -45,7 +48,10 @@ listed as ``zrs:spec:ROW``.
      - counter_truth at tt and ss, printing S - S_N and each Vout_k at every
        sum (``plan:bench:counter_truth``, ``zrs:spec:msb_split``,
        ``zrs:spec:counter_patterns``), and the scl_swing bench of the sign-off
-       on scl_cmp_msb once that cell exists (``plan:cell:scl_cmp_msb``).
+       on scl_cmp_msb once that cell is drawn (``plan:cell:scl_cmp_msb``).
+       Until then the sizing deck of scl_cmp_msb (``make sizing``) holds
+       S - S_N at sums 3 and 4 to at least 0.25 V on the schematic, with a
+       40 mV step: 0.344 V at tt, 0.310 V at ss and 0.373 V at ff.
    * - DR-2
      - high
      - scl_buf_x1 with a fixed 20 uA tail swings 0.30 V at tt but 0.64 V at ss,
@@ -77,8 +83,10 @@ listed as ``zrs:spec:ROW``.
        device between tail and load, and every I0 tail has L of at least
        0.5 um. Each V(k) must lie between VI(k - 1) and VI(k) at 0.5 +- 0.2 of
        a step (design, section "Multi-valued counter").
-     - ref_position at tt and ss with 30 mismatch samples
-       (``plan:bench:ref_position``, ``zrs:spec:ref_position``).
+     - ref_position at tt and ss (row ref_position_corner) and with 30
+       mismatch samples at tt (row ref_position), which pass on the
+       schematics of mv_sum7 and mv_ref3 and wait for their layouts
+       (``zrs:spec:ref_position``, ``zrs:spec:ref_position_corner``).
    * - DR-4
      - high
      - No variable of A + B !C has the two single-input cofactors that a
@@ -104,7 +112,10 @@ listed as ``zrs:spec:ROW``.
      - counter_truth printing the smallest swing of S0 to S2 over all 128
        patterns against a specification row (``plan:bench:counter_truth``,
        ``zrs:spec:counter_swing``, ``zrs:spec:level_gain``,
-       ``zrs:spec:level_hysteresis``).
+       ``zrs:spec:level_hysteresis``). Until then the sizing deck of
+       scl_cmp_level (``make sizing``) holds the gain from half a step to
+       at least 12 on the schematic (15.8 at tt, 13.8 at ss and 17.4 at ff)
+       and finds no hysteresis in either comparator.
    * - DR-6
      - medium
      - An SCL low of VDD - 0.30 V leaves a CMOS input's PMOS only 0.30 V of
@@ -186,8 +197,11 @@ listed as ``zrs:spec:ROW``.
        step is 5 sigma of a 4 mV offset) and a drop of at most 0.50 V (the
        source-well junction then passes under 1% of I0 at 125 C). See the
        design, section "Multi-valued counter".
-     - sum_levels at tt, ss and ff with 30 mismatch samples
-       (``plan:bench:sum_levels``, ``zrs:spec:mv_step``, ``zrs:spec:mv_drop``).
+     - sum_levels at tt and ss and with 30 mismatch samples at tt (rows
+       mv_step, mv_step_mismatch, mv_drop and mv_drop_mismatch), which pass
+       on the schematic of mv_sum7 and wait for its layout, and the sizing
+       deck of mv_sum7 (``make sizing``), which holds the ff corner
+       (``zrs:spec:mv_step``, ``zrs:spec:mv_drop``).
    * - DR-12
      - medium
      - A kit-cell (7,3) counter switches about 110 fC a cycle (113 uA at
