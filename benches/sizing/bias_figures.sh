@@ -34,10 +34,7 @@ source "$(dirname "$0")/read_figures.sh"
 read_figures "$log" "$corner" $figures || exit 1
 
 # Hand the figures to awk as name=value pairs
-pairs=()
-for figure in $figures; do
-    pairs+=(-v "$figure=${value[$figure]}")
-done
+figure_pairs $figures
 
 # Check the operating point
 # The buffer limits hold at tt and ss only, and the divider and cell current limits

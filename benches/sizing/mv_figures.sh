@@ -41,10 +41,7 @@ source "$(dirname "$0")/read_figures.sh"
 read_figures "$log" "$corner" $figures || exit 1
 
 # Hand the figures to awk as name=value pairs
-pairs=()
-for figure in $figures; do
-    pairs+=(-v "$figure=${value[$figure]}")
-done
+figure_pairs $figures
 
 # Check the summing stage
 # Steps are taken on VI from sum 0 to 4 and on VI_N from sum 7 to 3, and drops at

@@ -17,3 +17,12 @@ read_figures() {
         echo "$corner $figure = $number"
     done
 }
+
+# figure_pairs FIGURE... fills the array `pairs` with awk -v name=value options from `value`
+figure_pairs() {
+    local figure
+    pairs=()
+    for figure in "$@"; do
+        pairs+=(-v "$figure=${value[$figure]}")
+    done
+}
