@@ -5,7 +5,7 @@
 //! edge, y counts Metal1 tracks from the VSS rail (the VDD rail is the last one).
 //!
 //! ```text
-//! cell scl_buf_x1
+//! cell example
 //! sites 12
 //! bias VBN
 //! row pair sg13_lv_nmos w=1.00 l=0.13 col=2 gate=above:6 : Y_N A TAIL A_N Y
