@@ -15,7 +15,7 @@ ROUTECHECK := target/release/routecheck
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
 CORNERS := zrs_typ_1p20V_25C zrs_slow_1p08V_125C
-CHAR_SOURCES := char/zrs.toml $(wildcard char/zrs_char/*.py)
+CHAR_SOURCES := char/zrs.toml signoff/zrs.toml $(wildcard char/zrs_char/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
