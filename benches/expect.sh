@@ -17,3 +17,12 @@ expect() {
         echo "FAIL $name: expected $outcome, got $got"
     fi
 }
+
+# expect_figures CHECK CASE OUTCOME runs a figure check on a saved log named
+# EXPECT_KIND_CORNER_WHAT.txt, passing the kind and corner that the name gives.
+expect_figures() {
+    local check=$1 log=$2 outcome=$3 name kind corner
+    name=$(basename "$log" .txt)
+    IFS=_ read -r _ kind corner _ <<< "$name"
+    expect "$name" "$outcome" "$check" "$kind" "$log" "$corner"
+}

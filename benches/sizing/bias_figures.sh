@@ -33,9 +33,6 @@ declare -A value
 source "$(dirname "$0")/read_figures.sh"
 read_figures "$log" "$corner" $figures || exit 1
 
-# Hand the figures to awk as name=value pairs
-figure_pairs $figures
-
 # Check the operating point
 # The buffer limits hold at tt and ss only, and the divider and cell current limits
 # at tt only.

@@ -7,15 +7,6 @@ open_loop="$root/benches/sizing/loop_netlist.sh"
 cases_dir="$root/tests/cases/sizing_bias"
 source "$root/benches/expect.sh"
 
-# Run one case against the expected outcome
-# A case is named EXPECT_KIND_CORNER_WHAT.txt, for example fail_loop_ff_margin_low.txt.
-run_case() {
-    local name kind corner
-    name=$(basename "$1" .txt)
-    IFS=_ read -r _ kind corner _ <<< "$name"
-    expect "$name" "$2" "$check" "$kind" "$1" "$corner"
-}
-
 # Open the loop in one netlist case and compare the result with the expected one
 # A case open_EXPECT_WHAT.spice that should pass has its result beside it as open_EXPECT_WHAT.expect.
 open_case() {
@@ -43,9 +34,9 @@ if [ "${#cases[@]}" -eq 0 ] || [ "${#netlists[@]}" -eq 0 ]; then
     echo "bias: no cases in tests/cases/sizing_bias"
     exit 1
 fi
-for log in "$cases_dir"/pass_*.txt; do run_case "$log" pass; done
-for log in "$cases_dir"/fail_*.txt; do run_case "$log" fail; done
-run_case "$cases_dir/fail_op_tt_no_such_case.txt" fail
+for log in "$cases_dir"/pass_*.txt; do expect_figures "$check" "$log" pass; done
+for log in "$cases_dir"/fail_*.txt; do expect_figures "$check" "$log" fail; done
+expect_figures "$check" "$cases_dir/fail_op_tt_no_such_case.txt" fail
 
 for netlist in "$cases_dir"/open_pass_*.spice; do expect "$(basename "$netlist")" pass open_case "$netlist"; done
 for netlist in "$cases_dir"/open_fail_*.spice; do

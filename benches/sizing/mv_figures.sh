@@ -40,9 +40,6 @@ declare -A value
 source "$(dirname "$0")/read_figures.sh"
 read_figures "$log" "$corner" $figures || exit 1
 
-# Hand the figures to awk as name=value pairs
-figure_pairs $figures
-
 # Check the summing stage
 # Steps are taken on VI from sum 0 to 4 and on VI_N from sum 7 to 3, and drops at
 # 7 I0 on VI at sum 7 and on VI_N at sum 0. ICHECK feeds one load alone with

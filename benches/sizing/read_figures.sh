@@ -2,10 +2,12 @@
 #
 # Sourced by the figure checks. read_figures LOG CORNER FIGURE... stores each figure
 # of the log in the array `value`, prints it, and returns 1 at the first figure that
-# is missing or not a number.
+# is missing or not a number. It also fills the array `pairs` with awk -v name=value
+# options of the figures read.
 read_figures() {
     local log=$1 corner=$2 figure line number
     shift 2
+    pairs=()
     for figure in "$@"; do
         line=$(grep -E "^$figure = " "$log" | tail -n 1)
         number=${line#"$figure = "}
@@ -14,15 +16,8 @@ read_figures() {
             return 1
         fi
         value[$figure]=$number
+        pairs+=(-v "$figure=$number")
         echo "$corner $figure = $number"
     done
 }
 
-# figure_pairs FIGURE... fills the array `pairs` with awk -v name=value options from `value`
-figure_pairs() {
-    local figure
-    pairs=()
-    for figure in "$@"; do
-        pairs+=(-v "$figure=${value[$figure]}")
-    done
-}

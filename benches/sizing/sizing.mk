@@ -109,17 +109,20 @@ schematics_mv_ref3 := scl_bias mv_sum7 mv_ref3
 schematics_scl_cmp_msb := scl_bias scl_cmp_msb
 schematics_scl_cmp_level := scl_bias scl_cmp_msb scl_cmp_level
 
-.PHONY: sizing-mv-selftest sizing-cmp-selftest $(SCHEMATIC_RUNS)
+.PHONY: sizing-mv-selftest sizing-cmp-selftest sizing-cdl-selftest $(SCHEMATIC_RUNS)
 
 sizing: $(SCHEMATIC_RUNS)
 
-sizing-selftest: sizing-mv-selftest sizing-cmp-selftest
+sizing-selftest: sizing-mv-selftest sizing-cmp-selftest sizing-cdl-selftest
 
 sizing-mv-selftest:
 	benches/sizing/mv_selftest.sh
 
 sizing-cmp-selftest:
 	benches/sizing/cmp_selftest.sh
+
+sizing-cdl-selftest:
+	benches/sizing/cdl_selftest.sh
 
 # One run of the deck of cell $(1) at corner $(2), in its own folder
 define schematic_run
