@@ -1,0 +1,14 @@
+************************************************************************
+* Library Name: zrs
+* Cell Name:    scl_buf_x2
+* View Name:    schematic
+************************************************************************
+
+.SUBCKT scl_buf_x2 A A_N Y Y_N VBN VDD VSS
+*.PININFO A:I A_N:I VBN:I Y:O Y_N:O VDD:B VSS:B
+MP0 Y VSS VDD VDD sg13_lv_pmos m=2 w=520.00n l=500.00n ng=1
+MP1 Y_N VSS VDD VDD sg13_lv_pmos m=2 w=520.00n l=500.00n ng=1
+MN0 Y_N A TAIL VSS sg13_lv_nmos m=2 w=1.60u l=130.00n ng=1
+MN1 Y A_N TAIL VSS sg13_lv_nmos m=2 w=1.60u l=130.00n ng=1
+MN2 TAIL VBN VSS VSS sg13_lv_nmos m=2 w=1.60u l=1.000u ng=1
+.ENDS
