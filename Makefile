@@ -25,7 +25,7 @@ NETS := $(CELLS:%=build/nets/%.nets)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 ROUTECHECKS := $(CELLS:%=routecheck-%)
 
-.PHONY: all views lib unit char-test routecheck $(ROUTECHECKS) bench-router signoff test update-views sizing sizing-selftest clean
+.PHONY: all views lib unit char-test count-test counts routecheck $(ROUTECHECKS) bench-router signoff test update-views sizing sizing-selftest clean
 
 # Delete a target whose recipe fails, so that no later step takes it for good
 .DELETE_ON_ERROR:
@@ -65,11 +65,20 @@ update-views: views lib
 	cp $(BUILT_VERILOG) verilog/
 
 # Tests
-unit: sizing-selftest char-test
+unit: sizing-selftest char-test count-test
 	$(CARGO) test --locked --workspace
 
 char-test:
 	python3 char/run_tests.py
+
+count-test:
+	python3 benches/count/run_tests.py
+
+# Transistor counts of every cell and of the counter block
+BLOCK_CDL := cells/cnt73_mv/cnt73_mv.cdl
+
+counts:
+	python3 benches/count/transistors.py --block $(BLOCK_CDL) $(wildcard cells/*/*.cdl)
 
 sizing-selftest:
 	benches/sizing/selftest.sh
@@ -100,6 +109,7 @@ test:
 	@$(call stage,characterise,$(MAKE) --no-print-directory lib)
 	@$(call stage,bench-router,$(MAKE) --no-print-directory bench-router)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff)
+	@$(call stage,counts,$(MAKE) --no-print-directory counts)
 
 # Schematic sizing decks
 include benches/sizing/sizing.mk
