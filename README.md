@@ -26,13 +26,14 @@ Run `make` to build every cell's GDS and LEF against the kit at `$PDK_ROOT`. The
 
 A recipe that fails deletes its target, so a failed build never leaves an older GDS, LEF or Liberty file behind for a later step to take as good.
 
-Run `make test` to run every test and the sign-off. It runs the Rust unit tests, the characteriser's tests and the self-tests of the sizing figure checks, runs the sizing decks, rebuilds every view, checks every routed cell for shorts and opens, runs the router benchmark, extracts and characterises every cell, and runs `signoff run signoff/zrs.toml` whole. Each stage prints its wall time. CI runs `.ci/run`. It installs make and git from Debian's packages where they are missing, fetches the crates, and stops with the tool's name if any of cargo, python3, signoff, ngspice, KLayout, Magic, Netgen, OpenROAD or the kit is missing. It does not install those EDA tools, which the machine must already have. It then calls `make test` and prints `signoff/pending`.
+Run `make test` to run every test and the sign-off. It runs the Rust unit tests, the characteriser's tests, the self-tests of the sizing figure checks and the tests of the counts, runs the sizing decks, rebuilds every view, checks every routed cell for shorts and opens, runs the router benchmark, extracts and characterises every cell, runs `signoff run signoff/zrs.toml` whole and prints the transistor counts. Each stage prints its wall time. CI runs `.ci/run`. It installs make and git from Debian's packages where they are missing, fetches the crates, and stops with the tool's name if any of cargo, python3, signoff, ngspice, KLayout, Magic, Netgen, OpenROAD or the kit is missing. It does not install those EDA tools, which the machine must already have. It then calls `make test` and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
 | `make` or `make views` | GDS and LEF of every cell, and the site LEF |
-| `make test` | unit tests, views and the whole sign-off |
-| `make unit` | Rust unit tests, characteriser tests and the sizing self-tests |
+| `make test` | unit tests, views, the whole sign-off and the transistor counts |
+| `make unit` | Rust unit tests, characteriser tests, the sizing self-tests and the tests of the transistor and level counts |
+| `make counts` | transistor counts of every cell, and of cnt73_mv by part beside the paper's 79 and 112; fails while `cells/cnt73_mv/cnt73_mv.cdl` is missing |
 | `make lib` | extracted netlists (`signoff extract`), then Liberty for tt and ss and Verilog with specify delays |
 | `make routecheck` | every cell's GDS against its intended net list |
 | `make bench-router` | node expansions, wire length and vias of every cell, gated by a count of expansions |
@@ -54,7 +55,7 @@ The committed LEF, Liberty and Verilog files under `lef/`, `lib/` and `verilog/`
 | `lib/` | committed Liberty, `zrs_typ_1p20V_25C.lib` and `zrs_slow_1p08V_125C.lib` |
 | `verilog/` | committed Verilog models with specify delays from the typical Liberty file |
 | `char/` | the characteriser (`zrs_char`), its settings `char/zrs.toml` and its tests |
-| `benches/` | ngspice decks; `benches/sizing/` holds the schematic sizing decks |
+| `benches/` | ngspice decks; `benches/sizing/` holds the schematic sizing decks and `benches/count/` the transistor and level counts |
 | `signoff/` | `zrs.toml`, the specification in `zrs.limits.toml`, and `pending` |
 | `doc/` | the design (`design.md`), the design review table, and a page for each cell in `doc/cells/` |
 | `tests/cases/` | test inputs written by the project |

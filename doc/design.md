@@ -60,6 +60,16 @@ A fixed tail current cannot hold these levels, because the load resistance sprea
 
 The upper level of an SCL gate takes SCL levels as they come. A lower level needs its gates about 0.40 V lower, so a cell that stacks two levels drives its lower pair from its own source followers. No gate stacks three levels, because at 1.2 V the tail node would fall to about 0.05 V and the tail would starve. scl_ao21n therefore computes Y = A + B !C in two stages (B !C, then A + (B !C)), each with its lower level on in-cell followers.
 
+The scl_stack bench of the sign-off counts the stacked levels from the netlists (`benches/count/levels.py`), since no simulation shows them. A tail is an NMOS with one diffusion on VSS and its gate on VBN. From every tail node the count climbs through NMOS channels, one level a device, and stops where only PMOS loads or VDD go on. Drain and source are taken as one unordered pair, because Magic's extraction names either side the drain, and a node's level is its least number of channels from any tail. A source follower (an NMOS from VDD to a node that a tail pulls down) is no level, and its tail is no pair tail. A cell without a pair tail, or with a tail that feeds nothing, fails the bench. The bench reads the netlists that the sign-off hands it and reads scl_ao21n and scl_buf_x2 from their schematics in `cells/` while the sign-off's library does not list them. It prints each cell's count and the greatest as `levels = N`, which the row scl_stacked_levels holds to at most 2.
+
+| Cell | Levels | Netlist |
+|---|---|---|
+| scl_buf_x1, scl_bias | 1 | extracted |
+| scl_buf_x2, mv_sum7, mv_ref3, scl_cmp_msb | 1 | schematic |
+| scl_cmp_level (mux pair, then input pairs), scl_ao21n | 2 | schematic |
+
+These counts are from `signoff sim signoff/zrs.toml scl_stack --corner tt`.
+
 No SCL level enters a CMOS gate in this release, because a low of VDD - 0.30 V reads as 1 in CMOS. SCL inputs are driven from CMOS through scl_buf_x1, whose pair takes full-swing levels, and at-speed SCL outputs leave the chip through a tapered chain (scl_buf_x4, scl_buf_x16 and the CML pad driver scl_out_drv).
 
 ## Multi-valued counter
@@ -91,6 +101,33 @@ The rppd variant mv_sum7_rppd takes its tails' gate from VBR, set by scl_bias_rp
 | scl_ao21n | 50 uA |
 | 3 x scl_buf_x1 | 60 uA |
 | Total | 425 uA |
+
+`make counts` counts the transistors of every cell in `cells/` and of cnt73_mv by part (`benches/count/transistors.py`, which shares its netlist reader with the level count). Each transistor counts m times through every level of the hierarchy, and resistors and capacitors do not count. Within each cell, tails and followers are found as for the level count. The NMOS above a tail are its pairs and the PMOS joined to their nodes are its loads. Stages that share a node are one stage, and a stage whose pair gates are all nets inside the cell is a gain stage, whose tails, pairs and loads are counted together. Followers are counted with their own tails, and the bias loop's mirrors, start-up and decoupling devices fall under other.
+
+| Cell | Total | Pairs | Loads | Tails | Gain stages | Followers | Other |
+|---|---|---|---|---|---|---|---|
+| mv_sum7 | 34 | 14 | 6 | 14 | 0 | 0 | 0 |
+| mv_ref3 | 27 | 9 | 9 | 9 | 0 | 0 | 0 |
+| scl_cmp_msb | 23 | 2 | 4 | 1 | 12 | 4 | 0 |
+| scl_cmp_level | 19 | 6 | 2 | 1 | 10 | 0 | 0 |
+| scl_ao21n | 22 | 8 | 4 | 2 | 0 | 8 | 0 |
+| scl_buf_x1 | 5 | 2 | 2 | 1 | 0 | 0 | 0 |
+| scl_bias | 17 | 1 | 1 | 1 | 7 | 0 | 7 |
+
+The paper counts 79 transistors for its current-mode counter and 112 for a binary counter of four 28-transistor full adders. With the instances that cnt73_mv holds, the cells above add up as follows.
+
+| Part | Cells | Transistors | Paper |
+|---|---|---|---|
+| summing stage | mv_sum7 | 34 | 23 |
+| references | mv_ref3 | 27 | none |
+| first comparator | scl_cmp_msb | 23 | 7 |
+| output comparators | 3 x scl_cmp_level | 57 | 27 |
+| and-or | scl_ao21n | 22 | 9 |
+| output buffers | 3 x scl_buf_x1 | 15 | 15 |
+| bias | scl_bias | 17 | none |
+| total | | 195 | 79 |
+
+The cell counts are from `make counts`, and the part rows are from the same script run on a stand-in block with these instances (`tests/cases/count/block/cnt73_mv.cdl`). `make counts` prints the part rows from the block's own schematic, `cells/cnt73_mv/cnt73_mv.cdl`, and fails while that file is missing. Most of the difference from the paper's 79 lies in what its count leaves out or its circuits lack: the references and the bias (44), the gain stages of the comparators (42) and the followers of scl_cmp_msb and scl_ao21n (12).
 
 A kit-cell (7,3) counter switches about 155 fC a cycle at tt, so the SCL counter's 425 uA would match its power only near 2.7 GHz, above its likely highest rate. The study reports that plainly where it holds.
 
