@@ -21,3 +21,14 @@ read_figures() {
     done
 }
 
+
+# refuse_errors LOG CORNER prints the first line of the log that names an error and
+# returns 1, or returns 0 when there is none. A failed operating point leaves the levels
+# of the one before it in place, so a log with any error must not be read.
+refuse_errors() {
+    local log=$1 corner=$2 line
+    if line=$(grep -n -i -m 1 'error' "$log"); then
+        echo "$corner: ngspice reported an error in $log, line ${line%%:*}: ${line#*:}"
+        return 1
+    fi
+}

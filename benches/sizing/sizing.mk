@@ -96,7 +96,7 @@ $(foreach corner,$(BIAS_STARTUP_CORNERS),$(eval $(call bias_run,startup,$(corner
 
 # Schematic sizing runs of the cells that are sized before they are drawn
 SCHEMATIC_DIR := $(ROOT)/build/sizing
-SCHEMATIC_CELLS := mv_sum7 mv_ref3 scl_cmp_msb scl_cmp_level
+SCHEMATIC_CELLS := mv_sum7 mv_ref3 scl_cmp_msb scl_cmp_level scl_ao21n scl_buf_x2
 SCHEMATIC_RUNS := $(foreach cell,$(SCHEMATIC_CELLS),$(addprefix sizing-$(cell)-,$(SIZING_CORNERS)))
 
 # figure check with its kind, and the schematics that each deck includes
@@ -104,22 +104,29 @@ check_mv_sum7 := mv_figures.sh sum
 check_mv_ref3 := mv_figures.sh ref
 check_scl_cmp_msb := cmp_figures.sh msb
 check_scl_cmp_level := cmp_figures.sh level
+check_scl_ao21n := scl_figures.sh ao21n
+check_scl_buf_x2 := scl_figures.sh buffer
 schematics_mv_sum7 := scl_bias mv_sum7
 schematics_mv_ref3 := scl_bias mv_sum7 mv_ref3
 schematics_scl_cmp_msb := scl_bias scl_cmp_msb
 schematics_scl_cmp_level := scl_bias scl_cmp_msb scl_cmp_level
+schematics_scl_ao21n := scl_bias scl_ao21n
+schematics_scl_buf_x2 := scl_bias scl_buf_x1 scl_buf_x2
 
-.PHONY: sizing-mv-selftest sizing-cmp-selftest sizing-cdl-selftest $(SCHEMATIC_RUNS)
+.PHONY: sizing-mv-selftest sizing-cmp-selftest sizing-scl-selftest sizing-cdl-selftest $(SCHEMATIC_RUNS)
 
 sizing: $(SCHEMATIC_RUNS)
 
-sizing-selftest: sizing-mv-selftest sizing-cmp-selftest sizing-cdl-selftest
+sizing-selftest: sizing-mv-selftest sizing-cmp-selftest sizing-scl-selftest sizing-cdl-selftest
 
 sizing-mv-selftest:
 	benches/sizing/mv_selftest.sh
 
 sizing-cmp-selftest:
 	benches/sizing/cmp_selftest.sh
+
+sizing-scl-selftest:
+	benches/sizing/scl_selftest.sh
 
 sizing-cdl-selftest:
 	benches/sizing/cdl_selftest.sh
