@@ -25,9 +25,13 @@ XDUT a a_n b b_n c c_n y y_n vbn vdd vss scl_ao21n
 XTAIL vtail vbn 0 0 sg13_lv_nmos w=1.6u l=1.0u ng=1 m=1
 VTAIL vtail 0 dc 0.5
 
-* one stage tail alone, its drain held at a measured tail node
-XSTAGE vstage vbn 0 0 sg13_lv_nmos w=1.8u l=1.0u ng=1 m=1
-VSTAGE vstage 0 dc 0.3
+* Each device below copies one of the schematic and must be resized with it.
+
+* each stage tail alone, its drain held at the measured tail node
+XSTAGE1 vstage1 vbn 0 0 sg13_lv_nmos w=1.8u l=1.0u ng=1 m=1
+VSTAGE1 vstage1 0 dc 0.3
+XSTAGE2 vstage2 vbn 0 0 sg13_lv_nmos w=1.71u l=1.0u ng=1 m=1
+VSTAGE2 vstage2 0 dc 0.3
 
 * one follower tail alone, its drain held at a measured follower output
 XFOLLOW vfollow vbn 0 0 sg13_lv_nmos w=0.4u l=2.0u ng=1 m=1
@@ -116,13 +120,12 @@ let tail_ua = -i(vtail) * 1e6
 echo "tail_ua = $&tail_ua"
 
 * each stage tail alone at its tail node of the vector of DR-4
-alter vstage dc = $t1
+alter vstage1 dc = $t1
+alter vstage2 dc = $t2
 op
-let stage1_ua = -i(vstage) * 1e6
+let stage1_ua = -i(vstage1) * 1e6
+let stage2_ua = -i(vstage2) * 1e6
 echo "stage1_ua = $&stage1_ua"
-alter vstage dc = $t2
-op
-let stage2_ua = -i(vstage) * 1e6
 echo "stage2_ua = $&stage2_ua"
 set stage2 = $&stage2_ua
 
