@@ -125,12 +125,14 @@ Every cell carries its power. A short operating-point deck for each cell and cor
 
 | Cell | Kind | Function | State |
 |---|---|---|---|
-| scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty, arcs and its SCL rows pass at tt and ss |
+| scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its values in the SCL rows pass at tt and ss (the rows stay open until scl_ao21n and scl_buf_x2 are drawn) |
 | scl_bias | row | replica-bias mirror reference that sets VBN | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment and liberty pass, its start-up bench holds at tt and ss, and the swing of scl_buf_x1 on it holds in 30 mismatch samples |
 | mv_sum7 | row | seven pairs steering I0 into two drain-bulk PMOS loads | schematic sized; sum_levels holds the step and drop rows on it at tt and ss and in 30 mismatch samples; not drawn yet |
 | mv_ref3 | row | replica references V1, V2, V3 | schematic sized; ref_position holds on it at tt and ss and in 30 mismatch samples; not drawn yet |
 | scl_cmp_msb | row | Y = VI_N > VI (s2): diode-loaded input stage, gain stage and followers for S and S_N | schematic sized; its sizing deck holds S - S_N at sums 3 and 4 and the SCL levels at tt, ss and ff, and cmp_offset holds in 30 mismatch samples; not drawn yet |
 | scl_cmp_level | row | Table II level comparator with a muxed reference and a gain stage | schematic sized; its sizing deck holds the gain from half a step and the SCL levels at tt, ss and ff, and level_margin holds its mean and sigma over 30 mismatch samples; not drawn yet |
+| scl_ao21n | row | Y = A + B !C (s0) in two stages, each lower level on in-cell followers | schematic sized; its sizing deck holds the function at every corner and the SCL levels at tt and ss on all eight vectors, and scl_swing holds the levels at tt and ss and over 30 mismatch samples; not drawn yet |
+| scl_buf_x2 | row | Y = A, SCL buffer with tail 2 I_T | schematic sized; its sizing deck holds the function at every corner and the SCL levels at tt and ss, and scl_swing holds the levels at tt and ss and over 30 mismatch samples; not drawn yet |
 
 Every other cell, bench, view and fault of the specification is listed in `signoff/pending` until it is built. A cell that is sized but not drawn is listed in the sign-off with no layout, so that its rows are judged on its schematic (the items ROW/schematic) while its drawn checks stand open in `signoff/pending`. In the sign-off, scl_buf_x1 takes VBN from scl_bias through a fixture, as it does in a row of SCL cells.
 

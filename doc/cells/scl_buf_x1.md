@@ -92,7 +92,7 @@ With these devices the cell cannot be made narrower on the template. An NMOS row
 
 ## Sign-off benches
 
-Two benches of the sign-off simulate the extracted netlists of this cell and of scl_bias, with VBN from scl_bias as in a row and the tail current sensed by a 0 V source in the VSS pin. scl_swing (benches/scl_swing.sp) holds one input at VDD and the other 0.30 V below it, in both states. cmos_drive (benches/cmos_drive.sp) drives the inputs from full-swing CMOS levels (VDD and 0 V) in both states, and then runs one transient with 50 ps edges whose levels are averaged over the last 0.5 ns of each half period. Each bench prints every figure for every state, so every printed value is judged against its row.
+Two benches of the sign-off simulate the extracted netlists of this cell and of scl_bias, with VBN from scl_bias as in a row and the tail current sensed by a 0 V source in the VSS pin. scl_swing (benches/scl_swing.sp) holds one input at VDD and the other 0.30 V below it, in both states. The same bench drives the schematics of scl_buf_x2 and scl_ao21n from the same scl_bias, which leaves the figures of this cell as they were. cmos_drive (benches/cmos_drive.sp) drives the inputs from full-swing CMOS levels (VDD and 0 V) in both states, and then runs one transient with 50 ps edges whose levels are averaged over the last 0.5 ns of each half period. Each bench prints every figure for every state, so every printed value is judged against its row.
 
 You can reproduce the table with `signoff run signoff/zrs.toml`, which leaves the judged values in build/signoff/zrs/spec/values.csv and each run's log, with the tail current, in build/signoff/zrs/spec/BENCH/CORNER/run.log. Each level is the worst value over the states of its bench.
 
