@@ -62,7 +62,7 @@ The upper level of an SCL gate takes SCL levels as they come. A lower level need
 
 The stage tails of scl_ao21n sit near 0.30 V, below the drain of the replica tail, so they are wider than it: 1.80 um in the first stage and 1.71 um in the second, which sets the output swing. With its four follower tails the cell draws 52.9 uA at tt, 2.7 times I_T and more than the 50 uA that the current budget of cnt73_mv below allows it. On its schematic the swing over the eight vectors is 0.293 to 0.300 V at tt and 0.256 to 0.269 V at ss (`make sizing`), and 0.2565 to 0.3527 V over 30 mismatch samples at tt (`signoff sim signoff/zrs.toml scl_swing --corner tt --schematic --samples 30`). The sign-off run, whose samples differ because it takes the extracted scl_bias, gives 0.2629 to 0.3137 V. The second tail's width leaves about 6.5 mV to the limits at ss and at both ends of the schematic samples, and the widths tried on either side leave less, so a layout that moves the swing by a few mV will need it chosen again. The cell's page gives the figures and the widths that were tried.
 
-The scl_stack bench of the sign-off counts the stacked levels from the netlists (`benches/count/levels.py`), since no simulation shows them. A tail is an NMOS with one diffusion on VSS and its gate on VBN (VBR in the rppd cells). From every tail node the count climbs through NMOS channels, one level a device, and stops where only PMOS loads or VDD go on. Drain and source are taken as one unordered pair, because Magic's extraction names either side the drain, and a node's level is its least number of channels from any tail. A source follower (an NMOS from VDD to a node that a tail pulls down) is no level, and its tail is no pair tail. A cell without a pair tail, or with a tail that feeds nothing, fails the bench. The bench reads the netlists that the sign-off hands it and reads scl_ao21n and scl_buf_x2 from their schematics in `cells/` while the sign-off's library does not list them. It prints each cell's count and the greatest as `levels = N`, which the row scl_stacked_levels holds to at most 2.
+The scl_stack bench of the sign-off counts the stacked levels from the netlists (`benches/count/levels.py`), since no simulation shows them. A tail is an NMOS with one diffusion on VSS and its gate on VBN (VBR in the rppd cells). From every tail node the count climbs through NMOS channels, one level a device, and stops where only PMOS loads or VDD go on. Drain and source are taken as one unordered pair, because Magic's extraction names either side the drain, and a node's level is its least number of channels from any tail. A source follower (an NMOS from VDD to a node that a tail pulls down) is no level, and its tail is no pair tail. A cell without a pair tail, or with a tail that feeds nothing, fails the bench. The bench reads the netlists that the sign-off hands it, extracted for drawn cells and schematics for the rest. It prints each cell's count and the greatest as `levels = N`, which the row scl_stacked_levels holds to at most 2.
 
 | Cell | Levels | Netlist |
 |---|---|---|
