@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 
 export PDK_ROOT
 
-CELLS := scl_buf_x1 scl_bias
+CELLS := scl_buf_x1 scl_bias scl_cmp_msb
 SITE := zrs_site
 SLICEGEN := target/release/slicegen
 ROUTECHECK := target/release/routecheck
