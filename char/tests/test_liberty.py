@@ -73,6 +73,24 @@ class Liberty(unittest.TestCase):
         self.assertIn("is_analog : true;", text)
         self.assertIn("capacitance : 0.004;", text)
 
+    def test_pins_outside_the_scl_group_take_their_own_groups(self):
+        grouped = dict(CONFIG, cell=[dict(CONFIG["cell"][0], **{
+            "groups": {"A": "sum", "A_N": "sum", "Y": "lower"},
+            "group_levels": {"input": {"sum": ["vdd - 0.21", "vdd - 0.17"]}, "output": {"lower": ["0.4 * vdd", "0.55 * vdd"]}},
+        })])
+        text = liberty.write(grouped, CORNER, results("forward"), {"buf": 1.0}, "test")
+        self.assertIn("input_voltage : sum;", group(text, "pin (A)"))
+        self.assertIn("output_voltage : lower;", group(text, "pin (Y)"))
+        inputs = group(text, "input_voltage (sum)")
+        for line in ("vil : 0.99;", "vih : 1.03;", "vimin : 0;", "vimax : 1.2;"):
+            self.assertIn(line, inputs)
+        outputs = group(text, "output_voltage (lower)")
+        for line in ("vol : 0.48;", "voh : 0.66;", "vomin : 0;", "vomax : 1.2;"):
+            self.assertIn(line, outputs)
+        self.assertNotIn("output_voltage (sum)", text)
+        self.assertNotIn("input_voltage (lower)", text)
+        self.assertIn("vol : 1;", group(text, "output_voltage (scl)"))
+
     def test_a_missing_capacitance_fails(self):
         broken = results("forward")
         broken["buf"]["capacitance"] = {}
@@ -199,6 +217,19 @@ class MaxCapacitance(unittest.TestCase):
         tables["fall_transition"] = {key: 0.3e-9 for key in tables["fall_transition"]}
         with self.assertRaisesRegex(ValueError, r"buf pin Y: max_capacitance .*lightest load"):
             write(found)
+
+    def test_a_cell_with_its_reason_goes_without_it_and_says_why(self):
+        found = results("forward")
+        tables = found["buf"]["arcs"][("A", "Y")]
+        tables["fall_transition"] = {key: 0.3e-9 for key in tables["fall_transition"]}
+        slow = dict(CONFIG, cell=[dict(CONFIG["cell"][0], no_max_capacitance="slower than every table")])
+        pin = group(liberty.write(slow, CORNER, found, {"buf": 1.0}, "test"), "pin (Y)")
+        self.assertNotIn("max_capacitance :", pin)
+        self.assertIn("/* no max_capacitance: slower than every table */", pin)
+
+        # Under the limit, the reason changes nothing
+        pin = group(liberty.write(slow, CORNER, results("forward"), {"buf": 1.0}, "test"), "pin (Y)")
+        self.assertRegex(pin, r"max_capacitance : [0-9.]+;")
 
 
 SOURCE = "`timescale 1ns/10ps\nmodule buf (Y, A);\n\toutput Y;\n\tinput A;\n\tassign Y = A;\nendmodule\n"

@@ -149,11 +149,19 @@ def project_root():
     return root
 
 
+def first_cells(root):
+    """The project's settings cut after their first two cells, scl_buf_x1 and scl_bias, whose runs these tests
+    count, written into the project folder."""
+    with open(SETTINGS) as handle:
+        tables = handle.read().split("\n[[cell]]")
+    return write(root, "char/zrs.toml", "\n[[cell]]".join(tables[:3]).rstrip("\n") + "\n")
+
+
 class Progress(unittest.TestCase):
     def setUp(self):
-        self.settings = config.load(SETTINGS, PDK_ROOT, ROOT)
-        self.corner = self.settings["corner"][0]
         self.root = project_root()
+        self.settings = config.load(first_cells(self.root), PDK_ROOT, self.root)
+        self.corner = self.settings["corner"][0]
         self.lines = []
 
     def test_every_run_is_reported_as_it_ends(self):
@@ -169,19 +177,19 @@ class Progress(unittest.TestCase):
                 mock.patch.object(run, "measure_leakage", leakage):
             results, times = run.characterise(self.settings, self.corner, self.root, PDK_ROOT, 1, self.lines.append)
         print("\n".join(f"  {line}" for line in self.lines))
-        self.assertEqual(times, [12.5] * 4)
-        self.assertEqual(self.lines[0], "measured Y, shared by 2")
+        self.assertEqual(times, [12.5] * 3)
+        self.assertEqual(self.lines[:2], ["measured Y, shared by 2", "measured Y_N, shared by 2"])
         self.assertEqual(sorted(line for line in self.lines if line.startswith("measured")),
                          ["measured 1 states", "measured 2 states", "measured Y, shared by 2",
                           "measured Y_N, shared by 2"])
 
-        # A worker may measure its next run before the main thread reports the last one
+        # Both arcs from A read one run. A worker may measure its next run before the main thread
+        # reports the last one.
         self.assertEqual([line for line in self.lines if line.startswith("char:")], [
-            "char: tt scl_buf_x1 A to Y: 50 transients in 12.5 s (1 of 4 runs)",
-            "char: tt scl_buf_x1 A to Y_N: 50 transients in 12.5 s (2 of 4 runs)",
-            "char: tt scl_buf_x1 leakage: 2 operating points in 12.5 s (3 of 4 runs)",
-            "char: tt scl_bias leakage: 1 operating point in 12.5 s (4 of 4 runs)",
-            "char: tt: 4 ngspice runs on 1 worker, mean 12.5 s a run"])
+            "char: tt scl_buf_x1 A to Y, Y_N: 50 transients in 12.5 s (1 of 3 runs)",
+            "char: tt scl_buf_x1 leakage: 2 operating points in 12.5 s (2 of 3 runs)",
+            "char: tt scl_bias leakage: 1 operating point in 12.5 s (3 of 3 runs)",
+            "char: tt: 3 ngspice runs on 1 worker, mean 12.5 s a run"])
         self.assertEqual(sorted(results["scl_buf_x1"]["arcs"]), [("A", "Y"), ("A", "Y_N")])
         self.assertEqual([state for state, _ in results["scl_buf_x1"]["leakage"]],
                          [{"A": 1, "A_N": 0}, {"A": 0, "A_N": 1}])
@@ -189,17 +197,17 @@ class Progress(unittest.TestCase):
 
     def test_a_failed_arc_is_reported_and_names_itself(self):
         def deck(folder, text, pdk_root):
-            if folder.endswith("-Y_N"):
-                raise run.RunError("build/char/tt/scl_buf_x1-A-Y_N/ngspice.txt:3: Error: TSTOP is invalid")
+            if folder.endswith("scl_buf_x1-A"):
+                raise run.RunError("build/char/tt/scl_buf_x1-A/ngspice.txt:3: Error: TSTOP is invalid")
             return 1.0
 
         def measure(folder, arc, columns, points, low, high, vdd, sharers):
             return fake_tables(points)
 
         with mock.patch.object(run, "run_deck", deck), mock.patch.object(run, "measure_arc", measure):
-            with self.assertRaisesRegex(run.RunError, "tt scl_buf_x1 A to Y_N: .*TSTOP is invalid"):
+            with self.assertRaisesRegex(run.RunError, "tt scl_buf_x1 A to Y, Y_N: .*TSTOP is invalid"):
                 run.characterise(self.settings, self.corner, self.root, PDK_ROOT, 1, self.lines.append)
-        self.assertIn("char: tt scl_buf_x1 A to Y_N: failed", self.lines)
+        self.assertIn("char: tt scl_buf_x1 A to Y, Y_N: failed", self.lines)
 
     def test_a_failed_leakage_run_is_reported_and_names_itself(self):
         def leakage(folder, states, vdd):
@@ -284,7 +292,8 @@ class StaleOutput(unittest.TestCase):
         errors = io.StringIO()
         with mock.patch.object(run, "characterise", characterise), mock.patch.dict(os.environ, {"PDK_ROOT": PDK_ROOT}):
             with contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
-                status = command.main(["--config", SETTINGS, "--root", root, "--lib-dir", lib, "--verilog-dir", models])
+                status = command.main(["--config", first_cells(root), "--root", root, "--lib-dir", lib,
+                                       "--verilog-dir", models])
         self.assertEqual(status, 1)
         print(f"  {errors.getvalue().strip()}")
         fresh = {}
@@ -378,3 +387,22 @@ class LeakageDeck(unittest.TestCase):
         self.assertIn("alter va dc = 0.9", lines)
         self.assertIn("alter va_n dc = 1.2", lines)
         self.assertEqual(states, deck.states(BUFFER))
+
+
+class ArcDeck(unittest.TestCase):
+    LIBRARY = {"slews_ns": [0.01, 0.1], "loads_pf": [0.001, 0.01], "settle_ns": 8}
+    SWITCHED = dict(BUFFER, outputs=[{"pin": "Y", "function": "A"}], arcs=[{"from": "A", "to": "Y", "sense": "positive"}])
+
+    def lines(self, cell):
+        text, _, _ = deck.arc_deck(cell, CORNER, self.LIBRARY, "models", ["buf.spice"], cell["arcs"][0])
+        return [line.strip() for line in text.splitlines()]
+
+    def test_the_library_settling_time_and_a_step_of_10_ps(self):
+        lines = self.lines(self.SWITCHED)
+        self.assertIn("let stop = t2 + 8e-09", lines)
+        self.assertIn("tran $&step $&stop 0 1e-11", lines)
+
+    def test_a_slow_cell_takes_its_own_settling_time_and_a_step_in_proportion(self):
+        lines = self.lines(dict(self.SWITCHED, settle_ns=80))
+        self.assertIn("let stop = t2 + 8e-08", lines)
+        self.assertIn("tran $&step $&stop 0 1e-10", lines)

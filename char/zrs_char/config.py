@@ -17,7 +17,7 @@ class ConfigError(Exception):
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 
 # Settling time after the input edge. The upper limit catches a time given in ps.
-SETTLE_NS = (0.0, 100.0)
+SETTLE_NS = (0.0, 500.0)
 
 LEAST_INDEX_ENTRIES = 2
 SUPPLY_PINS = ("VDD", "VSS")
@@ -34,11 +34,15 @@ LIBRARY_KEYS = {"name", "netlist", "lef", "slews_ns", "loads_pf", "settle_ns"}
 LIBRARY_OPTIONAL = {"levels_from"}
 CORNER_KEYS = {"name", "library", "mos", "res", "vdd", "temp"}
 CELL_KEYS = {"name", "ports"}
-CELL_OPTIONAL = {"fixture", "netlists", "output_floor", "bias", "bias_outputs", "inputs", "outputs", "arcs"}
+CELL_OPTIONAL = {"fixture", "netlists", "output_floor", "bias", "bias_outputs", "inputs", "outputs", "arcs", "groups",
+                 "settle_ns", "no_max_capacitance"}
 LOGIC_KEYS = ("output_floor",)
 
 # Keys that load() adds to each logic cell from the levels file
 LEVEL_KEYS = ("input_levels", "output_levels")
+
+# The voltage group of every pin that the settings' groups do not name
+SCL_GROUP = "scl"
 
 
 def literal(value):
@@ -274,8 +278,9 @@ def levels_file(library, root):
 
 
 def cell_levels(table, found, corners):
-    """Each input and output pin's levels from the levels file, which must agree for all inputs and for all outputs,
-    since a deck drives a pair between one low and one high level and the library has one scl level group."""
+    """Each input and output pin's levels from the levels file. Every input must take the same levels, since a
+    deck drives all of them between one low and one high level. Outputs must agree within their voltage group.
+    Adds input_levels, output_levels (those of the outputs in the library's scl group) and group_levels."""
     written, tables = found
     name = table.values["name"]
     if name not in tables:
@@ -290,14 +295,20 @@ def cell_levels(table, found, corners):
         pins = Table(written, f"[[cell]] {name}", levels, "levels.")
         inputs = [entry["pin"] for entry in table.values.get("inputs", [])]
         outputs = [entry["pin"] for entry in table.values.get("outputs", [])]
+        groups = table.values.get("groups", {})
         for pin in levels:
             if pin not in inputs + outputs:
                 pins.fail(pin, f"{literal(pin)} is neither an input nor an output of {name} in the characteriser's "
                           f"settings {literal(inputs + outputs)}")
-        for key, group in (("input_levels", inputs), ("output_levels", outputs)):
+
+        # Inputs as one set, outputs by their voltage group
+        sets = [("input", inputs)]
+        for group in dict.fromkeys(groups.get(pin, SCL_GROUP) for pin in outputs):
+            sets.append(("output", [pin for pin in outputs if groups.get(pin, SCL_GROUP) == group]))
+        for kind, group in sets:
             for pin in group:
                 if pin not in levels:
-                    pins.fail(pin, f"missing, and {pin} is an {key.split('_')[0]} of {name}")
+                    pins.fail(pin, f"missing, and {pin} is an {kind} of {name}")
                 pins.levels(pin)
             for corner in corners:
                 vdd = corner["vdd"]
@@ -312,10 +323,18 @@ def cell_levels(table, found, corners):
                     if max(abs(low - first_low), abs(high - first_high)) > 1e-9:
                         pins.fail(pin, f"{at} the levels are {low:.4g} V and {high:.4g} V, and they differ from "
                                   f"those of {group[0]}, {first_low:.4g} V and {first_high:.4g} V")
-            if group:
-                table.values[key] = list(levels[group[0]])
     except ConfigError as error:
         table.fail("levels", str(error))
+
+    if inputs:
+        table.values["input_levels"] = list(levels[inputs[0]])
+    scl_outputs = [pin for pin in outputs if groups.get(pin, SCL_GROUP) == SCL_GROUP]
+    if scl_outputs:
+        table.values["output_levels"] = list(levels[scl_outputs[0]])
+    table.values["group_levels"] = {
+        "input": {groups.get(pin, SCL_GROUP): list(levels[pin]) for pin in inputs},
+        "output": {groups.get(pin, SCL_GROUP): list(levels[pin]) for pin in outputs},
+    }
 
 
 def label(kind, number, values):
@@ -383,6 +402,12 @@ def check_cell(table, cells):
         if name not in cells or name == values["name"]:
             table.fail("netlists", f"{literal(name)} is not another [[cell]] of the settings")
 
+    # A slow cell's own settling time, and its reason to go without max_capacitance
+    if "settle_ns" in values:
+        table.number("settle_ns", *SETTLE_NS, "ns", above_low=True)
+    if "no_max_capacitance" in values and not table.string("no_max_capacitance").strip():
+        table.fail("no_max_capacitance", "must give its reason")
+
     # Give every pin exactly one role
     bias = table.pins("bias", ports)
     bias_outputs = table.pins("bias_outputs", ports)
@@ -422,6 +447,24 @@ def check_cell(table, cells):
         for word in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function):
             if word not in input_pins:
                 entry.fail("function", f"{literal(word)} is not one of the cell's inputs {literal(input_pins)}")
+
+    # Name each pair's voltage group, where it is not the library's scl group
+    groups = values.get("groups", {})
+    if not isinstance(groups, dict):
+        table.fail("groups", f"must be a table of pins and their voltage groups, not {literal(groups)}")
+    named = Table(table.path, table.where, groups, "groups.")
+    for pin in groups:
+        if pin not in input_pins + output_pins:
+            named.fail(pin, f"{literal(pin)} is neither an input nor an output {literal(input_pins + output_pins)}")
+        group = named.name(pin)
+        if group == SCL_GROUP:
+            named.fail(pin, f"{SCL_GROUP} is the library's group, which every pin outside groups takes")
+    pairs = [(e.values["pin"], e.values["complement"]) for e in inputs]
+    pairs += [(e.values["pin"], e.values["complement"]) for e in outputs if "complement" in e.values]
+    for pin, complement in pairs:
+        if groups.get(pin, SCL_GROUP) != groups.get(complement, SCL_GROUP):
+            named.fail(pin, f"{pin} is in group {groups.get(pin, SCL_GROUP)} and its complement {complement} in "
+                       f"{groups.get(complement, SCL_GROUP)}, and a pair shares one group")
 
     # Check arcs against the pins
     seen = set()
@@ -475,15 +518,29 @@ def check_cell_levels(table, corners):
 
 
 def check_one_level_group(cells):
-    """Every logic cell shares the one scl voltage group that the Liberty file writes."""
-    logic = [cell for cell in cells if "output_levels" in cell.values]
-    for cell in logic[1:]:
-        first = logic[0].values
-        for key in LEVEL_KEYS + LOGIC_KEYS:
-            if cell.values.get(key) != first.get(key):
+    """Every logic cell shares the one scl voltage group, and every other group has one set of levels in the
+    library, since the Liberty file writes each group once."""
+    logic = [cell for cell in cells if "group_levels" in cell.values]
+    shared = [(cell, key) for cell in logic for key in LEVEL_KEYS + LOGIC_KEYS
+              if key in cell.values and (key != "input_levels" or SCL_GROUP in cell.values["group_levels"]["input"])]
+    for key in LEVEL_KEYS + LOGIC_KEYS:
+        holders = [cell for cell, held in shared if held == key]
+        for cell in holders[1:]:
+            first = holders[0].values
+            if cell.values[key] != first[key]:
                 where = "levels" if key in LEVEL_KEYS else key
-                cell.fail(where, f"{key} {literal(cell.values.get(key))} differs from {literal(first.get(key))} of "
+                cell.fail(where, f"{key} {literal(cell.values[key])} differs from {literal(first[key])} of "
                           f"{first['name']}, and the library has one scl level group")
+    seen = {}
+    for cell in logic:
+        for kind in ("input", "output"):
+            for group, levels in cell.values["group_levels"][kind].items():
+                if group == SCL_GROUP:
+                    continue
+                first = seen.setdefault((kind, group), (cell.values["name"], levels))
+                if levels != first[1]:
+                    cell.fail("groups", f"the {kind} levels {literal(levels)} of group {group} differ from "
+                              f"{literal(first[1])} of {first[0]}, and the library writes each group once")
 
 
 OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,

@@ -8,6 +8,9 @@ from .config import level
 SLEW_SHARE = 0.6
 EDGE_START_NS = 0.1
 
+# Largest time step as a share of the settling time, 10 ps in 8 ns
+STEPS_IN_SETTLE = 800
+
 # A 0 V source in the cell's own VDD pin, so that a fixture's current is never counted as the cell's
 SENSE = "vsense_vdd"
 SUPPLY_COLUMN = "i_vdd"
@@ -93,7 +96,7 @@ def arc_deck(cell, corner, library, models, netlists, arc):
     outputs = [o["pin"] for o in cell["outputs"]]
     ramps = [f"{ramp_ns(s) * 1e-9:.6g}" for s in library["slews_ns"]]
     loads = [f"{c * 1e-12:.6g}" for c in library["loads_pf"]]
-    settle = library["settle_ns"] * 1e-9
+    settle = cell.get("settle_ns", library["settle_ns"]) * 1e-9
     probes = " ".join([f"v({node(source)})", f"v({node(complement)})"] + [f"v({node(o)})" for o in outputs]
                       + [f"i(v{node(source)})", f"i(v{node(complement)})", f"i({SENSE})"])
 
@@ -117,7 +120,7 @@ def arc_deck(cell, corner, library, models, netlists, arc):
               f"      alter @v{node(source)}[pwl] = [ 0 $&a0 $&t1 $&a0 $&t2 $&a1 1 $&a1 ]",
               f"      alter @v{node(complement)}[pwl] = [ 0 $&a1 $&t1 $&a1 $&t2 $&a0 1 $&a0 ]"]
     lines += [f"      alter cload_{node(o)} = $load" for o in outputs]
-    lines += ["      tran $&step $&stop 0 10p",
+    lines += [f"      tran $&step $&stop 0 {settle / STEPS_IN_SETTLE:.6g}",
               f"      wrdata run_{{$start}}_{{$ramp}}_{{$load}}.txt {probes}",
               "      destroy all",
               "    end", "  end", "end", "quit", ".endc", ".end", ""]

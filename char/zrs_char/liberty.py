@@ -2,7 +2,7 @@
 
 import re
 
-from .config import level
+from .config import SCL_GROUP, level
 from .deck import when
 
 
@@ -58,6 +58,28 @@ def max_capacitance(arcs, limit):
     return min(found)
 
 
+def group_of(cell, pin):
+    return cell.get("groups", {}).get(pin, SCL_GROUP)
+
+
+def voltage_groups(cells, vdd):
+    """The voltage groups other than scl, each from the levels of its pins: an input group from the levels that
+    the decks drive, an output group from the highest 0 and the lowest 1. Their floor is VSS."""
+    found = {}
+    for cell in cells:
+        for kind in ("input", "output"):
+            for group, levels in cell.get("group_levels", {}).get(kind, {}).items():
+                if group != SCL_GROUP:
+                    found.setdefault((kind, group), levels)
+    out = []
+    for (kind, group), (low, high) in found.items():
+        short = kind[0]
+        out += [f"  {kind}_voltage ({group}) {{", f"    v{short}l : {level(low, vdd):.4g};",
+                f"    v{short}h : {level(high, vdd):.4g};", f"    v{short}min : 0;", f"    v{short}max : {vdd:.4g};",
+                "  }"]
+    return out
+
+
 def write(config, corner, results, areas, generator):
     """The whole Liberty text of one corner."""
     library = config["library"]
@@ -92,6 +114,7 @@ def write(config, corner, results, areas, generator):
                 f"    vimin : {floor:.4g};", f"    vimax : {vdd:.4g};", "  }",
                 "  output_voltage (scl) {", f"    vol : {level(low0, vdd):.4g};", f"    voh : {level(high1, vdd):.4g};",
                 f"    vomin : {floor:.4g};", f"    vomax : {vdd:.4g};", "  }"]
+    out += voltage_groups(config["cell"], vdd)
     out += [f"  lu_table_template ({template}) {{", "    variable_1 : input_net_transition;",
             "    variable_2 : total_output_net_capacitance;",
             f'    index_1 ("{numbers(slews)}");', f'    index_2 ("{numbers(loads)}");', "  }",
@@ -118,7 +141,8 @@ def write(config, corner, results, areas, generator):
             if value is None:
                 raise ValueError(f"{cell['name']}: no capacitance measured for {pin['pin']}")
             mean = sum(value) / len(value)
-            out += [f"    pin ({pin['pin']}) {{", "      direction : input;", "      input_voltage : scl;",
+            out += [f"    pin ({pin['pin']}) {{", "      direction : input;",
+                    f"      input_voltage : {group_of(cell, pin['pin'])};",
                     f'      complementary_pin : "{pin["complement"]}";',
                     f"      capacitance : {mean * 1e12:.6g};", "      related_power_pin : VDD;",
                     "      related_ground_pin : VSS;", "    }"]
@@ -130,17 +154,20 @@ def write(config, corner, results, areas, generator):
                     "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
         for output in cell.get("outputs", []):
             arcs = [a for a in cell.get("arcs", []) if a["to"] == output["pin"]]
-            out += [f"    pin ({output['pin']}) {{", "      direction : output;", "      output_voltage : scl;",
+            out += [f"    pin ({output['pin']}) {{", "      direction : output;",
+                    f"      output_voltage : {group_of(cell, output['pin'])};",
                     f'      function : "{output["function"]}";', "      related_power_pin : VDD;",
                     "      related_ground_pin : VSS;"]
             if arcs:
                 try:
                     limit = max_capacitance([result["arcs"][(a["from"], a["to"])] for a in arcs],
                                             max_transition * 1e-9)
+                    out += [f"      max_capacitance : {limit * 1e12:.6g};"]
                 except ValueError as error:
-                    raise ValueError(f"{cell['name']} pin {output['pin']}: max_capacitance (loads in F, "
-                                     f"transitions in s): {error}") from None
-                out += [f"      max_capacitance : {limit * 1e12:.6g};"]
+                    if "no_max_capacitance" not in cell or "lightest load" not in str(error):
+                        raise ValueError(f"{cell['name']} pin {output['pin']}: max_capacitance (loads in F, "
+                                         f"transitions in s): {error}") from None
+                    out += [f"      /* no max_capacitance: {cell['no_max_capacitance']} */"]
             for arc in arcs:
                 tables = result["arcs"][(arc["from"], arc["to"])]
                 out += ["      timing () {", f'        related_pin : "{arc["from"]}";',

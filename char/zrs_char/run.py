@@ -147,13 +147,18 @@ def run_task(task, pdk_root):
     if task["kind"] == "leakage":
         return measure_leakage(task["folder"], task["states"], vdd), seconds
     low, high = deck.input_levels(task["cell"], vdd)
-    sharers = sum(1 for arc in task["cell"]["arcs"] if arc["from"] == task["arc"]["from"])
-    measured = measure_arc(task["folder"], task["arc"], task["columns"], task["points"], low, high, vdd, sharers)
+    sharers = len(task["arcs"])
+    measured = {(arc["from"], arc["to"]): measure_arc(task["folder"], arc, task["columns"], task["points"], low, high,
+                                                      vdd, sharers)
+                for arc in task["arcs"]}
     return measured, seconds
 
 
 def task_name(task):
-    what = "leakage" if task["kind"] == "leakage" else f"{task['arc']['from']} to {task['arc']['to']}"
+    if task["kind"] == "leakage":
+        what = "leakage"
+    else:
+        what = f"{task['arcs'][0]['from']} to {', '.join(arc['to'] for arc in task['arcs'])}"
     return f"{task['corner']['name']} {task['cell']['name']} {what}"
 
 
@@ -178,10 +183,13 @@ def characterise(config, corner, root, pdk_root, jobs=None, log=say):
         for path in netlists:
             if not os.path.exists(path):
                 raise RunError(f"no extracted netlist {shown(path)}")
-        for arc in cell.get("arcs", []):
-            text, columns, points = deck.arc_deck(cell, corner, library, models, netlists, arc)
-            folder = os.path.join(run_folder(root), corner["name"], f"{cell['name']}-{arc['from']}-{arc['to']}")
-            tasks.append({"kind": "arc", "cell": cell, "arc": arc, "corner": corner, "folder": folder, "text": text,
+        # One deck for each switched input, which every arc from that input reads
+        sources = dict.fromkeys(arc["from"] for arc in cell.get("arcs", []))
+        for source in sources:
+            arcs = [arc for arc in cell["arcs"] if arc["from"] == source]
+            text, columns, points = deck.arc_deck(cell, corner, library, models, netlists, arcs[0])
+            folder = os.path.join(run_folder(root), corner["name"], f"{cell['name']}-{source}")
+            tasks.append({"kind": "arc", "cell": cell, "arcs": arcs, "corner": corner, "folder": folder, "text": text,
                           "columns": columns, "points": points})
         text, states = deck.leakage_deck(cell, corner, models, netlists)
         folder = os.path.join(run_folder(root), corner["name"], f"{cell['name']}-leakage")
@@ -227,10 +235,10 @@ def characterise(config, corner, root, pdk_root, jobs=None, log=say):
         if task["kind"] == "leakage":
             entry["leakage"] = measured
             continue
-        tables, capacitance = measured
-        entry["arcs"][(task["arc"]["from"], task["arc"]["to"])] = tables
-        for pin, value in capacitance.items():
-            entry["capacitance"].setdefault(pin, []).append(value)
+        for key, (tables, capacitance) in measured.items():
+            entry["arcs"][key] = tables
+            for pin, value in capacitance.items():
+                entry["capacitance"].setdefault(pin, []).append(value)
     if times:
         log(f"char: {corner['name']}: {len(times)} ngspice runs on {count_of(count, 'worker')}, "
             f"mean {sum(times) / len(times):.1f} s a run")

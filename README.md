@@ -113,13 +113,13 @@ Each cell's nets are routed on the template grid by an A* search: Metal1 and Met
 
 ## Characterisation
 
-`make lib` runs `signoff extract` on every cell and then the characteriser, `python3 -m zrs_char` with `char` on PYTHONPATH. The characteriser runs ngspice on the extracted netlists, the same netlists the sign-off simulates, at tt (mos_tt, res_typ, 1.20 V, 25 C) and ss (mos_ss, res_wcs, 1.08 V, 125 C). Each arc's whole 5 x 5 table of input slew and output load runs in one ngspice process, with one thread and its own run folder under `build/char/`, and the arcs run on as many workers as the machine has cores. The characteriser prints a line for each arc as it finishes, and at the end its run count and mean run time.
+`make lib` runs `signoff extract` on every cell and then the characteriser, `python3 -m zrs_char` with `char` on PYTHONPATH. The characteriser runs ngspice on the extracted netlists, the same netlists the sign-off simulates, at tt (mos_tt, res_typ, 1.20 V, 25 C) and ss (mos_ss, res_wcs, 1.08 V, 125 C). The whole 5 x 5 table of input slew and output load of each switched input runs in one ngspice process, with one thread and its own run folder under `build/char/`, and every arc from that input is measured on those runs. The runs go to as many workers as the machine has cores, or to `--jobs N`. The characteriser prints a line for each run as it finishes, and at the end its run count and mean run time.
 
 Every key of `char/zrs.toml` is checked for its type and range when the file is read, and the `mos` and `res` sections are checked against the kit's model files. A bad key stops the run with the file, the table and the key. Each run folder is emptied before its run, and an error line in an ngspice log fails that run with the log's name and line. Liberty and Verilog are written under a temporary name and renamed only when complete, and a failed run removes any output of an earlier run that it did not replace. Only one characteriser runs in a build at a time. A second run stops at once and names the lock file `build/char/char.lock`.
 
-An SCL input switches together with its complement between VDD - 0.30 V and VDD, as a straight ramp whose 20 to 80 % time is the table's slew, and every output carries the table's load. Delays run from the input's 50 % point to the output's 50 % point, and transitions from 20 to 80 %, both measured on the output's own swing. SCL pins state their levels through the `scl` input and output voltage groups and their pairs through `complementary_pin`. The levels themselves are written once, in the `levels` of each `[[cell]]` of `signoff/zrs.toml`, which `char/zrs.toml` names as `levels_from`. VBN is an analog pin (`is_analog`). scl_bias has no arcs, and its start-up bench stands in for logic in the sign-off.
+An input switches together with its complement between its two levels (VDD - 0.30 V and VDD for an SCL input), as a straight ramp whose 20 to 80 % time is the table's slew, and every output carries the table's load. Delays run from the input's 50 % point to the output's 50 % point, and transitions from 20 to 80 %, both measured on the output's own swing. SCL pins state their levels through the `scl` input and output voltage groups and their pairs through `complementary_pin`. A pair at other levels is named in its cell's `groups` in `char/zrs.toml` and gets a voltage group of that name, written from its own levels with a floor of 0 V (scl_cmp_msb: `scl_sum` for VI and VI_N, `scl_lower` for S and S_N). A cell's own `settle_ns` lengthens its runs, with the largest time step in proportion. The levels themselves are written once, in the `levels` of each `[[cell]]` of `signoff/zrs.toml`, which `char/zrs.toml` names as `levels_from`. VBN is an analog pin (`is_analog`). scl_bias has no arcs, and its start-up bench stands in for logic in the sign-off.
 
-Every cell carries its power. A short operating-point deck for each cell and corner measures the current in the cell's own VDD pin, through a 0 V source, in every legal input state, and VDD times that current is the `leakage_power` of the state. `cell_leakage_power` is their mean. The fixture that biases a cell (scl_bias on VBN) is fed beside the cell, so its current is never counted. Each arc's `internal_power` comes from the same runs as its delays. It is the energy that VDD delivers after the input edge above its settled current, shared among the outputs the input switches, less half the load's C VDD^2, which OpenSTA adds itself as switching power. An SCL cell draws a nearly constant current, so its internal power is slightly negative and cancels most of that switching power. Each output's `max_capacitance` is the least load, over every input slew of the table, at which its rise or fall transition reaches the library's `default_max_transition`.
+Every cell carries its power. A short operating-point deck for each cell and corner measures the current in the cell's own VDD pin, through a 0 V source, in every legal input state, and VDD times that current is the `leakage_power` of the state. `cell_leakage_power` is their mean. The fixture that biases a cell (scl_bias on VBN) is fed beside the cell, so its current is never counted. Each arc's `internal_power` comes from the same runs as its delays. It is the energy that VDD delivers after the input edge above its settled current, shared among the outputs the input switches, less half the load's C VDD^2, which OpenSTA adds itself as switching power. An SCL cell draws a nearly constant current, so its internal power is slightly negative and cancels most of that switching power. Each output's `max_capacitance` is the least load, over every input slew of the table, at which its rise or fall transition reaches the library's `default_max_transition`. An output that is over it already at the lightest load stops the run, unless its cell gives a reason in `no_max_capacitance`, which the Liberty pin then carries as a comment in place of the figure.
 
 ## Cells
 

@@ -135,7 +135,7 @@ A kit-cell (7,3) counter switches about 155 fC a cycle at tt, so the SCL counter
 
 ## Characterisation
 
-The characteriser runs ngspice on the same extracted netlists that the sign-off simulates. Tables are 5 x 5 in input slew and output load, and each arc's whole table runs in one ngspice process with one thread and its own run folder. An SCL input switches together with its complement between VDD - 0.30 V and VDD. SCL pins state their levels in the `scl` voltage groups and their pairs through `complementary_pin`, and VBN is an analog pin. Every Liberty cell carries its static supply current as cell_leakage_power in each legal input state and internal_power on each arc, so the sign-off's arcs check simulates them again and OpenSTA can report a block's power.
+The characteriser runs ngspice on the same extracted netlists that the sign-off simulates. Tables are 5 x 5 in input slew and output load, and the whole table of each switched input runs in one ngspice process with one thread and its own run folder, which every arc from that input reads. An SCL input switches together with its complement between VDD - 0.30 V and VDD. SCL pins state their levels in the `scl` voltage groups and their pairs through `complementary_pin`, and VBN is an analog pin. Every Liberty cell carries its static supply current as cell_leakage_power in each legal input state and internal_power on each arc, so the sign-off's arcs check simulates them again and OpenSTA can report a block's power.
 
 ## Block and chip
 
