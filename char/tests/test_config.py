@@ -23,6 +23,15 @@ class Load(unittest.TestCase):
         self.assertEqual(buffer["output_levels"], ["vdd - 0.2", "vdd - 0.05"])
         self.assertNotIn("input_levels", loaded["cell"][1])
 
+    def test_the_comparator_takes_its_own_groups_for_the_summing_and_lower_levels(self):
+        loaded = config.load(SETTINGS, PDK_ROOT, ROOT)
+        comparator = next(cell for cell in loaded["cell"] if cell["name"] == "scl_cmp_msb")
+        self.assertEqual(comparator["input_levels"], ["vdd - 0.21", "vdd - 0.17"])
+        self.assertEqual(comparator["output_levels"], ["vdd - 0.2", "vdd - 0.05"])
+        self.assertEqual(comparator["group_levels"], {
+            "input": {"scl_sum": ["vdd - 0.21", "vdd - 0.17"]},
+            "output": {"scl": ["vdd - 0.2", "vdd - 0.05"], "scl_lower": ["0.4 * vdd", "0.55 * vdd"]}})
+
     def test_the_levels_file_is_found_from_the_project_folder(self):
         with self.assertRaisesRegex(config.ConfigError, r"levels_from: signoff/zrs.toml: No such file"):
             config.load(SETTINGS, PDK_ROOT, tempfile.mkdtemp())
