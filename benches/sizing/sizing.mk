@@ -156,3 +156,32 @@ sizing-$(1)-$(2): $(foreach cell,$(schematics_$(1)),cells/$(cell)/$(cell).cdl)
 	@$(ROOT)/benches/sizing/$(word 1,$(check_$(1))) $(word 2,$(check_$(1))) $(SCHEMATIC_DIR)/$(1)/$(2)/$(1).log $(2)
 endef
 $(foreach cell,$(SCHEMATIC_CELLS),$(foreach corner,$(SIZING_CORNERS),$(eval $(call schematic_run,$(cell),$(corner)))))
+
+# The comparator's deck on its extracted netlist and that of scl_bias, at the sign-off's
+# corners (ss with res_wcs), after make lib or signoff extract
+EXTRACTED_CORNERS := tt ss
+extracted_res_tt := res_typ
+extracted_res_ss := res_wcs
+EXTRACTED_RUNS := $(addprefix sizing-extracted-scl_cmp_msb-,$(EXTRACTED_CORNERS))
+
+.PHONY: sizing-extracted $(EXTRACTED_RUNS)
+
+sizing-extracted: $(EXTRACTED_RUNS)
+
+$(EXTRACTED_RUNS): sizing-extracted-scl_cmp_msb-%: build/extracted/scl_cmp_msb.spice build/extracted/scl_bias.spice
+	$(if $(PDK_ROOT),,$(error PDK_ROOT is not set))
+	@echo "sizing scl_cmp_msb extracted at $*"
+
+	@# prepare the run folder with both extracted netlists
+	@rm -rf $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$*
+	@mkdir -p $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$*
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$*/.spiceinit
+	@echo 'set num_threads=1' >> $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$*/.spiceinit
+	@printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib %s\n.temp %s\n.param vdd=%s\n' \
+		$* $(extracted_res_$*) $(sizing_temp_$*) $(sizing_vdd_$*) > $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$*/corner.inc
+	@cp build/extracted/scl_cmp_msb.spice build/extracted/scl_bias.spice $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$*/
+
+	@# run the deck and check its figures
+	@cd $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$* && PDK=ihp-sg13g2 ngspice -b $(ROOT)/benches/sizing/scl_cmp_msb.sp > scl_cmp_msb.log 2>&1 \
+		|| { echo "ngspice failed for scl_cmp_msb extracted at $*, see $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$*/scl_cmp_msb.log"; exit 1; }
+	@$(ROOT)/benches/sizing/cmp_figures.sh msb $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$*/scl_cmp_msb.log $*

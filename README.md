@@ -40,6 +40,7 @@ Run `make test` to run every test and the sign-off. It runs the Rust unit tests,
 | `make signoff` | the sign-off alone |
 | `make update-views` | copies rebuilt LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/` after a deliberate change |
 | `make sizing` | schematic sizing decks at tt, ss and ff, with their figure check |
+| `make sizing-extracted` | the sizing deck of scl_cmp_msb on its extracted netlist at tt and ss, with its figure check |
 | `make clean` | removes `build/` |
 
 The committed LEF, Liberty and Verilog files under `lef/`, `lib/` and `verilog/` must equal the rebuilt ones, and the sign-off's rebuilt check holds them to that. Every generated file names its generator in its first line.
