@@ -48,10 +48,12 @@ layout are listed as ``zrs:spec:ROW``.
      - counter_truth at tt and ss, printing S - S_N and each Vout_k at every
        sum (``plan:bench:counter_truth``, ``zrs:spec:msb_split``,
        ``zrs:spec:counter_patterns``), and the scl_swing bench of the sign-off
-       on scl_cmp_msb once that cell is drawn (``plan:cell:scl_cmp_msb``).
-       Until then the sizing deck of scl_cmp_msb (``make sizing``) holds
-       S - S_N at sums 3 and 4 to at least 0.25 V on the schematic, with a
-       40 mV step: 0.344 V at tt, 0.310 V at ss and 0.373 V at ff.
+       on the extracted scl_cmp_msb, which passes at tt and ss. Until
+       counter_truth is built, the sizing deck of scl_cmp_msb holds
+       S - S_N at sums 3 and 4 to at least 0.25 V with a 40 mV step: on the
+       schematic 0.344 V at tt, 0.310 V at ss and 0.373 V at ff
+       (``make sizing``), and on the extracted netlist 0.323 V at tt and
+       0.282 V at ss (``make sizing-extracted``).
    * - DR-2
      - high
      - scl_buf_x1 with a fixed 20 uA tail swings 0.30 V at tt but 0.64 V at ss,
@@ -229,10 +231,10 @@ layout are listed as ``zrs:spec:ROW``.
        its mean must be at least 20 mV and its sigma at most 4 mV. A static
        bench reads all 128 patterns of cnt73_mv in each of 30 mismatch
        samples (design, section "Multi-valued counter").
-     - The level_margin bench on the schematics of mv_sum7, mv_ref3,
-       scl_cmp_msb and scl_cmp_level with scl_bias, rows level_margin_mean
-       and level_margin_sigma, which pass on the schematics in 30 samples at
-       tt and wait for the layouts (``zrs:spec:level_margin_mean``,
+     - The level_margin bench on the schematics of mv_sum7, mv_ref3 and
+       scl_cmp_level and the extracted scl_cmp_msb with scl_bias, rows
+       level_margin_mean and level_margin_sigma, which pass in 30 samples at
+       tt and wait for the other layouts (``zrs:spec:level_margin_mean``,
        ``zrs:spec:level_margin_sigma``), and the cmp_offset row
        (``zrs:spec:cmp_offset``). The static counter bench is not built yet
        (``plan:bench:counter_static``).

@@ -130,7 +130,7 @@ Every cell carries its power. A short operating-point deck for each cell and cor
 | scl_bias | row | replica-bias mirror reference that sets VBN | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment and liberty pass, its start-up bench holds at tt and ss, and the swing of scl_buf_x1 on it holds in 30 mismatch samples |
 | mv_sum7 | row | seven pairs steering I0 into two drain-bulk PMOS loads | schematic sized; sum_levels holds the step and drop rows on it at tt and ss and in 30 mismatch samples; not drawn yet |
 | mv_ref3 | row | replica references V1, V2, V3 | schematic sized; ref_position holds on it at tt and ss and in 30 mismatch samples; not drawn yet |
-| scl_cmp_msb | row | Y = VI_N > VI (s2): diode-loaded input stage, gain stage and followers for S and S_N | schematic sized; its sizing deck holds S - S_N at sums 3 and 4 and the SCL levels at tt, ss and ff, and cmp_offset holds in 30 mismatch samples; not drawn yet |
+| scl_cmp_msb | row | Y = VI_N > VI (s2): diode-loaded input stage, gain stage and followers for S and S_N | drawn on 176 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its scl_swing rows, cmp_offset and its sizing deck on the extracted netlist hold at tt and ss; it decides one 40 mV step in about 18 ns at tt and 25 ns at ss, and its outputs are slower than the library's maximum transition |
 | scl_cmp_level | row | Table II level comparator with a muxed reference and a gain stage | schematic sized; its sizing deck holds the gain from half a step and the SCL levels at tt, ss and ff, and level_margin holds its mean and sigma over 30 mismatch samples; not drawn yet |
 | scl_ao21n | row | Y = A + B !C (s0) in two stages, each lower level on in-cell followers | schematic sized; its sizing deck holds the function at every corner and the SCL levels at tt and ss on all eight vectors, and scl_swing holds the levels at tt and ss and over 30 mismatch samples; not drawn yet |
 | scl_buf_x2 | row | Y = A, SCL buffer with tail 2 I_T | schematic sized; its sizing deck holds the function at every corner and the SCL levels at tt and ss, and scl_swing holds the levels at tt and ss and over 30 mismatch samples; not drawn yet |

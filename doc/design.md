@@ -66,11 +66,11 @@ The scl_stack bench of the sign-off counts the stacked levels from the netlists 
 
 | Cell | Levels | Netlist |
 |---|---|---|
-| scl_buf_x1, scl_bias | 1 | extracted |
-| scl_buf_x2, mv_sum7, mv_ref3, scl_cmp_msb | 1 | schematic |
+| scl_buf_x1, scl_bias, scl_cmp_msb | 1 | extracted |
+| scl_buf_x2, mv_sum7, mv_ref3 | 1 | schematic |
 | scl_cmp_level (mux pair, then input pairs), scl_ao21n | 2 | schematic |
 
-These counts are from `signoff sim signoff/zrs.toml scl_stack --corner tt`.
+These counts are from `signoff sim signoff/zrs.toml scl_stack --corner tt`, and for scl_cmp_msb on its extracted netlist from `signoff run signoff/zrs.toml`.
 
 No SCL level enters a CMOS gate in this release, because a low of VDD - 0.30 V reads as 1 in CMOS. SCL inputs are driven from CMOS through scl_buf_x1, whose pair takes full-swing levels, and at-speed SCL outputs leave the chip through a tapered chain (scl_buf_x4, scl_buf_x16 and the CML pad driver scl_out_drv).
 
@@ -135,7 +135,7 @@ A kit-cell (7,3) counter switches about 155 fC a cycle at tt, so the SCL counter
 
 ## Characterisation
 
-The characteriser runs ngspice on the same extracted netlists that the sign-off simulates. Tables are 5 x 5 in input slew and output load, and the whole table of each switched input runs in one ngspice process with one thread and its own run folder, which every arc from that input reads. An SCL input switches together with its complement between VDD - 0.30 V and VDD. SCL pins state their levels in the `scl` voltage groups and their pairs through `complementary_pin`, and VBN is an analog pin. Every Liberty cell carries its static supply current as cell_leakage_power in each legal input state and internal_power on each arc, so the sign-off's arcs check simulates them again and OpenSTA can report a block's power.
+The characteriser runs ngspice on the same extracted netlists that the sign-off simulates. Tables are 5 x 5 in input slew and output load, and the whole table of each switched input runs in one ngspice process with one thread and its own run folder, which every arc from that input reads. An SCL input switches together with its complement between VDD - 0.30 V and VDD. SCL pins state their levels in the `scl` voltage groups and their pairs through `complementary_pin`, and VBN is an analog pin. The summing inputs and the lower-level outputs of scl_cmp_msb have voltage groups of their own. Every Liberty cell carries its static supply current as cell_leakage_power in each legal input state and internal_power on each arc, so the sign-off's arcs check simulates them again and OpenSTA can report a block's power.
 
 ## Block and chip
 

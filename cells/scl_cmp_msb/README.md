@@ -1,3 +1,3 @@
 # scl_cmp_msb
 
-This folder holds the sources of scl_cmp_msb: the schematic (scl_cmp_msb.cdl) and the Verilog model (scl_cmp_msb.v). The cell has no stick source yet, so it is not drawn, and the sign-off holds its schematic to the specification rows. The cell's page, with its design, pins and measured figures, is doc/cells/scl_cmp_msb.md.
+This folder holds the sources of scl_cmp_msb: the stick source (scl_cmp_msb.stk), the schematic (scl_cmp_msb.cdl) and the Verilog model (scl_cmp_msb.v). The cell's page, with its design, pins, layout and measured figures, is doc/cells/scl_cmp_msb.md.
