@@ -63,7 +63,7 @@ Every device has one finger in the schematic (ng=1, m=1). The NMOS bulks are on 
 
 The input and gain pairs are sized for offset, 16 um2 of gate each. Devices wider than a diffusion row of the slice are drawn as fingers (see Layout), which LVS merges again.
 
-## Measured figures
+## Schematic figures
 
 You can reproduce these figures with `make sizing`, whose run of `make test` after scl_bias was folded to 93 sites gave the table below. Its targets, defined in benches/sizing/sizing.mk, run benches/sizing/scl_cmp_msb.sp at each corner in build/sizing/scl_cmp_msb/CORNER, with VBN from the schematic of scl_bias, and check the figures with benches/sizing/cmp_figures.sh. They are schematic figures without parasitics, and the same deck on the extracted layout is under Measured on the extracted layout.
 
