@@ -66,6 +66,17 @@ pub struct Stack {
     pub min_pmos: f64,
 }
 
+/// NWell island of drain-bulk PMOS loads in the NMOS region, with its butted ntap tie.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Island {
+    pub nwell: [f64; 2],
+    pub side: f64,
+    pub pmos: [f64; 2],
+    pub tie_implant: f64,
+    pub tie_contact: f64,
+}
+
 /// Router costs and limits: counts, never times.
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -84,6 +95,7 @@ pub struct Template {
     pub bias: Bias,
     pub ring: Ring,
     pub stack: Stack,
+    pub island: Island,
     pub router: RouterSettings,
 }
 
@@ -187,6 +199,33 @@ pub fn derive_stack(template: &Template, rules: &Rules, tech: &TechLef) -> Resul
         ntap_top,
         min_nmos: template.stack.min_nmos,
         min_pmos: template.stack.min_pmos,
+    })
+}
+
+/// The island computed from the rules and the derived stack.
+pub fn derive_island(template: &Template, rules: &Rules, tech: &TechLef) -> Result<Island, TemplateError> {
+    let stack = derive_stack(template, rules, tech)?;
+    let nw_b1 = rules.um("NW_b1")?;
+    let nw_f = rules.um("NW_f")?;
+    let nw_c = rules.um("NW_c")?;
+    let contact = rules.um("Cnt_a")?;
+    let contact_in_active = rules.um("Cnt_c")?;
+
+    // Half of NW.b1 at the VSS edge and the sides, since the flipped or abutting slice may hold an island of another net
+    let bottom = (stack.ptap_bottom[1] + nw_f).max(nw_b1 / 2.0);
+    let top = stack.nwell - nw_b1;
+    let side = (template.ring.side + nw_f).max(nw_b1 / 2.0);
+
+    // Butted ntap: pSD edge past the tied diffusion's contacts, then the tie contact past the pSD edge
+    let implant = (contact / 2.0 + rules.um("Cnt_g2")?).max(rules.um("pSD_i")? - contact / 2.0 - rules.um("Cnt_f")?);
+    let tie = (implant + rules.um("Cnt_g1")? + contact / 2.0)
+        .max(implant + rules.um("pSD_f")? - contact_in_active - contact / 2.0);
+    Ok(Island {
+        nwell: [bottom, top],
+        side,
+        pmos: [bottom + nw_c, top - nw_c],
+        tie_implant: implant,
+        tie_contact: tie,
     })
 }
 
@@ -441,6 +480,102 @@ pub fn check(template: &Template, rules: &Rules, tech: &TechLef) -> Result<Vec<V
         first as i32 == template.grid.first_column,
         "derived",
         format!("first device column computed as {}", first),
+    );
+
+    // Island edges
+    let island = &template.island;
+    let computed = derive_island(template, rules, tech)?;
+    let pairs: [(&str, f64, f64); 7] = [
+        ("island nwell", island.nwell[0], computed.nwell[0]),
+        ("island nwell", island.nwell[1], computed.nwell[1]),
+        ("island side", island.side, computed.side),
+        ("island pmos", island.pmos[0], computed.pmos[0]),
+        ("island pmos", island.pmos[1], computed.pmos[1]),
+        ("island tie_implant", island.tie_implant, computed.tie_implant),
+        ("island tie_contact", island.tie_contact, computed.tie_contact),
+    ];
+    for (name, recorded, computed) in pairs {
+        need(
+            nm(recorded) == nm(computed),
+            "derived",
+            format!("{} edge {} recorded, {} computed", name, recorded, computed),
+        );
+    }
+
+    // Island against the VDD NWell, its mirror across the VSS rail and the abutting slices
+    let [well_low, well_high] = island.nwell.map(nm);
+    let [island_low, island_high] = island.pmos.map(nm);
+    let island_side = nm(island.side);
+    let well_space = rules.nm("NW_b1")?;
+    need(
+        nwell - well_high >= well_space,
+        "NW_b1",
+        format!("island {} nm below the VDD NWell", nwell - well_high),
+    );
+    need(
+        2 * well_low >= well_space,
+        "NW_b1",
+        format!("island {} nm from its mirror across the VSS rail", 2 * well_low),
+    );
+    need(
+        2 * island_side >= well_space,
+        "NW_b1",
+        format!("island {} nm from an island of the abutting slice", 2 * island_side),
+    );
+    need(
+        well_low - ptap_high >= rules.nm("NW_f")?,
+        "NW_f",
+        format!("island {} nm above the VSS strip", well_low - ptap_high),
+    );
+    need(
+        island_side - side >= rules.nm("NW_f")?,
+        "NW_f",
+        format!("island {} nm from the ring side", island_side - side),
+    );
+    need(well_high - well_low >= rules.nm("NW_a")?, "NW_a", format!("island {} nm high", well_high - well_low));
+    need(
+        island_low - well_low >= rules.nm("NW_c")?,
+        "NW_c",
+        format!("island encloses its PMOS by {} nm at the bottom", island_low - well_low),
+    );
+    need(
+        well_high - island_high >= rules.nm("NW_c")?,
+        "NW_c",
+        format!("island encloses its PMOS by {} nm at the top", well_high - island_high),
+    );
+    need(
+        island_high - island_low >= contact + 2 * contact_in_active,
+        "Cnt_c",
+        format!("island PMOS span {} nm cannot hold a contact", island_high - island_low),
+    );
+    need(
+        well_low >= nmos_low && well_high <= nmos_high,
+        "island",
+        format!("island {} to {} nm leaves the NMOS region", well_low, well_high),
+    );
+
+    // Butted ntap beside the tied diffusion column
+    let implant = nm(island.tie_implant);
+    let tie = nm(island.tie_contact);
+    need(
+        implant - contact / 2 >= rules.nm("Cnt_g2")?,
+        "Cnt_g2",
+        format!("pSD overlaps the tied diffusion's contacts by {} nm", implant - contact / 2),
+    );
+    need(
+        implant + contact / 2 + rules.nm("Cnt_f")? >= rules.nm("pSD_i")?,
+        "pSD_i",
+        format!("island pSD encloses the last gate by {} nm", implant + contact / 2 + rules.nm("Cnt_f")?),
+    );
+    need(
+        tie - contact / 2 - implant >= rules.nm("Cnt_g1")?,
+        "Cnt_g1",
+        format!("tie contact {} nm from the pSD edge", tie - contact / 2 - implant),
+    );
+    need(
+        tie + contact / 2 + contact_in_active - implant >= rules.nm("pSD_f")?,
+        "pSD_f",
+        format!("tie Activ reaches {} nm past the pSD edge", tie + contact / 2 + contact_in_active - implant),
     );
 
     Ok(found)

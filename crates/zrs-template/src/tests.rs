@@ -76,6 +76,19 @@ fn committed_stack_is_the_derived_stack() {
     assert_eq!(derived.min_pmos, template.stack.min_pmos);
 }
 
+#[test]
+fn committed_island_is_the_derived_island() {
+    let template = committed();
+    let derived = derive_island(&template, &kit().rules, &kit().tech).unwrap();
+    println!("  island {:?}", derived);
+    let nm2 = |pair: [f64; 2]| pair.map(um_to_nm);
+    assert_eq!(nm2(derived.nwell), nm2(template.island.nwell));
+    assert_eq!(nm2(derived.pmos), nm2(template.island.pmos));
+    assert_eq!(um_to_nm(derived.side), um_to_nm(template.island.side));
+    assert_eq!(um_to_nm(derived.tie_implant), um_to_nm(template.island.tie_implant));
+    assert_eq!(um_to_nm(derived.tie_contact), um_to_nm(template.island.tie_contact));
+}
+
 // Rails
 
 #[test]
@@ -163,8 +176,12 @@ fn ring_side_psd_under_psd_a_breaks_psd_a() {
 
 #[test]
 fn ring_contact_psd_overlap_under_cnt_g2_breaks_cnt_g2() {
-    assert!(broken_by(&kit().rules.with("Cnt_g2", 0.10)).is_empty());
-    assert_eq!(broken_by(&kit().rules.with("Cnt_g2", 0.105)), set(["Cnt_g2"]));
+    // The island's tie also takes Cnt_g2, so look for the ring's own finding
+    let ring = "pSD overlap of a ring contact";
+    let found = violations(&committed(), &kit().rules.with("Cnt_g2", 0.10));
+    assert!(!details(&found, "Cnt_g2").contains(&ring), "{:?}", found);
+    let found = violations(&committed(), &kit().rules.with("Cnt_g2", 0.105));
+    assert!(details(&found, "Cnt_g2").contains(&ring), "{:?}", found);
 }
 
 #[test]
@@ -321,6 +338,110 @@ fn first_nmos_gate_under_psd_j_breaks_psd_j() {
     assert!(details(&found, "pSD_j").contains(&gate), "{:?}", found);
 }
 
+// Drain-bulk island
+
+#[test]
+fn island_under_nw_b1_from_the_vdd_nwell_breaks_nw_b1() {
+    let mut template = committed();
+    template.island.nwell[1] = 1.985;
+    let found = violations(&template, &kit().rules);
+    assert_eq!(keys(&found), BTreeSet::from(["NW_b1", "derived"]));
+    assert!(details(&found, "NW_b1")[0].contains("below the VDD NWell"), "{:?}", found);
+}
+
+#[test]
+fn island_under_half_nw_b1_from_the_vss_edge_breaks_nw_b1() {
+    let mut template = committed();
+    template.island.nwell[0] = 0.895;
+    template.island.pmos[0] = 1.205;
+    let found = violations(&template, &kit().rules);
+    assert_eq!(keys(&found), BTreeSet::from(["NW_b1", "derived"]));
+    assert!(details(&found, "NW_b1")[0].contains("mirror across the VSS rail"), "{:?}", found);
+}
+
+#[test]
+fn island_under_half_nw_b1_from_the_sides_breaks_nw_b1() {
+    let mut template = committed();
+    template.island.side = 0.895;
+    let found = violations(&template, &kit().rules);
+    assert_eq!(keys(&found), BTreeSet::from(["NW_b1", "derived"]));
+    assert!(details(&found, "NW_b1")[0].contains("abutting slice"), "{:?}", found);
+}
+
+#[test]
+fn island_under_nw_f_from_the_ptap_ring_breaks_nw_f() {
+    // Raise the rule, since half of NW.b1 binds at the committed values
+    let at_limit = violations(&committed(), &kit().rules.with("NW_f", 0.60));
+    assert!(!details(&at_limit, "NW_f").iter().any(|d| d.starts_with("island")), "{:?}", at_limit);
+    let found = violations(&committed(), &kit().rules.with("NW_f", 0.755));
+    let islands: Vec<&str> = details(&found, "NW_f").into_iter().filter(|d| d.starts_with("island")).collect();
+    assert_eq!(islands.len(), 2, "VSS strip and ring side: {:?}", found);
+}
+
+#[test]
+fn island_pmos_under_nw_c_breaks_nw_c() {
+    for (index, value, edge) in [(0, 1.205, "bottom"), (1, 1.675, "top")] {
+        let mut template = committed();
+        template.island.pmos[index] = value;
+        let found = violations(&template, &kit().rules);
+        assert_eq!(keys(&found), BTreeSet::from(["NW_c", "derived"]), "{}", edge);
+        assert!(details(&found, "NW_c")[0].ends_with(edge), "{:?}", found);
+    }
+}
+
+#[test]
+fn island_under_nw_a_breaks_nw_a() {
+    assert!(!keys(&violations(&committed(), &kit().rules.with("NW_a", 1.08))).contains("NW_a"));
+    assert_eq!(broken_by(&kit().rules.with("NW_a", 1.085)), set(["NW_a"]));
+}
+
+#[test]
+fn island_pmos_span_too_narrow_for_a_contact_breaks_cnt_c() {
+    let mut template = committed();
+    template.island.pmos = [1.21, 1.51];
+    assert_eq!(broken(&template), set(["derived"]));
+    template.island.pmos = [1.21, 1.505];
+    assert_eq!(broken(&template), set(["Cnt_c", "derived"]));
+}
+
+#[test]
+fn island_outside_the_nmos_region_is_refused() {
+    let mut template = committed();
+    template.island.nwell[1] = 2.885;
+    let found = violations(&template, &kit().rules);
+    assert!(keys(&found).contains("island"), "{:?}", found);
+}
+
+#[test]
+fn tie_implant_under_cnt_g2_breaks_cnt_g2() {
+    let mut template = committed();
+    template.island.tie_implant = 0.165;
+    assert_eq!(broken(&template), set(["Cnt_g2", "derived"]));
+}
+
+#[test]
+fn tie_contact_under_cnt_g1_breaks_cnt_g1() {
+    let mut template = committed();
+    template.island.tie_contact = 0.335;
+    assert_eq!(broken(&template), set(["Cnt_g1", "derived"]));
+}
+
+#[test]
+fn tie_activ_under_psd_f_breaks_psd_f() {
+    // Raise the rule until it binds the tie contact, then one step past the recorded one
+    assert_eq!(broken_by(&kit().rules.with("pSD_f", 0.32)), BTreeSet::new());
+    assert_eq!(broken_by(&kit().rules.with("pSD_f", 0.325)), set(["pSD_f", "derived"]));
+}
+
+#[test]
+fn tie_implant_under_psd_i_of_the_last_gate_breaks_psd_i() {
+    // pSD_i also moves the PMOS region, so look for the island's finding
+    let found = violations(&committed(), &kit().rules.with("pSD_i", 0.36));
+    assert!(!details(&found, "pSD_i").iter().any(|d| d.contains("last gate")), "{:?}", found);
+    let found = violations(&committed(), &kit().rules.with("pSD_i", 0.365));
+    assert!(details(&found, "pSD_i").iter().any(|d| d.contains("last gate")), "{:?}", found);
+}
+
 // Missing rules and bad files
 
 #[test]
@@ -328,7 +449,7 @@ fn a_missing_rule_key_is_an_error_naming_it() {
     let used = [
         "pSD_a", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i", "pSD_j", "NW_e", "NW_f", "M1_b",
         "M1_c1", "M1_e", "Mn_a", "Mn_b", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_f", "Cnt_g2", "Act_a",
-        "LU_d",
+        "LU_d", "NW_a", "NW_b1", "NW_c", "Cnt_g1", "pSD_f",
     ];
     for key in used {
         match check(&committed(), &kit().rules.without(key), &kit().tech) {
