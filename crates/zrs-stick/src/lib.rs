@@ -9,6 +9,7 @@
 //! sites 12
 //! bias VBN
 //! row pair sg13_lv_nmos w=1.00 l=0.13 col=2 gate=above:6 : Y_N A TAIL A_N Y
+//! island load sg13_lv_pmos w=0.40 l=1.00 col=18 gate=above:5 tie=right : VDD VSS OUT
 //! res top rppd w=0.50 l=9.52 col=3 track=3 : VDD VREF
 //! wire Metal1 TAIL 2,4 8,4
 //! via1 Y 10,4
@@ -126,6 +127,31 @@ impl Row {
     }
 }
 
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Side {
+    Left,
+    Right,
+}
+
+/// A PMOS row in an NWell island of its own in the NMOS region. A butted ntap beside the
+/// diffusion at the `tie` end ties the island, the devices' bulk, to that diffusion's net.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Island {
+    pub row: Row,
+    pub tie: Option<Side>,
+}
+
+impl Island {
+    /// The net of the tied diffusion, or None for an island drawn without its tie.
+    pub fn bulk(&self) -> Option<&String> {
+        match self.tie {
+            Some(Side::Left) => self.row.nets.first(),
+            Some(Side::Right) => self.row.nets.last(),
+            None => None,
+        }
+    }
+}
+
 /// A straight rppd resistor along x, its head contacts on one Metal1 track.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Resistor {
@@ -172,6 +198,7 @@ pub struct Stick {
     /// Input on a cell that takes the bias, output on the cell that makes it.
     pub bias_direction: Option<Direction>,
     pub rows: Vec<Row>,
+    pub islands: Vec<Island>,
     pub resistors: Vec<Resistor>,
     pub wires: Vec<Wire>,
     pub vias: Vec<Via>,
@@ -239,6 +266,7 @@ impl Stick {
                     }
                 }
                 "row" => stick.rows.push(parse_row(&words, line, &fail)?),
+                "island" => stick.islands.push(parse_island(&words, line, &fail)?),
                 "res" => stick.resistors.push(parse_resistor(&words, line, &fail)?),
                 "wire" => {
                     if words.len() < 5 {
@@ -289,6 +317,7 @@ impl Stick {
             return Err(StickError { file: file.into(), line: end, message: "no 'sites' statement".into() });
         }
         let mut names: Vec<(&str, usize)> = stick.rows.iter().map(|r| (r.name.as_str(), r.line)).collect();
+        names.extend(stick.islands.iter().map(|i| (i.row.name.as_str(), i.row.line)));
         names.extend(stick.resistors.iter().map(|r| (r.name.as_str(), r.line)));
         for (i, (name, line)) in names.iter().enumerate() {
             if names[..i].iter().any(|(other, _)| other == name) {
@@ -305,6 +334,7 @@ impl Stick {
     /// Every net the source names.
     pub fn nets(&self) -> Vec<String> {
         let mut nets: Vec<String> = self.rows.iter().flat_map(|r| r.nets.iter().cloned()).collect();
+        nets.extend(self.islands.iter().flat_map(|i| i.row.nets.iter().cloned()));
         nets.extend(self.resistors.iter().flat_map(|r| r.nets.iter().cloned()));
         nets.extend(self.wires.iter().map(|w| w.net.clone()));
         nets.extend(self.vias.iter().map(|v| v.net.clone()));
@@ -422,6 +452,38 @@ fn parse_row(
         nets,
         line,
     })
+}
+
+fn parse_island(
+    words: &[&str],
+    line: usize,
+    fail: &dyn Fn(String) -> StickError,
+) -> Result<Island, StickError> {
+    // Take the tie key out, then read the rest as a row
+    let mut tie = None;
+    let mut rest = Vec::new();
+    for word in words {
+        match word.strip_prefix("tie=") {
+            Some(value) => {
+                let side = match value {
+                    "left" => Some(Side::Left),
+                    "right" => Some(Side::Right),
+                    "none" => None,
+                    _ => return Err(fail(format!("tie '{}' is not left, right or none", value))),
+                };
+                if tie.replace(side).is_some() {
+                    return Err(fail("an island takes one tie=".into()));
+                }
+            }
+            None => rest.push(*word),
+        }
+    }
+    let row = parse_row(&rest, line, fail)?;
+    if row.device != Device::Pmos {
+        return Err(fail(format!("island '{}' holds drain-bulk sg13_lv_pmos, not {}", row.name, row.device.model())));
+    }
+    let tie = tie.ok_or_else(|| fail(format!("island '{}' has no tie= (left, right or none)", row.name)))?;
+    Ok(Island { row, tie })
 }
 
 fn parse_resistor(

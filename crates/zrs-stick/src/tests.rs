@@ -131,3 +131,33 @@ fn a_bias_line_takes_a_direction() {
     assert_eq!(stick.bias_direction, None);
     assert!(error_of("cell x\nsites 2\nbias VBN sideways\n").message.contains("sideways"));
 }
+
+#[test]
+fn parses_an_island() {
+    let text = "cell x\nsites 20\nisland load sg13_lv_pmos w=0.40 l=1.00 col=3 gate=above:5 tie=right : VDD VSS OUT\n";
+    let stick = Stick::parse(text, "i.stk").unwrap();
+    let island = &stick.islands[0];
+    assert_eq!(island.tie, Some(Side::Right));
+    assert_eq!(island.bulk().map(String::as_str), Some("OUT"));
+    assert_eq!((island.row.width_nm, island.row.length_nm, island.row.column), (400, 1000, 3));
+    assert!(stick.nets().contains(&"OUT".to_string()));
+
+    let stick = Stick::parse(&text.replace("tie=right", "tie=left"), "i.stk").unwrap();
+    assert_eq!(stick.islands[0].bulk().map(String::as_str), Some("VDD"));
+    let stick = Stick::parse(&text.replace("tie=right", "tie=none"), "i.stk").unwrap();
+    assert_eq!(stick.islands[0].bulk(), None);
+}
+
+#[test]
+fn a_garbled_island_fails() {
+    let island = "island load sg13_lv_pmos w=0.40 l=1.00 col=3 gate=above:5 tie=right : VDD VSS OUT\n";
+    let with = |from: &str, to: &str| error_of(&format!("cell x\nsites 20\n{}", island.replace(from, to)));
+    assert!(with("tie=right", "tie=up").message.contains("'up'"));
+    assert!(with(" tie=right", "").message.contains("no tie="));
+    assert!(with("tie=right", "tie=right tie=left").message.contains("one tie="));
+    assert!(with("sg13_lv_pmos", "sg13_lv_nmos").message.contains("drain-bulk"));
+    assert!(with("tie=right", "tie=right side=up").message.contains("side"));
+    let error = error_of(&format!("cell x\nsites 20\nrow load sg13_lv_nmos w=1 l=0.13 col=2 gate=above:5 : a b c\n{}", island));
+    assert_eq!(error.line, 4);
+    assert!(error.message.contains("named twice"));
+}
