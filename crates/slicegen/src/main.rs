@@ -188,6 +188,9 @@ fn run(options: &Options) -> Result<(), String> {
             println!("slicegen: template {} holds for {}", options.template.display(), kit.name);
             println!("  NMOS region {:.2} to {:.2} um, PMOS region {:.2} to {:.2} um, NWell edge {:.2} um",
                 stack.nmos[0], stack.nmos[1], stack.pmos[0], stack.pmos[1], stack.nwell);
+            let island = &template.island;
+            println!("  drain-bulk island NWell {:.2} to {:.2} um, PMOS {:.2} to {:.2} um, at least {:.2} um from each side",
+                island.nwell[0], island.nwell[1], island.pmos[0], island.pmos[1], island.side);
         }
         "site" => {
             let lef = options.lef.as_deref().ok_or("site needs --lef")?;
@@ -202,7 +205,7 @@ fn run(options: &Options) -> Result<(), String> {
 
             // Print the rows before routing, so that they are seen when it fails
             if options.rows {
-                for row in &stick.rows {
+                for row in stick.rows.iter().chain(stick.islands.iter().map(|island| &island.row)) {
                     let geometry = row_geometry(row, &template, &kit).map_err(|e| e.in_file(&file))?;
                     let active = geometry.active;
                     println!(

@@ -1,7 +1,7 @@
 //! Shape drawing
 
 use zrs_rules::{um_to_nm, Kit, Nm};
-use zrs_stick::{Device, Direction, GateSide, Layer, Resistor, Row, Stick};
+use zrs_stick::{Device, Direction, GateSide, Island, Layer, Resistor, Row, Side, Stick};
 use zrs_template::Template;
 
 use crate::{cut_layers, layer_name, Cell, Label, LayoutError, PinShape, PinUse, Rect, RowGeometry, RoutingReport, Shape, Terminal};
@@ -48,6 +48,13 @@ struct Sizes {
     salblock_to_contact: Nm,
     psd_to_nactive: Nm,
     psd_to_ngate: Nm,
+    psd_over_pactive: Nm,
+    psd_over_pgate: Nm,
+    tie_area: Nm,
+    nwell_over_pactive: Nm,
+    nwell_to_nactive: Nm,
+    nwell_space: Nm,
+    nwell_other_net: Nm,
 }
 
 impl Sizes {
@@ -97,6 +104,14 @@ impl Sizes {
             salblock_to_contact: rules.nm("Sal_e")?,
             psd_to_nactive: rules.nm("pSD_d")?,
             psd_to_ngate: rules.nm("pSD_j")?,
+            psd_over_pactive: rules.nm("pSD_c")?,
+            psd_over_pgate: rules.nm("pSD_i")?,
+            // pSD_g is an area in um2: keep it in nm2
+            tie_area: (rules.um("pSD_g")? * 1e6).round() as Nm,
+            nwell_over_pactive: rules.nm("NW_c")?,
+            nwell_to_nactive: rules.nm("NW_d")?,
+            nwell_space: rules.nm("NW_b")?,
+            nwell_other_net: rules.nm("NW_b1")?,
         })
     }
 
@@ -326,6 +341,16 @@ impl<'a> Drawer<'a> {
             self.cell.terminals.extend(terminals);
             placed.push((row, shapes));
         }
+        let islands = self.stick.islands.clone();
+        let rows_only = placed.len();
+        for island in &islands {
+            let (shapes, terminals) = self.island(island)?;
+            self.check_clear(&island.row, &shapes, &placed)?;
+            self.check_island_clear(island, &shapes, &placed[..rows_only], &islands)?;
+            self.cell.shapes.extend(shapes.iter().cloned());
+            self.cell.terminals.extend(terminals);
+            placed.push((&island.row, shapes));
+        }
         let mut drawn: Vec<(&Resistor, Vec<Shape>)> = Vec::new();
         for resistor in &resistors {
             let (shapes, terminals) = self.resistor(resistor)?;
@@ -480,19 +505,23 @@ impl<'a> Drawer<'a> {
 
     /// Shapes and terminals of one row, drawn once it is clear of the rows before it.
     fn row(&self, row: &Row) -> Result<(Vec<Shape>, Vec<Terminal>), LayoutError> {
+        let geometry = geometry(row, self.template, &self.sizes)?;
+        let stack = &self.template.stack;
+        let region = match row.device {
+            Device::Nmos => stack.nmos,
+            Device::Pmos => stack.pmos,
+        };
+        self.strip(row, &geometry, geometry.active, region.map(um_to_nm))
+    }
+
+    /// Diffusion, contacts, bars and gates of one strip whose Activ is `active`.
+    fn strip(&self, row: &Row, geometry: &RowGeometry, active: Rect, region: [Nm; 2]) -> Result<(Vec<Shape>, Vec<Terminal>), LayoutError> {
         let mut shapes = Vec::new();
         let mut terminals = Vec::new();
         let mut add = |layer: &'static str, rect: Rect, net: Option<&str>| {
             shapes.push(Shape { layer, rect, net: net.map(|n| n.to_string()) });
         };
-        let geometry = geometry(row, self.template, &self.sizes)?;
         let fail = |message: String| LayoutError::Source { line: row.line, message };
-        let stack = &self.template.stack;
-        let region = match row.device {
-            Device::Nmos => stack.nmos,
-            Device::Pmos => stack.pmos,
-        }
-        .map(um_to_nm);
 
         // Columns inside the slice
         let first_allowed = self.template.grid.first_column;
@@ -507,11 +536,11 @@ impl<'a> Drawer<'a> {
         }
 
         // Activ
-        let active = geometry.active;
-        let head = self.sizes.head_offset() + self.sizes.head_half();
+        let gate_y = row.gate_track as Nm * self.sizes.m1_pitch;
+        let head_half = self.sizes.head_half();
         let (reach_low, reach_high) = match row.gate_side {
-            GateSide::Above => (active.y0 - self.sizes.endcap, active.y1 + head),
-            GateSide::Below => (active.y0 - head, active.y1 + self.sizes.endcap),
+            GateSide::Above => (active.y0 - self.sizes.endcap, gate_y + head_half),
+            GateSide::Below => (gate_y - head_half, active.y1 + self.sizes.endcap),
         };
         if reach_low < region[0] || reach_high > region[1] {
             return Err(fail(format!(
@@ -547,14 +576,19 @@ impl<'a> Drawer<'a> {
                 let low = snap_down(centre - tall / 2);
                 bar = Rect::new(x - wide / 2, low, x + wide / 2, low + tall);
             }
+            let track = self.sizes.m1_pitch;
+            if bar.y1.div_euclid(track) * track < bar.y0 {
+                // Reach the nearest Metal1 track, which a strip placed off its gate track may miss
+                let nearest = (centre + track / 2).div_euclid(track) * track;
+                let half_wire = self.sizes.wire[0] / 2;
+                bar = Rect::new(bar.x0, bar.y0.min(nearest - half_wire), bar.x1, bar.y1.max(nearest + half_wire));
+            }
             add("Metal1.drawing", bar, Some(net));
             terminals.push(Terminal { net: net.clone(), layer: Layer::Metal1, rect: bar, rail_row: None });
         }
 
         // Gates with a contacted head on one side
-        let head_half = self.sizes.head_half();
         let (pad_width, pad_height) = self.sizes.gate_pad();
-        let gate_y = row.gate_track as Nm * self.sizes.m1_pitch;
         let nets: Vec<&String> = row.gate_nets().collect();
         for (k, net) in nets.iter().enumerate() {
             let left = geometry.diffusion_columns[k] as Nm * self.sizes.m2_pitch;
@@ -621,6 +655,209 @@ impl<'a> Drawer<'a> {
                     "row {} is too close to row {} (line {}): {}'s {} is {:.0} nm from {}'s {}, under the {} nm of {}",
                     row.name, other.name, other.line, row.name, mine, (squared as f64).sqrt(), other.name, theirs, space, rule
                 )));
+            }
+        }
+        Ok(())
+    }
+
+    // Drain-bulk islands
+
+    /// A PMOS strip in its own NWell island in the NMOS region. Its diffusion lies in the
+    /// template's island span, against the edge on its gate's side, and a butted ntap
+    /// beyond the tied end diffusion joins the island to that diffusion's bar.
+    fn island(&self, island: &Island) -> Result<(Vec<Shape>, Vec<Terminal>), LayoutError> {
+        let row = &island.row;
+        let sizes = &self.sizes;
+        let fail = |message: String| LayoutError::Source { line: row.line, message };
+        let um = |value: f64| um_to_nm(value);
+        let plan = &self.template.island;
+        let [span_low, span_high] = plan.pmos.map(um);
+        let [well_low, well_high] = plan.nwell.map(um);
+        if row.width_nm > span_high - span_low {
+            return Err(fail(format!(
+                "island '{}' is {} nm wide, and an island holds at most {} nm of PMOS diffusion inside NW_c",
+                row.name, row.width_nm, span_high - span_low
+            )));
+        }
+
+        // Diffusion against the span's edge on the gate's side
+        let mut geometry = geometry(row, self.template, sizes)?;
+        let gate_y = row.gate_track as Nm * sizes.m1_pitch;
+        let (low, high, clear) = match row.gate_side {
+            GateSide::Above => (span_high - row.width_nm, span_high, gate_y - sizes.head_offset() >= span_high),
+            GateSide::Below => (span_low, span_low + row.width_nm, gate_y + sizes.head_offset() <= span_low),
+        };
+        if !clear {
+            return Err(fail(format!(
+                "island '{}' has its gate contacts on track {}, within Cnt_e of its diffusion at y {} to {} nm",
+                row.name, row.gate_track, low, high
+            )));
+        }
+        geometry.active.y0 = low;
+        geometry.active.y1 = high;
+
+        // Butted ntap beyond the tied end column
+        let column = |index: usize| geometry.diffusion_columns[index] as Nm * sizes.m2_pitch;
+        let last = geometry.diffusion_columns.len() - 1;
+        let reach = sizes.contact / 2 + sizes.contact_in_active;
+        let tie = island.tie.map(|side| match side {
+            Side::Left => (column(0), -1),
+            Side::Right => (column(last), 1),
+        });
+        let (tie_contact, tie_implant) = (um(plan.tie_contact), um(plan.tie_implant));
+        let mut active = geometry.active;
+        if let Some((x, sign)) = tie {
+            let end = x + sign * (tie_contact + reach);
+            if sign < 0 {
+                active.x0 = end;
+            } else {
+                active.x1 = end;
+            }
+        }
+        let (mut shapes, terminals) = self.strip(row, &geometry, active, self.template.stack.nmos.map(um))?;
+
+        // pSD over the PMOS, stopping at the tie
+        let gate_to_end = sizes.contact_to_gate + sizes.contact + sizes.contact_in_active;
+        let end_margin = sizes.psd_over_pactive.max(sizes.psd_over_pgate - gate_to_end);
+        let y_margin = sizes.psd_over_pactive.max(sizes.psd_over_pgate);
+        let mut implant = Rect::new(
+            geometry.active.x0 - end_margin,
+            active.y0 - y_margin,
+            geometry.active.x1 + end_margin,
+            active.y1 + y_margin,
+        );
+        let mut well = Rect::new(
+            geometry.active.x0 - sizes.nwell_over_pactive,
+            well_low,
+            geometry.active.x1 + sizes.nwell_over_pactive,
+            well_high,
+        );
+        if let Some((x, sign)) = tie {
+            let edge = x + sign * tie_implant;
+            let well_edge = x + sign * (tie_contact + reach + sizes.nwell_over_ntap);
+            if sign < 0 {
+                implant.x0 = edge;
+                well.x0 = well_edge.min(well.x0);
+            } else {
+                implant.x1 = edge;
+                well.x1 = well_edge.max(well.x1);
+            }
+            let tie_active = (tie_contact + reach - tie_implant) * row.width_nm;
+            if tie_active < sizes.tie_area {
+                return Err(fail(format!(
+                    "island '{}' has {} nm2 of tie Activ, under the {} nm2 of pSD_g",
+                    row.name, tie_active, sizes.tie_area
+                )));
+            }
+        }
+        let keep = um(plan.side);
+        if well.x0 < keep || well.x1 > self.cell.width - keep {
+            return Err(fail(format!(
+                "island '{}' has its NWell at x {} to {} nm, outside {} to {} nm (half of NW_b1 from each side)",
+                row.name, well.x0, well.x1, keep, self.cell.width - keep
+            )));
+        }
+        if implant.y0 < well.y0 || implant.y1 > well.y1 {
+            return Err(fail(format!("island '{}' has its pSD outside its NWell", row.name)));
+        }
+        shapes.push(Shape { layer: "pSD.drawing", rect: implant, net: None });
+        shapes.push(Shape { layer: "NWell.drawing", rect: well, net: island.bulk().cloned() });
+
+        // Tie contacts in the tied bar's stack, and Metal1 from the bar over them
+        if let Some((x, sign)) = tie {
+            let net = island.bulk().cloned();
+            let bar = terminals
+                .iter()
+                .map(|t| t.rect)
+                .find(|r| r.x0 <= x && r.x1 >= x && r.y0 <= active.y1 && r.y1 >= active.y0)
+                .expect("the tied column has its bar");
+            let centre = x + sign * tie_contact;
+            let half = sizes.contact / 2;
+            let contacts: Vec<Rect> = shapes
+                .iter()
+                .filter(|s| s.layer == "Cont.drawing" && s.rect.x0 == x - half && s.rect.y0 >= active.y0 && s.rect.y1 <= active.y1)
+                .map(|s| s.rect)
+                .collect();
+            for contact in contacts {
+                let rect = Rect::new(centre - half, contact.y0, centre + half, contact.y1);
+                shapes.push(Shape { layer: "Cont.drawing", rect, net: net.clone() });
+            }
+            let strap = Rect::new(bar.x0.min(centre - half), bar.y0, bar.x1.max(centre + half), bar.y1);
+            shapes.push(Shape { layer: "Metal1.drawing", rect: strap, net });
+        }
+        Ok((shapes, terminals))
+    }
+
+    /// Refuse an island whose NWell or pSD comes closer than the kit's space to a row's
+    /// NMOS diffusion or gates, or to another island's NWell: NW_b between islands tied to
+    /// one net, NW_b1 otherwise.
+    fn check_island_clear(
+        &self,
+        island: &Island,
+        shapes: &[Shape],
+        rows: &[(&Row, Vec<Shape>)],
+        islands: &[Island],
+    ) -> Result<(), LayoutError> {
+        let sizes = &self.sizes;
+        let row = &island.row;
+        let fail = |message: String| LayoutError::Source { line: row.line, message };
+        let mine = parts(shapes);
+        let well = mine.iter().find(|p| p.layer == "NWell").map(|p| p.rect).expect("an island has its NWell");
+        let implant = mine.iter().find(|p| p.layer == "pSD").map(|p| p.rect).expect("an island has its pSD");
+        let distance = |a: &Rect, b: &Rect| {
+            let (dx, dy) = gaps(a, b);
+            if dx <= 0 && dy <= 0 {
+                None
+            } else {
+                Some(((dx.max(0).pow(2) + dy.max(0).pow(2)) as f64).sqrt())
+            }
+        };
+        for (other, other_shapes) in rows {
+            if other.device != Device::Nmos {
+                continue;
+            }
+            let theirs = parts(other_shapes);
+            let gates = nfet_gates(other_shapes);
+            let checks = [
+                (&well, "NWell", theirs.iter().filter(|p| p.layer == "Activ").collect::<Vec<_>>(), "Activ", "NW_d", sizes.nwell_to_nactive),
+                (&implant, "pSD", theirs.iter().filter(|p| p.layer == "Activ").collect(), "Activ", "pSD_d", sizes.psd_to_nactive),
+                (&implant, "pSD", gates.iter().collect(), "gates", "pSD_j", sizes.psd_to_ngate),
+            ];
+            for (rect, layer, targets, their_layer, rule, space) in checks {
+                for target in targets {
+                    match distance(rect, &target.rect) {
+                        None => {
+                            return Err(fail(format!(
+                                "island {} overlaps row {} (line {}): its {} meets {}'s {}",
+                                row.name, other.name, other.line, layer, other.name, their_layer
+                            )))
+                        }
+                        Some(gap) if gap < space as f64 => {
+                            return Err(fail(format!(
+                                "island {} is too close to row {} (line {}): its {} is {:.0} nm from {}'s {}, under the {} nm of {}",
+                                row.name, other.name, other.line, layer, gap, other.name, their_layer, space, rule
+                            )))
+                        }
+                        _ => {}
+                    }
+                }
+            }
+        }
+
+        // Islands before this one, which are already drawn
+        for other in islands.iter().take_while(|other| other.row.line != row.line) {
+            let (other_shapes, _) = self.island(other)?;
+            let other_well = parts(&other_shapes).into_iter().find(|p| p.layer == "NWell").expect("an island has its NWell").rect;
+            let same_net = island.bulk().is_some() && island.bulk() == other.bulk();
+            let (rule, space) = if same_net { ("NW_b", sizes.nwell_space) } else { ("NW_b1", sizes.nwell_other_net) };
+            match distance(&well, &other_well) {
+                Some(gap) if gap >= space as f64 => {}
+                gap => {
+                    return Err(fail(format!(
+                        "island {} is too close to island {} (line {}): their NWells are {:.0} nm apart, under the {} nm of {}",
+                        row.name, other.row.name, other.row.line, gap.unwrap_or(0.0), space, rule
+                    )))
+                }
             }
         }
         Ok(())

@@ -1231,3 +1231,198 @@ fn every_device_layer_keeps_its_space_from_another_row() {
     check(square("Metal1.drawing", 200, "A"), square("Metal1.drawing", 0, "A")).expect("Metal1 of one net");
     check(square("Metal1.drawing", 100, "A"), square("Metal1.drawing", 0, "A")).expect("Metal1 of one net");
 }
+
+// Drain-bulk islands
+
+const ISLAND: &str = "island load sg13_lv_pmos w=0.41 l=1.00 col=3 gate=below:2 tie=right : VDD VSS VI\n";
+
+fn build_with(body: &str, kit: &Kit, template: &Template) -> Result<Cell, LayoutError> {
+    build(&probe(body), template, kit)
+}
+
+fn island_well(cell: &Cell) -> Rect {
+    let wells: Vec<Rect> = cell.on("NWell.drawing").filter(|s| s.net.as_deref() != Some("VDD")).map(|s| s.rect).collect();
+    assert_eq!(wells.len(), 1, "one island");
+    wells[0]
+}
+
+fn inside(cell: &Cell, layer: &str, area: &Rect) -> Vec<Rect> {
+    cell.on(layer).filter(|s| area.contains(&s.rect)).map(|s| s.rect).collect()
+}
+
+#[test]
+fn an_island_draws_its_well_implant_and_tie() {
+    let (kit, template) = (kit(), template());
+    let cell = build_probe(ISLAND).expect("the island builds");
+    let rules = &kit.rules;
+    let nm = |key: &str| rules.nm(key).unwrap();
+    let plan = &template.island;
+    let tied = 6 * 480;
+    let tie = zrs_rules::um_to_nm(plan.tie_contact);
+
+    // NWell in the template's band, enclosing the PMOS by NW_c and the tie by NW_e
+    let well = island_well(&cell);
+    let actives = inside(&cell, "Activ.drawing", &well);
+    assert_eq!(actives.len(), 1);
+    let active = actives[0];
+    println!("  island NWell {:?}, Activ {:?}", well, active);
+    assert_eq!((well.y0, well.y1), (900, 1980));
+    assert_eq!((active.y0, active.y1), (1210, 1620), "against the span's bottom, under a gate below");
+    assert_eq!(active.x0 - well.x0, nm("NW_c"));
+    assert_eq!(active.x1, tied + tie + nm("Cnt_a") / 2 + nm("Cnt_c"));
+    assert_eq!(well.x1 - active.x1, nm("NW_e"));
+    assert_eq!(cell.on("NWell.drawing").find(|s| s.rect == well).unwrap().net.as_deref(), Some("VI"));
+
+    // pSD stops at the tie, and the tie contact sits in its own Activ past it
+    let implants = inside(&cell, "pSD.drawing", &well);
+    assert_eq!(implants.len(), 1);
+    assert_eq!(implants[0].x1, tied + zrs_rules::um_to_nm(plan.tie_implant));
+    assert_eq!(implants[0].x0, active.x0 - nm("pSD_c"));
+    let ties: Vec<Rect> = inside(&cell, "Cont.drawing", &well).into_iter().filter(|c| c.x0 > implants[0].x1).collect();
+    assert_eq!(ties.len(), 1);
+    assert_eq!((ties[0].x0 + ties[0].x1) / 2, tied + tie);
+    assert!(ties[0].x1 + nm("Cnt_c") <= active.x1);
+
+    // Metal1 of VI covers the tie contact
+    assert!(cell.on("Metal1.drawing").any(|s| s.net.as_deref() == Some("VI") && s.rect.contains(&ties[0])));
+}
+
+#[test]
+fn an_untied_island_has_no_ntap() {
+    let cell = build_probe(&ISLAND.replace("tie=right", "tie=none")).expect("an untied island builds");
+    let well = island_well(&cell);
+    assert_eq!(cell.on("NWell.drawing").find(|s| s.rect == well).unwrap().net, None);
+    let active = inside(&cell, "Activ.drawing", &well)[0];
+    let implant = inside(&cell, "pSD.drawing", &well)[0];
+    println!("  untied Activ {:?} inside pSD {:?}", active, implant);
+    assert!(implant.contains(&active), "no Activ outside pSD, so no ntap");
+    assert_eq!(active.x1, 6 * 480 + 150);
+}
+
+#[test]
+fn an_island_wider_than_its_span_fails() {
+    expect_builds(&ISLAND.replace("w=0.41", "w=0.46"));
+    let message = expect_source_error(&ISLAND.replace("w=0.41", "w=0.465"), 3);
+    assert!(message.contains("NW_c"), "{}", message);
+}
+
+#[test]
+fn an_island_gate_within_cnt_e_of_its_diffusion_fails() {
+    expect_builds(&ISLAND.replace("gate=below:2", "gate=above:5"));
+    for gate in ["gate=above:4", "gate=below:3"] {
+        let message = expect_source_error(&ISLAND.replace("gate=below:2", gate), 3);
+        assert!(message.contains("Cnt_e"), "{}", message);
+    }
+}
+
+#[test]
+fn an_island_keeps_its_side_keep_from_the_cell_edges() {
+    // The committed keep is half of NW_b1; move the template's keep around the drawn edge
+    let kit = kit();
+    let mut template = template();
+    template.island.side = 0.98;
+    build_with(ISLAND, &kit, &template).expect("the island at its keep builds");
+    template.island.side = 0.985;
+    match build_with(ISLAND, &kit, &template) {
+        Err(LayoutError::Source { line: 3, message }) => assert!(message.contains("NW_b1"), "{}", message),
+        other => panic!("expected a source error, got {:?}", other.map(|c| c.name)),
+    }
+    expect_source_error(&ISLAND.replace("col=3", "col=2"), 3);
+}
+
+/// The least distance between two rectangles, in nm.
+fn apart(a: &Rect, b: &Rect) -> f64 {
+    let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0);
+    let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0);
+    ((dx * dx + dy * dy) as f64).sqrt()
+}
+
+/// Build with `key` at the measured gap and one grid step past it.
+fn holds_at_and_fails_past(body: &str, key: &str, gap: f64, others: &[(&str, f64)], rule_name: &str) {
+    let template = template();
+    let mut kit = kit();
+    for (other, value) in others {
+        kit.rules = kit.rules.with(other, *value);
+    }
+    let base = kit.rules.clone();
+    kit.rules = base.with(key, gap / 1000.0);
+    if let Err(error) = build_with(body, &kit, &template) {
+        panic!("{} at the gap of {} nm: {}", key, gap, error);
+    }
+    kit.rules = base.with(key, gap / 1000.0 + 0.005);
+    match build_with(body, &kit, &template) {
+        Err(LayoutError::Source { message, .. }) => {
+            println!("  {} past {} nm: {}", key, gap, message);
+            assert!(message.contains(rule_name), "{}", message);
+        }
+        other => panic!("{} past the gap: expected a source error, got {:?}", key, other.map(|c| c.name)),
+    }
+}
+
+#[test]
+fn an_island_keeps_nw_d_psd_d_and_psd_j_from_an_nmos_row() {
+    let body = format!("{}row n sg13_lv_nmos w=0.50 l=0.13 col=9 gate=above:6 : VSS A VSS\n", ISLAND);
+    let cell = build_probe(&body).expect("island and row build");
+    let well = island_well(&cell);
+    let implant = inside(&cell, "pSD.drawing", &well)[0];
+    let row_active = cell.on("Activ.drawing").find(|s| s.net.is_none() && s.rect.x0 > well.x1).unwrap().rect;
+    let gate = cell.on("GatPoly.drawing").filter(|s| s.net.as_deref() == Some("A")).map(|s| s.rect).find(|r| r.y0 < row_active.y1).unwrap();
+    let gate = Rect::new(gate.x0, row_active.y0, gate.x1, row_active.y1);
+
+    holds_at_and_fails_past(&body, "NW_d", apart(&well, &row_active), &[], "NW_d");
+    holds_at_and_fails_past(&body, "pSD_d", apart(&implant, &row_active), &[("NW_d", 0.0)], "pSD_d");
+    holds_at_and_fails_past(&body, "pSD_j", apart(&implant, &gate), &[("NW_d", 0.0), ("pSD_d", 0.0)], "pSD_j");
+}
+
+fn two_islands(second_drain: &str, second_tie: &str) -> Stick {
+    let text = format!(
+        "cell probe\nsites 30\n{}island other sg13_lv_pmos w=0.41 l=1.00 col=13 gate=below:2 tie={} : {} VSS VDD\n",
+        ISLAND, second_tie, second_drain
+    );
+    Stick::parse(&text, "probe.stk").expect("probe source parses")
+}
+
+/// Build two islands with `key` at their NWells' gap and one grid step past it.
+fn islands_hold_at_and_fail_past(stick: &Stick, key: &str) {
+    let template = template();
+    let mut kit = kit();
+    let cell = build(stick, &template, &kit).expect("two islands build");
+    let wells: Vec<Rect> = cell.on("NWell.drawing").filter(|s| s.rect.y1 < 3000).map(|s| s.rect).collect();
+    assert_eq!(wells.len(), 2);
+    let gap = apart(&wells[0], &wells[1]);
+    let base = kit.rules.clone();
+    kit.rules = base.with(key, gap / 1000.0);
+    build(stick, &template, &kit).unwrap_or_else(|e| panic!("{} at the gap of {} nm: {}", key, gap, e));
+    kit.rules = base.with(key, gap / 1000.0 + 0.005);
+    match build(stick, &template, &kit) {
+        Err(LayoutError::Source { line: 4, message }) => {
+            println!("  {} past {} nm: {}", key, gap, message);
+            assert!(message.contains(key), "{}", message);
+        }
+        other => panic!("{} past the gap: expected a source error on line 4, got {:?}", key, other.map(|c| c.name)),
+    }
+}
+
+#[test]
+fn islands_keep_nw_b1_between_nets_and_nw_b_on_one_net() {
+    islands_hold_at_and_fail_past(&two_islands("VI", "left"), "NW_b");
+    islands_hold_at_and_fail_past(&two_islands("VO", "left"), "NW_b1");
+    // An untied island is a net of its own
+    islands_hold_at_and_fail_past(&two_islands("VI", "none"), "NW_b1");
+}
+
+#[test]
+fn a_tie_under_psd_g_fails() {
+    let plan = template().island;
+    let reach = 80 + 70;
+    let area = (zrs_rules::um_to_nm(plan.tie_contact) + reach - zrs_rules::um_to_nm(plan.tie_implant)) * 410;
+    holds_at_and_fails_past(ISLAND, "pSD_g", area as f64 / 1000.0, &[], "pSD_g");
+}
+
+#[test]
+fn an_island_over_a_row_is_an_overlap() {
+    let body = format!("{}row n sg13_lv_nmos w=0.50 l=0.13 col=5 gate=above:6 : VSS A VSS\n", ISLAND);
+    // Islands are placed after every row, so the island's line is named
+    let message = expect_source_error(&body, 3);
+    assert!(message.contains("overlaps"), "{}", message);
+}
