@@ -37,7 +37,19 @@ Every cell is drawn on one template, held in `template/slice.toml`, which only c
 
 The rails are shared with the next row, which is flipped. Each vertical side of a guard ring is half inside each abutting slice, so abutted slices form one closed ring. The bias line VBN runs on its own Metal3 track across every SCL slice, so a row of SCL cells carries VBN by abutment. A CMOS slice leaves that track empty, and the block router bridges the gap.
 
-Drain-bulk PMOS loads need an NWell island of their own, at least NW.b1 (1.8 um) from the VDD NWell. An island fits in the NMOS region with its top edge at most at y = 1.98 um. Its diffusion is then at most about 0.9 um wide, so wider loads take several fingers along x.
+Drain-bulk PMOS loads need an NWell island of their own, at least NW.b1 (1.8 um) from the VDD NWell. An island fits in the NMOS region with its top edge at most at y = 1.98 um. Its bottom edge must also keep half of NW.b1 (0.90 um) from the VSS edge, because the flipped row below shares the VSS rail and may hold an island of another net exactly mirrored, and for the same reason its sides keep 0.90 um from the cell's sides. The island therefore spans y = 0.90 to 1.98 um, and after NW.c (0.31 um) its PMOS diffusion lies between y = 1.21 and 1.67 um, at most 0.46 um wide. Wider loads take several fingers along x. A butted ntap beyond one end diffusion ties the island, the devices' bulk, to that diffusion: the pSD edge lies 0.17 um past the diffusion's column (Cnt.g2 over its contacts) and the tie contact's centre 0.34 um past it (Cnt.g1 from the pSD edge), which leaves 0.32 um of N+ Activ past the pSD edge against the 0.30 um of pSD.f.
+
+| Island item | Value (um) | Rule |
+|---|---|---|
+| NWell, y | 0.90 to 1.98 | NW.b1 below the VDD NWell, half of NW.b1 above the VSS edge, NW.f from the ptap1 strip |
+| NWell from each cell side | at least 0.90 | half of NW.b1, NW.f from the ring side |
+| PMOS diffusion, y | 1.21 to 1.67 | NW.c inside the NWell, and room for a contact (Cnt.c) |
+| pSD edge past the tied column | 0.17 | Cnt.g2 over the diffusion's contacts, pSD.i of the last gate |
+| Tie contact past the tied column | 0.34 | Cnt.g1 from the pSD edge, pSD.f for the N+ Activ |
+| NWell past the tie's Activ | 0.24 | NW.e |
+| NWell past the other end's Activ | 0.31 | NW.c |
+
+The generator also keeps each island NW.d from every NMOS diffusion, its pSD pSD.d from NMOS diffusion and pSD.j from NMOS gates, NW.b from an island tied to the same net and NW.b1 from any other island, and it refuses a tie whose N+ Activ is under the area of pSD.g. The numbers are recorded in the `[island]` table of `template/slice.toml`, and the template test recomputes them from the kit's rule file.
 
 ## Stick files and the router
 
