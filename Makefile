@@ -8,7 +8,10 @@ SIGNOFF ?= signoff
 
 export PDK_ROOT
 
-CELLS := scl_buf_x1 scl_bias scl_cmp_msb
+CELLS := scl_buf_x1 scl_bias scl_cmp_msb mv_sum7
+# Cells with no logic function have no Verilog model
+NO_MODEL := mv_sum7
+MODELLED := $(filter-out $(NO_MODEL),$(CELLS))
 SITE := zrs_site
 SLICEGEN := target/release/slicegen
 ROUTECHECK := target/release/routecheck
@@ -20,7 +23,7 @@ CHAR_SOURCES := char/zrs.toml signoff/zrs.toml $(wildcard char/zrs_char/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BUILT_LIB := $(CORNERS:%=build/lib/%.lib)
-BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
+BUILT_VERILOG := $(MODELLED:%=build/verilog/%.v)
 NETS := $(CELLS:%=build/nets/%.nets)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 ROUTECHECKS := $(CELLS:%=routecheck-%)
@@ -52,7 +55,7 @@ views: $(GDS) $(BUILT_LEF) $(NETS)
 $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) signoff/zrs.toml
 	$(SIGNOFF) extract signoff/zrs.toml $(CELLS)
 
-$(BUILT_LIB) $(BUILT_VERILOG) &: $(EXTRACTED) $(BUILT_LEF) $(CHAR_SOURCES) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+$(BUILT_LIB) $(BUILT_VERILOG) &: $(EXTRACTED) $(BUILT_LEF) $(CHAR_SOURCES) $(foreach cell,$(MODELLED),cells/$(cell)/$(cell).v)
 	PYTHONPATH=char python3 -m zrs_char --lib-dir build/lib --verilog-dir build/verilog
 
 lib: $(BUILT_LIB) $(BUILT_VERILOG)

@@ -70,6 +70,7 @@ Every cell is one or more `zrs_site` sites (0.48 um, one Metal2 pitch) wide and 
 |---|---|
 | VSS rail and ptap1 strip | centred on 0 |
 | NMOS devices | 0.48 to 2.88 |
+| NWell island of drain-bulk PMOS loads, in the NMOS region, at least 0.90 from each side | 0.90 to 1.98 |
 | ptap1 strip, contacts on Metal1 track 8 | 3.21 to 3.51 |
 | NWell edge | 3.78 |
 | ntap1 strip, contacts on Metal1 track 10 | 4.05 to 4.35 |
@@ -97,12 +98,13 @@ pin Y Metal2 6,4 6,13 output
 | `cell NAME`, `sites N` | cell name and width in sites |
 | `bias NET` | draws the Metal3 bias line and makes it the pin NET |
 | `row NAME DEVICE w= l= col= gate=above:Y` | one diffusion strip; its nets alternate diffusion, gate, diffusion; the first diffusion column is at x = col; gate contacts sit on Metal1 track Y above (or below) the strip |
+| `island NAME sg13_lv_pmos w= l= col= gate=above:Y tie=left\|right\|none` | a drain-bulk PMOS strip in an NWell island of its own in the NMOS region; its diffusion lies in the island's span (y = 1.21 to 1.67 um), against the edge on its gate's side, and `tie` puts a butted ntap beyond the left or right end diffusion, which ties the island to that diffusion's net (`none` draws the island untied) |
 | `res NAME rppd w= l= col= track= : A B` | an rppd resistor along x in the NMOS region or, over NWell, in the PMOS region (whose resistors take VDD as their bulk in the CDL), its head contacts on Metal1 track `track` at x = col and at the column that the length reaches; l must be 0.48 k - 0.56 um so that the second contact lands on a track, and a resistor may not come within the kit's spacing of a row or another resistor |
 | `pin NET LAYER x,y x,y DIRECTION` | a pin wire, its label and its LEF port |
 | `wire LAYER NET x,y x,y ...` | a wire drawn as written, which the router then treats as part of its net |
 | `via1 NET x,y`, `via2 NET x,y` | a via with its pads, drawn as written |
 
-Diffusion columns sit on Metal2 tracks. The pitch between them is the least number of tracks that holds the gate length with its contact spacing, and `slicegen cell FILE --rows` prints every row's columns without writing any file. Two rows may not overlap or come closer than the kit's spacing rules (Act.b, Gat.b, Gat.d, Cnt.b and M1.b), and a row that does is refused with both row names. Wires and vias must stay one track inside the cell's sides, Metal1 on tracks 2 to 16, and the bias track is kept for the bias net. A source or routing error stops the generator with the file name and line number.
+Diffusion columns sit on Metal2 tracks. The pitch between them is the least number of tracks that holds the gate length with its contact spacing, and `slicegen cell FILE --rows` prints every row's columns without writing any file. Two rows may not overlap or come closer than the kit's spacing rules (Act.b, Gat.b, Gat.d, Cnt.b and M1.b), and a row that does is refused with both row names. An island is held the same way to the rows and islands before it, and also keeps NW.d from NMOS diffusion, pSD.d and pSD.j between its pSD and NMOS diffusion and gates, and NW.b1 from any island tied to another net (NW.b to one tied to the same net). Wires and vias must stay one track inside the cell's sides, Metal1 on tracks 2 to 16, and the bias track is kept for the bias net. A source or routing error stops the generator with the file name and line number.
 
 `slicegen --help` prints the usage. `slicegen cell` writes only the outputs named by `--gds`, `--lef` and `--nets`, each under a temporary name that is renamed when every output is complete. A failed run writes nothing and removes the older outputs named on its command line, so a later step never reads a stale view.
 
@@ -128,7 +130,7 @@ Every cell carries its power. A short operating-point deck for each cell and cor
 |---|---|---|---|
 | scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its values in the SCL rows pass at tt and ss (the rows stay open until scl_ao21n and scl_buf_x2 are drawn) |
 | scl_bias | row | replica-bias mirror reference that sets VBN | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment and liberty pass, its start-up bench holds at tt and ss, and the swing of scl_buf_x1 on it holds in 30 mismatch samples |
-| mv_sum7 | row | seven pairs steering I0 into two drain-bulk PMOS loads | schematic sized; sum_levels holds the step and drop rows on it at tt and ss and in 30 mismatch samples; not drawn yet |
+| mv_sum7 | row | seven pairs steering I0 into two drain-bulk PMOS loads | drawn and routed, each output's load in an NWell island of its own; drc, lvs, pex, lef, original and abutment pass, and sum_levels holds the step and drop rows on the extracted layout at tt and ss and in 30 mismatch samples; no Liberty yet |
 | mv_ref3 | row | replica references V1, V2, V3 | schematic sized; ref_position holds on it at tt and ss and in 30 mismatch samples; not drawn yet |
 | scl_cmp_msb | row | Y = VI_N > VI (s2): diode-loaded input stage, gain stage and followers for S and S_N | drawn on 176 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its scl_swing rows, cmp_offset and its sizing deck on the extracted netlist hold at tt and ss; it decides one 40 mV step in about 18 ns at tt and 25 ns at ss, and its outputs are slower than the library's maximum transition |
 | scl_cmp_level | row | Table II level comparator with a muxed reference and a gain stage | schematic sized; its sizing deck holds the gain from half a step and the SCL levels at tt, ss and ff, and level_margin holds its mean and sigma over 30 mismatch samples; not drawn yet |

@@ -1,3 +1,3 @@
 # mv_sum7
 
-This folder holds the schematic of mv_sum7 (mv_sum7.cdl). The cell has no stick source yet, so it is not drawn, and the sign-off holds its schematic to the specification rows. The cell's page, with its design, pins and measured figures, is doc/cells/mv_sum7.md.
+This folder holds the stick source of mv_sum7 (mv_sum7.stk), from which slicegen draws the cell, and its schematic (mv_sum7.cdl), which LVS compares with the layout. The cell has no Verilog model, because VI and VI_N are multi-valued levels with no logic function. The cell's page, with its design, pins, layout and measured figures, is doc/cells/mv_sum7.md.
