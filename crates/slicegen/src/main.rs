@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use zrs_layout::{build, cell_lef, gds_bytes, row_geometry, site_lef};
+use zrs_layout::{build, cell_lef, gds_bytes, island_geometry, row_geometry, site_lef};
 use zrs_rules::Kit;
 use zrs_stick::Stick;
 use zrs_template::Template;
@@ -205,8 +205,10 @@ fn run(options: &Options) -> Result<(), String> {
 
             // Print the rows before routing, so that they are seen when it fails
             if options.rows {
-                for row in stick.rows.iter().chain(stick.islands.iter().map(|island| &island.row)) {
-                    let geometry = row_geometry(row, &template, &kit).map_err(|e| e.in_file(&file))?;
+                let rows = stick.rows.iter().map(|row| row_geometry(row, &template, &kit));
+                let islands = stick.islands.iter().map(|island| island_geometry(island, &template, &kit));
+                for geometry in rows.chain(islands) {
+                    let geometry = geometry.map_err(|e| e.in_file(&file))?;
                     let active = geometry.active;
                     println!(
                         "  row {}: pitch {}, diffusion columns {:?}, gate contacts {:?}, Activ x {} to {} nm, y {} to {} nm",

@@ -275,6 +275,39 @@ fn geometry(row: &Row, _template: &Template, sizes: &Sizes) -> Result<RowGeometr
     })
 }
 
+pub(crate) fn island_row_geometry(island: &Island, template: &Template, kit: &Kit) -> Result<RowGeometry, LayoutError> {
+    let sizes = Sizes::read(kit)?;
+    island_geometry(island, template, &sizes)
+}
+
+/// Row geometry of an island, its diffusion against the island span's edge on the gate's side.
+fn island_geometry(island: &Island, template: &Template, sizes: &Sizes) -> Result<RowGeometry, LayoutError> {
+    let row = &island.row;
+    let fail = |message: String| LayoutError::Source { line: row.line, message };
+    let [span_low, span_high] = template.island.pmos.map(um_to_nm);
+    if row.width_nm > span_high - span_low {
+        return Err(fail(format!(
+            "island '{}' is {} nm wide, and an island holds at most {} nm of PMOS diffusion inside NW_c",
+            row.name, row.width_nm, span_high - span_low
+        )));
+    }
+    let mut geometry = geometry(row, template, sizes)?;
+    let gate_y = row.gate_track as Nm * sizes.m1_pitch;
+    let (low, high, clear) = match row.gate_side {
+        GateSide::Above => (span_high - row.width_nm, span_high, gate_y - sizes.head_offset() >= span_high),
+        GateSide::Below => (span_low, span_low + row.width_nm, gate_y + sizes.head_offset() <= span_low),
+    };
+    if !clear {
+        return Err(fail(format!(
+            "island '{}' has its gate contacts on track {}, within Cnt_e of its diffusion at y {} to {} nm",
+            row.name, row.gate_track, low, high
+        )));
+    }
+    geometry.active.y0 = low;
+    geometry.active.y1 = high;
+    Ok(geometry)
+}
+
 #[derive(Clone, Copy)]
 enum PointKind {
     Metal1,
@@ -671,30 +704,8 @@ impl<'a> Drawer<'a> {
         let fail = |message: String| LayoutError::Source { line: row.line, message };
         let um = |value: f64| um_to_nm(value);
         let plan = &self.template.island;
-        let [span_low, span_high] = plan.pmos.map(um);
         let [well_low, well_high] = plan.nwell.map(um);
-        if row.width_nm > span_high - span_low {
-            return Err(fail(format!(
-                "island '{}' is {} nm wide, and an island holds at most {} nm of PMOS diffusion inside NW_c",
-                row.name, row.width_nm, span_high - span_low
-            )));
-        }
-
-        // Diffusion against the span's edge on the gate's side
-        let mut geometry = geometry(row, self.template, sizes)?;
-        let gate_y = row.gate_track as Nm * sizes.m1_pitch;
-        let (low, high, clear) = match row.gate_side {
-            GateSide::Above => (span_high - row.width_nm, span_high, gate_y - sizes.head_offset() >= span_high),
-            GateSide::Below => (span_low, span_low + row.width_nm, gate_y + sizes.head_offset() <= span_low),
-        };
-        if !clear {
-            return Err(fail(format!(
-                "island '{}' has its gate contacts on track {}, within Cnt_e of its diffusion at y {} to {} nm",
-                row.name, row.gate_track, low, high
-            )));
-        }
-        geometry.active.y0 = low;
-        geometry.active.y1 = high;
+        let geometry = island_geometry(island, self.template, sizes)?;
 
         // Butted ntap beyond the tied end column
         let column = |index: usize| geometry.diffusion_columns[index] as Nm * sizes.m2_pitch;

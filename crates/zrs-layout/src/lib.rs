@@ -5,7 +5,7 @@ use std::fmt;
 
 pub use zrs_rules::Rect;
 use zrs_rules::{Kit, Nm, RuleError};
-use zrs_stick::{Cut, Device, Direction, GateSide, Layer, Row, Stick};
+use zrs_stick::{Cut, Device, Direction, GateSide, Island, Layer, Row, Stick};
 use zrs_template::Template;
 
 mod draw;
@@ -153,6 +153,11 @@ pub struct RowGeometry {
 
 pub fn row_geometry(row: &Row, template: &Template, kit: &Kit) -> Result<RowGeometry, LayoutError> {
     draw::row_geometry(row, template, kit)
+}
+
+/// Device geometry of an island, its diffusion placed in the island's span.
+pub fn island_geometry(island: &Island, template: &Template, kit: &Kit) -> Result<RowGeometry, LayoutError> {
+    draw::island_row_geometry(island, template, kit)
 }
 
 pub(crate) fn layer_name(layer: Layer, purpose: &str) -> &'static str {

@@ -1426,3 +1426,15 @@ fn an_island_over_a_row_is_an_overlap() {
     let message = expect_source_error(&body, 3);
     assert!(message.contains("overlaps"), "{}", message);
 }
+
+#[test]
+fn island_geometry_places_the_diffusion_in_the_span() {
+    let (kit, template) = (kit(), template());
+    let stick = probe(ISLAND);
+    let geometry = island_geometry(&stick.islands[0], &template, &kit).expect("island geometry");
+    println!("  island Activ {:?}", geometry.active);
+    assert_eq!((geometry.active.y0, geometry.active.y1), (1210, 1620));
+    let above = probe(&ISLAND.replace("gate=below:2", "gate=above:5"));
+    let geometry = island_geometry(&above.islands[0], &template, &kit).expect("island geometry");
+    assert_eq!((geometry.active.y0, geometry.active.y1), (1260, 1670));
+}
