@@ -86,9 +86,14 @@ layout are listed as ``zrs:spec:ROW``.
        0.5 um. Each V(k) must lie between VI(k - 1) and VI(k) at 0.5 +- 0.2 of
        a step (design, section "Multi-valued counter").
      - ref_position at tt and ss (row ref_position_corner) and with 30
-       mismatch samples at tt (row ref_position), which pass on the
-       schematics of mv_sum7 and mv_ref3 and wait for their layouts
-       (``zrs:spec:ref_position``, ``zrs:spec:ref_position_corner``).
+       mismatch samples at tt (row ref_position), which passed on the
+       schematics of mv_sum7 and mv_ref3. On the extracted mv_sum7 with the
+       schematic of mv_ref3, ref_position_corner holds and ref_position
+       misses (0.791 step), because the replica loads of mv_ref3 are still
+       0.82 um fingers against the drawn 0.41 um fingers of mv_sum7. Both wait
+       for the layout of mv_ref3 (``zrs:spec:ref_position``,
+       ``zrs:spec:ref_position/schematic``,
+       ``zrs:spec:ref_position_corner``).
    * - DR-4
      - high
      - No variable of A + B !C has the two single-input cofactors that a
@@ -189,7 +194,7 @@ layout are listed as ``zrs:spec:ROW``.
      - The rppd loads are sized for the step at res bcs, and sum_levels runs at
        res bcs and wcs (design, section "Multi-valued counter").
      - sum_levels at both resistor corners (``plan:bench:sum_levels``,
-       ``zrs:spec:mv_step``).
+       ``plan:cell:mv_sum7_rppd``).
    * - DR-11
      - medium
      - A step of at least 50 mV with a drop of at most 0.40 V at 7 I0
@@ -203,9 +208,9 @@ layout are listed as ``zrs:spec:ROW``.
        design, section "Multi-valued counter".
      - sum_levels at tt and ss and with 30 mismatch samples at tt (rows
        mv_step, mv_step_mismatch, mv_drop and mv_drop_mismatch), which pass
-       on the schematic of mv_sum7 and wait for its layout, and the sizing
-       deck of mv_sum7 (``make sizing``), which holds the ff corner
-       (``zrs:spec:mv_step``, ``zrs:spec:mv_drop``).
+       on the extracted mv_sum7 (smallest step 41.49 mV at ss), and the
+       sizing deck of mv_sum7 (``make sizing``), which holds the ff corner on
+       the schematic (``plan:corner:ff``).
    * - DR-12
      - medium
      - A kit-cell (7,3) counter switches about 110 fC a cycle (113 uA at
@@ -231,10 +236,13 @@ layout are listed as ``zrs:spec:ROW``.
        its mean must be at least 20 mV and its sigma at most 4 mV. A static
        bench reads all 128 patterns of cnt73_mv in each of 30 mismatch
        samples (design, section "Multi-valued counter").
-     - The level_margin bench on the schematics of mv_sum7, mv_ref3 and
-       scl_cmp_level and the extracted scl_cmp_msb with scl_bias, rows
-       level_margin_mean and level_margin_sigma, which pass in 30 samples at
-       tt and wait for the other layouts (``zrs:spec:level_margin_mean``,
+     - The level_margin bench with scl_bias, rows level_margin_mean and
+       level_margin_sigma, which passed on the schematics of mv_sum7, mv_ref3,
+       scl_cmp_msb and scl_cmp_level in 30 samples at tt. On the extracted
+       mv_sum7 the mean misses (13.15 mV) while the replica loads of the
+       schematic mv_ref3 differ from its drawn loads, and both rows wait for
+       the layouts (``zrs:spec:level_margin_mean``,
+       ``zrs:spec:level_margin_mean/schematic``,
        ``zrs:spec:level_margin_sigma``), and the cmp_offset row
        (``zrs:spec:cmp_offset``). The static counter bench is not built yet
        (``plan:bench:counter_static``).
@@ -279,11 +287,9 @@ layout are listed as ``zrs:spec:ROW``.
        section "Sign-off, faults and CI").
      - The two pairs of rows mv_step and mv_step_mismatch, mv_drop and
        mv_drop_mismatch in the specification, and ref_position_corner beside
-       ref_position. Each passes on the schematics of mv_sum7 and mv_ref3
-       (items ROW/schematic) and waits for their layouts
-       (``zrs:spec:mv_step``, ``zrs:spec:mv_step_mismatch``,
-       ``zrs:spec:mv_drop``, ``zrs:spec:mv_drop_mismatch``,
-       ``zrs:spec:ref_position_corner``).
+       ref_position. The step and drop rows pass on the extracted mv_sum7,
+       and ref_position_corner passes on it with the schematic of mv_ref3 and
+       waits for the layout of mv_ref3 (``zrs:spec:ref_position_corner``).
    * - DR-17
      - high
      - No cell made the pad driver's bias. A tail mirrored from VBN carries

@@ -168,7 +168,7 @@ Each fault that the specification names is a patch in `tests/faults/`, planted b
 | router spacing one grid step under the rule | router clearance | the router's clearance test, and drc on a cell routed at exactly that clearance |
 | B and C_N of scl_ao21n swapped | stick source alone | lvs |
 | B and C_N of scl_ao21n swapped | stick source and CDL | logic |
-| drain-bulk tie of one mv_sum7 load cut | stick source | lvs |
+| drain-bulk tie of one mv_sum7 load cut, its island drawn with `tie=none` (sum7_bulk_tie) | stick source | lvs on mv_sum7 |
 | the only contact of a gr_dffr_x1 clock node removed | shape writer | lvs |
 
 CI must finish within 60 minutes on a 2-core machine, so `make test` is budgeted at 100 CPU-minutes: 5 for the code, 15 to characterise tt and ss, 15 for the block and 65 for the sign-off with its benches and faults. Each stage prints its wall time, and a stage that outgrows its share is cut by count (fewer vectors or grid points), never by a time-out.

@@ -59,7 +59,7 @@ The last two rows are the deck's own check. The cell current must be 4.5 times t
 
 The ref_position bench (benches/ref_position.sp) places mv_ref3 beside mv_sum7 on one VBN from scl_bias, raises the inputs of mv_sum7 one at a time, X0 first, and prints the position of each V(k) on VI and on VI_N under one name, so all six values are judged. The current of mv_ref3 is sensed in its ground pin.
 
-Until the cells are drawn, the sign-off simulates the schematics of mv_sum7 and mv_ref3 with the extracted netlist of scl_bias, and rows ref_position and ref_position_corner fail as "no layout yet" while their items ref_position/schematic and ref_position_corner/schematic pass. You can reproduce the table with `signoff run signoff/zrs.toml`, which leaves the judged values in build/signoff/zrs/spec/values.csv and each run's log in build/signoff/zrs/spec/ref_position/CORNER/run.log.
+The table below was made before mv_sum7 was drawn, with the schematics of mv_sum7 and mv_ref3 and the extracted netlist of scl_bias. The sign-off now takes the extracted mv_sum7, whose loads are drawn as 0.41 um fingers, beside the schematic of this cell, whose replica loads are still 0.82 um fingers. There the positions move up to 0.529, 0.614 and 0.698 at tt, and row ref_position misses with 32 of 180 values above 0.7 (figures on the mv_sum7 page, from `signoff sim signoff/zrs.toml ref_position --corner tt`). The rows fail as "no layout yet" until this cell is drawn. You can reproduce the table below with `signoff run signoff/zrs.toml` at a commit before mv_sum7 was drawn, which leaves the judged values in build/signoff/zrs/spec/values.csv and each run's log in build/signoff/zrs/spec/ref_position/CORNER/run.log.
 
 | Figure | tt | ss | Row and limit |
 |---|---|---|---|

@@ -4,7 +4,7 @@ mv_sum7 is the summing stage of the multi-valued (7,3) counter cnt73_mv. Seven N
 
 Each unit tail is a half-scale copy of the replica tail of scl_bias, so I0 is 10 uA at tt and follows VBN at every corner. The scl_bias loop sets VBN so that a load of scl_buf_x1 drops 0.25 VDD, and I0 then follows the PMOS load resistance over process and temperature, as the tail of every SCL cell does.
 
-The loads are PMOS devices with their gates on VSS and their bulks tied to their drains. The forward body bias of the drain-bulk tie flattens the load's curve, so the steps grow only slowly with the current and the step and drop limits hold together. Each load needs an NWell island of its own, which is at most about 0.9 um wide, so a load is three fingers in parallel.
+The loads are PMOS devices with their gates on VSS and their bulks tied to their drains. The forward body bias of the drain-bulk tie flattens the load's curve, so the steps grow only slowly with the current and the step and drop limits hold together. The three loads on each output share one NWell island, whose PMOS diffusion is at most 0.46 um wide, so each 0.82 um load is drawn as two fingers of 0.41 um (Layout, below).
 
 ## Pins
 
@@ -76,7 +76,7 @@ The last two rows are the deck's own check. A second mv_sum7 with its tails off 
 
 The sum_levels bench (benches/sum_levels.sp) biases the cell from scl_bias as in a row and raises X0, X1 and so on one at a time, with a DC operating point at each sum from 0 to 7. It prints every step of both loads from 0 to 4 I0 under one name (VI from sum 0 to 4 and VI_N from sum 7 to 3) and the drop at 7 I0 of each load under another, so every step and both drops are judged and the bench itself picks no worst. The stage current is sensed in its ground pin.
 
-Until the cell is drawn, the sign-off simulates the schematic of mv_sum7 with the extracted netlist of scl_bias, and rows mv_step, mv_drop and their mismatch rows fail as "no layout yet" while their items mv_step/schematic and so on pass. You can reproduce the table with `signoff run signoff/zrs.toml`, which leaves the judged values in build/signoff/zrs/spec/values.csv and each run's log in build/signoff/zrs/spec/sum_levels/CORNER/run.log, or with `signoff sim signoff/zrs.toml sum_levels --corner tt --schematic`, which takes the schematic of scl_bias as well.
+The tables below are the schematic figures, from the sign-off run before the cell was drawn, with the schematic of mv_sum7 and the extracted netlist of scl_bias. The sign-off now simulates the extracted layout, and its figures are under Layout. You can reproduce these with `signoff sim signoff/zrs.toml sum_levels --corner tt --schematic`, which takes the schematic of scl_bias as well.
 
 | Figure | tt | ss | Row and limit |
 |---|---|---|---|
@@ -96,8 +96,49 @@ The stage current spreads by 2.1 % at one sigma. Before scl_bias was resized for
 
 ## Layout
 
-The cell is not drawn yet and has no stick source. Each load's three fingers need an NWell island of their own, at least 1.8 um (NW.b1) from the VDD NWell, with the island's top edge at most at y = 1.98 um in the NMOS region. Until the layout exists, the sign-off's drawn checks, LEF and Liberty list the cell as open, and sum_levels stands in for logic and arcs, because VI and VI_N are multi-valued levels with no logic function.
+The cell is 147 sites (70.56 um) wide on the slice template, 533.4 um2 (figure mv_sum7.area_um2 of `signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment`). Every device sits in the NMOS region, and the PMOS region holds only wires. From left to right along x:
+
+| Columns | Strip | Devices |
+|---|---|---|
+| 3 to 21 | island `load`, tied on the right to a VI drain | MP0 to MP2 as six fingers of 0.41/1.00 |
+| 24 to 52 | row `pair`, VI, TAILk and VI_N diffusions shared by neighbouring pairs | MN0 to MN13 |
+| 55 to 73 | island `load_n`, tied on the left to a VI_N drain | MP3 to MP5 as six fingers of 0.41/1.00 |
+| 75 to 145 | row `tail`, each TAILk between its two half-tails, VSS between neighbours | MN14 to MN27 |
+
+An island must keep NW.b1 (1.8 um) from the VDD NWell and half of NW.b1 from the cell's VSS edge and sides, because the flipped row below and the abutting cells may hold islands of other nets. That leaves 0.46 um for its diffusion (design, section "Slice template"), so each 0.82 um load of the schematic is two fingers of 0.41 um, and LVS merges the six fingers of each output into the schematic's three devices (2.46 um in total).
+
+The three loads of one output share one island, with one butted ntap beside an end drain. This reads "each load in an NWell island of its own" of the architecture as one island for each load net, which is how this page has described the load of an output since sizing. The fingers of one output share their drain and their bulk, so separate islands would be one net as well, and each would need its own tie and NW.b (0.62 um) to its neighbour. The loads of VI and VI_N never share an island, and their islands lie 14.86 um apart, well over NW.b1.
+
+The inputs are Metal2 pins over the pair's gate contacts (Xk on the left gate of its pair and Xk_N on the right, except in pairs 1, 3 and 5, which are mirrored so that each shares a drain with both neighbours), and VI and VI_N are Metal2 pins over the pair's outer drains that reach up into the PMOS region. VBN is the Metal3 bias line, so the cell takes VBN by abutment in an SCL row. The router joined all 26 nets with 406 um of wire, 108 vias and 11,679 node expansions without rip-up (`make bench-router`).
+
+`signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment` passes drc, lvs, pex, lef, original and abutment on the cell. LVS matches 34 devices and 19 ports, and the extracted netlist carries 73.56 fF of wiring capacitance (figure mv_sum7.wiring_fF). The abutment array places it above and below itself, flipped across the shared VSS rail, and its islands hold NW.b1 there. The cell has no Liberty, because it has no arcs and the characteriser does not list it, and no Verilog model, because VI and VI_N are multi-valued levels with no logic function. sum_levels stands in for logic in the sign-off.
+
+The fault sum7_bulk_tie (tests/faults/sum7_bulk_tie.patch) draws the island of the VI load with `tie=none`, so its NWell connects to nothing, and lvs fails on mv_sum7 because VI lacks the bulk of those devices.
+
+## Measured on the extracted layout
+
+These figures come from the sign-off benches on the extracted netlists of mv_sum7 and scl_bias: `signoff sim signoff/zrs.toml sum_levels --corner tt` and `--corner ss`, and the same for ref_position, in which mv_ref3 is still its schematic. Each such run also gives 30 mismatch samples at its corner.
+
+| Figure | Schematic, tt | Extracted, tt | Schematic, ss | Extracted, ss | Row and limit |
+|---|---|---|---|---|---|
+| Steps of VI from sum 0 to 4 (mV) | 51.30, 52.83, 54.58, 56.60 | 47.29, 48.60, 50.10, 51.80 | 44.07, 45.77, 47.69, 49.92 | 41.49, 43.02, 44.75, 46.73 | |
+| Smallest step from 0 to 4 I0 (mV) | 51.30 | 47.29 | 44.07 | 41.49 | mv_step, at least 40 |
+| Drop at 7 I0 (V) | 0.4032 | 0.3677 | 0.3571 | 0.3336 | mv_drop, at most 0.50 |
+| Stage current at sum 7 (uA) | 69.87 | 69.90 | 40.78 | 40.80 | |
+| Positions of V1, V2, V3 on VI (steps) | 0.486, 0.488, 0.488 | 0.529, 0.614, 0.698 | 0.476, 0.480, 0.483 | 0.509, 0.574, 0.637 | ref_position_corner, 0.3 to 0.7 |
+
+VI_N gives the same steps and drops in reverse order, and the same positions. The six fingers of 0.41 um drop less than the three of 0.82 um of the schematic at the same current, so the steps are 7.8 to 8.5 % smaller at tt and 5.9 to 6.4 % smaller at ss, and the smallest step at ss leaves 1.49 mV (3.7 %) above the limit. The references of the schematic mv_ref3 still come from loads of 0.82 um, so against the drawn stage they sit higher in each step, most of all V3.
+
+| Figure, 30 samples at tt | Least | Mean | Sigma | Greatest | Row and limit |
+|---|---|---|---|---|---|
+| Smallest step of each sample (mV) | 44.75 (sample 8) | 46.48 | 1.13 | 49.20 | mv_step_mismatch, at least 40 |
+| Largest drop of each sample (V) | 0.3458 | 0.3663 | 0.0090 | 0.3877 (sample 1) | mv_drop_mismatch, at most 0.50 |
+| Stage current at sum 7 (uA) | 66.32 | 69.51 | 1.44 | 72.77 | |
+| Position of V3 on VI (steps) | 0.625 | 0.696 | 0.044 | 0.791 | ref_position, 0.3 to 0.7 |
+| Position of V3 on VI_N (steps) | 0.629 | 0.700 | 0.037 | 0.777 | ref_position, 0.3 to 0.7 |
+
+Row ref_position fails with the schematic mv_ref3: 32 of its 180 values lie above 0.7 (15 of V3 on VI, 16 of V3 on VI_N and one of V2 on VI_N at 0.700), while V1 stays within 0.505 to 0.570. It is expected to move back towards mid-step once the replica loads of mv_ref3 take the same 0.41 um fingers. For the same reason, the level_margin bench on the extracted mv_sum7 and the schematics of mv_ref3, scl_cmp_msb and scl_cmp_level gives a mean margin of 13.15 mV and a sigma of 1.99 mV over 30 samples at tt (`signoff run signoff/zrs.toml`), against 22.08 mV and 1.30 mV with mv_sum7 on its schematic, so row level_margin_mean misses. At ss, which the specification judges without mismatch, the same command's 30 samples give a smallest step of 38.98 mV (sample 8, mean 40.84 mV), under 40 mV in 12 of 240 steps.
 
 ## Limits of these figures
 
-Every figure here is a schematic figure without parasitics. The order in which the inputs are raised is fixed (X0 first), so the mismatch samples show one sequence of tails for each sum and not every pattern that has that sum.
+The figures under Measured figures and Sign-off benches are schematic figures without parasitics, and those under Measured on the extracted layout include the layout's devices and wiring capacitance. The order in which the inputs are raised is fixed (X0 first), so the mismatch samples show one sequence of tails for each sum and not every pattern that has that sum.
