@@ -1375,11 +1375,14 @@ fn an_island_keeps_nw_d_psd_d_and_psd_j_from_an_nmos_row() {
 }
 
 fn two_islands(second_drain: &str, second_tie: &str) -> Stick {
-    let text = format!(
-        "cell probe\nsites 30\n{}island other sg13_lv_pmos w=0.41 l=1.00 col=13 gate=below:2 tie={} : {} VSS VDD\n",
-        ISLAND, second_tie, second_drain
-    );
-    Stick::parse(&text, "probe.stk").expect("probe source parses")
+    let other = format!("island other sg13_lv_pmos w=0.41 l=1.00 col=13 gate=below:2 tie={} : {} VSS VDD\n", second_tie, second_drain);
+    Stick::parse(&format!("cell probe\nsites 30\n{}{}", ISLAND, other), "probe.stk").expect("probe source parses")
+}
+
+/// The same two islands with the right one written first.
+fn two_islands_reversed(second_drain: &str, second_tie: &str) -> Stick {
+    let other = format!("island other sg13_lv_pmos w=0.41 l=1.00 col=13 gate=below:2 tie={} : {} VSS VDD\n", second_tie, second_drain);
+    Stick::parse(&format!("cell probe\nsites 30\n{}{}", other, ISLAND), "probe.stk").expect("probe source parses")
 }
 
 /// Build two islands with `key` at their NWells' gap and one grid step past it.
@@ -1409,6 +1412,10 @@ fn islands_keep_nw_b1_between_nets_and_nw_b_on_one_net() {
     islands_hold_at_and_fail_past(&two_islands("VO", "left"), "NW_b1");
     // An untied island is a net of its own
     islands_hold_at_and_fail_past(&two_islands("VI", "none"), "NW_b1");
+
+    // The later island is refused whichever comes first
+    islands_hold_at_and_fail_past(&two_islands_reversed("VI", "left"), "NW_b");
+    islands_hold_at_and_fail_past(&two_islands_reversed("VO", "left"), "NW_b1");
 }
 
 #[test]
