@@ -6,15 +6,15 @@
 
 .SUBCKT mv_ref3 V1 V2 V3 VBN VDD VSS
 *.PININFO VBN:I V1:O V2:O V3:O VDD:B VSS:B
-MP0 V1 VSS VDD V1 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP1 V1 VSS VDD V1 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP2 V1 VSS VDD V1 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP3 V2 VSS VDD V2 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP4 V2 VSS VDD V2 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP5 V2 VSS VDD V2 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP6 V3 VSS VDD V3 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP7 V3 VSS VDD V3 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP8 V3 VSS VDD V3 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
+MP0 V1 VSS VDD V1 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP1 V1 VSS VDD V1 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP2 V1 VSS VDD V1 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP3 V2 VSS VDD V2 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP4 V2 VSS VDD V2 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP5 V2 VSS VDD V2 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP6 V3 VSS VDD V3 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP7 V3 VSS VDD V3 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP8 V3 VSS VDD V3 sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
 MN0 V1 VDD TAIL1 VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
 MN1 TAIL1 VBN VSS VSS sg13_lv_nmos m=1 w=690.00n l=2.000u ng=1
 MN2 V2 VDD TAIL2 VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1

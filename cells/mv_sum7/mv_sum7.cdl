@@ -6,12 +6,12 @@
 
 .SUBCKT mv_sum7 X0 X1 X2 X3 X4 X5 X6 X0_N X1_N X2_N X3_N X4_N X5_N X6_N VI VI_N VBN VDD VSS
 *.PININFO X0:I X1:I X2:I X3:I X4:I X5:I X6:I X0_N:I X1_N:I X2_N:I X3_N:I X4_N:I X5_N:I X6_N:I VBN:I VI:O VI_N:O VDD:B VSS:B
-MP0 VI VSS VDD VI sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP1 VI VSS VDD VI sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP2 VI VSS VDD VI sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP3 VI_N VSS VDD VI_N sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP4 VI_N VSS VDD VI_N sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
-MP5 VI_N VSS VDD VI_N sg13_lv_pmos m=1 w=820.00n l=1.000u ng=1
+MP0 VI VSS VDD VI sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP1 VI VSS VDD VI sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP2 VI VSS VDD VI sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP3 VI_N VSS VDD VI_N sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP4 VI_N VSS VDD VI_N sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
+MP5 VI_N VSS VDD VI_N sg13_lv_pmos m=1 w=820.00n l=1.000u ng=2
 MN0 VI X0 TAIL0 VSS sg13_lv_nmos m=1 w=1.60u l=130.00n ng=1
 MN1 VI_N X0_N TAIL0 VSS sg13_lv_nmos m=1 w=1.60u l=130.00n ng=1
 MN2 VI X1 TAIL1 VSS sg13_lv_nmos m=1 w=1.60u l=130.00n ng=1
