@@ -87,12 +87,11 @@ layout are listed as ``zrs:spec:ROW``.
        a step (design, section "Multi-valued counter").
      - ref_position at tt and ss (row ref_position_corner) and with 30
        mismatch samples at tt (row ref_position), which passed on the
-       schematics of mv_sum7 and mv_ref3. On the extracted mv_sum7 with the
-       schematic of mv_ref3, ref_position_corner holds and ref_position
-       misses (0.791 step), because the replica loads of mv_ref3 are still
-       0.82 um fingers against the drawn 0.41 um fingers of mv_sum7. Both wait
-       for the layout of mv_ref3 (``zrs:spec:ref_position``,
-       ``zrs:spec:ref_position/schematic``,
+       schematics of mv_sum7 and mv_ref3. mv_sum7 is drawn with loads of two
+       0.41 um fingers, and both schematics now give their loads as those two
+       fingers. On the extracted mv_sum7 with the schematic of mv_ref3 both
+       rows hold (0.411 to 0.567 step in 30 samples at tt) and wait for the
+       layout of mv_ref3 (``zrs:spec:ref_position``,
        ``zrs:spec:ref_position_corner``).
    * - DR-4
      - high
@@ -239,10 +238,10 @@ layout are listed as ``zrs:spec:ROW``.
      - The level_margin bench with scl_bias, rows level_margin_mean and
        level_margin_sigma, which passed on the schematics of mv_sum7, mv_ref3,
        scl_cmp_msb and scl_cmp_level in 30 samples at tt. On the extracted
-       mv_sum7 the mean misses (13.15 mV) while the replica loads of the
-       schematic mv_ref3 differ from its drawn loads, and both rows wait for
-       the layouts (``zrs:spec:level_margin_mean``,
-       ``zrs:spec:level_margin_mean/schematic``,
+       mv_sum7 and scl_cmp_msb, with the replica loads of mv_ref3 given as the
+       same two fingers as the drawn loads, the mean is 20.55 mV and the
+       sigma 0.86 mV, and both rows wait for the layouts of mv_ref3 and
+       scl_cmp_level (``zrs:spec:level_margin_mean``,
        ``zrs:spec:level_margin_sigma``), and the cmp_offset row
        (``zrs:spec:cmp_offset``). The static counter bench is not built yet
        (``plan:bench:counter_static``).

@@ -21,7 +21,7 @@ Every device has one finger (ng=1, m=1). The NMOS bulks are on VSS, and each PMO
 
 | Name | Type | W (um) | L (um) | Role |
 |---|---|---|---|---|
-| MP0 to MP2 | sg13_lv_pmos | 0.82 | 1.00 | replica load on V1, three fingers, gate on VSS, bulk on V1 |
+| MP0 to MP2 | sg13_lv_pmos | 0.82 (ng=2) | 1.00 | replica load on V1, three devices of two 0.41 um fingers as in mv_sum7, gate on VSS, bulk on V1 |
 | MP3 to MP5 | sg13_lv_pmos | 0.82 | 1.00 | replica load on V2, as MP0 to MP2 |
 | MP6 to MP8 | sg13_lv_pmos | 0.82 | 1.00 | replica load on V3, as MP0 to MP2 |
 | MN0 | sg13_lv_nmos | 0.80 | 0.13 | always-on pair device of branch 1, gate on VDD, drain V1 |
@@ -41,15 +41,15 @@ A position is where V(k) lies below VI(k - 1), in steps of VI(k - 1) - VI(k). On
 
 | Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit at every corner |
 |---|---|---|---|---|
-| V1 (V) | 1.1745 | 1.0580 | 1.2897 | |
-| V2 (V) | 1.1224 | 1.0130 | 1.2284 | |
-| V3 (V) | 1.0686 | 0.9661 | 1.1657 | |
-| Position of V1 (steps) | 0.486 | 0.476 | 0.490 | 0.3 to 0.7 |
-| Position of V2 (steps) | 0.488 | 0.480 | 0.491 | 0.3 to 0.7 |
-| Position of V3 (steps) | 0.488 | 0.483 | 0.492 | 0.3 to 0.7 |
+| V1 (V) | 1.1765 | 1.0593 | 1.2924 | |
+| V2 (V) | 1.1285 | 1.0170 | 1.2365 | |
+| V3 (V) | 1.0791 | 0.9730 | 1.1795 | |
+| Position of V1 (steps) | 0.487 | 0.477 | 0.491 | 0.3 to 0.7 |
+| Position of V2 (steps) | 0.488 | 0.481 | 0.492 | 0.3 to 0.7 |
+| Position of V3 (steps) | 0.489 | 0.484 | 0.492 | 0.3 to 0.7 |
 | Cell current (uA) | 45.01 | 26.27 | 71.59 | |
 | Cell current over 4.5 I0 | 1.002 | 1.002 | 1.002 | 0.98 to 1.02 (check) |
-| One load alone at k - 0.5 I0, V1, V2, V3 (V) | 1.1745, 1.1225, 1.0689 | 1.0579, 1.0129, 0.9661 | 1.2898, 1.2286, 1.1660 | within 0.05 steps of V(k) (check) |
+| One load alone at k - 0.5 I0, V1, V2, V3 (V) | 1.1765, 1.1286, 1.0793 | 1.0592, 1.0169, 0.9730 | 1.2924, 1.2366, 1.1797 | within 0.05 steps of V(k) (check) |
 
 The positions on VI and on VI_N are equal to the last digit without mismatch. They lie a little under 0.5 because the steps grow with the current, and at ss also because the off pair devices of mv_sum7 leak into VI at 125 C while the references have no off devices.
 
@@ -59,11 +59,11 @@ The last two rows are the deck's own check. The cell current must be 4.5 times t
 
 The ref_position bench (benches/ref_position.sp) places mv_ref3 beside mv_sum7 on one VBN from scl_bias, raises the inputs of mv_sum7 one at a time, X0 first, and prints the position of each V(k) on VI and on VI_N under one name, so all six values are judged. The current of mv_ref3 is sensed in its ground pin.
 
-The table below was made before mv_sum7 was drawn, with the schematics of mv_sum7 and mv_ref3 and the extracted netlist of scl_bias. The sign-off now takes the extracted mv_sum7, whose loads are drawn as 0.41 um fingers, beside the schematic of this cell, whose replica loads are still 0.82 um fingers. There the positions move up to 0.529, 0.614 and 0.698 at tt, and row ref_position misses with 32 of 180 values above 0.7 (figures on the mv_sum7 page, from `signoff sim signoff/zrs.toml ref_position --corner tt`). The rows fail as "no layout yet" until this cell is drawn. You can reproduce the table below with `signoff run signoff/zrs.toml` at a commit before mv_sum7 was drawn, which leaves the judged values in build/signoff/zrs/spec/values.csv and each run's log in build/signoff/zrs/spec/ref_position/CORNER/run.log.
+mv_sum7 is drawn with each load as two 0.41 um fingers, and the replica loads of this cell are given the same two fingers (ng=2), so that each reference copies a drawn summing load. With the extracted mv_sum7 and this schematic, `signoff sim signoff/zrs.toml ref_position --corner tt --samples 30` gives positions of 0.487 to 0.489 step at tt and 0.411 to 0.567 step over the 30 samples, and the schematic sizing deck (`make sizing`) gives the table below. The rows fail as "no layout yet" until this cell is drawn.
 
 | Figure | tt | ss | Row and limit |
 |---|---|---|---|
-| Position of V1, V2, V3 (steps) | 0.486, 0.488, 0.488 | 0.476, 0.480, 0.483 | ref_position_corner, 0.3 to 0.7 |
+| Position of V1, V2, V3 (steps) | 0.487, 0.488, 0.489 | 0.477, 0.481, 0.484 | ref_position_corner, 0.3 to 0.7 |
 | Cell current (uA) | 45.01 | 26.27 | |
 
 Row ref_position runs 30 samples at tt (mos_tt_mismatch and res_typ_mismatch, samples 1 to 30 with ngspice seeds 1 to 30), with mismatch in scl_bias, mv_sum7 and mv_ref3.

@@ -39,8 +39,8 @@ Every device has one finger (ng=1, m=1). The NMOS bulks are on VSS, and each PMO
 
 | Name | Type | W (um) | L (um) | Role |
 |---|---|---|---|---|
-| MP0 to MP2 | sg13_lv_pmos | 0.82 | 1.00 | load on VI, three fingers, gate on VSS, bulk on VI |
-| MP3 to MP5 | sg13_lv_pmos | 0.82 | 1.00 | load on VI_N, three fingers, gate on VSS, bulk on VI_N |
+| MP0 to MP2 | sg13_lv_pmos | 0.82 (ng=2) | 1.00 | load on VI, three devices of two 0.41 um fingers, gate on VSS, bulk on VI |
+| MP3 to MP5 | sg13_lv_pmos | 0.82 (ng=2) | 1.00 | load on VI_N, as MP0 to MP2 |
 | MN0, MN2 to MN12 | sg13_lv_nmos | 1.60 | 0.13 | pair device of input k (MN2k), gate Xk, drain VI, source TAILk |
 | MN1, MN3 to MN13 | sg13_lv_nmos | 1.60 | 0.13 | pair device of input k (MN2k + 1), gate Xk_N, drain VI_N, source TAILk |
 | MN14 to MN27 | sg13_lv_nmos | 0.69 | 2.00 | half-tails, two in parallel on each TAILk, gate VBN |
@@ -53,20 +53,20 @@ The loads were sized on the two limits that bind at the corners, the smallest st
 
 ## Measured figures
 
-You can reproduce these figures with `make sizing`. Its targets, defined in benches/sizing/sizing.mk, write the schematics of scl_bias and mv_sum7 as ngspice netlists into build/sizing/mv_sum7/CORNER, run benches/sizing/mv_sum7.sp there, and check the figures with benches/sizing/mv_figures.sh. The deck biases the cell from the schematic of scl_bias, as in a row. They are schematic figures without parasitics or mismatch.
+You can reproduce these figures with `make sizing`. Its targets, defined in benches/sizing/sizing.mk, write the schematics of scl_bias and mv_sum7 as ngspice netlists into build/sizing/mv_sum7/CORNER, run benches/sizing/mv_sum7.sp there, and check the figures with benches/sizing/mv_figures.sh. The deck biases the cell from the schematic of scl_bias, as in a row. They are schematic figures without parasitics or mismatch, with each load given as the two 0.41 um fingers that the layout draws (ng=2). The sizing below was done with one 0.82 um device a finger, which gave a smallest step of 44.07 mV at ss and a drop of 0.4609 V at ff.
 
 | Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, 1.08 V, 125 C) | ff (mos_ff, 1.32 V, -40 C) | Limit at every corner |
 |---|---|---|---|---|
 | VBN (V) | 0.525 | 0.501 | 0.528 | |
 | Replica tail of scl_bias (uA) | 19.99 | 11.84 | 31.28 | |
-| I0, the stage current over 7 (uA) | 9.98 | 5.83 | 15.87 | 10 at tt |
+| I0, the stage current over 7 (uA) | 9.99 | 5.83 | 15.88 | 10 at tt |
 | I0 over the replica tail | 0.499 | 0.492 | 0.508 | 0.475 to 0.525 (check) |
-| Stage current (uA) | 69.87 | 40.78 | 111.12 | |
-| Steps of VI from sum 0 to 4 (mV) | 51.30, 52.83, 54.58, 56.60 | 44.07, 45.77, 47.69, 49.92 | 60.69, 61.93, 63.36, 65.01 | |
-| Smallest step from 0 to 4 I0 (mV) | 51.30 | 44.07 | 60.69 | at least 40 |
-| Drop VDD - VI at 7 I0 (V) | 0.4032 | 0.3571 | 0.4609 | at most 0.50 |
-| One load alone, smallest step from 0 to 4 I0 (mV) | 51.27 | 44.19 | 60.66 | within 5 % of the stage (check) |
-| One load alone, drop at 7 I0 (V) | 0.4040 | 0.3588 | 0.4615 | within 2 % of the stage (check) |
+| Stage current (uA) | 69.90 | 40.80 | 111.19 | |
+| Steps of VI from sum 0 to 4 (mV) | 47.29, 48.60, 50.10, 51.80 | 41.49, 43.02, 44.75, 46.73 | 55.39, 56.37, 57.49, 58.75 | |
+| Smallest step from 0 to 4 I0 (mV) | 47.29 | 41.49 | 55.39 | at least 40 |
+| Drop VDD - VI at 7 I0 (V) | 0.3677 | 0.3336 | 0.4148 | at most 0.50 |
+| One load alone, smallest step from 0 to 4 I0 (mV) | 47.27 | 41.58 | 55.35 | within 5 % of the stage (check) |
+| One load alone, drop at 7 I0 (V) | 0.3684 | 0.3350 | 0.4153 | within 2 % of the stage (check) |
 
 VI_N has the same levels as VI in reverse order, and the check takes the smallest step and the largest drop over both loads. The ff corner is held to the limits by this check only, because the sign-off judges tt and ss.
 
@@ -125,7 +125,7 @@ These figures come from the sign-off benches on the extracted netlists of mv_sum
 | Smallest step from 0 to 4 I0 (mV) | 51.30 | 47.29 | 44.07 | 41.49 | mv_step, at least 40 |
 | Drop at 7 I0 (V) | 0.4032 | 0.3677 | 0.3571 | 0.3336 | mv_drop, at most 0.50 |
 | Stage current at sum 7 (uA) | 69.87 | 69.90 | 40.78 | 40.80 | |
-| Positions of V1, V2, V3 on VI (steps) | 0.486, 0.488, 0.488 | 0.529, 0.614, 0.698 | 0.476, 0.480, 0.483 | 0.509, 0.574, 0.637 | ref_position_corner, 0.3 to 0.7 |
+| Positions of V1, V2, V3 on VI (steps), mv_ref3 loads of one finger | 0.486, 0.488, 0.488 | 0.529, 0.614, 0.698 | 0.476, 0.480, 0.483 | 0.509, 0.574, 0.637 | ref_position_corner, 0.3 to 0.7 |
 
 VI_N gives the same steps and drops in reverse order, and the same positions. The six fingers of 0.41 um drop less than the three of 0.82 um of the schematic at the same current, so the steps are 7.8 to 8.5 % smaller at tt and 5.9 to 6.4 % smaller at ss, and the smallest step at ss leaves 1.49 mV (3.7 %) above the limit. The references of the schematic mv_ref3 still come from loads of 0.82 um, so against the drawn stage they sit higher in each step, most of all V3.
 
@@ -137,7 +137,7 @@ VI_N gives the same steps and drops in reverse order, and the same positions. Th
 | Position of V3 on VI (steps) | 0.625 | 0.696 | 0.044 | 0.791 | ref_position, 0.3 to 0.7 |
 | Position of V3 on VI_N (steps) | 0.629 | 0.700 | 0.037 | 0.777 | ref_position, 0.3 to 0.7 |
 
-Row ref_position fails with the schematic mv_ref3: 32 of its 180 values lie above 0.7 (15 of V3 on VI, 16 of V3 on VI_N and one of V2 on VI_N at 0.700), while V1 stays within 0.505 to 0.570. It is expected to move back towards mid-step once the replica loads of mv_ref3 take the same 0.41 um fingers. For the same reason, the level_margin bench on the extracted mv_sum7 and the schematics of mv_ref3, scl_cmp_msb and scl_cmp_level gives a mean margin of 13.15 mV and a sigma of 1.99 mV over 30 samples at tt (`signoff run signoff/zrs.toml`), against 22.08 mV and 1.30 mV with mv_sum7 on its schematic, so row level_margin_mean misses. At ss, which the specification judges without mismatch, the same command's 30 samples give a smallest step of 38.98 mV (sample 8, mean 40.84 mV), under 40 mV in 12 of 240 steps.
+These position rows were measured while the replica loads of mv_ref3 were still one 0.82 um device a finger, and there row ref_position failed with 32 of 180 values above 0.7 and the level_margin mean fell to 13.15 mV. Both schematics now give each load as the two 0.41 um fingers that mv_sum7 draws. With the extracted mv_sum7, `signoff sim signoff/zrs.toml ref_position --corner tt --samples 30` then gives 0.411 to 0.567 step, and `signoff sim signoff/zrs.toml level_margin --corner tt --samples 30` (with the extracted scl_cmp_msb) a mean margin of 20.55 mV and a sigma of 0.86 mV, so both rows hold on these netlists. At ss, which the specification judges without mismatch, the same command's 30 samples give a smallest step of 38.98 mV (sample 8, mean 40.84 mV), under 40 mV in 12 of 240 steps.
 
 ## Limits of these figures
 
