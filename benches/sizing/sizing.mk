@@ -96,7 +96,7 @@ $(foreach corner,$(BIAS_STARTUP_CORNERS),$(eval $(call bias_run,startup,$(corner
 
 # Schematic sizing runs of the cells that are sized before they are drawn
 SCHEMATIC_DIR := $(ROOT)/build/sizing
-SCHEMATIC_CELLS := mv_sum7 mv_ref3 scl_cmp_msb scl_cmp_level scl_ao21n scl_buf_x2
+SCHEMATIC_CELLS := mv_sum7 mv_ref3 scl_cmp_msb scl_cmp_level scl_ao21n scl_buf_x2 cnt73_mv
 SCHEMATIC_RUNS := $(foreach cell,$(SCHEMATIC_CELLS),$(addprefix sizing-$(cell)-,$(SIZING_CORNERS)))
 
 # figure check with its kind, and the schematics that each deck includes
@@ -106,18 +106,20 @@ check_scl_cmp_msb := cmp_figures.sh msb
 check_scl_cmp_level := cmp_figures.sh level
 check_scl_ao21n := scl_figures.sh ao21n
 check_scl_buf_x2 := scl_figures.sh buffer
+check_cnt73_mv := block_figures.sh block
 schematics_mv_sum7 := scl_bias mv_sum7
 schematics_mv_ref3 := scl_bias mv_sum7 mv_ref3
 schematics_scl_cmp_msb := scl_bias scl_cmp_msb
 schematics_scl_cmp_level := scl_bias scl_cmp_msb scl_cmp_level
 schematics_scl_ao21n := scl_bias scl_ao21n
 schematics_scl_buf_x2 := scl_bias scl_buf_x1 scl_buf_x2
+schematics_cnt73_mv := scl_bias mv_sum7 mv_ref3 scl_cmp_msb scl_cmp_level scl_ao21n scl_buf_x1
 
-.PHONY: sizing-mv-selftest sizing-cmp-selftest sizing-scl-selftest sizing-cdl-selftest $(SCHEMATIC_RUNS)
+.PHONY: sizing-mv-selftest sizing-cmp-selftest sizing-scl-selftest sizing-cdl-selftest sizing-block-selftest $(SCHEMATIC_RUNS)
 
 sizing: $(SCHEMATIC_RUNS)
 
-sizing-selftest: sizing-mv-selftest sizing-cmp-selftest sizing-scl-selftest sizing-cdl-selftest
+sizing-selftest: sizing-mv-selftest sizing-cmp-selftest sizing-scl-selftest sizing-cdl-selftest sizing-block-selftest
 
 sizing-mv-selftest:
 	benches/sizing/mv_selftest.sh
@@ -130,6 +132,9 @@ sizing-scl-selftest:
 
 sizing-cdl-selftest:
 	benches/sizing/cdl_selftest.sh
+
+sizing-block-selftest:
+	benches/sizing/block_selftest.sh
 
 # One run of the deck of cell $(1) at corner $(2), in its own folder
 define schematic_run
