@@ -16,7 +16,8 @@ convert_case() {
     mkdir -p "$out_dir"
     rm -f "$out"
     "$convert" "$cdl" "$out" || return 1
-    [ "$(grep -c '^[Mm]' "$cdl")" -eq "$(grep -c '^X[Mm]' "$out")" ] || return 1
+    # Count only the X calls made from M lines, since an instance may be named XM... already
+    [ "$(grep -c '^[Mm]' "$cdl")" -eq "$(( $(grep -c '^X[Mm]' "$out") - $(grep -c '^X[Mm]' "$cdl") ))" ] || return 1
     [ ! -e "${cdl%.cdl}.spice" ] || cmp -s "$out" "${cdl%.cdl}.spice"
 }
 
