@@ -142,7 +142,7 @@ def project_root():
     root = tempfile.mkdtemp()
     with open(os.path.join(ROOT, "signoff", "zrs.toml")) as handle:
         write(root, "signoff/zrs.toml", handle.read())
-    for cell in ("scl_buf_x1", "scl_bias"):
+    for cell in (cell["name"] for cell in config.load(SETTINGS, PDK_ROOT, ROOT)["cell"]):
         write(root, f"build/extracted/{cell}.spice", f".subckt {cell}\n.ends\n")
         write(root, f"build/lef/{cell}.lef", f"MACRO {cell}\n  SIZE 6.24 BY 7.56 ;\nEND {cell}\n")
         write(root, f"cells/{cell}/{cell}.v", f"module {cell} ();\nendmodule\n")
@@ -165,7 +165,7 @@ class Progress(unittest.TestCase):
         self.lines = []
 
     def test_every_run_is_reported_as_it_ends(self):
-        def measure(folder, arc, columns, points, low, high, vdd, sharers):
+        def measure(folder, arc, columns, points, low, high, vdd, sharers, sides):
             self.lines.append(f"measured {arc['to']}, shared by {sharers}")
             return fake_tables(points)
 
@@ -201,7 +201,7 @@ class Progress(unittest.TestCase):
                 raise run.RunError("build/char/tt/scl_buf_x1-A/ngspice.txt:3: Error: TSTOP is invalid")
             return 1.0
 
-        def measure(folder, arc, columns, points, low, high, vdd, sharers):
+        def measure(folder, arc, columns, points, low, high, vdd, sharers, sides):
             return fake_tables(points)
 
         with mock.patch.object(run, "run_deck", deck), mock.patch.object(run, "measure_arc", measure):
@@ -280,14 +280,15 @@ class StaleOutput(unittest.TestCase):
         def characterise(settings, corner, *rest):
             if corner["name"] == failing_corner:
                 raise run.RunError(f"{corner['name']} scl_buf_x1 A to Y: ngspice.txt:3: Error: TSTOP is invalid")
-            tables = {}
-            for arc in settings["cell"][0]["arcs"]:
-                points = [(None, f"{s:g}", f"{c:g}") for s in settings["library"]["slews_ns"]
-                          for c in settings["library"]["loads_pf"]]
-                tables[(arc["from"], arc["to"])] = fake_tables(points)[0]
-            return {"scl_buf_x1": {"arcs": tables, "capacitance": {"A": [3e-15], "A_N": [3e-15]},
-                                   "leakage": fake_leakage([{"A": 1, "A_N": 0}, {"A": 0, "A_N": 1}])},
-                    "scl_bias": {"arcs": {}, "capacitance": {}, "leakage": fake_leakage([{}])}}, [1.0]
+            points = [(None, f"{s:g}", f"{c:g}") for s in settings["library"]["slews_ns"]
+                      for c in settings["library"]["loads_pf"]]
+            results = {}
+            for cell in settings["cell"]:
+                tables = {(arc["from"], arc["to"]): fake_tables(points)[0] for arc in cell.get("arcs", [])}
+                capacitance = {entry["pin"]: [3e-15] for entry in cell.get("inputs", [])}
+                results[cell["name"]] = {"arcs": tables, "capacitance": capacitance,
+                                         "leakage": fake_leakage(deck.states(cell))}
+            return results, [1.0]
 
         errors = io.StringIO()
         with mock.patch.object(run, "characterise", characterise), mock.patch.dict(os.environ, {"PDK_ROOT": PDK_ROOT}):

@@ -413,7 +413,7 @@ def check_cell(table, cells):
     bias_outputs = table.pins("bias_outputs", ports)
     inputs = table.tables("inputs", {"pin", "complement"})
     outputs = table.tables("outputs", {"pin", "function"}, {"complement"})
-    arcs = table.tables("arcs", {"from", "to", "sense"})
+    arcs = table.tables("arcs", {"from", "to", "sense"}, {"sides"})
     input_pins = [entry.values["pin"] for entry in inputs]
     output_pins = [entry.values["pin"] for entry in outputs]
     check_pins(inputs, ports, "pin", "complement")
@@ -480,6 +480,7 @@ def check_cell(table, cells):
         if (source, target) in seen:
             entry.fail("to", f"the arc from {source} to {target} is listed twice")
         seen.add((source, target))
+        check_sides(entry, inputs)
 
     # Require the output floor on logic cells alone
     if inputs or outputs or arcs:
@@ -492,6 +493,52 @@ def check_cell(table, cells):
                 table.fail(key, "set on a cell without inputs, outputs or arcs")
     if "output_floor" in values:
         table.level("output_floor")
+
+
+def check_sides(entry, inputs):
+    """Side states of an arc: each sets one pin of every input pair but the arc's own to 0 or 1, and a cell
+    with more than one pair gives at least one, since its other pairs must sit still for the arc to switch."""
+    source = entry.values["from"]
+    own = next(i.values["complement"] for i in inputs if i.values["pin"] == source)
+    pairs = []
+    for item in inputs:
+        pair = {item.values["pin"], item.values["complement"]}
+        if source not in pair and pair not in pairs:
+            pairs.append(pair)
+    sides = entry.values.get("sides")
+    if sides is None:
+        if pairs:
+            entry.fail("sides", f"missing, and the arc from {source} needs a state of every other input pair")
+        return
+    if not isinstance(sides, list) or not sides or not all(isinstance(side, dict) for side in sides):
+        entry.fail("sides", f"must be a list of one or more inline tables of pins and 0 or 1, not {literal(sides)}")
+    seen = []
+    for number, side in enumerate(sides):
+        where = f"sides[{number}]"
+        for pin, value in side.items():
+            if pin in (source, own):
+                entry.fail(where, f"{literal(pin)} belongs to the arc's own pair")
+            if not any(pin in pair for pair in pairs):
+                entry.fail(where, f"{literal(pin)} is not an input of the cell")
+            if isinstance(value, bool) or value not in (0, 1):
+                entry.fail(where, f"{pin} must be 0 or 1, not {literal(value)}")
+        for pair in pairs:
+            named = sorted(pin for pin in side if pin in pair)
+            if len(named) != 1:
+                entry.fail(where, f"must set exactly one of {' and '.join(sorted(pair))}, not {literal(named)}")
+        state = side_state(side, inputs)
+        if state in seen:
+            entry.fail(where, f"repeats an earlier side state {literal(side)}")
+        seen.append(state)
+
+
+def side_state(side, inputs):
+    """A side state as {pin: 0 or 1} over both pins of each pair it sets."""
+    complements = {i.values["pin"]: i.values["complement"] for i in inputs}
+    state = {}
+    for pin, value in side.items():
+        state[pin], state[complements[pin]] = value, 1 - value
+    return state
 
 
 def check_pins(entries, ports, *keys):

@@ -24,8 +24,22 @@ def node(pin):
     return pin.lower()
 
 
-def run_name(start, ramp, load):
-    return f"run_{start}_{ramp}_{load}.txt"
+def run_name(start, ramp, load, side=None):
+    if side is None:
+        return f"run_{start}_{ramp}_{load}.txt"
+    return f"run_s{side}_{start}_{ramp}_{load}.txt"
+
+
+def side_states(cell, arc):
+    """The arc's side states, each as {pin: 0 or 1} over both pins of every other pair; none for a single pair."""
+    complements = {entry["pin"]: entry["complement"] for entry in cell.get("inputs", [])}
+    states = []
+    for side in arc.get("sides", []):
+        state = {}
+        for pin, value in side.items():
+            state[pin], state[complements[pin]] = value, 1 - value
+        states.append(state)
+    return states
 
 
 def state_name(number):
@@ -86,8 +100,9 @@ def leakage_deck(cell, corner, models, netlists):
 
 
 def arc_deck(cell, corner, library, models, netlists, arc):
-    """One deck that runs the arc's whole table in one ngspice process: for each
-    input edge, slew and load, one transient run written to its own file."""
+    """One deck that runs the tables of every arc from the arc's input in one ngspice process: for each
+    side state, input edge, slew and load, one transient run written to its own file. Every arc from one
+    input gives the same side states, which the settings check."""
     vdd = corner["vdd"]
     low, high = input_levels(cell, vdd)
     starts = [f"{low:.6g}", f"{high:.6g}"]
@@ -106,24 +121,34 @@ def arc_deck(cell, corner, library, models, netlists, arc):
               f"v{node(source)} {node(source)} 0 pwl(0 {starts[0]} 1 {starts[0]})",
               f"v{node(complement)} {node(complement)} 0 pwl(0 {starts[1]} 1 {starts[1]})"]
     lines += [f"cload_{node(o)} {node(o)} 0 1f" for o in outputs]
+    sides = side_states(cell, arc)
+    volts = (low, high)
+    if sides:
+        lines += ["", "* the other pairs, held in each side state by alter below"]
+        lines += [f"v{node(pin)} {node(pin)} 0 {volts[value]:.6g}" for pin, value in sides[0].items()]
     lines += ["", ".option method=gear reltol=1e-4", "", ".control", "set num_threads=1", "set wr_singlescale",
-              f"save {probes}",
-              f"foreach start {' '.join(starts)}",
-              f"  foreach ramp {' '.join(ramps)}",
-              f"    foreach load {' '.join(loads)}",
-              "      let a0 = $start",
-              f"      let a1 = {low + high:.6g} - a0",
-              f"      let t1 = {EDGE_START_NS * 1e-9}",
-              "      let t2 = t1 + $ramp",
-              f"      let stop = t2 + {settle}",
-              "      let step = $ramp / 50",
-              f"      alter @v{node(source)}[pwl] = [ 0 $&a0 $&t1 $&a0 $&t2 $&a1 1 $&a1 ]",
-              f"      alter @v{node(complement)}[pwl] = [ 0 $&a1 $&t1 $&a1 $&t2 $&a0 1 $&a0 ]"]
-    lines += [f"      alter cload_{node(o)} = $load" for o in outputs]
-    lines += [f"      tran $&step $&stop 0 {settle / STEPS_IN_SETTLE:.6g}",
-              f"      wrdata run_{{$start}}_{{$ramp}}_{{$load}}.txt {probes}",
-              "      destroy all",
-              "    end", "  end", "end", "quit", ".endc", ".end", ""]
+              f"save {probes}"]
+    loop = [f"foreach start {' '.join(starts)}",
+            f"  foreach ramp {' '.join(ramps)}",
+            f"    foreach load {' '.join(loads)}",
+            "      let a0 = $start",
+            f"      let a1 = {low + high:.6g} - a0",
+            f"      let t1 = {EDGE_START_NS * 1e-9}",
+            "      let t2 = t1 + $ramp",
+            f"      let stop = t2 + {settle}",
+            "      let step = $ramp / 50",
+            f"      alter @v{node(source)}[pwl] = [ 0 $&a0 $&t1 $&a0 $&t2 $&a1 1 $&a1 ]",
+            f"      alter @v{node(complement)}[pwl] = [ 0 $&a1 $&t1 $&a1 $&t2 $&a0 1 $&a0 ]"]
+    loop += [f"      alter cload_{node(o)} = $load" for o in outputs]
+    loop += [f"      tran $&step $&stop 0 {settle / STEPS_IN_SETTLE:.6g}"]
+    end = ["      destroy all", "    end", "  end", "end"]
+    if not sides:
+        lines += loop + [f"      wrdata run_{{$start}}_{{$ramp}}_{{$load}}.txt {probes}"] + end
+    for number, state in enumerate(sides):
+        lines += [f"* side state {number}: {when(state)}"]
+        lines += [f"alter v{node(pin)} dc = {volts[value]:.6g}" for pin, value in state.items()]
+        lines += loop + [f"      wrdata run_s{number}_{{$start}}_{{$ramp}}_{{$load}}.txt {probes}"] + end
+    lines += ["quit", ".endc", ".end", ""]
     columns = [source, complement] + outputs + [f"i_{source}", f"i_{complement}", SUPPLY_COLUMN]
     points = [(start, r, c) for start in starts for r in ramps for c in loads]
     return "\n".join(lines), columns, points

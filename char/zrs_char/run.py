@@ -95,8 +95,9 @@ def edge_energy(times, supply, vdd, load, sharers):
     return drawn / sharers - 0.5 * load * vdd ** 2
 
 
-def measure_arc(folder, arc, columns, points, low, high, vdd, sharers):
-    """Delay, transition and internal energy tables of one arc, and the charge per volt of each switched input."""
+def measure_arc(folder, arc, columns, points, low, high, vdd, sharers, sides=0):
+    """Delay, transition and internal energy tables of one arc, and the charge per volt of each switched input.
+    With side states, each point takes the run of the side state with the longest delay."""
     source = arc["from"]
     complement = columns[1]
     target = arc["to"]
@@ -104,23 +105,29 @@ def measure_arc(folder, arc, columns, points, low, high, vdd, sharers):
     tables = {}
     capacitance = {source: [], complement: []}
     for start, ramp, load in points:
-        path = os.path.join(folder, deck.run_name(start, ramp, load))
-        try:
-            data = waves.read_table(path, columns)
-            rising_input = start == f"{low:.6g}"
-            levels = (low, high) if rising_input else (high, low)
-            delay = waves.delay(data["time"], data[source], data[target], levels)
-            slew = waves.transition(data["time"], data[target])
-            energy = edge_energy(data["time"], data[deck.SUPPLY_COLUMN], vdd, float(load), sharers)
-        except waves.WaveError as error:
-            raise RunError(f"start {start} V, ramp {ramp} s, load {load} F: {error}") from error
+        rising_input = start == f"{low:.6g}"
+        levels = (low, high) if rising_input else (high, low)
+        slowest = None
+        for side in range(sides) if sides else [None]:
+            path = os.path.join(folder, deck.run_name(start, ramp, load, side))
+            state = "" if side is None else f"side state {side}, "
+            try:
+                data = waves.read_table(path, columns)
+                delay = waves.delay(data["time"], data[source], data[target], levels)
+                slew = waves.transition(data["time"], data[target])
+                energy = edge_energy(data["time"], data[deck.SUPPLY_COLUMN], vdd, float(load), sharers)
+            except waves.WaveError as error:
+                raise RunError(f"{state}start {start} V, ramp {ramp} s, load {load} F: {error}") from error
+            for pin in (source, complement):
+                capacitance[pin].append(abs(waves.charge(data["time"], data[f"i_{pin}"])) / (high - low))
+            if slowest is None or delay > slowest[0]:
+                slowest = (delay, slew, energy)
+        delay, slew, energy = slowest
         output_rises = rising_input == positive
         edge = "rise" if output_rises else "fall"
         tables.setdefault(f"cell_{edge}", {})[(ramp, load)] = delay
         tables.setdefault(f"{edge}_transition", {})[(ramp, load)] = slew
         tables.setdefault(f"{edge}_power", {})[(ramp, load)] = energy
-        for pin in (source, complement):
-            capacitance[pin].append(abs(waves.charge(data["time"], data[f"i_{pin}"])) / (high - low))
     return tables, {pin: sum(values) / len(values) for pin, values in capacitance.items()}
 
 
@@ -149,7 +156,7 @@ def run_task(task, pdk_root):
     low, high = deck.input_levels(task["cell"], vdd)
     sharers = len(task["arcs"])
     measured = {(arc["from"], arc["to"]): measure_arc(task["folder"], arc, task["columns"], task["points"], low, high,
-                                                      vdd, sharers)
+                                                      vdd, sharers, len(arc.get("sides", [])))
                 for arc in task["arcs"]}
     return measured, seconds
 
