@@ -482,6 +482,16 @@ def check_cell(table, cells):
         seen.add((source, target))
         check_sides(entry, inputs)
 
+    # Give every arc from one input the same side states, since one deck runs them all
+    first = {}
+    for entry in arcs:
+        source = entry.values["from"]
+        states = sorted(sorted(side_state(side, inputs).items()) for side in entry.values.get("sides", []))
+        other, expected = first.setdefault(source, (entry.values["to"], states))
+        if states != expected:
+            entry.fail("sides", f"differ from those of the arc from {source} to {other}, and one deck runs every "
+                       f"arc from {source}")
+
     # Require the output floor on logic cells alone
     if inputs or outputs or arcs:
         for key in LOGIC_KEYS:
