@@ -30,7 +30,7 @@ VTAIL vtail 0 dc 0.5
 * each stage tail alone, its drain held at the measured tail node
 XSTAGE1 vstage1 vbn 0 0 sg13_lv_nmos w=1.8u l=1.0u ng=1 m=1
 VSTAGE1 vstage1 0 dc 0.3
-XSTAGE2 vstage2 vbn 0 0 sg13_lv_nmos w=0.955u l=1.0u ng=1 m=2
+XSTAGE2 vstage2 vbn 0 0 sg13_lv_nmos w=1.91u l=1.0u ng=2 m=1
 VSTAGE2 vstage2 0 dc 0.3
 
 * one follower tail alone, its drain held at a measured follower output

@@ -33,7 +33,7 @@ MN12 M PF_N T2 VSS sg13_lv_nmos m=1 w=8.00u l=130.00n ng=1
 * draws, because a finger that narrow carries about 3 % less current per um than one
 * device of the whole width. Both tails are wider than the replica tail because they
 * sit near 0.30 V.
-MN13 T2 VBN VSS VSS sg13_lv_nmos m=2 w=955.00n l=1.000u ng=1
+MN13 T2 VBN VSS VSS sg13_lv_nmos m=1 w=1.91u l=1.000u ng=2
 * followers of P and P_N
 MN14 VDD P PF VSS sg13_lv_nmos m=1 w=8.00u l=130.00n ng=1
 MN15 VDD P_N PF_N VSS sg13_lv_nmos m=1 w=8.00u l=130.00n ng=1
