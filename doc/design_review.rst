@@ -100,14 +100,14 @@ layout are listed as ``zrs:spec:ROW``.
        vector A = 0, B = 1, C = 0 left the tail node at 0.05 V, the tail
        current at 8.7 uA and the swing at 0.13 V.
      - scl_ao21n is built in two stages, B !C and then A + (B !C), and both
-       lower levels are driven from in-cell followers. Its schematic draws
-       2.7 I_T and takes two gate delays (design, section "Source-coupled
+       lower levels are driven from in-cell followers. Its extracted netlist
+       draws 2.6 I_T, and it takes two gate delays (design, section "Source-coupled
        logic").
-     - The scl_swing bench runs on the schematic of scl_ao21n at that vector
-       and its seven others at tt and ss and in 30 samples at tt, and its
-       rows wait for the layout (``zrs:spec:scl_swing`` and the other SCL
-       rows). The sign-off logic check on all eight vectors waits for the
-       drawn and characterised cell (``zrs:logic:scl_ao21n/*``).
+     - The scl_swing bench runs on the extracted scl_ao21n at that vector
+       and its seven others at tt and ss and in 30 samples at tt. Its rows
+       wait for the layout of scl_buf_x2 (``zrs:spec:scl_swing`` and the
+       other SCL rows). The sign-off logic check on all eight vectors runs
+       on the drawn and characterised cell (``zrs:logic:scl_ao21n/*``).
    * - DR-5
      - medium
      - Next to its threshold a level comparator sees half a step (about 25 mV),

@@ -120,7 +120,7 @@ Each cell's nets are routed on the template grid by an A* search: Metal1 and Met
 
 Every key of `char/zrs.toml` is checked for its type and range when the file is read, and the `mos` and `res` sections are checked against the kit's model files. A bad key stops the run with the file, the table and the key. Each run folder is emptied before its run, and an error line in an ngspice log fails that run with the log's name and line. Liberty and Verilog are written under a temporary name and renamed only when complete, and a failed run removes any output of an earlier run that it did not replace. Only one characteriser runs in a build at a time. A second run stops at once and names the lock file `build/char/char.lock`.
 
-An input switches together with its complement between its two levels (VDD - 0.30 V and VDD for an SCL input), as a straight ramp whose 20 to 80 % time is the table's slew, and every output carries the table's load. Delays run from the input's 50 % point to the output's 50 % point, and transitions from 20 to 80 %, both measured on the output's own swing. SCL pins state their levels through the `scl` input and output voltage groups and their pairs through `complementary_pin`. A pair at other levels is named in its cell's `groups` in `char/zrs.toml` and gets a voltage group of that name, written from its own levels with a floor of 0 V (scl_cmp_msb: `scl_sum` for VI and VI_N, `scl_lower` for S and S_N). A cell's own `settle_ns` lengthens its runs, with the largest time step in proportion. The levels themselves are written once, in the `levels` of each `[[cell]]` of `signoff/zrs.toml`, which `char/zrs.toml` names as `levels_from`. VBN is an analog pin (`is_analog`). scl_bias has no arcs, and its start-up bench stands in for logic in the sign-off.
+An input switches together with its complement between its two levels (VDD - 0.30 V and VDD for an SCL input), as a straight ramp whose 20 to 80 % time is the table's slew, and every output carries the table's load. Delays run from the input's 50 % point to the output's 50 % point, and transitions from 20 to 80 %, both measured on the output's own swing. In a cell with more than one input pair, each arc lists in `char/zrs.toml` the side states of the other pairs in which its input switches the output, and every arc from one input lists the same ones. All of them run in the input's one ngspice process, and each table point keeps the side state with the longest delay, with its transition and energy, because the Liberty arcs carry no `when`. SCL pins state their levels through the `scl` input and output voltage groups and their pairs through `complementary_pin`. A pair at other levels is named in its cell's `groups` in `char/zrs.toml` and gets a voltage group of that name, written from its own levels with a floor of 0 V (scl_cmp_msb: `scl_sum` for VI and VI_N, `scl_lower` for S and S_N). A cell's own `settle_ns` lengthens its runs, with the largest time step in proportion. The levels themselves are written once, in the `levels` of each `[[cell]]` of `signoff/zrs.toml`, which `char/zrs.toml` names as `levels_from`. VBN is an analog pin (`is_analog`). scl_bias has no arcs, and its start-up bench stands in for logic in the sign-off.
 
 Every cell carries its power. A short operating-point deck for each cell and corner measures the current in the cell's own VDD pin, through a 0 V source, in every legal input state, and VDD times that current is the `leakage_power` of the state. `cell_leakage_power` is their mean. The fixture that biases a cell (scl_bias on VBN) is fed beside the cell, so its current is never counted. Each arc's `internal_power` comes from the same runs as its delays. It is the energy that VDD delivers after the input edge above its settled current, shared among the outputs the input switches, less half the load's C VDD^2, which OpenSTA adds itself as switching power. An SCL cell draws a nearly constant current, so its internal power is slightly negative and cancels most of that switching power. Each output's `max_capacitance` is the least load, over every input slew of the table, at which its rise or fall transition reaches the library's `default_max_transition`. An output that is over it already at the lightest load stops the run, unless its cell gives a reason in `no_max_capacitance`, which the Liberty pin then carries as a comment in place of the figure.
 
