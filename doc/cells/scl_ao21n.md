@@ -147,6 +147,27 @@ The stick source cells/scl_ao21n/scl_ao21n.stk places every NMOS device as one r
 
 drc, lvs (22 devices and 11 ports), pex, lef, original and abutment pass for the cell (`signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment`), and routecheck finds no short or open (`make routecheck-scl_ao21n`). The two faults of the specification that swap B and C_N, in the stick source alone (ao21n_swap_stick, which lvs must catch) and in both the stick source and the CDL (ao21n_swap_both, which logic must catch), are tests/faults/ao21n_swap_stick.patch and tests/faults/ao21n_swap_both.patch.
 
+## Characterisation
+
+Each arc of scl_ao21n is taken in the side states that let its input switch Y: A with B and C at 0 and 0, 0 and 1, and 1 and 1, B with A and C at 0, and C with A at 0 and B at 1. Every table point keeps the slowest side state. The characteriser stops on this cell, so char/zrs.toml leaves it out and its arc settings are kept in tests/cases/char_sides/scl_ao21n.toml. No Liberty and no Verilog with delays are written for it yet.
+
+At tt the outputs are slower than the library's tables allow. The library's default_max_transition is twice the largest input slew of the tables, 0.5 ns, and three arcs already pass it at the lightest load of 1 fF, so no max_capacitance can be given. These figures come from the characteriser's tt runs with the cell in its settings (`PYTHONPATH=char python3 -m zrs_char --lib-dir build/lib --verilog-dir build/verilog --jobs 2`), read back from build/char/tt through the characteriser's own measurement after it stopped. Each range spans the 5 x 5 table of input slew (0.01 to 0.25 ns) and load (1 to 25 fF).
+
+| Arc | Delay (ns) | Transition (ns) | Transition at 1 fF, largest (ns) |
+|---|---|---|---|
+| A to Y | 0.021 to 0.336 | 0.068 to 0.764 | 0.236 |
+| A to Y_N | 0.103 to 0.408 | 0.196 to 0.936 | 0.303 |
+| B to Y | 0.423 to 1.015 | 0.374 to 0.813 | 0.492 |
+| B to Y_N | 0.525 to 0.847 | 0.458 to 0.935 | 0.615 |
+| C to Y | 0.864 to 1.248 | 0.391 to 0.844 | 0.595 |
+| C to Y_N | 0.778 to 1.296 | 0.564 to 0.997 | 0.657 |
+
+The input capacitances in the same runs are 3.5 fF on A, 3.4 fF on A_N, 3.2 fF on B, 3.4 fF on B_N, 5.9 fF on C and 6.8 fF on C_N. B and C pass through the followers, whose 3 uA tails pull the gates of the 8.00 um lower pairs down slowly, and C passes through two of them. The wiring adds 4 to 7 fF to each follower output (57.8 fF on all nets of the cell), so the routing is not what makes them slow.
+
+At ss the run of A to Y with B and C at 0, at 25 fF and the shortest slew, does not settle within the library's settle_ns of 8 ns. Its supply current still moves by 2.7 % of its excursion in the last quarter of the run, over the 1 % that the energy measurement allows (same command with `--corner ss`).
+
+Either a wider slew index with a longer settle_ns, which applies to every cell of the library, or faster followers would let the cell be characterised, although the cell already draws more than its current budget.
+
 ## Limits of these figures
 
 The sizing figures come from the schematic, without parasitics, and the sign-off bench figures from the extracted netlist, which holds wiring capacitance but no wire resistance. The mismatch comes from the kit's models. Toggle rate is not measured yet. The first stage's swing is not held to any limit, because P and P_N drive only the followers. No bench yet drives this cell from the comparator outputs that feed it in cnt73_mv.
