@@ -3,6 +3,7 @@
 import os
 import tempfile
 import unittest
+from unittest import mock
 
 from zrs_char import config, deck, run
 
@@ -65,6 +66,24 @@ class Deck(unittest.TestCase):
         cell, _ = scl_ao21n()
         arc = next(a for a in cell["arcs"] if (a["from"], a["to"]) == ("C", "Y"))
         self.assertEqual(deck.side_states(cell, arc), [{"A": 0, "A_N": 1, "B": 1, "B_N": 0}])
+
+
+class Task(unittest.TestCase):
+    def test_a_task_hands_its_side_state_count_to_the_measurement(self):
+        cell, loaded = scl_ao21n()
+        arcs = [a for a in cell["arcs"] if a["from"] == "A"]
+        task = {"kind": "arc", "cell": cell, "arcs": arcs, "corner": loaded["corner"][0], "folder": "unused",
+                "text": "", "columns": COLUMNS, "points": [POINT]}
+        seen = []
+
+        def measure(folder, arc, columns, points, low, high, vdd, sharers, sides):
+            seen.append((arc["to"], sharers, sides))
+            return {}, {}
+
+        with mock.patch.object(run, "run_deck", return_value=1.0), mock.patch.object(run, "measure_arc", measure):
+            run.run_task(task, PDK_ROOT)
+        print(f"  A to Y, Y_N in one task: {seen}")
+        self.assertEqual(seen, [("Y", 2, 3), ("Y_N", 2, 3)])
 
 
 class Slowest(unittest.TestCase):

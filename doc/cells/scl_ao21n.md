@@ -145,7 +145,7 @@ The stick source cells/scl_ao21n/scl_ao21n.stk places every NMOS device as one r
 | Routing | 21 nets, 284.2 um of wire, 171 vias, 376634 node expansions, 1 rip-up | `make views` |
 | Wiring capacitance | 57.8 fF, no resistors | `signoff run signoff/zrs.toml --only pex` |
 
-drc, lvs (22 devices and 11 ports), pex, lef, original and abutment pass for the cell (`signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment`), and routecheck finds no short or open (`make routecheck-scl_ao21n`). The two faults of the specification that swap B and C_N, in the stick source alone (ao21n_swap_stick, which lvs must catch) and in both the stick source and the CDL (ao21n_swap_both, which logic must catch), are tests/faults/ao21n_swap_stick.patch and tests/faults/ao21n_swap_both.patch.
+drc, lvs (22 devices and 11 ports), pex, lef, original and abutment pass for the cell (`signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment`), and routecheck finds no short or open (`make routecheck-scl_ao21n`). The two faults of the specification that swap B and C_N, in the stick source alone (ao21n_swap_stick, which lvs must catch) and in both the stick source and the CDL (ao21n_swap_both, which logic must catch), are tests/faults/ao21n_swap_stick.patch and tests/faults/ao21n_swap_both.patch. In `signoff run signoff/zrs.toml`, lvs catches ao21n_swap_stick on scl_ao21n, with MN0 and MN6 wired differently in layout and schematic. ao21n_swap_both is not caught yet, because logic cannot run on the clean cell while it has no Liberty and no Verilog with delays (section "Characterisation"), so no logic item can go from pass to fail.
 
 ## Characterisation
 
