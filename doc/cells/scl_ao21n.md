@@ -6,9 +6,9 @@ The first stage forms P = B !C. Its lower pair takes C and C_N through in-cell s
 
 A lower pair needs its gates about 0.40 V below the SCL levels, so that the upper pair above it keeps its devices in saturation. Each follower is an 8/0.13 um NMOS with a 0.4/2 um tail on VBN, which carries about 3 uA at tt. At the vector A = 0, B = 1, C = 0 at tt, the follower outputs sit at 0.78 V when high and 0.50 V when low, so a follower passes about 0.87 of its input swing. Both stages use the loads of scl_buf_x1 (0.52/0.5 um PMOS, gates on VSS), so the output swing is the second stage's tail current times that load.
 
-The stage tails sit near 0.30 V (0.30 V in the first stage, 0.29 to 0.32 V in the second at tt), where a tail of L = 1 um carries less current than the replica tail of scl_bias, whose drain sits at 0.56 V at tt. In a DC sweep of one 1.8 um tail on the tt VBN, which is not committed, the current at 0.30 V was 7 % below that at 0.56 V. Both tails are therefore wider than the 1.6 um replica. The first stage's tail (MN4) is 1.80 um, because its swing only has to switch the second stage's lower pair. The second stage's tail (MN13) sets the output swing. It is 1.91 um, drawn as two fingers of 0.955 um, and the schematic gives it as those two fingers (ng=2), because the model takes the narrow width of each finger into account.
+The stage tails sit near 0.30 V (T1 at 0.303 V and T2 at 0.321 V at A=0 B=1 C=0 at tt, `make sizing`), where a tail of L = 1 um carries less current than the replica tail of scl_bias, whose drain sits at 0.56 V at tt. In a DC sweep of one 1.8 um tail on the tt VBN, which is not committed, the current at 0.30 V was 7 % below that at 0.56 V. Both tails are therefore wider than the 1.6 um replica. The first stage's tail (MN4) is 1.80 um, because its swing only has to switch the second stage's lower pair. The second stage's tail (MN13) sets the output swing. It is 1.91 um, drawn as two fingers of 0.955 um, and the schematic gives it as those two fingers (ng=2), because the model takes the narrow width of each finger into account.
 
-MN13 was chosen twice. On the schematic, as one device, 1.71 um left about 6.5 mV to the swing limits at ss and at both ends of 30 mismatch samples (`signoff sim signoff/zrs.toml scl_swing --corner tt --schematic --samples 30`), and 1.80 um reached 0.3836 V in those samples. Drawn as two fingers of 0.855 um, the extracted cell swung only 0.2712 to 0.2786 V at tt and 0.2223 V at ss, because at that width two fingers carry 3.3 % less current than one device (19.37 against 20.03 uA at 0.32 V on the tt VBN, in a DC run that is not committed) and the extraction lowers the swing further at ss. On the extracted netlist, fingers of 0.92 um gave 0.2445 V at ss, 0.94 um gave 0.2516 V at ss, and 0.96 um gave 0.2588 V at ss but 0.3562 V in the mismatch samples. At 0.955 um the smallest margin is 7.0 mV, at ss. The samples that a run draws depend on its netlists, so the mismatch figures of the different widths come from different draws.
+MN13 was chosen twice. On the schematic, as one device, 1.71 um left about 6.5 mV to the swing limits at ss and at both ends of 30 mismatch samples (`signoff sim signoff/zrs.toml scl_swing --corner tt --schematic --samples 30`), and 1.80 um reached 0.3836 V in those samples. Drawn as two fingers of 0.855 um, the extracted cell swung only 0.2712 to 0.2786 V at tt and 0.2223 V at ss, because at that width two fingers carry 3.3 % less current than one device (19.37 against 20.03 uA at 0.32 V on the tt VBN, in a DC run that is not committed) and the extraction lowers the swing further at ss. On the extracted netlist (`signoff sim signoff/zrs.toml scl_swing` on copies of the project with the finger width changed, which are not committed), fingers of 0.92 um gave 0.2445 V at ss, 0.94 um gave 0.2516 V at ss, and 0.96 um gave 0.2588 V at ss but 0.3562 V in the mismatch samples. At 0.955 um the smallest margin is 7.0 mV, at ss. The samples that a run draws depend on its netlists, so the mismatch figures of the different widths come from different draws.
 
 The cell draws two stage tails and four follower tails, 52.6 to 52.8 uA at tt on its extracted netlist, which is 2.6 times the tail of scl_buf_x1 on the same VBN. That is more than the 50 uA that the current budget of cnt73_mv allows this cell (design, section "Multi-valued counter"), because the stage tails are wider than the replica tail and the followers carry 0.15 I_T each.
 
