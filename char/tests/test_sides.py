@@ -86,6 +86,15 @@ class Task(unittest.TestCase):
         self.assertEqual(seen, [("Y", 2, 3), ("Y_N", 2, 3)])
 
 
+    def test_a_task_counts_the_transients_of_every_side_state(self):
+        cell, loaded = scl_ao21n()
+        for source, expected in (("A", "150 transients"), ("B", "50 transients")):
+            arcs = [a for a in cell["arcs"] if a["from"] == source]
+            task = {"kind": "arc", "cell": cell, "arcs": arcs, "points": [POINT] * 50}
+            print(f"  {source}: {run.task_size(task)}")
+            self.assertEqual(run.task_size(task), expected)
+
+
 class Slowest(unittest.TestCase):
     def measure(self, ramps):
         folder = tempfile.mkdtemp()

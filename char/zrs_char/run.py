@@ -172,7 +172,7 @@ def task_name(task):
 def task_size(task):
     if task["kind"] == "leakage":
         return count_of(len(task["states"]), "operating point")
-    return count_of(len(task["points"]), "transient")
+    return count_of(len(task["points"]) * max(1, len(task["arcs"][0].get("sides", []))), "transient")
 
 
 def say(message):
