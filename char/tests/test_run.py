@@ -407,3 +407,9 @@ class ArcDeck(unittest.TestCase):
         lines = self.lines(dict(self.SWITCHED, settle_ns=80))
         self.assertIn("let stop = t2 + 8e-08", lines)
         self.assertIn("tran $&step $&stop 0 1e-10", lines)
+
+    def test_every_deck_tightens_the_truncation_tolerance(self):
+        for cell in (self.SWITCHED, dict(self.SWITCHED, settle_ns=80)):
+            lines = self.lines(cell)
+            print(f"  settle_ns {cell.get('settle_ns', 8)}: {next(line for line in lines if line.startswith('.option'))}")
+            self.assertIn(".option method=gear reltol=1e-4 trtol=0.2", lines)

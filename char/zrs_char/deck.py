@@ -11,6 +11,10 @@ EDGE_START_NS = 0.1
 # Largest time step as a share of the settling time, 10 ps in 8 ns
 STEPS_IN_SETTLE = 800
 
+# Truncation error tolerance, tighter than ngspice's 7. The largest step grows with a cell's own
+# settle_ns, and at 75 ps a 45 ps delay came out 4 ps long, so the step control must keep the edges fine.
+TRUNCATION_TOLERANCE = 0.2
+
 # A 0 V source in the cell's own VDD pin, so that a fixture's current is never counted as the cell's
 SENSE = "vsense_vdd"
 SUPPLY_COLUMN = "i_vdd"
@@ -126,7 +130,7 @@ def arc_deck(cell, corner, library, models, netlists, arc):
     if sides:
         lines += ["", "* the other pairs, held in each side state by alter below"]
         lines += [f"v{node(pin)} {node(pin)} 0 {volts[value]:.6g}" for pin, value in sides[0].items()]
-    lines += ["", ".option method=gear reltol=1e-4", "", ".control", "set num_threads=1", "set wr_singlescale",
+    lines += ["", f".option method=gear reltol=1e-4 trtol={TRUNCATION_TOLERANCE}", "", ".control", "set num_threads=1", "set wr_singlescale",
               f"save {probes}"]
     loop = [f"foreach start {' '.join(starts)}",
             f"  foreach ramp {' '.join(ramps)}",
