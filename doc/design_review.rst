@@ -106,9 +106,9 @@ layout are listed as ``zrs:spec:ROW``.
      - The scl_swing bench runs on the extracted scl_ao21n at that vector
        and its seven others at tt and ss and in 30 samples at tt. Its rows
        wait for the layout of scl_buf_x2 (``zrs:spec:scl_swing`` and the
-       other SCL rows). The sign-off logic check on all eight vectors waits
-       for the characterised cell (``zrs:logic:scl_ao21n/*``), whose outputs
-       are slower than the library's tables allow.
+       other SCL rows). The sign-off logic check runs on all eight vectors
+       of the drawn and characterised cell at tt and ss, and it catches the
+       fault ao21n_swap_both.
    * - DR-5
      - medium
      - Next to its threshold a level comparator sees half a step (about 25 mV),

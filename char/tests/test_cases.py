@@ -14,7 +14,6 @@ from zrs_char import config
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CASES = os.path.join(ROOT, "tests", "cases", "char")
 SETTINGS = os.path.join(ROOT, "char", "zrs.toml")
-SIDES = os.path.join(ROOT, "tests", "cases", "char_sides", "scl_ao21n.toml")
 SIGNOFF = os.path.join(ROOT, "signoff")
 LEVELS = "zrs.toml"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -61,14 +60,6 @@ def project(folder, edits=(), case=""):
             handle.write("\n".join(lines) + "\n")
 
 
-def base_settings(folder):
-    """The project settings with scl_ao21n appended, whose side states some cases edit."""
-    path = os.path.join(folder, "base.toml")
-    with open(SETTINGS) as settings, open(SIDES) as sides, open(path, "w") as handle:
-        handle.write(settings.read() + "\n" + sides.read())
-    return path
-
-
 def variant(case, folder):
     """Apply a case's edits to the project settings and write the result; return it and the expected texts."""
     with open(case, "rb") as handle:
@@ -76,7 +67,7 @@ def variant(case, folder):
     unknown = set(recipe) - {"expect", "edit", "levels_edit"}
     if unknown or not (recipe.get("edit") or recipe.get("levels_edit")):
         raise CaseError(f"{case}: needs [[edit]] or [[levels_edit]] tables and may hold only expect besides them")
-    lines = edited(base_settings(folder), recipe.get("edit", []), case)
+    lines = edited(SETTINGS, recipe.get("edit", []), case)
     project(folder, recipe.get("levels_edit", []), case)
     path = os.path.join(folder, os.path.basename(case).removesuffix(".variant") + ".toml")
     with open(path, "w") as handle:

@@ -9,7 +9,6 @@ from zrs_char import config, deck, run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SETTINGS = os.path.join(ROOT, "char", "zrs.toml")
-SIDES = os.path.join(ROOT, "tests", "cases", "char_sides", "scl_ao21n.toml")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 COLUMNS = ["A", "A_N", "Y", "Y_N", "i_A", "i_A_N", "i_vdd"]
@@ -33,10 +32,7 @@ def write_run(folder, side, output_start_ns, output_end_ns):
 
 
 def scl_ao21n():
-    path = os.path.join(tempfile.mkdtemp(), "zrs.toml")
-    with open(SETTINGS) as settings, open(SIDES) as sides, open(path, "w") as handle:
-        handle.write(settings.read() + "\n" + sides.read())
-    loaded = config.load(path, PDK_ROOT, ROOT)
+    loaded = config.load(SETTINGS, PDK_ROOT, ROOT)
     return next(cell for cell in loaded["cell"] if cell["name"] == "scl_ao21n"), loaded
 
 

@@ -134,7 +134,7 @@ Every cell carries its power. A short operating-point deck for each cell and cor
 | mv_ref3 | row | replica references V1, V2, V3 | schematic sized; ref_position holds on it at tt and ss and in 30 mismatch samples; not drawn yet |
 | scl_cmp_msb | row | Y = VI_N > VI (s2): diode-loaded input stage, gain stage and followers for S and S_N | drawn on 176 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its scl_swing rows, cmp_offset and its sizing deck on the extracted netlist hold at tt and ss; it decides one 40 mV step in about 18 ns at tt and 25 ns at ss, and its outputs are slower than the library's maximum transition |
 | scl_cmp_level | row | Table II level comparator with a muxed reference and a gain stage | schematic sized; its sizing deck holds the gain from half a step and the SCL levels at tt, ss and ff, and level_margin holds its mean and sigma over 30 mismatch samples; not drawn yet |
-| scl_ao21n | row | Y = A + B !C (s0) in two stages, each lower level on in-cell followers | drawn and routed in 138 sites; drc, lvs, pex, lef, original and abutment pass, and its values in the SCL rows pass on its extracted netlist at tt and ss and in 30 mismatch samples (the rows stay open until scl_buf_x2 is drawn); not characterised, because its outputs are slower than the library's tables allow, so liberty, arcs and logic stay open |
+| scl_ao21n | row | Y = A + B !C (s0) in two stages, each lower level on in-cell followers | drawn on 138 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its values in the SCL rows pass on its extracted netlist at tt and ss and in 30 mismatch samples (the rows stay open until scl_buf_x2 is drawn); its outputs are slower than the library's maximum transition from B and C, so they carry no max_capacitance, and its characterisation runs last 60 ns |
 | scl_buf_x2 | row | Y = A, SCL buffer with tail 2 I_T | schematic sized; its sizing deck holds the function at every corner and the SCL levels at tt and ss, and scl_swing holds the levels at tt and ss and over 30 mismatch samples; not drawn yet |
 
 Every other cell, bench, view and fault of the specification is listed in `signoff/pending` until it is built. A cell that is sized but not drawn is listed in the sign-off with no layout, so that its rows are judged on its schematic (the items ROW/schematic) while its drawn checks stand open in `signoff/pending`. In the sign-off, scl_buf_x1 takes VBN from scl_bias through a fixture, as it does in a row of SCL cells.

@@ -72,7 +72,7 @@ A fixed tail current cannot hold these levels, because the load resistance sprea
 
 The upper level of an SCL gate takes SCL levels as they come. A lower level needs its gates about 0.40 V lower, so a cell that stacks two levels drives its lower pair from its own source followers. No gate stacks three levels, because at 1.2 V the tail node would fall to about 0.05 V and the tail would starve. scl_ao21n therefore computes Y = A + B !C in two stages (B !C, then A + (B !C)), each with its lower level on in-cell followers.
 
-The stage tails of scl_ao21n sit near 0.30 V, below the drain of the replica tail, so they are wider than it: 1.80 um in the first stage and 1.91 um in the second, which sets the output swing and is drawn as two fingers of 0.955 um. With its four follower tails the cell draws 52.6 to 52.8 uA at tt on its extracted netlist, 2.6 times I_T and more than the 50 uA that the current budget of cnt73_mv below allows it. On its extracted netlist the swing over the eight vectors is 0.314 to 0.324 V at tt and 0.257 to 0.281 V at ss, and 0.283 to 0.345 V over 30 mismatch samples at tt (`signoff sim signoff/zrs.toml scl_swing`, with scl_buf_x2 still on its schematic). The second tail was chosen again on the extracted netlist, because two fingers of a narrow tail carry less current than one device of their whole width, and the 1.71 um of the schematic left the extracted cell at 0.222 V at ss. Its smallest margin is now 7.0 mV, at ss. The cell's page gives the figures and the widths that were tried. Its outputs switch in up to 0.66 ns at tt with no load, because the follower tails pull the lower pairs' gates down slowly, and that is over the library's default_max_transition of 0.5 ns, so the characteriser cannot give its Liberty yet.
+The stage tails of scl_ao21n sit near 0.30 V, below the drain of the replica tail, so they are wider than it: 1.80 um in the first stage and 1.91 um in the second, which sets the output swing and is drawn as two fingers of 0.955 um. With its four follower tails the cell draws 52.6 to 52.8 uA at tt on its extracted netlist, 2.6 times I_T and more than the 50 uA that the current budget of cnt73_mv below allows it. On its extracted netlist the swing over the eight vectors is 0.314 to 0.324 V at tt and 0.257 to 0.281 V at ss, and 0.283 to 0.345 V over 30 mismatch samples at tt (`signoff sim signoff/zrs.toml scl_swing`, with scl_buf_x2 still on its schematic). The second tail was chosen again on the extracted netlist, because two fingers of a narrow tail carry less current than one device of their whole width, and the 1.71 um of the schematic left the extracted cell at 0.222 V at ss. Its smallest margin is now 7.0 mV, at ss. The cell's page gives the figures and the widths that were tried. From B and C its outputs switch in up to 0.66 ns at tt at the lightest load, because the follower tails pull the lower pairs' gates down slowly. That is over the library's default_max_transition of 0.5 ns, so its output pins carry no max_capacitance, and the cell's page gives its delays.
 
 The scl_stack bench of the sign-off counts the stacked levels from the netlists (`benches/count/levels.py`), since no simulation shows them. A tail is an NMOS with one diffusion on VSS and its gate on VBN (VBR in the rppd cells). From every tail node the count climbs through NMOS channels, one level a device, and stops where only PMOS loads or VDD go on. Drain and source are taken as one unordered pair, because Magic's extraction names either side the drain, and a node's level is its least number of channels from any tail. A source follower (an NMOS from VDD to a node that a tail pulls down) is no level, and its tail is no pair tail. A cell without a pair tail, or with a tail that feeds nothing, fails the bench. The bench reads the netlists that the sign-off hands it, extracted for drawn cells and schematics for the rest. It prints each cell's count and the greatest as `levels = N`, which the row scl_stacked_levels holds to at most 2.
 
@@ -148,7 +148,7 @@ A kit-cell (7,3) counter switches about 155 fC a cycle at tt, so the SCL counter
 
 ## Characterisation
 
-The characteriser runs ngspice on the same extracted netlists that the sign-off simulates. Tables are 5 x 5 in input slew and output load, and the whole table of each switched input runs in one ngspice process with one thread and its own run folder, which every arc from that input reads. An SCL input switches together with its complement between VDD - 0.30 V and VDD. SCL pins state their levels in the `scl` voltage groups and their pairs through `complementary_pin`, and VBN is an analog pin. The summing inputs and the lower-level outputs of scl_cmp_msb have voltage groups of their own. Every Liberty cell carries its static supply current as cell_leakage_power in each legal input state and internal_power on each arc, so the sign-off's arcs check simulates them again and OpenSTA can report a block's power.
+The characteriser runs ngspice on the same extracted netlists that the sign-off simulates. Tables are 5 x 5 in input slew and output load, and the whole table of each switched input runs in one ngspice process with one thread and its own run folder, which every arc from that input reads. An SCL input switches together with its complement between VDD - 0.30 V and VDD. SCL pins state their levels in the `scl` voltage groups and their pairs through `complementary_pin`, and VBN is an analog pin. The summing inputs and the lower-level outputs of scl_cmp_msb have voltage groups of their own. In scl_ao21n each arc is taken in every state of the other pairs that lets its input switch the output, and each table point keeps the slowest of them, because the sign-off's arcs check holds an arc without `when` to its slowest side state. Every Liberty cell carries its static supply current as cell_leakage_power in each legal input state and internal_power on each arc, so the sign-off's arcs check simulates them again and OpenSTA can report a block's power.
 
 ## Block and chip
 

@@ -145,28 +145,54 @@ The stick source cells/scl_ao21n/scl_ao21n.stk places every NMOS device as one r
 | Routing | 21 nets, 284.2 um of wire, 171 vias, 376634 node expansions, 1 rip-up | `make views` |
 | Wiring capacitance | 57.8 fF, no resistors | `signoff run signoff/zrs.toml --only pex` |
 
-drc, lvs (22 devices and 11 ports), pex, lef, original and abutment pass for the cell (`signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment`), and routecheck finds no short or open (`make routecheck-scl_ao21n`). The two faults of the specification that swap B and C_N, in the stick source alone (ao21n_swap_stick, which lvs must catch) and in both the stick source and the CDL (ao21n_swap_both, which logic must catch), are tests/faults/ao21n_swap_stick.patch and tests/faults/ao21n_swap_both.patch. In `signoff run signoff/zrs.toml`, lvs catches ao21n_swap_stick on scl_ao21n, with MN0 and MN6 wired differently in layout and schematic. ao21n_swap_both is not caught yet, because logic cannot run on the clean cell while it has no Liberty and no Verilog with delays (section "Characterisation"), so no logic item can go from pass to fail.
+drc, lvs (22 devices and 11 ports), pex, lef, original and abutment pass for the cell (`signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment`), and routecheck finds no short or open (`make routecheck-scl_ao21n`). The two faults of the specification that swap B and C_N, in the stick source alone (ao21n_swap_stick, which lvs must catch) and in both the stick source and the CDL (ao21n_swap_both, which logic must catch), are tests/faults/ao21n_swap_stick.patch and tests/faults/ao21n_swap_both.patch. In `signoff run signoff/zrs.toml`, lvs catches ao21n_swap_stick on scl_ao21n, with MN0 and MN6 wired differently in layout and schematic. In `signoff run signoff/zrs.toml --only liberty,arcs,logic,faults`, logic catches ao21n_swap_both on Y_N at tt, where 5 of the 27 steps differ from the model, and logic passes on the clean cell in all 27 steps of both outputs at tt and ss.
 
 ## Characterisation
 
-Each arc of scl_ao21n is taken in the side states that let its input switch Y: A with B and C at 0 and 0, 0 and 1, and 1 and 1, B with A and C at 0, and C with A at 0 and B at 1. Every table point keeps the slowest side state. The characteriser stops on this cell, so char/zrs.toml leaves it out and its arc settings are kept in tests/cases/char_sides/scl_ao21n.toml. No Liberty and no Verilog with delays are written for it yet.
+Each arc of scl_ao21n is taken in the side states that let its input switch Y: A with B and C at 0 and 0, 0 and 1, and 1 and 1, B with A and C at 0, and C with A at 0 and B at 1. Every table point keeps the slowest side state. The settings are the cell's `[[cell]]` in char/zrs.toml.
 
-At tt the outputs are slower than the library's tables allow. The library's default_max_transition is twice the largest input slew of the tables, 0.5 ns, and three arcs already pass it at the lightest load of 1 fF, so no max_capacitance can be given. These figures come from the characteriser's tt runs with the cell in its settings (`PYTHONPATH=char python3 -m zrs_char --lib-dir build/lib --verilog-dir build/verilog --jobs 2`), read back from build/char/tt through the characteriser's own measurement after it stopped. Each range spans the 5 x 5 table of input slew (0.01 to 0.25 ns) and load (1 to 25 fF).
+The arcs from B and C pass through followers, B through those of P and P_N and C through those of C and C_N as well. Their tails carry about 3 uA and pull the gates of the 8.00 um lower pairs down slowly. These arcs therefore move their outputs slower than the library's default_max_transition of 0.5 ns already at the lightest load of 1 fF, and no max_capacitance can be given for Y or Y_N. Both pins go without it, and each carries as a comment the reason that the cell's `no_max_capacitance` gives in char/zrs.toml. Note that a timing tool that checks max_transition flags every net that this cell drives, and that the delays of a cell that it drives are read beyond the slew index of 0.25 ns. The library's default_max_transition and the other cells' tables are left as they are.
 
-| Arc | Delay (ns) | Transition (ns) | Transition at 1 fF, largest (ns) |
-|---|---|---|---|
-| A to Y | 0.021 to 0.336 | 0.068 to 0.764 | 0.236 |
-| A to Y_N | 0.103 to 0.408 | 0.196 to 0.936 | 0.303 |
-| B to Y | 0.423 to 1.015 | 0.374 to 0.813 | 0.492 |
-| B to Y_N | 0.525 to 0.847 | 0.458 to 0.935 | 0.615 |
-| C to Y | 0.864 to 1.248 | 0.391 to 0.844 | 0.595 |
-| C to Y_N | 0.778 to 1.296 | 0.564 to 0.997 | 0.657 |
+| Largest transition at 1 fF (ns) | tt | ss |
+|---|---|---|
+| A to Y | 0.237 | 0.259 |
+| A to Y_N | 0.300 | 0.471 |
+| B to Y | 0.496 | 0.871 |
+| B to Y_N | 0.618 | 1.122 |
+| C to Y | 0.604 | 1.158 |
+| C to Y_N | 0.663 | 1.232 |
 
-The input capacitances in the same runs are 3.5 fF on A, 3.4 fF on A_N, 3.2 fF on B, 3.4 fF on B_N, 5.9 fF on C and 6.8 fF on C_N. B and C pass through the followers, whose 3 uA tails pull the gates of the 8.00 um lower pairs down slowly, and C passes through two of them. The wiring adds 4 to 7 fF to each follower output (57.8 fF on all nets of the cell), so the routing is not what makes them slow.
+The cell's runs last 60 ns after each input edge (its own `settle_ns`), where the library takes 8 ns. After an edge of A the supply current moves by only 1 to 2 uA, because A steers the second stage's current between its loads, and a tail of 60 to 170 nA then decays with a time constant of about 14 ns at tt and 30 ns at ss (fitted to the runs of A in build/char). The energy measurement needs the current to move by at most 1 % of its excursion in the last quarter of the run. In characteriser runs with the cell's settle_ns at 8 ns a run at ss did not settle, and at 30 ns the worst run at tt moved by 0.95 %. At 60 ns the worst run moves by 0.04 % at tt and 0.73 % at ss (A rising with B = 0 and C = 1 or B = C = 1, slew 0.25 ns, 12 fF), which leaves little margin at ss.
 
-At ss the run of A to Y with B and C at 0, at 25 fF and the shortest slew, does not settle within the library's settle_ns of 8 ns. Its supply current still moves by 2.7 % of its excursion in the last quarter of the run, over the 1 % that the energy measurement allows (same command with `--corner ss`).
+The figures below are read from lib/zrs_typ_1p20V_25C.lib and lib/zrs_slow_1p08V_125C.lib at the middle point of the tables, an input slew of 0.06 ns and a load of 0.006 pF. They come from the characteriser as `make lib` runs it, with `--jobs 2` added (`PYTHONPATH=char python3 -m zrs_char --lib-dir build/lib --verilog-dir build/verilog --jobs 2`), on the extracted netlists. The Verilog model verilog/scl_ao21n.v carries the tt delays of this point as its specify delays.
 
-Either a wider slew index with a longer settle_ns, which applies to every cell of the library, or faster followers would let the cell be characterised, although the cell already draws more than its current budget.
+| Figure | tt (mos_tt, 1.20 V, 25 C) | ss (mos_ss, res_wcs, 1.08 V, 125 C) |
+|---|---|---|
+| Delay A to Y, Y rising and falling (ns) | 0.090, 0.097 | 0.143, 0.147 |
+| Delay A to Y_N, Y_N rising and falling (ns) | 0.162, 0.165 | 0.257, 0.264 |
+| Delay B to Y, Y rising and falling (ns) | 0.515, 0.811 | 0.829, 1.338 |
+| Delay B to Y_N, Y_N rising and falling (ns) | 0.594, 0.630 | 0.988, 1.040 |
+| Delay C to Y, Y rising and falling (ns) | 0.951, 1.045 | 1.585, 1.770 |
+| Delay C to Y_N, Y_N rising and falling (ns) | 0.832, 1.084 | 1.398, 1.868 |
+| Transition A to Y, rising and falling (ns) | 0.181, 0.213 | 0.261, 0.345 |
+| Transition A to Y_N, rising and falling (ns) | 0.317, 0.404 | 0.488, 0.641 |
+| Transition B to Y, rising and falling (ns) | 0.522, 0.454 | 0.909, 0.930 |
+| Transition B to Y_N, rising and falling (ns) | 0.655, 0.548 | 1.175, 0.991 |
+| Transition C to Y, rising and falling (ns) | 0.627, 0.470 | 1.180, 1.010 |
+| Transition C to Y_N, rising and falling (ns) | 0.692, 0.666 | 1.273, 1.308 |
+| Input capacitance of A, A_N (fF) | 3.50, 3.41 | 3.21, 3.11 |
+| Input capacitance of B, B_N (fF) | 3.19, 3.37 | 2.95, 3.11 |
+| Input capacitance of C, C_N (fF) | 5.93, 6.77 | 5.87, 6.71 |
+| Leakage power over the eight states (uW) | 63.07 to 63.35, mean 63.28 | 32.40 to 32.72, mean 32.63 |
+| Internal energy A to Y, Y rising and falling (fJ) | -5.87, -2.78 | -4.63, -2.36 |
+| Internal energy B to Y, Y rising and falling (fJ) | -3.12, -5.79 | -2.52, -4.74 |
+| Internal energy C to Y, Y rising and falling (fJ) | -6.42, -2.97 | -5.24, -2.80 |
+
+In the same sign-off run, liberty passes for the cell, and the arcs check simulates 66 delay and transition points of the tt and ss tables again, each in the slowest side state, and agrees within 2.6 % (the transition of Y_N falling from A at a slew of 0.25 ns and 1 fF). Its input capacitances, leakage states and energies pass too. Note that the arcs check finds about twice the table's energy at each output (-2.835 against -1.436 fJ on Y at tt), because the characteriser shares an edge's energy between Y and Y_N, as it does for scl_buf_x1.
+
+Over the whole 5 x 5 table the delays at tt run from 0.019 ns (A to Y) to 1.301 ns (C to Y_N) and at ss from 0.027 ns to 2.206 ns. C is the slowest input, because it passes through two followers and two stages. A drives the second stage's upper pair directly and is the fastest.
+
+The leakage power is the supply current times VDD, as it must be for a cell that draws its tails in every state. The sign-off bench below gives 52.56 to 52.79 uA at tt and 30.00 to 30.29 uA at ss, which is 63.07 to 63.35 uW and 32.40 to 32.71 uW. The two states with B = 0 and C = 0 draw 0.3 uW less than the other six. Each input edge switches both outputs, so the energy of an edge is shared between Y and Y_N, and the rise of one is the fall of the other. The rise and the fall of Y average -4.33 fJ at tt and -3.50 fJ at ss from A, which is minus half the load's C VDD^2 (-4.32 fJ and -3.50 fJ at 6 fF), as it must be for a cell that draws a constant current. The input capacitance of C and C_N is about twice that of A and B, because C and C_N drive the gates of the 8.00 um followers, where A and B drive the 1.60 um devices of an upper pair.
 
 ## Limits of these figures
 
