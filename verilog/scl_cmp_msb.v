@@ -26,10 +26,10 @@ module scl_cmp_msb (Y, Y_N, S, S_N, VI, VI_N, VBN);
 
 	// Delays from the typical Liberty file, at its middle slew and load
 	specify
-		(VI => Y) = (17.475, 18.213);
+		(VI => Y) = (17.476, 18.214);
 		(VI => Y_N) = (17.554, 18.325);
-		(VI => S) = (17.413, 18.423);
-		(VI => S_N) = (17.488, 18.529);
+		(VI => S) = (17.414, 18.423);
+		(VI => S_N) = (17.489, 18.530);
 	endspecify
 
 

@@ -51,13 +51,13 @@ These figures come from the extracted netlists of this cell and of scl_bias, wit
 | Swing over 30 mismatch samples (V) | 0.2663 to 0.3215 | | `signoff run signoff/zrs.toml`, row scl_swing_mismatch |
 | Output low over 30 mismatch samples (V) | 0.877 to 0.933 | | `signoff run signoff/zrs.toml`, row scl_output_low_mismatch |
 | Delay A to Y, Y rising (ps) | 96.1 | 147.7 | `make lib`, cell_rise |
-| Delay A to Y, Y falling (ps) | 99.2 | 156.4 | `make lib`, cell_fall |
+| Delay A to Y, Y falling (ps) | 99.2 | 156.3 | `make lib`, cell_fall |
 | Transition of Y, rising (ps) | 178.9 | 262.6 | `make lib`, rise_transition |
-| Transition of Y, falling (ps) | 220.1 | 354.3 | `make lib`, fall_transition |
-| Input capacitance of A (fF) | 3.351 | 3.133 | `make lib` |
+| Transition of Y, falling (ps) | 219.9 | 354.1 | `make lib`, fall_transition |
+| Input capacitance of A (fF) | 3.349 | 3.132 | `make lib` |
 | Leakage power, either state (uW) | 24.00 | 12.79 | `make lib`, leakage_power |
 | Internal energy of Y, rising and falling (fJ) | -4.44, -4.21 | -3.59, -3.40 | `make lib`, rise_power and fall_power |
-| Maximum capacitance on Y and Y_N (fF) | 16.83, 16.05 | 9.36, 8.57 | `make lib`, max_capacitance |
+| Maximum capacitance on Y and Y_N (fF) | 16.84, 16.06 | 9.37, 8.58 | `make lib`, max_capacitance |
 | Maximum toggle rate (GHz) | 1.527 | 0.715 | `signoff sim signoff/zrs.toml toggle_rate --corner tt` and `--corner ss` (benches/toggle_rate.sp) |
 
 The Liberty figures are read from lib/zrs_typ_1p20V_25C.lib and lib/zrs_slow_1p08V_125C.lib at the middle point of the 5 x 5 tables, an input slew of 0.06 ns and a load of 0.006 pF. Delays run from 50 % of the input swing to 50 % of the output swing, and transitions from 20 % to 80 % of the output swing.
@@ -79,10 +79,10 @@ The characteriser tests hold both rates to a hand estimate. Each output is taken
 
 | Time constant (ps) | Y rising | Y falling | Y_N rising | Y_N falling |
 |---|---|---|---|---|
-| tt | 92.0 | 124.8 | 98.4 | 138.9 |
-| ss | 134.3 | 192.0 | 143.8 | 214.0 |
+| tt | 91.9 | 124.1 | 98.3 | 138.4 |
+| ss | 134.1 | 191.1 | 143.6 | 213.2 |
 
-In steady state, an output whose rise and fall decay by the factors x and y over half a period ends its rise at (1 - x) / (1 - x y) of its static swing and its fall at y (1 - x) / (1 - x y). The settled swing is the smaller of the two differences between the high end of one output and the low end of the other. Scaled to the settled swing at the lowest rate, the model holds 0.25 V up to 1.741 GHz at tt and 0.799 GHz at ss, and the measured rates are 0.88 and 0.89 of these. The model leaves out the lag of each output behind its input edge, which lowers the measured rate. The test fails a ratio outside 0.7 to 1.1 and a static swing outside the scl_swing row, so a rate or a swing off by a factor of 2 fails it. It reads the saved output of both runs from tests/cases/toggle, and it refuses a saved output that is missing or garbled, or whose toggle rate does not follow from the swings printed above it.
+In steady state, an output whose rise and fall decay by the factors x and y over half a period ends its rise at (1 - x) / (1 - x y) of its static swing and its fall at y (1 - x) / (1 - x y). The settled swing is the smaller of the two differences between the high end of one output and the low end of the other. Scaled to the settled swing at the lowest rate, the model holds 0.25 V up to 1.746 GHz at tt and 0.802 GHz at ss (`make char-test`), and the measured rates are 0.87 and 0.89 of these. The model leaves out the lag of each output behind its input edge, which lowers the measured rate. The test fails a ratio outside 0.7 to 1.1 and a static swing outside the scl_swing row, so a rate or a swing off by a factor of 2 fails it. It reads the saved output of both runs from tests/cases/toggle, and it refuses a saved output that is missing or garbled, or whose toggle rate does not follow from the swings printed above it.
 
 ## Layout
 

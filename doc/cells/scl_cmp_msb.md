@@ -160,13 +160,13 @@ The second table comes from the sign-off and from the characteriser. The scl_swi
 | Supply current (uA) | 49.08 | 28.60 | `signoff run signoff/zrs.toml`, scl_swing (cmp_msb_ua) |
 | Swing over 30 mismatch samples (V) | 0.2777 (sample 27) to 0.3358 (sample 1) | | `signoff run signoff/zrs.toml`, row scl_swing_mismatch |
 | Output low over 30 mismatch samples (V) | 0.864 to 0.922 | | `signoff run signoff/zrs.toml`, row scl_output_low_mismatch |
-| Delay VI to Y, Y rising and falling (ns) | 17.47, 18.21 | 24.12, 25.80 | `make lib`, cell_rise and cell_fall |
+| Delay VI to Y, Y rising and falling (ns) | 17.48, 18.21 | 24.12, 25.80 | `make lib`, cell_rise and cell_fall |
 | Delay VI to S, S rising and falling (ns) | 17.41, 18.42 | 23.95, 26.30 | `make lib`, cell_rise and cell_fall |
-| Transition of Y, rising and falling (ns) | 3.23, 3.28 | 6.79, 7.04 | `make lib`, rise_transition and fall_transition |
-| Transition of S, rising and falling (ns) | 3.29, 3.32 | 6.86, 7.20 | `make lib`, rise_transition and fall_transition |
-| Input capacitance of VI and VI_N (fF) | 184.5, 181.7 | 168.2, 165.8 | `make lib` |
+| Transition of Y, rising and falling (ns) | 3.24, 3.27 | 6.79, 7.04 | `make lib`, rise_transition and fall_transition |
+| Transition of S, rising and falling (ns) | 3.28, 3.32 | 6.86, 7.20 | `make lib`, rise_transition and fall_transition |
+| Input capacitance of VI and VI_N (fF) | 185.4, 182.6 | 168.5, 166.1 | `make lib` |
 | Leakage power, either state (uW) | 58.90 | 30.88 | `make lib`, leakage_power |
-| Internal energy of Y, rising and falling (fJ) | -8.19, -2.17 | -6.75, -1.10 | `make lib`, rise_power and fall_power |
+| Internal energy of Y, rising and falling (fJ) | -8.19, -2.17 | -6.74, -1.10 | `make lib`, rise_power and fall_power |
 
 The leakage power is the supply current of scl_swing times VDD (49.08 uA x 1.20 V = 58.90 uW at tt, 28.60 uA x 1.08 V = 30.89 uW at ss), as it must be for a cell that draws its tails in every state. The arcs check of the same sign-off run simulates one point of every table again and agrees within 0.4 % on delays and transitions. The input capacitance is that of the 16 um2 input devices, and the sign-off finds 178 to 183 fF as charge over swing at tt.
 
@@ -182,7 +182,7 @@ The sign-off's `[[cell]]` gives the levels with which logic, arcs and the charac
 
 ## Sign-off
 
-The rows cmp_offset, level_margin_mean and level_margin_sigma now take this cell's extracted netlist, and they stay open in signoff/pending only until mv_sum7, mv_ref3 and scl_cmp_level are drawn. In the same run the level margin has a mean of 22.59 mV and a sigma of 1.28 mV over 30 samples. The scl_swing rows take this cell's extracted netlist too and stay open for scl_ao21n and scl_buf_x2. The row msb_split holds S - S_N at sums 3 and 4 in the counter_truth bench, which is not built yet.
+The rows cmp_offset, level_margin_mean and level_margin_sigma now take this cell's extracted netlist, and they stay open in signoff/pending only until mv_sum7, mv_ref3 and scl_cmp_level are drawn. In the same run the level margin has a mean of 22.59 mV and a sigma of 1.28 mV over 30 samples. The scl_swing rows take this cell's extracted netlist too and stay open for scl_buf_x2. The row msb_split holds S - S_N at sums 3 and 4 in the counter_truth bench, which is not built yet.
 
 ## Limits of these figures
 
