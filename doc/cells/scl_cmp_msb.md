@@ -168,7 +168,7 @@ The second table comes from the sign-off and from the characteriser. The scl_swi
 | Leakage power, either state (uW) | 58.90 | 30.88 | `make lib`, leakage_power |
 | Internal energy of Y, rising and falling (fJ) | -8.19, -2.17 | -6.74, -1.10 | `make lib`, rise_power and fall_power |
 
-The leakage power is the supply current of scl_swing times VDD (49.08 uA x 1.20 V = 58.90 uW at tt, 28.60 uA x 1.08 V = 30.89 uW at ss), as it must be for a cell that draws its tails in every state. The arcs check of the same sign-off run simulates one point of every table again and agrees within 0.4 % on delays and transitions. The input capacitance is that of the 16 um2 input devices, and the sign-off finds 178 to 183 fF as charge over swing at tt.
+The leakage power is the supply current of scl_swing times VDD (49.08 uA x 1.20 V = 58.90 uW at tt, 28.60 uA x 1.08 V = 30.89 uW at ss), as it must be for a cell that draws its tails in every state. The arcs check simulates one point of every table again and agrees within 0.5 % on delays and transitions (`signoff run signoff/zrs.toml --only liberty,arcs,logic,faults`, after the characteriser took a tighter truncation tolerance). The input capacitance is that of the 16 um2 input devices, and the sign-off finds 178 to 183 fF as charge over swing at tt.
 
 ### Speed
 
