@@ -2,7 +2,7 @@ counter_static: settled operating point of cnt73_mv at each of its 128 input pat
 
 .param in_swing=0.30
 .param hold=200n
-.param edge=100p
+.param edge=2n
 .param read_min=0.125
 .param settle_tol=0.001
 .csparam hold={hold}

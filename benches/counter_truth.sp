@@ -105,6 +105,8 @@ let level_sum = v(sum)
 * read every pattern just before the next edge
 let correct = 0
 let settle_max = 0
+let settle_time_max = 0
+let settle_pattern = 0
 let swing_min = 1
 let msb_split_min = 1
 let pattern = 0
@@ -141,6 +143,25 @@ while pattern < 128
   let moved[2] = abs(value2 - before2)
   if vecmax(moved) gt settle_max
     let settle_max = vecmax(moved)
+  end
+
+  * time from the edge until every output that moves stays within 10 % of its final value
+  if pattern gt 0
+    let edge_time = pattern * hold
+    set edge_time = $&edge_time
+    foreach output 0 1 2
+      meas tran start find split$output at=$edge_time
+      let final = value$output
+      if abs(start - final) gt 0.1 * abs(final)
+        let band = final + 0.1 * abs(final) * (start - final) / abs(start - final)
+        set band = $&band
+        meas tran entered when split$output=$band cross=LAST from=$edge_time to=$sample
+        if entered - edge_time gt settle_time_max
+          let settle_time_max = entered - edge_time
+          let settle_pattern = pattern
+        end
+      end
+    end
   end
 
   * expected outputs from the sum
@@ -182,6 +203,9 @@ echo "patterns_correct = $&correct"
 echo "swing_min_v = $&swing_min"
 echo "msb_split_min_v = $&msb_split_min"
 echo "settle_max_v = $&settle_max"
+let settle_time_max_ns = settle_time_max * 1e9
+echo "slowest pattern $&settle_pattern"
+echo "settle_time_max_ns = $&settle_time_max_ns"
 
 * Each threshold between two neighbouring sums, with every output that changes across it,
 * the comparator input that decides it (VI - V(k) or VI_N - V(4 - k) of comparator k, or
