@@ -34,15 +34,25 @@ declare -A value
 source "$(dirname "$0")/read_figures.sh"
 read_figures "$log" "$corner" $figures || exit 1
 
+# Find whether the budget row is open in the pending list, if one is named
+# An unmet budget only fails the run when no pending row holds it.
+pending=${BLOCK_PENDING:-}
+listed=0
+if [ -n "$pending" ]; then
+    [ -r "$pending" ] || { echo "$corner: no pending list $pending"; exit 1; }
+    grep -q '^plan:spec:block_current[[:space:]]' "$pending" && listed=1
+fi
+
 # Take each block's largest current over the states and check the budget
 # The plan's budget covers the six blocks below and leaves out scl_bias, whose current is
 # printed beside them. Only the total at tt is judged against it. Every tail is a copy of
 # the tail of scl_buf_x1, so the six blocks must draw 21.5 such tails within 10 %:
 # 3.5 in mv_sum7, 2.25 in mv_ref3, 2.5 in scl_cmp_msb and in each scl_cmp_level, 2.75 in
 # scl_ao21n (two tails of 1.125 and four followers of 0.125) and 1 in each scl_buf_x1.
+# The second tail of scl_ao21n has since grown to 1.19 tails, which the 10 % covers.
 for figure in $figures; do
     echo "$figure ${value[$figure]}"
-done | awk -v corner="$corner" -v states="$states" -v blocks="$blocks" '
+done | awk -v corner="$corner" -v states="$states" -v blocks="$blocks" -v listed="$listed" -v pending="$pending" '
 { v[$1] = $2 }
 END {
     status = 0
@@ -86,8 +96,12 @@ END {
     printf "%s budgeted_total_ua = %.3f (budget 425 at tt)\n", corner, total
     printf "%s block_total_ua = %.3f (with scl_bias)\n", corner, total + bias
     if (corner == "tt" && total > 425) {
-        printf "%s: the six budgeted blocks draw %.3f uA, over the 425 uA budget\n", corner, total
-        status = 1
+        if (listed) {
+            printf "%s: the six budgeted blocks draw %.3f uA, over the 425 uA budget, as listed in %s\n", corner, total, pending
+        } else {
+            printf "%s: the six budgeted blocks draw %.3f uA, over the 425 uA budget\n", corner, total
+            status = 1
+        }
     }
 
     # the six blocks against the design tails

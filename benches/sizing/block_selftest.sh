@@ -17,5 +17,12 @@ for log in "$cases_dir"/fail_*.txt; do expect_figures "$check" "$log" fail; done
 expect_figures "$check" "$cases_dir/fail_block_tt_no_such_case.txt" fail
 expect "wrong kind on a nominal log" fail "$check" nokind "$cases_dir/pass_block_tt_nominal.txt" tt
 
+# Check an unmet budget against the pending list that the sizing run names
+over="$cases_dir/fail_block_tt_over_in_last_state.txt"
+expect "over budget, row in the pending list" pass env BLOCK_PENDING="$cases_dir/pending_listed.list" "$check" block "$over" tt
+expect "over budget, row not in the pending list" fail env BLOCK_PENDING="$cases_dir/pending_unlisted.list" "$check" block "$over" tt
+expect "over budget, pending list missing" fail env BLOCK_PENDING="$cases_dir/no_such_list.list" "$check" block "$over" tt
+expect "tails too high, row in the pending list" fail env BLOCK_PENDING="$cases_dir/pending_listed.list" "$check" block "$cases_dir/fail_block_tt_tails_high.txt" tt
+
 echo "block: $passed passed, $failed failed"
 [ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]

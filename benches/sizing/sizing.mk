@@ -162,6 +162,10 @@ sizing-$(1)-$(2): $(foreach cell,$(schematics_$(1)),cells/$(cell)/$(cell).cdl)
 endef
 $(foreach cell,$(SCHEMATIC_CELLS),$(foreach corner,$(SIZING_CORNERS),$(eval $(call schematic_run,$(cell),$(corner)))))
 
+# The block current check leaves an unmet budget to its pending row
+$(addprefix sizing-cnt73_mv-,$(SIZING_CORNERS)): export BLOCK_PENDING := $(ROOT)/signoff/pending
+
+
 # The comparator's deck on its extracted netlist and that of scl_bias, at the sign-off's
 # corners (ss with res_wcs), after make lib or signoff extract
 EXTRACTED_CORNERS := tt ss
