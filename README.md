@@ -136,6 +136,7 @@ Every cell carries its power. A short operating-point deck for each cell and cor
 | scl_cmp_level | row | Table II level comparator with a muxed reference and a gain stage | schematic sized; its sizing deck holds the gain from half a step and the SCL levels at tt, ss and ff, and level_margin holds its mean and sigma over 30 mismatch samples; not drawn yet |
 | scl_ao21n | row | Y = A + B !C (s0) in two stages, each lower level on in-cell followers | drawn on 138 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its values in the SCL rows pass on its extracted netlist at tt and ss and in 30 mismatch samples (the rows stay open until scl_buf_x2 is drawn); its outputs are slower than the library's maximum transition from B and C, so they carry no max_capacitance, and its characterisation runs last 60 ns |
 | scl_buf_x2 | row | Y = A, SCL buffer with tail 2 I_T | schematic sized; its sizing deck holds the function at every corner and the SCL levels at tt and ss, and scl_swing holds the levels at tt and ss and over 30 mismatch samples; not drawn yet |
+| cnt73_mv | block | (7,3) counter, S2 S1 S0 = the number of inputs X0 to X6 at 1 | schematic built from the cells above; counter_static reads all 128 patterns in each of 30 mismatch samples at tt, counter_truth reads them at tt and ss, and the block current is 0.26 uA over its 425 uA budget (doc/cells/cnt73_mv.md); not drawn yet |
 
 Every other cell, bench, view and fault of the specification is listed in `signoff/pending` until it is built. A cell that is sized but not drawn is listed in the sign-off with no layout, so that its rows are judged on its schematic (the items ROW/schematic) while its drawn checks stand open in `signoff/pending`. In the sign-off, scl_buf_x1 takes VBN from scl_bias through a fixture, as it does in a row of SCL cells.
 

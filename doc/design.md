@@ -142,7 +142,9 @@ The paper counts 79 transistors for its current-mode counter and 112 for a binar
 | bias | scl_bias | 17 | none |
 | total | | 195 | 79 |
 
-The cell counts are from `make counts`, and the part rows are from the same script run on a stand-in block with these instances (`tests/cases/count/block/cnt73_mv.cdl`). `make counts` prints the part rows from the block's own schematic, `cells/cnt73_mv/cnt73_mv.cdl`, and fails while that file is missing. Most of the difference from the paper's 79 lies in what its count leaves out or its circuits lack: the references and the bias (44), the gain stages of the comparators (42) and the followers of scl_cmp_msb and scl_ao21n (12).
+The cell counts and the part rows are from `make counts`, which `make test` runs on cells/cnt73_mv/cnt73_mv.cdl.
+
+cnt73_mv is held to the counter rows on its schematic, in which the drawn cells are their extracted netlists (doc/cells/cnt73_mv.md). counter_static holds each of the 128 patterns for 200 ns in a transient and reads the settled outputs, since a DC sweep through the patterns does not converge in ngspice, and all 128 read correctly in each of 30 mismatch samples at tt. counter_truth runs the patterns in binary order and then ramps the sum down and up slowly to find every trip point. The counter is slow. scl_cmp_msb needs about 18 ns at tt to decide a one-step input, so the block works at a few tens of MHz, and the supply-ripple rates of 250 MHz and 1 GHz are out of its reach until the s2 comparator is redesigned. The six budgeted blocks draw 425.26 uA at tt (`make sizing-cnt73_mv-tt`), 0.26 uA over the budget, and the block's own scl_bias adds 44.06 uA.
 
 A kit-cell (7,3) counter switches about 155 fC a cycle at tt, so the SCL counter's 425 uA would match its power only near 2.7 GHz, above its likely highest rate. The study reports that plainly where it holds.
 
