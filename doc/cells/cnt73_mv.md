@@ -52,7 +52,15 @@ counter_static (benches/counter_static.sp) holds each of the 128 patterns in tur
 
 counter_truth (benches/counter_truth.sp) runs a transient through all 128 patterns in binary order, then ramps the sum slowly down and up to find the trip points of every gain stage. It lists every miss by pattern with S - S_N and each Vout_k.
 
-COUNTER_TRUTH_TABLE
+| Figure | tt | ss | Row and limit |
+|---|---|---|---|
+| Patterns read correctly | 128 | 128 | counter_patterns, 128 |
+| Smallest swing of S0 to S2 (V) | 0.297 | 0.260 | counter_swing, at least 0.25 |
+| S - S_N of scl_cmp_msb at sums 3 and 4 (V) | 0.344 | 0.309 | msb_split, at least 0.25 |
+| Least gain from 20 mV to an output | 14.8 | 13.0 | level_gain, at least 12 |
+| Largest hysteresis (steps) | 0.067 | 0.106 | level_hysteresis, at most 0.25 |
+
+These figures come from `signoff sim signoff/zrs.toml counter_truth --schematic --corner tt` and `--corner ss`, run while every cell of the block was still its schematic. The whole sign-off (`make test`) runs the same bench on the netlists described above.
 
 The gain figure is taken at 20 mV, half the specification's smallest step, on either side of each trip point on the slow ramp, from that input distance to the output that the stage decides. The hysteresis figure is the distance between the trip points going up and going down, in steps of the sum. Most of it is the lag of the chain behind the ramp, not positive feedback, so it is an upper bound.
 
