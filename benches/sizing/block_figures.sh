@@ -5,13 +5,12 @@ kind=$1
 log=$2
 corner=$3
 
+source "$(dirname "$0")/read_figures.sh"
+
 [ -r "$log" ] || { echo "$corner: no log $log"; exit 1; }
 
 # Refuse a log in which ngspice reported an error
-if line=$(grep -n -i -m 1 'error' "$log"); then
-    echo "$corner: ngspice reported an error in $log, line ${line%%:*}: ${line#*:}"
-    exit 1
-fi
+refuse_errors "$log" "$corner" || exit 1
 
 if [ "$kind" != block ]; then
     echo "$corner: unknown deck kind $kind"
@@ -31,7 +30,6 @@ done
 
 # Read every figure as a number
 declare -A value
-source "$(dirname "$0")/read_figures.sh"
 read_figures "$log" "$corner" $figures || exit 1
 
 # Find whether the budget row is open in the pending list, if one is named
