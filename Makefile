@@ -28,7 +28,7 @@ NETS := $(CELLS:%=build/nets/%.nets)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 ROUTECHECKS := $(CELLS:%=routecheck-%)
 
-.PHONY: all views lib unit char-test count-test counts routecheck $(ROUTECHECKS) bench-router signoff test update-views sizing sizing-selftest clean
+.PHONY: all views lib unit char-test count-test model-test counts routecheck $(ROUTECHECKS) bench-router signoff test update-views sizing sizing-selftest clean
 
 # Delete a target whose recipe fails, so that no later step takes it for good
 .DELETE_ON_ERROR:
@@ -68,7 +68,7 @@ update-views: views lib
 	cp $(BUILT_VERILOG) verilog/
 
 # Tests
-unit: sizing-selftest char-test count-test
+unit: sizing-selftest char-test count-test model-test
 	$(CARGO) test --locked --workspace
 
 char-test:
@@ -76,6 +76,14 @@ char-test:
 
 count-test:
 	python3 benches/count/run_tests.py
+
+# The block's Verilog model against all 128 patterns and every equal pair
+model-test:
+	mkdir -p build
+	iverilog -o build/cnt73_mv_tb.vvp tests/cases/verilog/cnt73_mv_tb.v cells/cnt73_mv/cnt73_mv.v
+	vvp -n build/cnt73_mv_tb.vvp > build/cnt73_mv_tb.txt
+	@cat build/cnt73_mv_tb.txt
+	@grep -q '^cnt73_mv model: PASS$$' build/cnt73_mv_tb.txt || { echo "model-test: cnt73_mv model failed"; exit 1; }
 
 # Transistor counts of every cell and of the counter block
 BLOCK_CDL := cells/cnt73_mv/cnt73_mv.cdl

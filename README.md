@@ -14,6 +14,7 @@ Every cell is drawn by the project's own generator on one slice template. Every 
 | ngspice 45 | sizing decks and benches |
 | KLayout, Magic, Netgen | called by `signoff` |
 | OpenROAD | placing and routing the block that uses every row cell (not built yet) |
+| Icarus Verilog 13 | the test of the Verilog model of cnt73_mv against all 128 patterns |
 | GNU make, git | the flow and the repository |
 
 The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2` (the default `PDK_ROOT` is `/opt/pdk`).
@@ -26,13 +27,13 @@ Run `make` to build every cell's GDS and LEF against the kit at `$PDK_ROOT`. The
 
 A recipe that fails deletes its target, so a failed build never leaves an older GDS, LEF or Liberty file behind for a later step to take as good.
 
-Run `make test` to run every test and the sign-off. It runs the Rust unit tests, the characteriser's tests, the self-tests of the sizing figure checks and the tests of the counts, runs the sizing decks, rebuilds every view, checks every routed cell for shorts and opens, runs the router benchmark, extracts and characterises every cell, runs `signoff run signoff/zrs.toml` whole and prints the transistor counts. Each stage prints its wall time. CI runs `.ci/run`. It installs make and git from Debian's packages where they are missing, fetches the crates, and stops with the tool's name if any of cargo, python3, signoff, ngspice, KLayout, Magic, Netgen, OpenROAD or the kit is missing. It does not install those EDA tools, which the machine must already have. It then calls `make test` and prints `signoff/pending`.
+Run `make test` to run every test and the sign-off. It runs the Rust unit tests, the characteriser's tests, the self-tests of the sizing figure checks and the tests of the counts, runs the sizing decks, rebuilds every view, checks every routed cell for shorts and opens, runs the router benchmark, extracts and characterises every cell, runs `signoff run signoff/zrs.toml` whole and prints the transistor counts. Each stage prints its wall time. CI runs `.ci/run`. It installs make and git from Debian's packages where they are missing, fetches the crates, and stops with the tool's name if any of cargo, python3, signoff, ngspice, KLayout, Magic, Netgen, OpenROAD, Icarus Verilog or the kit is missing. It does not install those EDA tools, which the machine must already have. It then calls `make test` and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
 | `make` or `make views` | GDS and LEF of every cell, and the site LEF |
 | `make test` | unit tests, views, the whole sign-off and the transistor counts |
-| `make unit` | Rust unit tests, characteriser tests, the sizing self-tests and the tests of the transistor and level counts |
+| `make unit` | Rust unit tests, characteriser tests, the sizing self-tests, the tests of the transistor and level counts, and the test of the cnt73_mv Verilog model |
 | `make counts` | transistor counts of every cell, and of cnt73_mv by part beside the paper's 79 and 112; fails while `cells/cnt73_mv/cnt73_mv.cdl` is missing |
 | `make lib` | extracted netlists (`signoff extract`), then Liberty for tt and ss and Verilog with specify delays |
 | `make routecheck` | every cell's GDS against its intended net list |
