@@ -48,12 +48,12 @@ layout are listed as ``zrs:spec:ROW``.
      - counter_truth at tt and ss, printing S - S_N and each Vout_k at every
        sum (``plan:bench:counter_truth``, ``zrs:spec:msb_split``,
        ``zrs:spec:counter_patterns``), and the scl_swing bench of the sign-off
-       on the extracted scl_cmp_msb, which passes at tt and ss. Until
-       counter_truth is built, the sizing deck of scl_cmp_msb holds
-       S - S_N at sums 3 and 4 to at least 0.25 V with a 40 mV step: on the
-       schematic 0.344 V at tt, 0.310 V at ss and 0.373 V at ff
-       (``make sizing``), and on the extracted netlist 0.323 V at tt and
-       0.282 V at ss (``make sizing-extracted``).
+       on the extracted scl_cmp_msb, which passes at tt and ss. On the
+       schematic of cnt73_mv, counter_truth reads all 128 patterns with
+       S - S_N at sums 3 and 4 of 0.344 V at tt and 0.309 V at ss, and the
+       rows wait for the block's layout. The sizing deck of scl_cmp_msb
+       gives 0.323 V at tt and 0.282 V at ss on the extracted netlist
+       (``make sizing-extracted``).
    * - DR-2
      - high
      - scl_buf_x1 with a fixed 20 uA tail swings 0.30 V at tt but 0.64 V at ss,
@@ -121,7 +121,10 @@ layout are listed as ``zrs:spec:ROW``.
      - counter_truth printing the smallest swing of S0 to S2 over all 128
        patterns against a specification row (``plan:bench:counter_truth``,
        ``zrs:spec:counter_swing``, ``zrs:spec:level_gain``,
-       ``zrs:spec:level_hysteresis``). Until then the sizing deck of
+       ``zrs:spec:level_hysteresis``). On the schematic of cnt73_mv the
+       smallest swing is 0.297 V at tt and 0.260 V at ss, the least gain
+       from 20 mV 14.8 and 13.0 and the largest hysteresis 0.067 and 0.106
+       step, and the rows wait for the block's layout. The sizing deck of
        scl_cmp_level (``make sizing``) holds the gain from half a step to
        at least 12 on the schematic (15.8 at tt, 13.8 at ss and 17.4 at ff)
        and finds no hysteresis in either comparator.
@@ -244,8 +247,10 @@ layout are listed as ``zrs:spec:ROW``.
        sigma 0.86 mV, and both rows wait for the layouts of mv_ref3 and
        scl_cmp_level (``zrs:spec:level_margin_mean``,
        ``zrs:spec:level_margin_sigma``), and the cmp_offset row
-       (``zrs:spec:cmp_offset``). The static counter bench is not built yet
-       (``plan:bench:counter_static``).
+       (``zrs:spec:cmp_offset``). counter_static reads all 128 patterns of
+       cnt73_mv in each of 30 mismatch samples at tt
+       (``zrs:spec:counter_static_mismatch``, waiting for the block's
+       layout).
    * - DR-14
      - high
      - scl_buf_x2's 40 uA tail and 0.30 V swing give a 7.5 kOhm load. A
