@@ -122,8 +122,8 @@ layout are listed as ``zrs:spec:ROW``.
        patterns against a specification row (``plan:bench:counter_truth``,
        ``zrs:spec:counter_swing``, ``zrs:spec:level_gain``,
        ``zrs:spec:level_hysteresis``). On the schematic of cnt73_mv the
-       smallest swing is 0.297 V at tt and 0.260 V at ss, the least gain
-       from 20 mV 14.8 and 13.0 and the largest hysteresis 0.067 and 0.106
+       smallest swing is 0.297 V at tt and 0.262 V at ss, the least gain
+       from 20 mV 14.8 and 13.1 and the largest hysteresis 0.065 and 0.106
        step, and the rows wait for the block's layout. The sizing deck of
        scl_cmp_level (``make sizing``) holds the gain from half a step to
        at least 12 on the schematic (15.8 at tt, 13.8 at ss and 17.4 at ff)

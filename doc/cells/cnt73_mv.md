@@ -55,12 +55,12 @@ counter_truth (benches/counter_truth.sp) runs a transient through all 128 patter
 | Figure | tt | ss | Row and limit |
 |---|---|---|---|
 | Patterns read correctly | 128 | 128 | counter_patterns, 128 |
-| Smallest swing of S0 to S2 (V) | 0.297 | 0.260 | counter_swing, at least 0.25 |
-| S - S_N of scl_cmp_msb at sums 3 and 4 (V) | 0.344 | 0.309 | msb_split, at least 0.25 |
-| Least gain from 20 mV to an output | 14.8 | 13.0 | level_gain, at least 12 |
-| Largest hysteresis (steps) | 0.067 | 0.106 | level_hysteresis, at most 0.25 |
+| Smallest swing of S0 to S2 (V) | 0.2966 | 0.2624 | counter_swing, at least 0.25 |
+| S - S_N of scl_cmp_msb at sums 3 and 4 (V) | 0.3442 | 0.3091 | msb_split, at least 0.25 |
+| Least gain from 20 mV to an output | 14.83 | 13.12 | level_gain, at least 12 |
+| Largest hysteresis (steps) | 0.065 | 0.106 | level_hysteresis, at most 0.25 |
 
-These figures come from `signoff sim signoff/zrs.toml counter_truth --schematic --corner tt` and `--corner ss`, run while every cell of the block was still its schematic. The whole sign-off (`make test`) runs the same bench on the netlists described above.
+These figures come from the sign-off of `make test` (`signoff run signoff/zrs.toml`, items ROW/schematic) on the netlists described above. An earlier `signoff sim signoff/zrs.toml counter_truth --schematic` with every cell on its schematic gave 0.297 and 0.260 V, 0.344 and 0.309 V, 14.8 and 13.0, and 0.067 and 0.106 step.
 
 The gain figure is taken at 20 mV, half the specification's smallest step, on either side of each trip point on the slow ramp, from that input distance to the output that the stage decides. The hysteresis figure is the distance between the trip points going up and going down, in steps of the sum. Most of it is the lag of the chain behind the ramp, not positive feedback, so it is an upper bound.
 
