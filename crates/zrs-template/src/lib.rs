@@ -233,6 +233,17 @@ fn nm(value: f64) -> Nm {
     um_to_nm(value)
 }
 
+// Compare each recorded edge with the one computed from the kit's rules
+fn check_recorded(need: &mut impl FnMut(bool, &str, String), pairs: &[(&str, f64, f64)]) {
+    for &(name, recorded, computed) in pairs {
+        need(
+            nm(recorded) == nm(computed),
+            "derived",
+            format!("{} edge {} recorded, {} computed", name, recorded, computed),
+        );
+    }
+}
+
 pub fn check(template: &Template, rules: &Rules, tech: &TechLef) -> Result<Vec<Violation>, TemplateError> {
     let mut found = Vec::new();
     let mut need = |ok: bool, rule: &str, detail: String| {
@@ -367,13 +378,7 @@ pub fn check(template: &Template, rules: &Rules, tech: &TechLef) -> Result<Vec<V
         ("ntap_top", stack.ntap_top[0], derived.ntap_top[0]),
         ("ntap_top", stack.ntap_top[1], derived.ntap_top[1]),
     ];
-    for (name, recorded, computed) in pairs {
-        need(
-            nm(recorded) == nm(computed),
-            "derived",
-            format!("{} edge {} recorded, {} computed", name, recorded, computed),
-        );
-    }
+    check_recorded(&mut need, &pairs);
 
     let [ptap_low, ptap_high] = stack.ptap_bottom.map(nm);
     let [nmos_low, nmos_high] = stack.nmos.map(nm);
@@ -494,13 +499,7 @@ pub fn check(template: &Template, rules: &Rules, tech: &TechLef) -> Result<Vec<V
         ("island tie_implant", island.tie_implant, computed.tie_implant),
         ("island tie_contact", island.tie_contact, computed.tie_contact),
     ];
-    for (name, recorded, computed) in pairs {
-        need(
-            nm(recorded) == nm(computed),
-            "derived",
-            format!("{} edge {} recorded, {} computed", name, recorded, computed),
-        );
-    }
+    check_recorded(&mut need, &pairs);
 
     // Island against the VDD NWell, its mirror across the VSS rail and the abutting slices
     let [well_low, well_high] = island.nwell.map(nm);
