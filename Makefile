@@ -8,9 +8,9 @@ SIGNOFF ?= signoff
 
 export PDK_ROOT
 
-CELLS := scl_buf_x1 scl_bias scl_cmp_msb mv_sum7 scl_ao21n
+CELLS := scl_buf_x1 scl_bias scl_cmp_msb mv_sum7 scl_ao21n mv_sum7_rppd
 # Cells with no logic function have no Verilog model
-NO_MODEL := mv_sum7
+NO_MODEL := mv_sum7 mv_sum7_rppd
 MODELLED := $(filter-out $(NO_MODEL),$(CELLS))
 SITE := zrs_site
 SLICEGEN := target/release/slicegen
