@@ -58,7 +58,7 @@ The fault sum7_rppd_tail_gate (tests/faults/sum7_rppd_tail_gate.patch) puts the 
 
 ## Measured on the extracted layout
 
-These figures were taken before the sum_levels_rppd bench was in the library. The deck was a copy of benches/sum_levels.sp in which the schematic of scl_bias_rppd drives VBR and an ideal source holds VBN of both cells at 0.5 V. It was run by `signoff sim build/h22rppd/zrs.toml sum_levels_rppd --corner CORNER`, on a copy of signoff/zrs.toml in build/ that names this deck and adds the corners res_bcs and res_wcs (mos_tt, 1.20 V, 25 C, res bcs and wcs) and ff_bcs and ff_wcs (mos_ff, 1.32 V, -40 C, res bcs and wcs). Neither file is in the repository. The netlist of mv_sum7_rppd is the extracted one, and `--schematic` gives the same figures to the shown digits at tt and ss, because the wiring adds only capacitance. Re-run the figures with `signoff sim signoff/zrs.toml sum_levels_rppd` once that bench is in the library.
+These figures were taken before the sum_levels_rppd bench was in the library. The deck (build/sum_levels_rppd/sum_levels_rppd.sp) was a copy of benches/sum_levels.sp in which the schematic of scl_bias_rppd drives VBR, an ideal source holds VBN of both cells at 0.5 V, and VBR is printed as well. It was run by `signoff sim build/sum_levels_rppd/zrs.toml sum_levels_rppd --corner CORNER`, whose configuration is a copy of signoff/zrs.toml that names this deck and adds the corners res_bcs and res_wcs (mos_tt, 1.20 V, 25 C, res bcs and wcs) and ff_bcs and ff_wcs (mos_ff, 1.32 V, -40 C, res bcs and wcs). Neither file is in the repository. The netlist of mv_sum7_rppd is the extracted one, and `--schematic` gives the same figures to the shown digits at tt and ss, because the wiring adds only capacitance. Once the bench is in the library, you can re-run them with `signoff sim signoff/zrs.toml sum_levels_rppd`.
 
 | Figure | tt | ss | res bcs | res wcs | ff, res bcs | ff, res wcs | Limit (mv_step, mv_drop) |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The corners tt and ss are those of the sign-off (ss runs at res wcs). VI_N gives
 
 As a check by hand, the tt stage current of 68.16 uA gives I0 = 9.74 uA, and the drop of 0.4171 V at 7 I0 gives R = 6.12 kOhm. The body alone, at the kit's 260 ohm/sq for rppd over 11.80 um by 0.506 um (the model's effective width), gives 6.06 kOhm, within 1 % of that R, and I0 R = 59.6 mV matches the steps.
 
-The 30 mismatch samples at tt (mos_tt_mismatch and res_typ_mismatch, ngspice seeds 1 to 30) come from `signoff sim build/h22rppd/zrs.toml sum_levels_rppd --corner tt --samples 30`, with scl_bias_rppd carrying its own mismatch.
+The 30 mismatch samples at tt (mos_tt_mismatch and res_typ_mismatch, ngspice seeds 1 to 30) come from `signoff sim build/sum_levels_rppd/zrs.toml sum_levels_rppd --corner tt --samples 30`, with scl_bias_rppd carrying its own mismatch.
 
 | Figure, 30 samples at tt | Least | Mean | Sigma | Greatest | Limit |
 |---|---|---|---|---|---|
