@@ -25,8 +25,8 @@ The cell has 30 devices. Every MOS device has one finger (ng=1, m=1), and the NM
 
 | Name | Type | W (um) | L (um) | Role |
 |---|---|---|---|---|
-| XR0 | rppd | 0.50 | 11.80 | load on VI, from VDD, bulk VDD |
-| XR1 | rppd | 0.50 | 11.80 | load on VI_N, from VDD, bulk VDD |
+| XR0 | rppd | 0.50 | 11.92 | load on VI, from VDD, bulk VDD |
+| XR1 | rppd | 0.50 | 11.92 | load on VI_N, from VDD, bulk VDD |
 | MN0, MN2 to MN12 | sg13_lv_nmos | 1.60 | 0.13 | pair device of input k (MN2k), gate Xk, drain VI, source TAILk |
 | MN1, MN3 to MN13 | sg13_lv_nmos | 1.60 | 0.13 | pair device of input k (MN2k + 1), gate Xk_N, drain VI_N, source TAILk |
 | MN14 to MN27 | sg13_lv_nmos | 0.69 | 2.00 | half-tails, two in parallel on each TAILk, gate VBR |
@@ -46,11 +46,11 @@ The cell is 104 sites (49.92 um) wide on the slice template, 377.4 um2 (figure m
 
 The NMOS region holds one strip of 1.6 um, and two strips of the 0.69 um half-tails do not fit one above the other, so the pairs and tails lie side by side. The two strips need Act.b between them (two columns), and the first and last diffusion columns lie two columns inside the cell edges. That makes 2 + 28 + 2 + 70 + 2 = 104 sites the least width for these devices.
 
-Both resistors lie on one track with the same orientation, so they see the same surroundings. Note that l = 11.80 um is no whole number of Metal2 pitches once the heads are added (25.75 pitches). The generator keeps the body at exactly 11.80 um and the second contact at exactly Rppd.c from the SalBlock, 0.12 um short of column 28 (56 for XR1), and stretches that head's Metal1 pad along the track to the column, where the router meets it.
+Both resistors lie on one track with the same orientation, so they see the same surroundings. Their length, 11.92 um, is that of the replica load in scl_bias_rppd, and it puts the second head on a Metal2 column (0.48 k - 0.56 um with k = 26).
 
 The inputs are Metal2 pins over the pair's gate contacts, and VI and VI_N are Metal2 pins over the pair's outer drains (columns 2 and 30) that reach up to Metal1 track 13, under the resistors' left heads. VBN is the Metal3 bias line, declared `bias VBN inout`, and it is a net of its own that the router leaves alone. The router joined all 26 other nets with 246 um of wire, 108 vias and 6,705 node expansions without rip-up (`make bench-router`), and `make routecheck-mv_sum7_rppd` finds no short or open on its 27 nets.
 
-`signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment` passes drc, lvs, pex, lef, original and abutment on the cell. LVS matches 30 devices and 20 ports, with both resistors extracted at w = 0.5 um and l = 11.8 um on bulk VDD. The extracted netlist carries 65.3 fF of wiring capacitance (figure mv_sum7_rppd.wiring_fF). The abutment array places the cell beside every other drawn cell in every pair and flip, and above and below itself and a sample of the others. scl_bias_rppd was not drawn when this run was made, so the pair of the two rppd cells has not been through the abutment check yet.
+`signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment` passes drc, lvs, pex, lef, original and abutment on the cell. LVS matches 30 devices and 20 ports, with both resistors extracted at w = 0.5 um and l = 11.92 um on bulk VDD. The extracted netlist carries 65.3 fF of wiring capacitance (figure mv_sum7_rppd.wiring_fF). The abutment array places the cell beside every other drawn cell in every pair and flip, and above and below itself and a sample of the others. scl_bias_rppd was not drawn when this run was made, so the pair of the two rppd cells has not been through the abutment check yet.
 
 The cell has no Liberty, because it has no arcs and the characteriser does not list it, and no Verilog model, because VI and VI_N are multi-valued levels with no logic function. The sum_levels_rppd bench stands in for logic in the sign-off.
 
