@@ -169,6 +169,9 @@ fn snap_down(value: Nm) -> Nm {
 
 const GRID: Nm = 5;
 
+// Passes of notch filling before the drawer gives up
+const FILL_PASSES: usize = 8;
+
 fn drawn_on(shape: &Shape, layer: &str) -> bool {
     shape.layer.strip_suffix(".drawing") == Some(layer)
 }
@@ -408,7 +411,7 @@ impl<'a> Drawer<'a> {
             self.pin(&pin)?;
         }
         self.route()?;
-        self.fill_notches();
+        self.fill_notches()?;
         let boundary = Rect::new(0, 0, self.cell.width, self.cell.height);
         self.add("prBoundary.boundary", boundary, None);
         Ok(self.cell)
@@ -1166,9 +1169,26 @@ impl<'a> Drawer<'a> {
 
     /// Two shapes of one net that face each other closer than the layer's space
     /// leave a notch beside whatever narrower wire joins them, so the gap between
-    /// them is filled across their common span.
-    fn fill_notches(&mut self) {
-        let mut fills = Vec::new();
+    /// them is filled across their common span. Fills can face each other in turn, as
+    /// where a route drops from a Metal3 pin to the Metal1 track under it through two
+    /// Metal2 columns, so passes repeat until one adds nothing new.
+    fn fill_notches(&mut self) -> Result<(), LayoutError> {
+        for pass in 0..FILL_PASSES {
+            let fills = self.notch_fills(pass > 0);
+            if fills.is_empty() {
+                return Ok(());
+            }
+            for (layer, rect, net) in fills {
+                self.add(layer, rect, net.as_deref());
+            }
+        }
+        Err(LayoutError::Route(format!("notch fills still grow after {} passes", FILL_PASSES)))
+    }
+
+    /// The fills of one pass. After the first, a fill that one shape of its net already
+    /// covers is left out.
+    fn notch_fills(&self, only_new: bool) -> Vec<(&'static str, Rect, Option<String>)> {
+        let mut fills: Vec<(&'static str, Rect, Option<String>)> = Vec::new();
         // Metal by net; implants carry no net and all join
         let layers = [
             ("Metal1.drawing", self.sizes.m1_space, true),
@@ -1194,15 +1214,19 @@ impl<'a> Drawer<'a> {
                     } else {
                         None
                     };
-                    if let Some(rect) = fill {
-                        fills.push((layer, rect, a.net.clone()));
+                    let Some(rect) = fill else { continue };
+                    if only_new {
+                        let net = if by_net { a.net.as_ref() } else { None };
+                        let covered = |s: &&Shape| (!by_net || s.net.as_ref() == net) && s.rect.contains(&rect);
+                        if shapes.iter().any(covered) || fills.iter().any(|(l, r, n)| *l == layer && *r == rect && n.as_ref() == net) {
+                            continue;
+                        }
                     }
+                    fills.push((layer, rect, a.net.clone()));
                 }
             }
         }
-        for (layer, rect, net) in fills {
-            self.add(layer, rect, net.as_deref());
-        }
+        fills
     }
 
     fn pin(&mut self, pin: &zrs_stick::Pin) -> Result<(), LayoutError> {

@@ -1445,3 +1445,83 @@ fn island_geometry_places_the_diffusion_in_the_span() {
     let geometry = island_geometry(&above.islands[0], &template, &kit).expect("island geometry");
     assert_eq!((geometry.active.y0, geometry.active.y1), (1260, 1670));
 }
+
+// Notches between shapes of one net
+
+/// Gaps under the layer's space between two facing shapes of one net that its shapes
+/// leave open, sampled on the 5 nm grid.
+fn open_notches(cell: &Cell, rules: &Spacing) -> Vec<String> {
+    let shapes: Vec<&Shape> = cell.on(rules.layer).filter(|s| s.net.is_some()).collect();
+    let covered = |net: &Option<String>, x: Nm, y: Nm| {
+        shapes.iter().any(|s| s.net == *net && s.rect.x0 <= x && x <= s.rect.x1 && s.rect.y0 <= y && y <= s.rect.y1)
+    };
+    let mut found = Vec::new();
+    for (k, a) in shapes.iter().enumerate() {
+        for b in &shapes[k + 1..] {
+            if a.net != b.net {
+                continue;
+            }
+            let (p, q) = (a.rect, b.rect);
+            let x_gap = (q.x0 - p.x1).max(p.x0 - q.x1);
+            let y_gap = (q.y0 - p.y1).max(p.y0 - q.y1);
+            let gap = if x_gap < 0 && y_gap > 0 && y_gap < rules.space {
+                Rect::new(p.x0.max(q.x0), p.y1.min(q.y1), p.x1.min(q.x1), p.y0.max(q.y0))
+            } else if y_gap < 0 && x_gap > 0 && x_gap < rules.space {
+                Rect::new(p.x1.min(q.x1), p.y0.max(q.y0), p.x0.max(q.x0), p.y1.min(q.y1))
+            } else {
+                continue;
+            };
+            let open = (gap.x0..=gap.x1)
+                .step_by(5)
+                .flat_map(|x| (gap.y0..=gap.y1).step_by(5).map(move |y| (x, y)))
+                .find(|&(x, y)| !covered(&a.net, x, y));
+            if let Some((x, y)) = open {
+                found.push(format!("{} {} open at {} {} um between {:?} and {:?}", rules.layer, net_name(a), um(x), um(y), p, q));
+            }
+        }
+    }
+    found
+}
+
+#[test]
+fn a_detour_to_a_metal3_pin_leaves_no_metal2_notch() {
+    // The router's way from a Metal3 pin down to a contact on the same Metal1 track:
+    // two Metal2 columns side by side, joined on Metal1 one track lower. Their pads face
+    // at both ends, and the two fills between the pads face each other across a gap.
+    let kit = kit();
+    let body = "wire Metal1 A 5,5 6,5\nvia1 A 5,5\nvia1 A 6,5\nvia1 A 6,6\nvia2 A 5,6\n\
+                wire Metal2 A 5,5 5,6\nwire Metal2 A 6,5 6,6\nwire Metal3 A 2,6 5,6\n";
+    let cell = build_probe(body).unwrap_or_else(|e| panic!("detour does not build: {}", e));
+
+    // Check every metal for a gap left open between shapes of one net
+    let mut found = Vec::new();
+    for rules in spacings(&kit) {
+        found.extend(open_notches(&cell, &rules));
+    }
+    for line in &found {
+        println!("  {}", line);
+    }
+    assert!(found.is_empty(), "{} notches left open", found.len());
+    println!("  no notch left open on Metal1 to Metal3");
+}
+
+#[test]
+fn the_router_reaches_a_metal3_pin_on_the_gate_track_without_a_notch() {
+    // The pin lies over the gate contacts, so the route cannot stack its vias there
+    let kit = kit();
+    let stick = Stick::load(&project_root().join("tests/cases/router/metal3_pin.stk")).expect("metal3_pin parses");
+    let cell = build(&stick, &template(), &kit).unwrap_or_else(|e| panic!("metal3_pin does not build: {}", e));
+    println!("  metal3_pin: {:?}", cell.routing);
+    assert!(is_one_piece(&cell, "B"), "net B is not one piece");
+
+    // Check every metal for a gap left open between shapes of one net
+    let mut found = Vec::new();
+    for rules in spacings(&kit) {
+        found.extend(open_notches(&cell, &rules));
+    }
+    for line in &found {
+        println!("  {}", line);
+    }
+    assert!(found.is_empty(), "{} notches left open in metal3_pin", found.len());
+    println!("  metal3_pin: net B is one piece and no notch is left open");
+}

@@ -111,7 +111,7 @@ Diffusion columns sit on Metal2 tracks. The pitch between them is the least numb
 
 ## Router
 
-Each cell's nets are routed on the template grid by an A* search: Metal1 and Metal3 run along x, Metal2 along y, and Via1 and Via2 sit at the crossings. A net's terminals are its diffusion bars, gate contacts, pins, the rails for VSS and VDD, and the bias line for VBN. Every shape of another net blocks the grid points and steps that would bring a wire or a via pad closer to it than the layer's spacing rule (M1.b, Mn.b, or M1.e and Mn.e beside wide metal). The blocked ranges are counted in grid steps with signed arithmetic, and corners are measured as the kit's DRC deck measures them. Nets are routed shortest first. When a net fails, it moves to the front and all routes are torn up and tried again, up to `rip_up_limit` times in `template/slice.toml`, and the build then stops with that net's name. The search also stops at `expansion_limit` node expansions. Two shapes of one net that face each other closer than the spacing rule are joined across their common span, so no notch is left between them.
+Each cell's nets are routed on the template grid by an A* search: Metal1 and Metal3 run along x, Metal2 along y, and Via1 and Via2 sit at the crossings. A net's terminals are its diffusion bars, gate contacts, pins, the rails for VSS and VDD, and the bias line for VBN. Every shape of another net blocks the grid points and steps that would bring a wire or a via pad closer to it than the layer's spacing rule (M1.b, Mn.b, or M1.e and Mn.e beside wide metal). The blocked ranges are counted in grid steps with signed arithmetic, and corners are measured as the kit's DRC deck measures them. Nets are routed shortest first. When a net fails, it moves to the front and all routes are torn up and tried again, up to `rip_up_limit` times in `template/slice.toml`, and the build then stops with that net's name. The search also stops at `expansion_limit` node expansions. Two shapes of one net that face each other closer than the spacing rule are joined across their common span, so no notch is left between them. Joins can in turn face each other, as where a route drops from a Metal3 pin to the Metal1 track under it through two Metal2 columns, so they are repeated until a pass adds none.
 
 `slicegen cell ... --nets FILE` writes the intended connections of a cell, one terminal a line. `routecheck GDS NETS` reads the GDS through gds21, joins touching shapes on each layer and across Via1 and Via2, and reports every short and open. It shares no code with the router. `make routecheck` runs it on every cell through one `routecheck-CELL` target a cell, each of which waits for that cell's own finished GDS and net list, and `make bench-router` prints what the router did for every cell and fails a cell whose search expands more nodes than its budget in `benches/router/budget.txt`.
 
