@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 
 export PDK_ROOT
 
-CELLS := scl_buf_x1 scl_bias scl_cmp_msb mv_sum7 scl_ao21n mv_sum7_rppd
+CELLS := scl_buf_x1 scl_bias scl_cmp_msb mv_sum7 scl_ao21n mv_sum7_rppd scl_bias_rppd
 # Cells with no logic function have no Verilog model
 NO_MODEL := mv_sum7 mv_sum7_rppd
 MODELLED := $(filter-out $(NO_MODEL),$(CELLS))

@@ -6,27 +6,27 @@
 
 .SUBCKT scl_bias_rppd VBR VBN VDD VSS
 *.PININFO VBR:O VBN:B VDD:B VSS:B
-XR0 VDD DIV1 VDD rppd w=0.5u l=5.00u m=1
-XR1 DIV1 DIV2 VDD rppd w=0.5u l=5.00u m=1
-XR2 DIV2 DIV3 VDD rppd w=0.5u l=5.00u m=1
-XR3 DIV3 DIV4 VDD rppd w=0.5u l=5.00u m=1
-XR4 DIV4 DIV5 VDD rppd w=0.5u l=5.00u m=1
-XR5 DIV5 DIV6 VDD rppd w=0.5u l=5.00u m=1
-XR6 DIV6 VREF VDD rppd w=0.5u l=5.00u m=1
-XR7 VREF DIV8 VDD rppd w=0.5u l=5.00u m=1
-XR8 DIV8 DIV9 VDD rppd w=0.5u l=5.00u m=1
-XR9 DIV9 DIV10 VDD rppd w=0.5u l=5.00u m=1
-XR10 DIV10 DIV11 VDD rppd w=0.5u l=5.00u m=1
-XR11 DIV11 DIV12 VDD rppd w=0.5u l=5.00u m=1
-XR12 DIV12 DIV13 VDD rppd w=0.5u l=5.00u m=1
-XR13 DIV13 DIV14 VDD rppd w=0.5u l=5.00u m=1
-XR14 DIV14 DIV15 VDD rppd w=0.5u l=5.00u m=1
-XR15 DIV15 DIV16 VDD rppd w=0.5u l=5.00u m=1
-XR16 DIV16 DIV17 VDD rppd w=0.5u l=5.00u m=1
-XR17 DIV17 DIV18 VDD rppd w=0.5u l=5.00u m=1
-XR18 DIV18 DIV19 VDD rppd w=0.5u l=5.00u m=1
-XR19 DIV19 VSS VDD rppd w=0.5u l=5.00u m=1
-XR20 VDD REP VDD rppd w=0.5u l=11.80u m=1
+XR0 VDD DIV1 VDD rppd w=0.5u l=5.20u m=1
+XR1 DIV1 DIV2 VDD rppd w=0.5u l=5.20u m=1
+XR2 DIV2 DIV3 VDD rppd w=0.5u l=5.20u m=1
+XR3 DIV3 DIV4 VDD rppd w=0.5u l=5.20u m=1
+XR4 DIV4 DIV5 VDD rppd w=0.5u l=5.20u m=1
+XR5 DIV5 DIV6 VDD rppd w=0.5u l=5.20u m=1
+XR6 DIV6 VREF VDD rppd w=0.5u l=5.20u m=1
+XR7 VREF DIV8 VDD rppd w=0.5u l=5.20u m=1
+XR8 DIV8 DIV9 VDD rppd w=0.5u l=5.20u m=1
+XR9 DIV9 DIV10 VDD rppd w=0.5u l=5.20u m=1
+XR10 DIV10 DIV11 VDD rppd w=0.5u l=5.20u m=1
+XR11 DIV11 DIV12 VDD rppd w=0.5u l=5.20u m=1
+XR12 DIV12 DIV13 VDD rppd w=0.5u l=5.20u m=1
+XR13 DIV13 DIV14 VDD rppd w=0.5u l=5.20u m=1
+XR14 DIV14 DIV15 VDD rppd w=0.5u l=5.20u m=1
+XR15 DIV15 DIV16 VDD rppd w=0.5u l=5.20u m=1
+XR16 DIV16 DIV17 VDD rppd w=0.5u l=5.20u m=1
+XR17 DIV17 DIV18 VDD rppd w=0.5u l=5.20u m=1
+XR18 DIV18 DIV19 VDD rppd w=0.5u l=5.20u m=1
+XR19 DIV19 VSS VDD rppd w=0.5u l=5.20u m=1
+XR20 VDD REP VDD rppd w=0.5u l=11.92u m=1
 MN0P REP VDD TAIL VSS sg13_lv_nmos m=1 w=1.60u l=130.00n ng=1
 MN1P REP VDD TAIL VSS sg13_lv_nmos m=1 w=1.60u l=130.00n ng=1
 MN2P REP VDD TAIL VSS sg13_lv_nmos m=1 w=1.60u l=130.00n ng=1
