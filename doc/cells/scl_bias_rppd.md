@@ -42,7 +42,7 @@ The NMOS bulks are on VSS, and the PMOS bulks and every rppd bulk on VDD, becaus
 
 The replica devices are those of mv_sum7_rppd with all seven pairs on, so the replica current equals the stage current, which is 7 I0 at every sum. The divider is a chain of twenty equal segments, seven above VREF and thirteen below, which makes VREF exactly 0.65 VDD whatever the sheet resistance.
 
-The sizing run gave the segments 5.00 um and XR20 11.80 um. The generator puts an rppd's second head contact on a Metal2 track only for l = 0.48 k - 0.56 um, so the segments are drawn at 5.20 um (k = 12) and XR20 at 11.92 um (k = 26), the nearest lengths on the grid. XR20 must stay equal to the summing loads XR0 and XR1 of mv_sum7_rppd, which therefore take 11.92 um as well. The operating-point runs below were made with these lengths in both cells. Repeated by hand with the sizing run's lengths, the same runs give steps within 0.11 mV and drops at 7 I0 within 0.06 mV of those below at tt, ss and the resistor corners, and within 0.70 mV at ff, and a divider current of 22.40 uA at tt against 21.58 uA.
+The scratch sizing run that set the schematic gave the segments 5.00 um and XR20 11.80 um. The generator puts an rppd's second head contact on a Metal2 track only for l = 0.48 k - 0.56 um, so the segments are drawn at 5.20 um (k = 12) and XR20 at 11.92 um (k = 26), the nearest lengths on the grid. XR20 must stay equal to the summing loads XR0 and XR1 of mv_sum7_rppd, which therefore take 11.92 um as well. The operating-point runs below were made with these lengths in both cells. Repeated by hand with the scratch lengths, the same runs give steps within 0.11 mV and drops at 7 I0 within 0.06 mV of those below at tt, ss and the resistor corners, and within 0.70 mV at ff, and a divider current of 22.40 uA at tt against 21.58 uA.
 
 ## Measured figures
 
@@ -68,7 +68,7 @@ The replica drop lies within 0.92 % under 0.35 VDD at tt, ss and both resistor c
 
 The start-up runs by hand use the same netlists, with the supply ramped from 0 V in 1 ns and in 1 ms as in benches/sizing/bias_startup.sp, every node starting at 0 V, the inputs of mv_sum7_rppd riding at VDD and 0.75 VDD, and a run of 10 us past the ramp's end. A settle time is the time after the ramp's end from which VBR, or the replica drop, stays within 1 % of its final value. The 1 ms runs take steps of at most 100 ns.
 
-| Figure | tt, 1 ns | ss, 1 ns | res bcs, 1 ns | res wcs, 1 ns | Limit of bias_rppd_startup |
+| Figure | tt, 1 ns | ss, 1 ns | res bcs, 1 ns | res wcs, 1 ns | Limit of the bias_rppd_startup rows |
 |---|---|---|---|---|---|
 | VBR settle time, schematic (us) | 0.352 | 0.705 | 0.364 | 0.342 | at most 2 |
 | VBR settle time, extracted (us) | 0.366 | 0.735 | 0.378 | 0.354 | at most 2 |
@@ -95,7 +95,7 @@ The cell is 153 sites (73.44 um) wide on the slice template, 555.2 um2 (figure s
 
 The fourteen half tails take 71 of the 153 columns. The divider and the replica load add no width, because the PMOS tracks hold them beside the amplifier's mirrors with seven segment places to spare on track 12. A segment spans 12 Metal2 pitches, and two segments of one chain meet in a joint of two heads one pitch apart. The chain starts at VDD on the right of track 16, runs left along track 16 (XR0 to XR8), right along track 14 (XR9 to XR17) and left on track 12 (XR18 and XR19), where it ends on VSS at column 121. VREF is the joint of XR6 and XR7 on track 16, at columns 55 and 56. The segments of neighbouring tracks start and end on the same columns, so their SalBlocks merge, and column 29 of track 16 stays empty between XR20 and the chain.
 
-VBR runs on Metal3 track 5, so each drop to the gate contacts of `rtail` and `cap` on Metal1 track 6 is a short Metal2 stub. The router joined the 28 nets with 201 um of wire, 139 vias and 13,921 node expansions, without rip-up (`make bench-router`), and `make routecheck-scl_bias_rppd` finds no short or open in its 30 nets. `signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment` passes drc, lvs, pex, lef, original and abutment on the cell. LVS matches 54 devices and 4 ports after merging the series segments, and the extracted netlist carries 77.42 fF of wiring capacitance (figure scl_bias_rppd.wiring_fF). The abutment array places it beside and above every other drawn row cell in every flip.
+VBR runs on Metal3 track 5, so each drop to the gate contacts of `rtail` and `cap` on Metal1 track 6 is a short Metal2 stub. The router joined the 28 nets with 201 um of wire, 139 vias and 13,921 node expansions, without rip-up (`make bench-router`), and `make routecheck-scl_bias_rppd` finds no short or open in its 30 nets. `signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment` passes drc, lvs, pex, lef, original and abutment on the cell. LVS matches 54 devices and 4 ports after merging the series segments, and the extracted netlist carries 77.42 fF of wiring capacitance (figure scl_bias_rppd.wiring_fF). The abutment array places it beside every other drawn row cell in every flip, and above and below itself and a sample of the others.
 
 ## Verilog model
 
