@@ -64,7 +64,7 @@ No bench of the project runs this cell yet. The bench bias_rppd_startup of the s
 | Start-up device current (nA) | 2.4 | 0.2 | 1.1 | 4.5 | 145.4 | 238.6 |
 | Cell supply current (uA) | 91.36 | 73.34 | 101.12 | 83.35 | 114.86 | 96.43 |
 
-The replica drop lies within 0.92 % under 0.35 VDD at tt, ss and both resistor corners. At ff the start-up device conducts and lifts it, and the drop at 7 I0 reaches 0.484 V, under the 0.50 V of the mv_drop row. The row mv_step asks at least 40 mV and mv_drop at most 0.50 V (specification, the rows of mv_sum7 and mv_sum7_rppd). The replica current and the stage current, sensed in different places, agree to 0.01 %, and VREF is 0.65 VDD to the digits shown, which is what the ratio of the divider gives by hand. The amplifier current is the cell current less the divider, replica and start-up currents.
+The replica drop lies within 0.92 % under 0.35 VDD at tt, ss and both resistor corners. At ff the start-up device conducts and lifts it, and the drop at 7 I0 reaches 0.484 V, under the 0.50 V of the mv_drop row. With MN7A taken out of the netlist, the same runs at ff give replica drops of 0.4600 V (res bcs) and 0.4602 V (res wcs), 0.4 % under 0.35 VDD, so the start-up current accounts for the whole excess. The row mv_step asks at least 40 mV and mv_drop at most 0.50 V (specification, the rows of mv_sum7 and mv_sum7_rppd). The replica current and the stage current, sensed in different places, agree to 0.01 %, and VREF is 0.65 VDD to the digits shown, which is what the ratio of the divider gives by hand. The amplifier current is the cell current less the divider, replica and start-up currents.
 
 The start-up runs by hand use the same netlists, with the supply ramped from 0 V in 1 ns and in 1 ms as in benches/sizing/bias_startup.sp, every node starting at 0 V, the inputs of mv_sum7_rppd riding at VDD and 0.75 VDD, and a run of 10 us past the ramp's end. A settle time is the time after the ramp's end from which VBR, or the replica drop, stays within 1 % of its final value. The 1 ms runs take steps of at most 100 ns.
 
@@ -76,6 +76,18 @@ The start-up runs by hand use the same netlists, with the supply ramped from 0 V
 | Replica drop settle time, extracted (us) | 0.393 | 0.791 | 0.405 | 0.382 | at most 2 |
 
 After the 1 ms ramps both values are within 1 % when the ramp ends, at all four corners, on both netlists. The final values equal those of the operating-point table.
+
+## Loop stability
+
+The loop runs by hand follow benches/sizing/scl_bias_loop.sp. A copy of the cell's netlist has the gates of the fourteen half tails moved to a new port GATE, and fourteen copies of the half tails keep their gates on VBR, with their drains held at TAIL by an ideal source, so VBR keeps its gate load and no node carries extra current. A 1 GH inductor from VBR to GATE closes the loop at DC, a 1 F capacitor injects the AC signal at GATE, and the loop gain is the negative of VBR over the injected gate voltage. The cell runs alone, with VBN at 0.5 V, which is the least capacitance VBR will carry.
+
+| Figure | tt | ss | res bcs | res wcs | ff, res bcs | ff, res wcs |
+|---|---|---|---|---|---|---|
+| Loop gain at 1 kHz (dB) | 41.3 | 46.4 | 45.3 | 37.4 | 19.5 | 15.2 |
+| Unity-gain frequency (MHz) | 8.5 | 4.1 | 8.8 | 8.3 | 12.5 | 11.0 |
+| Phase margin (deg) | 79.1 | 83.2 | 79.5 | 78.7 | 77.0 | 80.0 |
+
+The gates of the half tails put twelve times the gate area of the replica tail of scl_bias on VBR, so the unity-gain frequency lies lower than that of scl_bias and the phase margin higher. At ff the start-up device conducts and loads VBR, and the loop gain falls to 15 to 20 dB.
 
 ## Layout
 
@@ -107,4 +119,4 @@ The characteriser lists the cell as it lists scl_bias, with VBR as an analog out
 
 ## Limits of these figures
 
-Every figure on this page comes from nominal runs by hand, which the sign-off does not repeat until bias_rppd_startup is merged. The loop of this cell is not measured for gain or phase margin. Its start-up runs settle without a value still moving in the last microsecond, and that is the only view of its stability here. Mismatch is not measured. The ff figures come from runs outside the sign-off, which does not judge ff.
+Every figure on this page comes from nominal runs by hand, which the sign-off does not repeat until bias_rppd_startup is merged. The loop is measured on the schematic only. Mismatch is not measured, so the amplifier's offset, which moves the replica drop one for one as in scl_bias, has no figure for this cell. The ff figures come from runs outside the sign-off, which does not judge ff.
