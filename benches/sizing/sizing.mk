@@ -194,3 +194,49 @@ $(EXTRACTED_RUNS): sizing-extracted-scl_cmp_msb-%: build/extracted/scl_cmp_msb.s
 	@cd $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$* && PDK=ihp-sg13g2 ngspice -b $(ROOT)/benches/sizing/scl_cmp_msb.sp > scl_cmp_msb.log 2>&1 \
 		|| { echo "ngspice failed for scl_cmp_msb extracted at $*, see $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$*/scl_cmp_msb.log"; exit 1; }
 	@$(ROOT)/benches/sizing/cmp_figures.sh msb $(SCHEMATIC_DIR)/scl_cmp_msb/extracted-$*/scl_cmp_msb.log $*
+
+
+# scl_bias_rppd with mv_sum7_rppd on its VBR, each corner with its own resistor corner
+# The slow corner takes res_wcs as the sign-off's does, and the fast one res_bcs.
+RPPD_DIR := $(ROOT)/build/sizing/scl_bias_rppd
+RPPD_CORNERS := tt ss ff res_bcs res_wcs
+RPPD_RUNS := $(addprefix sizing-scl_bias_rppd-,$(RPPD_CORNERS))
+rppd_schematics := scl_bias_rppd mv_sum7_rppd
+
+# MOS corner, resistor corner, temperature and supply of each run
+rppd_corner_tt := mos_tt res_typ 25 1.20
+rppd_corner_ss := mos_ss res_wcs 125 1.08
+rppd_corner_ff := mos_ff res_bcs -40 1.32
+rppd_corner_res_bcs := mos_tt res_bcs 25 1.20
+rppd_corner_res_wcs := mos_tt res_wcs 25 1.20
+
+.PHONY: sizing-rppd-selftest $(RPPD_RUNS)
+
+sizing: $(RPPD_RUNS)
+
+sizing-selftest: sizing-rppd-selftest
+
+sizing-rppd-selftest:
+	benches/sizing/rppd_selftest.sh
+
+$(RPPD_RUNS): sizing-scl_bias_rppd-%: $(foreach cell,$(rppd_schematics),cells/$(cell)/$(cell).cdl)
+	$(if $(PDK_ROOT),,$(error PDK_ROOT is not set))
+	@echo "sizing scl_bias_rppd at $*"
+
+	@# prepare the run folder
+	@rm -rf $(RPPD_DIR)/$*
+	@mkdir -p $(RPPD_DIR)/$*
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RPPD_DIR)/$*/.spiceinit
+	@echo 'set num_threads=1' >> $(RPPD_DIR)/$*/.spiceinit
+	@printf '.lib cornerMOSlv.lib %s\n.lib cornerRES.lib %s\n.temp %s\n.param vdd=%s\n' \
+		$(rppd_corner_$*) > $(RPPD_DIR)/$*/corner.inc
+
+	@# write each schematic as an ngspice netlist beside the deck
+	@$(foreach cell,$(rppd_schematics),$(ROOT)/benches/sizing/cdl_netlist.sh $(ROOT)/cells/$(cell)/$(cell).cdl $(RPPD_DIR)/$*/$(cell).spice &&) true
+
+	@# run the deck
+	@cd $(RPPD_DIR)/$* && PDK=ihp-sg13g2 ngspice -b $(ROOT)/benches/sizing/scl_bias_rppd.sp > scl_bias_rppd.log 2>&1 \
+		|| { echo "ngspice failed for scl_bias_rppd at $*, see $(RPPD_DIR)/$*/scl_bias_rppd.log"; exit 1; }
+
+	@# print the figures and check them
+	@$(ROOT)/benches/sizing/rppd_figures.sh pair $(RPPD_DIR)/$*/scl_bias_rppd.log $*
