@@ -6,7 +6,8 @@ import unittest
 
 from common import LEVELS, case, cell_netlists, run
 
-SCL_CELLS = "scl_buf_x1 scl_buf_x2 scl_bias scl_ao21n mv_sum7 mv_ref3 scl_cmp_msb scl_cmp_level"
+SCL_CELLS = ("scl_buf_x1 scl_buf_x2 scl_bias scl_ao21n mv_sum7 mv_ref3 scl_cmp_msb scl_cmp_level"
+             " scl_bias_rppd mv_sum7_rppd")
 
 
 def per_cell(output):
@@ -28,9 +29,11 @@ class Counts(unittest.TestCase):
     def test_project_cells_by_hand(self):
         # scl_cmp_level: mux pair on TM, then the input pairs; scl_ao21n: C and P on
         # the lower levels of its two stages; followers and their tails are no level
+        # scl_bias_rppd: the replica pairs on the VBR tails, and the amplifier pair on MN4
         cells, levels = self.counted(*cell_netlists())
         self.assertEqual(cells, {"scl_buf_x1": 1, "scl_buf_x2": 1, "scl_bias": 1, "scl_ao21n": 2,
-                                 "mv_sum7": 1, "mv_ref3": 1, "scl_cmp_msb": 1, "scl_cmp_level": 2})
+                                 "mv_sum7": 1, "mv_ref3": 1, "scl_cmp_msb": 1, "scl_cmp_level": 2,
+                                 "scl_bias_rppd": 1, "mv_sum7_rppd": 1})
         self.assertEqual(levels, 2)
 
     def test_hand_cases(self):
@@ -97,7 +100,7 @@ class Counts(unittest.TestCase):
         status, output, error = run(LEVELS, *[f"cells/{cell}/{cell}.cdl" for cell in ("scl_buf_x1", "scl_bias")],
                                     "--cells", SCL_CELLS, "--fallback", "cells/{cell}/{cell}.cdl")
         self.assertEqual(status, 0, error)
-        self.assertEqual(len(per_cell(output)), 8)
+        self.assertEqual(len(per_cell(output)), 10)
         self.assertEqual(figure(output), 2)
 
 
