@@ -196,7 +196,9 @@ layout are listed as ``zrs:spec:ROW``.
        at -40 C. No planned corner ran the resistor corners.
      - The rppd loads are sized for the step at res bcs, and sum_levels runs at
        res bcs and wcs (design, section "Multi-valued counter").
-     - sum_levels at both resistor corners (``plan:bench:sum_levels``,
+     - sum_levels_rppd at tt, ss, res_bcs and res_wcs (rows mv_step_rppd and
+       mv_drop_rppd), met on the schematics with a smallest step of 53.18 mV
+       at ss, and waiting for the layouts (``zrs:spec:mv_step_rppd``,
        ``plan:cell:mv_sum7_rppd``).
    * - DR-11
      - medium
@@ -278,9 +280,12 @@ layout are listed as ``zrs:spec:ROW``.
        7 I0 drops 0.35 VDD. The step is then 0.05 VDD and the drop 0.38 to
        0.46 V at every corner and resistor corner (design, section
        "Multi-valued counter").
-     - sum_levels on mv_sum7_rppd at tt, ss, ff and at res bcs and wcs, and
-       bias_rppd_startup. Not built yet (``plan:cell:mv_sum7_rppd``,
-       ``plan:cell:scl_bias_rppd``, ``plan:bench:bias_rppd_startup``).
+     - sum_levels_rppd and bias_rppd_startup at tt, ss, res_bcs and res_wcs,
+       met on the schematics (largest drop 0.4176 V at res_wcs), and the
+       sizing deck of scl_bias_rppd (``make sizing``) at tt, ss, ff and both
+       resistor corners. They wait for the layouts (``zrs:spec:mv_drop_rppd``,
+       ``zrs:spec:vbr_settle``, ``plan:cell:mv_sum7_rppd``,
+       ``plan:cell:scl_bias_rppd``).
    * - DR-16
      - medium
      - The sign-off runs a row that has samples only at the typical corner

@@ -40,7 +40,7 @@ Run `make test` to run every test and the sign-off. It runs the Rust unit tests,
 | `make bench-router` | node expansions, wire length and vias of every cell, gated by a count of expansions |
 | `make signoff` | the sign-off alone |
 | `make update-views` | copies rebuilt LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/` after a deliberate change |
-| `make sizing` | schematic sizing decks at tt, ss and ff, with their figure check |
+| `make sizing` | schematic sizing decks at tt, ss and ff (scl_bias_rppd with mv_sum7_rppd also at res_bcs and res_wcs), with their figure check |
 | `make sizing-extracted` | the sizing deck of scl_cmp_msb on its extracted netlist at tt and ss, with its figure check |
 | `make clean` | removes `build/` |
 
@@ -141,7 +141,7 @@ Every cell carries its power. A short operating-point deck for each cell and cor
 | scl_buf_x2 | row | Y = A, SCL buffer with tail 2 I_T | schematic sized; its sizing deck holds the function at every corner and the SCL levels at tt and ss, and scl_swing holds the levels at tt and ss and over 30 mismatch samples; not drawn yet |
 | cnt73_mv | block | (7,3) counter, S2 S1 S0 = the number of inputs X0 to X6 at 1 | schematic built from the cells above; counter_static reads all 128 patterns in each of 30 mismatch samples at tt, counter_truth reads them at tt and ss, and the block current is 0.26 uA over its 425 uA budget (doc/cells/cnt73_mv.md); not drawn yet |
 
-Every other cell, bench, view and fault of the specification is listed in `signoff/pending` until it is built. A cell that is sized but not drawn is listed in the sign-off with no layout, so that its rows are judged on its schematic (the items ROW/schematic) while its drawn checks stand open in `signoff/pending`. In the sign-off, scl_buf_x1 takes VBN from scl_bias through a fixture, as it does in a row of SCL cells.
+Every other cell, bench, view and fault of the specification is listed in `signoff/pending` until it is built. A cell that is sized but not drawn is listed in the sign-off with no layout, so that its rows are judged on its schematic (the items ROW/schematic) while its drawn checks stand open in `signoff/pending`. In the sign-off, scl_buf_x1 takes VBN from scl_bias through a fixture, as it does in a row of SCL cells. The rows of the rppd variant (mv_step_rppd, mv_drop_rppd, vbr_settle and replica_drop_settle, from the benches sum_levels_rppd and bias_rppd_startup) run at every corner, which includes the resistor corners res_bcs and res_wcs (mos_tt, 1.20 V, 25 C), and every other row without samples runs at tt and ss alone. Rows with samples run at tt. Logic runs at all four corners, and at res_bcs and res_wcs, which have no Liberty, it holds each vector for 6 ns or the cell's `step_ns`.
 
 ## Package notes
 

@@ -19,7 +19,7 @@ You write three sources for each cell: a stick file (`cells/CELL/CELL.stk`), a C
 
 The committed LEF, Liberty and Verilog under `lef/`, `lib/` and `verilog/` must equal the rebuilt ones, and the sign-off's rebuilt check holds them to that. The generator reads every rule value from the kit and never types one in. The route checker shares no code with the router, so a router bug cannot hide from it.
 
-The sign-off judges two corners, typical (mos_tt, res_typ, 1.20 V, 25 C) and slow (mos_ss, res_wcs, 1.08 V, 125 C). The fast corner (mos_ff, 1.32 V, -40 C) is run by the sizing decks and waits in `signoff/pending` for room in the CI budget. Mismatch rows run 30 samples with fixed seeds at the typical corner.
+The sign-off judges two corners, typical (mos_tt, res_typ, 1.20 V, 25 C) and slow (mos_ss, res_wcs, 1.08 V, 125 C). The rows of the rppd variant are also judged at the resistor corners res_bcs and res_wcs (mos_tt, 1.20 V, 25 C, with the rppd sheet resistance at 234 and 286 ohm per square against 260 typical), which the specification asks for that variant alone. The fast corner (mos_ff, 1.32 V, -40 C) is run by the sizing decks and waits in `signoff/pending` for room in the CI budget. Mismatch rows run 30 samples with fixed seeds at the typical corner.
 
 ## Slice template
 
