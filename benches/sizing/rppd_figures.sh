@@ -21,7 +21,7 @@ declare -A value
 read_figures "$log" "$corner" $figures || exit 1
 
 # Check the pair against the hand values
-# The loop holds the replica drop at VREF, 0.35 VDD below VDD. Each load is the
+# The loop holds the replica drop at VREF, 0.35 VDD below VDD. Each load equals the
 # replica's resistor and carries k I0 at sum k, so its drop at 7 I0 must match the
 # replica drop and each of its steps must be a seventh of that drop. Both loads are
 # held to the replica drop, since either may be the one that is off.
@@ -38,7 +38,7 @@ awk -v corner="$corner" "${pairs[@]}" 'BEGIN {
         exit 1
     }
 
-    # every step of each load against a seventh of its own drop
+    # compare every step of each load with a seventh of its own drop
     step_min = ratio_min = 1e9
     ratio_max = -1e9
     for (k = 1; k <= 4; k++) {
@@ -65,7 +65,7 @@ awk -v corner="$corner" "${pairs[@]}" 'BEGIN {
     printf "%s replica_target_ratio = %.4f\n", corner, replica_drop_v / target
     printf "%s i0_ua = %.4f\n", corner, i0_ua
 
-    # limits of the specification
+    # apply the limits of the specification
     if (step_min < 40) {
         printf "%s: smallest step %.2f mV, on %s, is under 40 mV\n", corner, step_min, where
         status = 1
@@ -75,7 +75,7 @@ awk -v corner="$corner" "${pairs[@]}" 'BEGIN {
         status = 1
     }
 
-    # hand values
+    # compare with the hand values
     if (replica_drop_v < 0.95 * target || replica_drop_v > 1.05 * target) {
         printf "%s: replica drop %.4f V is more than 5%% from 0.35 VDD (%.4f V)\n", corner, replica_drop_v, target
         status = 1
