@@ -197,9 +197,10 @@ layout are listed as ``zrs:spec:ROW``.
      - The rppd loads are sized for the step at res bcs, and sum_levels runs at
        res bcs and wcs (design, section "Multi-valued counter").
      - sum_levels_rppd at tt, ss, res_bcs and res_wcs (rows mv_step_rppd and
-       mv_drop_rppd), met on the schematics with a smallest step of 53.18 mV
-       at ss, and waiting for the layouts (``zrs:spec:mv_step_rppd``,
-       ``plan:cell:mv_sum7_rppd``).
+       mv_drop_rppd), which pass on the extracted mv_sum7_rppd and
+       scl_bias_rppd with a smallest step of 53.18 mV at ss. The loop of
+       scl_bias_rppd holds I0 R, so the loads are sized for the step at
+       every resistor corner at once.
    * - DR-11
      - medium
      - A step of at least 50 mV with a drop of at most 0.40 V at 7 I0
@@ -281,11 +282,12 @@ layout are listed as ``zrs:spec:ROW``.
        0.46 V at every corner and resistor corner (design, section
        "Multi-valued counter").
      - sum_levels_rppd and bias_rppd_startup at tt, ss, res_bcs and res_wcs,
-       met on the schematics (largest drop 0.4176 V at res_wcs), and the
-       sizing deck of scl_bias_rppd (``make sizing``) at tt, ss, ff and both
-       resistor corners. They wait for the layouts (``zrs:spec:mv_drop_rppd``,
-       ``zrs:spec:vbr_settle``, ``plan:cell:mv_sum7_rppd``,
-       ``plan:cell:scl_bias_rppd``).
+       which pass on the extracted cells (largest drop 0.4176 V at res_wcs,
+       VBR settled in 0.744 us at ss), with their mismatch rows at tt, and
+       the sizing deck of scl_bias_rppd (``make sizing``) at tt, ss, ff and
+       both resistor corners. At ff the start-up device lifts the drop to
+       0.472 V (res bcs) and 0.484 V (res wcs), above the 0.46 V of the fix
+       and under the 0.50 V limit, in runs by hand (``plan:corner:ff``).
    * - DR-16
      - medium
      - The sign-off runs a row that has samples only at the typical corner
@@ -332,6 +334,6 @@ layout are listed as ``zrs:spec:ROW``.
      - VBR is an ordinary Metal3 pin that stops one track short of each cell
        edge and is routed at block level (design, section "Multi-valued
        counter").
-     - The abutment check on every pair and flip of row cells once
-       mv_sum7_rppd and scl_bias_rppd are drawn (``plan:cell:mv_sum7_rppd``,
-       ``plan:cell:scl_bias_rppd``).
+     - The abutment check on every pair and flip of row cells, which passes
+       with mv_sum7_rppd and scl_bias_rppd drawn (VBR on Metal3 track 5 from
+       x = 1 to one track short of the right edge).

@@ -131,9 +131,9 @@ Every cell carries its power. A short operating-point deck for each cell and cor
 |---|---|---|---|
 | scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its values in the SCL rows pass at tt and ss (the rows stay open until scl_buf_x2 is drawn) |
 | scl_bias | row | replica-bias mirror reference that sets VBN | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment and liberty pass, its start-up bench holds at tt and ss, and the swing of scl_buf_x1 on it holds in 30 mismatch samples |
-| scl_bias_rppd | row | rppd replica-bias reference that sets VBR for mv_sum7_rppd, VBN passing through | drawn on 153 sites, routed and characterised; drc, lvs, pex, lef, original, abutment and liberty pass; its start-up bench bias_rppd_startup is not built yet |
+| scl_bias_rppd | row | rppd replica-bias reference that sets VBR for mv_sum7_rppd, VBN passing through | drawn on 153 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, liberty and its bench bias_rppd_startup pass at tt, ss, res_bcs and res_wcs |
 | mv_sum7 | row | seven pairs steering I0 into two drain-bulk PMOS loads | drawn and routed, each output's load in an NWell island of its own; drc, lvs, pex, lef, original and abutment pass, and sum_levels holds the step and drop rows on the extracted layout at tt and ss and in 30 mismatch samples; no Liberty yet |
-| mv_sum7_rppd | row | mv_sum7 with two rppd loads, its tails on VBR from scl_bias_rppd | drawn on 104 sites and routed; drc, lvs, pex, lef, original and abutment pass; its step and drop rows wait for the sum_levels_rppd bench; no Liberty |
+| mv_sum7_rppd | row | mv_sum7 with two rppd loads, its tails on VBR from scl_bias_rppd | drawn on 104 sites and routed; drc, lvs, pex, lef, original and abutment pass, and its bench sum_levels_rppd passes at tt, ss, res_bcs and res_wcs and in 30 mismatch samples at tt; no Liberty |
 | mv_ref3 | row | replica references V1, V2, V3 | schematic sized; ref_position holds on it at tt and ss and in 30 mismatch samples; not drawn yet |
 | scl_cmp_msb | row | Y = VI_N > VI (s2): diode-loaded input stage, gain stage and followers for S and S_N | drawn on 176 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its scl_swing rows, cmp_offset and its sizing deck on the extracted netlist hold at tt and ss; it decides one 40 mV step in about 18 ns at tt and 25 ns at ss, and its outputs are slower than the library's maximum transition |
 | scl_cmp_level | row | Table II level comparator with a muxed reference and a gain stage | schematic sized; its sizing deck holds the gain from half a step and the SCL levels at tt, ss and ff, and level_margin holds its mean and sigma over 30 mismatch samples; not drawn yet |

@@ -50,38 +50,33 @@ Both resistors lie on one track with the same orientation, so they see the same 
 
 The inputs are Metal2 pins over the pair's gate contacts, and VI and VI_N are Metal2 pins over the pair's outer drains (columns 2 and 30) that reach up to Metal1 track 13, under the resistors' left heads. VBN is the Metal3 bias line, declared `bias VBN inout`, and it is a net of its own that the router leaves alone. The router joined all 26 other nets with 246 um of wire, 108 vias and 6,705 node expansions without rip-up (`make bench-router`), and `make routecheck-mv_sum7_rppd` finds no short or open on its 27 nets.
 
-`signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment` passes drc, lvs, pex, lef, original and abutment on the cell. LVS matches 30 devices and 20 ports, with both resistors extracted at w = 0.5 um and l = 11.92 um on bulk VDD. The extracted netlist carries 65.3 fF of wiring capacitance (figure mv_sum7_rppd.wiring_fF). The abutment array places the cell beside every other drawn cell in every pair and flip, and above and below itself and a sample of the others. scl_bias_rppd was not drawn when this run was made, so the pair of the two rppd cells has not been through the abutment check yet.
+`signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment` passes drc, lvs, pex, lef, original and abutment on the cell. LVS matches 30 devices and 20 ports, with both resistors extracted at w = 0.5 um and l = 11.92 um on bulk VDD. The extracted netlist carries 65.3 fF of wiring capacitance (figure mv_sum7_rppd.wiring_fF). The abutment array places the cell beside every other drawn cell in every pair and flip, and above and below itself and a sample of the others. With both rppd cells drawn, `signoff run signoff/zrs.toml` passes abutment for the pair of them as well.
 
 The cell has no Liberty, because it has no arcs and the characteriser does not list it, and no Verilog model, because VI and VI_N are multi-valued levels with no logic function. The sum_levels_rppd bench stands in for logic in the sign-off.
 
 The fault sum7_rppd_tail_gate (tests/faults/sum7_rppd_tail_gate.patch) puts the gates of the fourteen half-tails on VBN in the stick source. The faulted cell still builds and routes, and lvs fails on mv_sum7_rppd because its port VBR lacks the tail gates that the schematic gives it (`signoff run signoff/zrs.toml --only faults`).
 
-## Measured on the extracted layout
+## Measured figures
 
-These figures were taken before the sum_levels_rppd bench was in the library. The deck (build/sum_levels_rppd/sum_levels_rppd.sp) was a copy of benches/sum_levels.sp in which the schematic of scl_bias_rppd drives VBR, an ideal source holds VBN of both cells at 0.5 V, and VBR is printed as well. It was run by `signoff sim build/sum_levels_rppd/zrs.toml sum_levels_rppd --corner CORNER`, whose configuration is a copy of signoff/zrs.toml that names this deck and adds the corners res_bcs and res_wcs (mos_tt, 1.20 V, 25 C, res bcs and wcs) and ff_bcs and ff_wcs (mos_ff, 1.32 V, -40 C, res bcs and wcs). Neither file is in the repository. The netlist of mv_sum7_rppd is the extracted one, and `--schematic` gives the same figures to the shown digits at tt and ss, because the wiring adds only capacitance. Once the bench is in the library, you can re-run them with `signoff sim signoff/zrs.toml sum_levels_rppd`.
+The sign-off judges the cell through the bench sum_levels_rppd, which biases it from scl_bias_rppd (VBR) and a scl_bias (VBN, as in a row), raises the inputs one at a time from sum 0 to sum 7 (X0 first), and prints every step of both loads from 0 to 4 I0 and the drop of both loads at 7 I0. The rows mv_step_rppd (at least 40 mV) and mv_drop_rppd (at most 0.50 V) hold at every corner of the sign-off, and mv_step_rppd_mismatch and mv_drop_rppd_mismatch in each of 30 mismatch samples at tt. The figures below come from `signoff run signoff/zrs.toml` on the extracted netlists of mv_sum7_rppd and scl_bias_rppd, at tt (mos_tt, res_typ, 1.20 V, 25 C), ss (mos_ss, res_wcs, 1.08 V, 125 C), res_bcs and res_wcs (mos_tt, 1.20 V, 25 C).
 
-| Figure | tt | ss | res bcs | res wcs | ff, res bcs | ff, res wcs | Limit (mv_step, mv_drop) |
-|---|---|---|---|---|---|---|---|
-| VBR (V) | 0.522 | 0.552 | 0.538 | 0.508 | 0.491 | 0.469 | |
-| Stage current at sum 7 (uA) | 68.16 | 54.65 | 75.49 | 62.15 | 86.07 | 72.40 | |
-| Steps of VI from sum 0 to 4 (mV) | 59.70, 59.69, 59.64, 59.55 | 53.25, 53.27, 53.25, 53.18 | 59.63, 59.63, 59.57, 59.49 | 59.79, 59.77, 59.71, 59.62 | 67.63, 67.62, 67.55, 67.46 | 69.26, 69.22, 69.15, 69.03 | |
-| Smallest step from 0 to 4 I0 (mV) | 59.55 | 53.17 | 59.49 | 59.62 | 67.46 | 69.03 | at least 40 |
-| Drop at 7 I0 (V) | 0.4171 | 0.3730 | 0.4168 | 0.4176 | 0.4721 | 0.4830 | at most 0.50 |
-| Drop over 0.35 VDD | 0.993 | 0.987 | 0.992 | 0.994 | 1.022 | 1.046 | |
-
-The corners tt and ss are those of the sign-off (ss runs at res wcs). VI_N gives the same steps and drops in reverse order, within 3 uV. The resistor corners move the stage current by +11 % and -9 % and leave the step within 0.2 % of tt, because the loop of scl_bias_rppd sets I0 R and not I0. The binding figure is the drop at ff and res wcs, 17 mV under the limit and 4.6 % above 0.35 VDD. The ff runs are no part of the sign-off (plan:corner:ff).
-
-As a check by hand, the tt stage current of 68.16 uA gives I0 = 9.74 uA, and the drop of 0.4171 V at 7 I0 gives R = 6.12 kOhm. The body alone, at the kit's 260 ohm/sq for rppd over 11.80 um by 0.506 um (the model's effective width), gives 6.06 kOhm, within 1 % of that R, and I0 R = 59.6 mV matches the steps.
-
-The 30 mismatch samples at tt (mos_tt_mismatch and res_typ_mismatch, ngspice seeds 1 to 30) come from `signoff sim build/sum_levels_rppd/zrs.toml sum_levels_rppd --corner tt --samples 30`, with scl_bias_rppd carrying its own mismatch.
-
-| Figure, 30 samples at tt | Least | Mean | Sigma | Greatest | Limit |
+| Figure | tt | ss | res_bcs | res_wcs | Limit |
 |---|---|---|---|---|---|
-| Smallest step of each sample (mV) | 55.29 (sample 25) | 58.28 | 1.39 | 60.79 | at least 40, as mv_step_mismatch |
-| Largest drop of each sample (V) | 0.3972 | 0.4184 | 0.0091 | 0.4353 (sample 14) | at most 0.50, as mv_drop_mismatch |
-| Stage current at sum 7 (uA) | 64.61 | 67.98 | 1.44 | 71.01 | |
-| VBR (V) | 0.5145 | 0.5213 | 0.0031 | 0.5293 | |
+| VBR (V) | 0.5203 | 0.5499 | 0.5360 | 0.5067 | |
+| Stage current at sum 7 (uA) | 67.49 | 54.11 | 74.75 | 61.54 | |
+| Steps of VI from sum 0 to 4 (mV) | 59.71, 59.70, 59.64, 59.56 | 53.25, 53.28, 53.25, 53.18 | 59.63, 59.63, 59.58, 59.50 | 59.80, 59.78, 59.72, 59.63 | |
+| Smallest step from 0 to 4 I0 (mV) | 59.56 | 53.18 | 59.50 | 59.63 | at least 40 (mv_step_rppd) |
+| Drop at 7 I0 (V) | 0.4171 | 0.3730 | 0.4168 | 0.4176 | at most 0.50 (mv_drop_rppd) |
+| Drop over 0.35 VDD | 0.993 | 0.987 | 0.992 | 0.994 | |
+
+VI_N gives the same steps and drops in reverse order. The resistor corners move the stage current by +11 % and -9 % and leave the step within 0.2 % of tt, because the loop of scl_bias_rppd sets I0 R and not I0.
+
+In the 30 mismatch samples at tt of the same run (seeds 1 to 30, every cell with its own mismatch), the smallest step of a sample lies from 56.52 mV (sample 2) to 60.28 mV, with a mean of 58.20 mV and a sigma of 0.99 mV, against at least 40 (mv_step_rppd_mismatch). The largest drop lies from 0.4065 to 0.4350 V (sample 10), with a mean of 0.4195 V and a sigma of 7.4 mV, against at most 0.50 (mv_drop_rppd_mismatch). Most of the spread of the drop comes from the offset of the amplifier in scl_bias_rppd, which moves all seven currents together.
+
+The fast corner is not in the sign-off (plan:corner:ff). Runs by hand of ngspice on the schematics of both cells at mos_ff, 1.32 V and -40 C, with VBN at 0.5 V, give a smallest step of 67.53 mV and a drop at 7 I0 of 0.4725 V at res bcs, and 69.14 mV and 0.4837 V at res wcs. The drop at ff and res wcs is the binding figure of the cell, 16 mV under the limit and 4.7 % above 0.35 VDD, because the start-up device of scl_bias_rppd conducts at ff (see its page).
+
+As a check by hand, the tt stage current of 67.49 uA gives I0 = 9.64 uA, and the drop of 0.4171 V at 7 I0 gives R = 6.18 kOhm. The body alone, at the kit's 260 ohm/sq for rppd over 11.92 um by 0.506 um (the model's effective width), gives 6.12 kOhm, within 1 % of that R, and I0 R = 59.6 mV matches the steps.
 
 ## Limits of these figures
 
-The figures above come from a deck and a configuration that are not in the repository, with the schematic of scl_bias_rppd, so they stand for the sign-off's bench only until it runs. The order in which the inputs are raised is fixed (X0 first), so the mismatch samples show one sequence of tails for each sum and not every pattern that has that sum.
+The order in which the inputs are raised is fixed (X0 first), so the mismatch samples show one sequence of tails for each sum and not every pattern that has that sum. The ff figures come from runs outside the sign-off.

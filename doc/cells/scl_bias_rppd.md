@@ -46,7 +46,24 @@ The scratch sizing run that set the schematic gave the segments 5.00 um and XR20
 
 ## Measured figures
 
-No bench of the project runs this cell yet. The bench bias_rppd_startup of the sign-off and the sizing decks of the pair will replace the figures below once they are merged. The figures come from runs by hand of ngspice 45 (one thread) on the schematics of scl_bias_rppd and of mv_sum7_rppd, written as ngspice netlists by benches/sizing/cdl_netlist.sh, with the loads of mv_sum7_rppd at 11.92 um. The cell drives one mv_sum7_rppd on VBR, VBN is held at 0.5 V, and the inputs swing 0.30 V as in the sizing deck of mv_sum7. 0 V sources in series with XR0, XR20 and MN7A give the divider, replica and start-up currents, and the stage current is sensed in the ground pin of mv_sum7_rppd. The same runs on the netlist from `signoff extract signoff/zrs.toml scl_bias_rppd` give the same figures to the digits shown at every corner.
+The sign-off judges the cell through two benches. bias_rppd_startup ramps the supply of scl_bias_rppd and one mv_sum7_rppd from 0 V in 1 ns and in 1 ms and prints the settle times of VBR and of the replica drop (rows vbr_settle and replica_drop_settle, each at most 2 us). sum_levels_rppd prints the replica drop and VBR beside the levels of mv_sum7_rppd. In both benches a scl_bias drives VBN, as it would in a row. The figures below come from `signoff run signoff/zrs.toml` on the extracted netlists of both cells, at the sign-off's corners tt (mos_tt, res_typ, 1.20 V, 25 C), ss (mos_ss, res_wcs, 1.08 V, 125 C), res_bcs and res_wcs (mos_tt, 1.20 V, 25 C).
+
+| Figure | tt | ss | res_bcs | res_wcs | Limit |
+|---|---|---|---|---|---|
+| VBR (V) | 0.5203 | 0.5499 | 0.5360 | 0.5067 | |
+| Replica drop VDD - REP (V) | 0.4179 | 0.3745 | 0.4176 | 0.4183 | |
+| 0.35 VDD (V) | 0.420 | 0.378 | 0.420 | 0.420 | |
+| Stage current of mv_sum7_rppd at sum 7 (uA) | 67.49 | 54.11 | 74.75 | 61.54 | |
+| VBR settle time after the 1 ns ramp (us) | 0.368 | 0.744 | 0.381 | 0.357 | at most 2 (vbr_settle) |
+| Replica drop settle time after the 1 ns ramp (us) | 0.397 | 0.802 | 0.409 | 0.386 | at most 2 (replica_drop_settle) |
+
+After the 1 ms ramps both values are within 1 % of their final values when the ramp ends, so both settle times are 0 at every corner. In the 30 mismatch samples of sum_levels_rppd at tt (seeds 1 to 30, in the same run), the replica drop lies from 0.4075 to 0.4308 V, with a mean of 0.4171 V and a sigma of 5.3 mV, and VBR from 0.5151 to 0.5269 V. The amplifier's offset moves the replica drop one for one, as in scl_bias. The step and drop rows of mv_sum7_rppd hold in every sample (see the page of mv_sum7_rppd).
+
+The fast corner is not in the sign-off (plan:corner:ff). Its figures in the table below come from runs by hand, as do the divider, amplifier and start-up currents at every corner.
+
+### Runs by hand
+
+The runs below used ngspice 45 (one thread) on the schematics of scl_bias_rppd and of mv_sum7_rppd, written as ngspice netlists by benches/sizing/cdl_netlist.sh, with the loads of mv_sum7_rppd at 11.92 um. The cell drives one mv_sum7_rppd on VBR, VBN is held at 0.5 V, and the inputs swing 0.30 V as in the sizing deck of mv_sum7. 0 V sources in series with XR0, XR20 and MN7A give the divider, replica and start-up currents, and the stage current is sensed in the ground pin of mv_sum7_rppd. The same runs on the netlist from `signoff extract signoff/zrs.toml scl_bias_rppd` give the same figures to the digits shown at every corner. The sizing deck of the pair (`make sizing-scl_bias_rppd-CORNER`) repeats the operating point at tt, ss, ff, res_bcs and res_wcs and checks it against 0.35 VDD.
 
 | Figure | tt (mos_tt, res_typ, 1.20 V, 25 C) | ss (mos_ss, res_wcs, 1.08 V, 125 C) | res bcs (mos_tt, 1.20 V, 25 C) | res wcs (mos_tt, 1.20 V, 25 C) | ff, res bcs (mos_ff, 1.32 V, -40 C) | ff, res wcs (mos_ff, 1.32 V, -40 C) |
 |---|---|---|---|---|---|---|
@@ -119,4 +136,4 @@ The characteriser lists the cell as it lists scl_bias, with VBR as an analog out
 
 ## Limits of these figures
 
-Every figure on this page comes from nominal runs by hand, which the sign-off does not repeat until bias_rppd_startup is merged. The loop is measured on the schematic only. Mismatch is not measured, so the amplifier's offset, which moves the replica drop one for one as in scl_bias, has no figure for this cell. The ff figures come from runs outside the sign-off, which does not judge ff.
+The loop gain, the phase margin and the currents of the divider, the amplifier and the start-up device come from runs by hand on the schematic, which the sign-off does not repeat. The ff figures come from runs outside the sign-off, which does not judge ff. The replica drop under mismatch is measured only through sum_levels_rppd, whose 30 samples draw the mismatch of both cells and of scl_bias together.
