@@ -21,6 +21,8 @@ The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2` (the default `
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and such a library is not ready for release.
 
+The sign-off judges the corners tt and ss, and the rows of the rppd variant also at the resistor corners res_bcs and res_wcs. The fast corner is not judged yet. To run a bench there by hand, use `signoff sim signoff/fast.toml BENCH --corner ff_res_bcs` (or `ff_res_wcs`), whose configuration is `signoff/zrs.toml` with the fast corner added at both resistor corners.
+
 ## Building and testing
 
 Run `make` to build every cell's GDS and LEF against the kit at `$PDK_ROOT`. The views go to `build/`, which is never committed. The first `make` fetches the crates from crates.io and compiles them, which takes about 1.5 minutes. Cargo finds its toolchain through `HOME`, so with an empty `HOME` you must set `RUSTUP_HOME=/root/.rustup` and `CARGO_HOME=/root/.cargo` first, as `.ci/run` does.

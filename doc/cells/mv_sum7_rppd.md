@@ -73,10 +73,10 @@ VI_N gives the same steps and drops in reverse order. The resistor corners move 
 
 In the 30 mismatch samples at tt of the same run (seeds 1 to 30, every cell with its own mismatch), the smallest step of a sample lies from 56.52 mV (sample 2) to 60.28 mV, with a mean of 58.20 mV and a sigma of 0.99 mV, against at least 40 (mv_step_rppd_mismatch). The largest drop lies from 0.4065 to 0.4350 V (sample 10), with a mean of 0.4195 V and a sigma of 7.4 mV, against at most 0.50 (mv_drop_rppd_mismatch). Most of the spread of the drop comes from the offset of the amplifier in scl_bias_rppd, which moves all seven currents together.
 
-The fast corner is not in the sign-off (plan:corner:ff). Runs by hand of ngspice on the schematics of both cells at mos_ff, 1.32 V and -40 C, with VBN at 0.5 V, give a smallest step of 67.53 mV and a drop at 7 I0 of 0.4725 V at res bcs, and 69.14 mV and 0.4837 V at res wcs. The drop at ff and res wcs is the binding figure of the cell, 16 mV under the limit and 4.7 % above 0.35 VDD, because the start-up device of scl_bias_rppd conducts at ff (see its page).
+The fast corner is not in the sign-off (plan:corner:ff). signoff/fast.toml adds it to the sign-off's configuration at both resistor corners (mos_ff, 1.32 V, -40 C), and `signoff sim signoff/fast.toml sum_levels_rppd --corner ff_res_bcs` (and `ff_res_wcs`) runs the bench on the extracted cells there. It gives a smallest step of 67.53 mV and a drop at 7 I0 of 0.4725 V at res bcs, and 69.14 mV and 0.4837 V at res wcs. The drop at ff and res wcs is the binding figure of the cell, 16 mV under the limit and 4.7 % above 0.35 VDD, because the start-up device of scl_bias_rppd conducts at ff (see its page). The same command also draws 30 mismatch samples at each fast corner. At ff_res_bcs the largest drop is 0.4912 V (sample 10). At ff_res_wcs 3 of the 60 drops exceed 0.50 V, the largest 0.5043 V in sample 10. The specification holds the mismatch rows at tt alone, so no row fails, but the drop has less than 2 sigma of margin at ff and res wcs.
 
 As a check by hand, the tt stage current of 67.49 uA gives I0 = 9.64 uA, and the drop of 0.4171 V at 7 I0 gives R = 6.18 kOhm. The body alone, at the kit's 260 ohm/sq for rppd over 11.92 um by 0.506 um (the model's effective width), gives 6.12 kOhm, within 1 % of that R, and I0 R = 59.6 mV matches the steps.
 
 ## Limits of these figures
 
-The order in which the inputs are raised is fixed (X0 first), so the mismatch samples show one sequence of tails for each sum and not every pattern that has that sum. The ff figures come from runs outside the sign-off.
+The order in which the inputs are raised is fixed (X0 first), so the mismatch samples show one sequence of tails for each sum and not every pattern that has that sum. The ff figures come from `signoff sim signoff/fast.toml`, which the sign-off does not run.

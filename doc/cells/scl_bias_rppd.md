@@ -59,7 +59,7 @@ The sign-off judges the cell through two benches. bias_rppd_startup ramps the su
 
 After the 1 ms ramps both values are within 1 % of their final values when the ramp ends, so both settle times are 0 at every corner. In the 30 mismatch samples of sum_levels_rppd at tt (seeds 1 to 30, in the same run), the replica drop lies from 0.4075 to 0.4308 V, with a mean of 0.4171 V and a sigma of 5.3 mV, and VBR from 0.5151 to 0.5269 V. The amplifier's offset moves the replica drop one for one, as in scl_bias. The step and drop rows of mv_sum7_rppd hold in every sample (see the page of mv_sum7_rppd).
 
-The fast corner is not in the sign-off (plan:corner:ff). Its figures in the table below come from runs by hand, as do the divider, amplifier and start-up currents at every corner.
+The fast corner is not in the sign-off (plan:corner:ff). signoff/fast.toml adds it at both resistor corners (mos_ff, 1.32 V, -40 C), and `signoff sim signoff/fast.toml bias_rppd_startup --corner ff_res_bcs` (and `ff_res_wcs`) gives VBR settle times of 0.146 and 0.132 us and replica drop settle times of 0.159 and 0.144 us on the extracted cells. The ff operating point in the table below, and the divider, amplifier and start-up currents at every corner, come from runs by hand.
 
 ### Runs by hand
 
@@ -136,4 +136,4 @@ The characteriser lists the cell as it lists scl_bias, with VBR as an analog out
 
 ## Limits of these figures
 
-The loop gain, the phase margin and the currents of the divider, the amplifier and the start-up device come from runs by hand on the schematic, which the sign-off does not repeat. The ff figures come from runs outside the sign-off, which does not judge ff. The replica drop under mismatch is measured only through sum_levels_rppd, whose 30 samples draw the mismatch of both cells and of scl_bias together.
+The loop gain, the phase margin and the currents of the divider, the amplifier and the start-up device come from runs by hand on the schematic, which the sign-off does not repeat. The ff figures come from runs by hand and from `signoff sim signoff/fast.toml`, which the sign-off does not run. The replica drop under mismatch is measured only through sum_levels_rppd, whose 30 samples draw the mismatch of both cells and of scl_bias together.
