@@ -5,7 +5,7 @@
 ************************************************************************
 
 .SUBCKT mv_sum7_rppd X0 X1 X2 X3 X4 X5 X6 X0_N X1_N X2_N X3_N X4_N X5_N X6_N VI VI_N VBR VBN VDD VSS
-*.PININFO X0:I X1:I X2:I X3:I X4:I X5:I X6:I X0_N:I X1_N:I X2_N:I X3_N:I X4_N:I X5_N:I X6_N:I VBR:I VBN:B VI:O VI_N:O VDD:B VSS:B
+*.PININFO X0:I X1:I X2:I X3:I X4:I X5:I X6:I X0_N:I X1_N:I X2_N:I X3_N:I X4_N:I X5_N:I X6_N:I VBR:I VBN:I VI:O VI_N:O VDD:B VSS:B
 XR0 VDD VI VDD rppd w=0.5u l=11.92u m=1
 XR1 VDD VI_N VDD rppd w=0.5u l=11.92u m=1
 MN0 VI X0 TAIL0 VSS sg13_lv_nmos m=1 w=1.60u l=130.00n ng=1

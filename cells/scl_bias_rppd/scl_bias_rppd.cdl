@@ -5,7 +5,7 @@
 ************************************************************************
 
 .SUBCKT scl_bias_rppd VBR VBN VDD VSS
-*.PININFO VBR:O VBN:B VDD:B VSS:B
+*.PININFO VBR:O VBN:I VDD:B VSS:B
 XR0 VDD DIV1 VDD rppd w=0.5u l=5.20u m=1
 XR1 DIV1 DIV2 VDD rppd w=0.5u l=5.20u m=1
 XR2 DIV2 DIV3 VDD rppd w=0.5u l=5.20u m=1

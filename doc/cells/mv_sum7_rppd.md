@@ -13,7 +13,7 @@ A resistor does not follow the PMOS loads over process and temperature, so the t
 | VI | output | summing level, one step lower for each input at 1 |
 | VI_N | output | complement summing level, one step higher for each input at 1 |
 | VBR | input | tail bias from scl_bias_rppd, Metal3 track 5 from x = 1 to x = 103 |
-| VBN | inout | SCL tail bias, passed through on the bias track (Metal3 track 3) with no device on it |
+| VBN | input | SCL tail bias, passed through on the bias track (Metal3 track 3) with no device on it |
 | VDD | supply | 1.2 V |
 | VSS | supply | ground |
 
@@ -48,7 +48,7 @@ The NMOS region holds one strip of 1.6 um, and two strips of the 0.69 um half-ta
 
 Both resistors lie on one track with the same orientation, so they see the same surroundings. Their length, 11.92 um, is that of the replica load in scl_bias_rppd, and it puts the second head on a Metal2 column (0.48 k - 0.56 um with k = 26).
 
-The inputs are Metal2 pins over the pair's gate contacts, and VI and VI_N are Metal2 pins over the pair's outer drains (columns 2 and 30) that reach up to Metal1 track 13, under the resistors' left heads. VBN is the Metal3 bias line, declared `bias VBN inout`, and it is a net of its own that the router leaves alone. The router joined all 26 other nets with 246 um of wire, 108 vias and 6,705 node expansions without rip-up (`make bench-router`), and `make routecheck-mv_sum7_rppd` finds no short or open on its 27 nets.
+The inputs are Metal2 pins over the pair's gate contacts, and VI and VI_N are Metal2 pins over the pair's outer drains (columns 2 and 30) that reach up to Metal1 track 13, under the resistors' left heads. VBN is the Metal3 bias line, an input as in every cell that takes it from scl_bias, and it is a net of its own that the router leaves alone. The router joined all 26 other nets with 246 um of wire, 108 vias and 6,705 node expansions without rip-up (`make bench-router`), and `make routecheck-mv_sum7_rppd` finds no short or open on its 27 nets.
 
 `signoff run signoff/zrs.toml --only drc,lvs,pex,lef,original,abutment` passes drc, lvs, pex, lef, original and abutment on the cell. LVS matches 30 devices and 20 ports, with both resistors extracted at w = 0.5 um and l = 11.92 um on bulk VDD. The extracted netlist carries 65.3 fF of wiring capacitance (figure mv_sum7_rppd.wiring_fF). The abutment array places the cell beside every other drawn cell in every pair and flip, and above and below itself and a sample of the others. With both rppd cells drawn, `signoff run signoff/zrs.toml` passes abutment for the pair of them as well.
 
