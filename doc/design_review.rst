@@ -106,9 +106,9 @@ layout are listed as ``zrs:spec:ROW``.
      - The scl_swing bench runs on the extracted scl_ao21n at that vector
        and its seven others at tt and ss and in 30 samples at tt. Its rows
        wait for the layout of scl_buf_x2 (``zrs:spec:scl_swing`` and the
-       other SCL rows). The sign-off logic check runs on all eight vectors
-       of the drawn and characterised cell at tt and ss, and it catches the
-       fault ao21n_swap_both.
+       other SCL rows), and the two swing rows also for DR-20. The sign-off
+       logic check runs on all eight vectors of the drawn and characterised
+       cell at tt and ss, and it catches the fault ao21n_swap_both.
    * - DR-5
      - medium
      - Next to its threshold a level comparator sees half a step (about 25 mV),
@@ -247,7 +247,9 @@ layout are listed as ``zrs:spec:ROW``.
        scl_cmp_msb and scl_cmp_level in 30 samples at tt. On the extracted
        mv_sum7 and scl_cmp_msb, with the replica loads of mv_ref3 given as the
        same two fingers as the drawn loads, the mean is 20.55 mV and the
-       sigma 0.86 mV, and both rows wait for the layouts of mv_ref3 and
+       sigma 0.86 mV. The bench takes one input pattern for each sum, and
+       with the levels of every input pattern the mean falls under 20 mV, so
+       level_margin_mean fails. Both rows wait for the layouts of mv_ref3 and
        scl_cmp_level (``zrs:spec:level_margin_mean``,
        ``zrs:spec:level_margin_sigma``), and the cmp_offset row
        (``zrs:spec:cmp_offset``). counter_static reads all 128 patterns of
@@ -337,3 +339,11 @@ layout are listed as ``zrs:spec:ROW``.
      - The abutment check on every pair and flip of row cells, which passes
        with mv_sum7_rppd and scl_bias_rppd drawn (VBR on Metal3 track 5 from
        x = 1 to one track short of the right edge).
+   * - DR-20
+     - high
+     - Inside cnt73_mv, level comparators swing under 0.25 V at ss, outputs
+       exceed 0.36 V in mismatch samples, and the level margin over every
+       input pattern misses 20 mV.
+     - None yet; the rows stay open.
+     - ``zrs:spec:scl_swing``, ``zrs:spec:scl_swing_mismatch``,
+       ``zrs:spec:level_margin_mean``

@@ -125,21 +125,23 @@ Every key of `char/zrs.toml` is checked for its type and range when the file is 
 
 An input switches together with its complement between its two levels (VDD - 0.30 V and VDD for an SCL input), as a straight ramp whose 20 to 80 % time is the table's slew, and every output carries the table's load. Delays run from the input's 50 % point to the output's 50 % point, and transitions from 20 to 80 %, both measured on the output's own swing. In a cell with more than one input pair, each arc lists in `char/zrs.toml` the side states of the other pairs in which its input switches the output, and every arc from one input lists the same ones. All of them run in the input's one ngspice process, and each table point keeps the side state with the longest delay, with its transition and energy, because the Liberty arcs carry no `when`. SCL pins state their levels through the `scl` input and output voltage groups and their pairs through `complementary_pin`. A pair at other levels is named in its cell's `groups` in `char/zrs.toml` and gets a voltage group of that name, written from its own levels with a floor of 0 V (scl_cmp_msb: `scl_sum` for VI and VI_N, `scl_lower` for S and S_N). A cell's own `settle_ns` lengthens its runs, with the largest time step in proportion. The levels themselves are written once, in the `levels` of each `[[cell]]` of `signoff/zrs.toml`, which `char/zrs.toml` names as `levels_from`. VBN is an analog pin (`is_analog`). scl_bias has no arcs, and its start-up bench stands in for logic in the sign-off.
 
+The tables hold for these straight complementary ramps into capacitive loads. A real SCL edge is not one: its rise is an RC curve through the load, and its fall is driven by the tail current. An arc driven by one of the library's own cells and loaded by another therefore runs slower than its table gives, even within the table's slew range, and so does a path of SCL cells. Timing from these files is optimistic for paths of SCL cells, and no bench or row of this project measures by how much.
+
 Every cell carries its power. A short operating-point deck for each cell and corner measures the current in the cell's own VDD pin, through a 0 V source, in every legal input state, and VDD times that current is the `leakage_power` of the state. `cell_leakage_power` is their mean. The fixture that biases a cell (scl_bias on VBN) is fed beside the cell, so its current is never counted. Each arc's `internal_power` comes from the same runs as its delays. It is the energy that VDD delivers after the input edge above its settled current, shared among the outputs the input switches, less half the load's C VDD^2, which OpenSTA adds itself as switching power. An SCL cell draws a nearly constant current, so its internal power is slightly negative and cancels most of that switching power. Each output's `max_capacitance` is the least load, over every input slew of the table, at which its rise or fall transition reaches the library's `default_max_transition`. An output that is over it already at the lightest load stops the run, unless its cell gives a reason in `no_max_capacitance`, which the Liberty pin then carries as a comment in place of the figure.
 
 ## Cells
 
 | Cell | Kind | Function | State |
 |---|---|---|---|
-| scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its values in the SCL rows pass at tt and ss (the rows stay open until scl_buf_x2 is drawn) |
+| scl_buf_x1 | row | Y = A, SCL buffer with tail I_T | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its values in the SCL rows pass at tt and ss (the rows stay open for the reasons in `signoff/pending`) |
 | scl_bias | row | replica-bias mirror reference that sets VBN | drawn, routed and characterised; drc, lvs, pex, lef, original, abutment and liberty pass, its start-up bench holds at tt and ss, and the swing of scl_buf_x1 on it holds in 30 mismatch samples |
 | scl_bias_rppd | row | rppd replica-bias reference that sets VBR for mv_sum7_rppd, VBN passing through | drawn on 153 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, liberty and its bench bias_rppd_startup pass at tt, ss, res_bcs and res_wcs |
 | mv_sum7 | row | seven pairs steering I0 into two drain-bulk PMOS loads | drawn and routed, each output's load in an NWell island of its own; drc, lvs, pex, lef, original and abutment pass, and sum_levels holds the step and drop rows on the extracted layout at tt and ss and in 30 mismatch samples; no Liberty yet |
 | mv_sum7_rppd | row | mv_sum7 with two rppd loads, its tails on VBR from scl_bias_rppd | drawn on 104 sites and routed; drc, lvs, pex, lef, original and abutment pass, and its bench sum_levels_rppd passes at tt, ss, res_bcs and res_wcs and in 30 mismatch samples at tt; no Liberty |
 | mv_ref3 | row | replica references V1, V2, V3 | schematic sized; ref_position holds on it at tt and ss and in 30 mismatch samples; not drawn yet |
 | scl_cmp_msb | row | Y = VI_N > VI (s2): diode-loaded input stage, gain stage and followers for S and S_N | drawn on 176 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its scl_swing rows, cmp_offset and its sizing deck on the extracted netlist hold at tt and ss; it decides one 40 mV step in about 18 ns at tt and 25 ns at ss, and its outputs are slower than the library's maximum transition |
-| scl_cmp_level | row | Table II level comparator with a muxed reference and a gain stage | schematic sized; its sizing deck holds the gain from half a step and the SCL levels at tt, ss and ff, and level_margin holds its mean and sigma over 30 mismatch samples; not drawn yet |
-| scl_ao21n | row | Y = A + B !C (s0) in two stages, each lower level on in-cell followers | drawn on 138 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its values in the SCL rows pass on its extracted netlist at tt and ss and in 30 mismatch samples (the rows stay open until scl_buf_x2 is drawn); its outputs are slower than the library's maximum transition from B and C, so they carry no max_capacitance, and its characterisation runs last 60 ns |
+| scl_cmp_level | row | Table II level comparator with a muxed reference and a gain stage | schematic sized; its sizing deck holds the gain from half a step and the SCL levels at tt, ss and ff with the reference near V(2), and level_margin holds its mean and sigma over 30 mismatch samples with one input pattern for each sum; inside cnt73_mv the SCL rows and level_margin_mean fail (`signoff/pending`); not drawn yet |
+| scl_ao21n | row | Y = A + B !C (s0) in two stages, each lower level on in-cell followers | drawn on 138 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its values in the SCL rows pass in the scl_swing bench on its extracted netlist at tt and ss and in 30 mismatch samples (the rows stay open for the reasons in `signoff/pending`); its outputs are slower than the library's maximum transition from B and C, so they carry no max_capacitance, and its characterisation runs last 60 ns |
 | scl_buf_x2 | row | Y = A, SCL buffer with tail 2 I_T | schematic sized; its sizing deck holds the function at every corner and the SCL levels at tt and ss, and scl_swing holds the levels at tt and ss and over 30 mismatch samples; not drawn yet |
 | cnt73_mv | block | (7,3) counter, S2 S1 S0 = the number of inputs X0 to X6 at 1 | schematic built from the cells above; counter_static reads all 128 patterns in each of 30 mismatch samples at tt, counter_truth reads them at tt and ss, and the block current is 0.26 uA over its 425 uA budget (doc/cells/cnt73_mv.md); not drawn yet |
 

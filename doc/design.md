@@ -19,7 +19,7 @@ You write three sources for each cell: a stick file (`cells/CELL/CELL.stk`), a C
 
 The committed LEF, Liberty and Verilog under `lef/`, `lib/` and `verilog/` must equal the rebuilt ones, and the sign-off's rebuilt check holds them to that. The generator reads every rule value from the kit and never types one in. The route checker shares no code with the router, so a router bug cannot hide from it.
 
-The sign-off judges two corners, typical (mos_tt, res_typ, 1.20 V, 25 C) and slow (mos_ss, res_wcs, 1.08 V, 125 C). The rows of the rppd variant are also judged at the resistor corners res_bcs and res_wcs (mos_tt, 1.20 V, 25 C, with the rppd sheet resistance at 234 and 286 ohm per square against 260 typical), which the specification asks for that variant alone. The fast corner (mos_ff, 1.32 V, -40 C) is run by the sizing decks and waits in `signoff/pending` for room in the CI budget. Mismatch rows run 30 samples with fixed seeds at the typical corner.
+The sign-off judges two corners, typical (mos_tt, res_typ, 1.20 V, 25 C) and slow (mos_ss, res_wcs, 1.08 V, 125 C). The rows of the rppd variant are also judged at the resistor corners res_bcs and res_wcs (mos_tt, 1.20 V, 25 C, with the rppd sheet resistance at 234 and 286 ohm per square against 260 typical), which the specification asks for that variant alone. The fast corner (mos_ff, 1.32 V, -40 C) is run by the sizing decks and waits in `signoff/pending` for room in the CI budget. Mismatch rows run 30 samples with fixed seeds at the typical corner. The SCL levels are held at the judged corners only, and the library states no operating range of supply or temperature between or beyond them. Slow transistors at 1.08 V and -40 C cost scl_ao21n most of its swing, and fast transistors at 1.32 V and 125 C take the outputs of scl_cmp_level under 0.25 V. No row judges either case.
 
 ## Slice template
 
@@ -68,7 +68,7 @@ An SCL gate steers a tail current I_T through NMOS differential pairs into one o
 | Pair levels stacked above a tail | 1 | at most 2 |
 | VBN after a supply ramp of 1 ns or 1 ms | | within 1 % in 2 us |
 
-A fixed tail current cannot hold these levels, because the load resistance spreads about 2:1 between ff and ss. scl_bias therefore closes a replica loop. A replica load and tail, equal to those of scl_buf_x1, sit in a loop with a single-stage amplifier that moves VBN until the replica load drops VSW = 0.25 VDD, taken from an rppd divider. Every tail is a scaled copy of the replica tail, so I_T follows the load resistance and the swing holds at every corner. A start-up device lifts VBN out of the zero-current state, and a MOS capacitor decouples it. Offset in the amplifier moves VSW one for one, so its devices are sized for the mismatch row above.
+A fixed tail current cannot hold these levels, because the load resistance spreads about 2:1 between ff and ss. scl_bias therefore closes a replica loop. A replica load and tail, equal to those of scl_buf_x1, sit in a loop with a single-stage amplifier that moves VBN until the replica load drops VSW = 0.25 VDD, taken from an rppd divider. Every tail is a scaled copy of the replica tail, so I_T follows the load resistance. The swing of scl_buf_x1, whose tail the replica copies, holds at every corner. The other cells are held to it at tt and ss only, and not all of them meet it there: scl_cmp_level swings under 0.25 V at ss with its reference at V1 (the scl_cmp_level page), and scl_ao21n swings over 0.36 V at ff. A start-up device lifts VBN out of the zero-current state, and a MOS capacitor decouples it. Offset in the amplifier moves VSW one for one, so its devices are sized for the mismatch row above.
 
 The upper level of an SCL gate takes SCL levels as they come. A lower level needs its gates about 0.40 V lower, so a cell that stacks two levels drives its lower pair from its own source followers. No gate stacks three levels, because at 1.2 V the tail node would fall to about 0.05 V and the tail would starve. scl_ao21n therefore computes Y = A + B !C in two stages (B !C, then A + (B !C)), each with its lower level on in-cell followers.
 
@@ -99,7 +99,7 @@ The counter cnt73_mv sums seven inputs as currents. mv_sum7 steers seven unit cu
 | Level margin over 30 samples at tt | mean at least 20 mV, sigma at most 4 mV |
 | Static patterns of cnt73_mv in each of 30 mismatch samples at tt | 128 of 128 |
 
-The level margin is the smallest distance from a summing level to the trip point of the comparator that decides it, less half that comparator's hysteresis. It combines the comparator's offset with the mismatch of the references and of the summing stage, which no single offset row can.
+The level margin is the smallest distance from a summing level to the trip point of the comparator that decides it, less half that comparator's hysteresis. It combines the comparator's offset with the mismatch of the references and of the summing stage, which no single offset row can. The level_margin bench takes one input pattern for each sum, X0 to X(s - 1) at 1. Every input has a unit tail and pair of its own, so in a mismatch sample each pattern of a sum gives a level of its own, and when the levels of every input pattern count, the mean margin over 30 samples at tt falls under 20 mV and level_margin_mean fails.
 
 mv_ref3 holds three reference branches, each an exact copy of a summing branch (a tail of 1, 3 or 5 half-units, an always-on pair device scaled with the branch's current, and a replica load). Its outputs are the comparison levels V(1), V(2) and V(3) at 0.5, 1.5 and 2.5 I0, and each must lie at 0.5 +- 0.2 of a step between its two neighbouring sums.
 

@@ -137,7 +137,7 @@ VI_N gives the same steps and drops in reverse order, and the same positions. Th
 | Position of V3 on VI (steps) | 0.625 | 0.696 | 0.044 | 0.791 | ref_position, 0.3 to 0.7 |
 | Position of V3 on VI_N (steps) | 0.629 | 0.700 | 0.037 | 0.777 | ref_position, 0.3 to 0.7 |
 
-These position rows were measured while the replica loads of mv_ref3 were still one 0.82 um device a finger, and there row ref_position failed with 32 of 180 values above 0.7 and the level_margin mean fell to 13.15 mV. Both schematics now give each load as the two 0.41 um fingers that mv_sum7 draws. With the extracted mv_sum7, `signoff sim signoff/zrs.toml ref_position --corner tt --samples 30` then gives 0.411 to 0.567 step, and `signoff sim signoff/zrs.toml level_margin --corner tt --samples 30` (with the extracted scl_cmp_msb) a mean margin of 20.55 mV and a sigma of 0.86 mV, so both rows hold on these netlists. At ss, which the specification judges without mismatch, the same command's 30 samples give a smallest step of 38.98 mV (sample 8, mean 40.84 mV), under 40 mV in 12 of 240 steps.
+These position rows were measured while the replica loads of mv_ref3 were still one 0.82 um device a finger, and there row ref_position failed with 32 of 180 values above 0.7 and the level_margin mean fell to 13.15 mV. Both schematics now give each load as the two 0.41 um fingers that mv_sum7 draws. With the extracted mv_sum7, `signoff sim signoff/zrs.toml ref_position --corner tt --samples 30` then gives 0.411 to 0.567 step, and `signoff sim signoff/zrs.toml level_margin --corner tt --samples 30` (with the extracted scl_cmp_msb) a mean margin of 20.55 mV and a sigma of 0.86 mV, so both rows hold on these netlists with the bench's one input pattern for each sum (design, section "Multi-valued counter"). At ss, which the specification judges without mismatch, the same command's 30 samples give a smallest step of 38.98 mV (sample 8, mean 40.84 mV), under 40 mV in 12 of 240 steps.
 
 ## Limits of these figures
 

@@ -4,7 +4,7 @@ scl_cmp_level is the level comparator of the (7,3) counter cnt73_mv, one of thre
 
 Vout_k is 1 when the sum's level lies beyond the reference on the selected side. With S at 0 that is VI below RLO, which happens from sum k on, and with S at 1 it is VI_N above RHI, which happens from sum k + 4 on. This gives the columns Vout1 to Vout3 of Table II, for example 0 1 1 1 0 1 1 1 for Vout1 over sums 0 to 7.
 
-The first stage stacks two levels on one tail. The mux pair MN1 and MN2 sits on the lower level with its gates on S_N and S, which come from the followers of scl_cmp_msb about 0.44 V below the SCL levels. Above it sit two comparison pairs, MN3 and MN4 (VI against RLO) and MN5 and MN6 (VI_N against RHI), on the upper level, whose drains cross onto one pair of loads P and PN. Only the selected pair carries current, so the other pair's inputs do not count. The comparison pairs are 8 by 2 um for offset, and the loads (0.52/1.2 um, gates on VSS) are longer than those of scl_buf_x1 so that half a step at the input gives about 85 mV between P and PN at tt and 60 mV at ss. A gain stage with long loads (0.52/2.5 um) and an SCL output stage with the loads of scl_buf_x1 and a tail of 1.05 tails follow, so that half a step of 20 mV drives Y and Y_N to within 4 % of their full swing at tt and ss. The cell has no positive feedback and no hysteresis.
+The first stage stacks two levels on one tail. The mux pair MN1 and MN2 sits on the lower level with its gates on S_N and S, which come from the followers of scl_cmp_msb about 0.44 V below the SCL levels. Above it sit two comparison pairs, MN3 and MN4 (VI against RLO) and MN5 and MN6 (VI_N against RHI), on the upper level, whose drains cross onto one pair of loads P and PN. Only the selected pair carries current, so the other pair's inputs do not count. The comparison pairs are 8 by 2 um for offset, and the loads (0.52/1.2 um, gates on VSS) are longer than those of scl_buf_x1 so that half a step at the input gives about 85 mV between P and PN at tt and 60 mV at ss. A gain stage with long loads (0.52/2.5 um) and an SCL output stage with the loads of scl_buf_x1 and a tail of 1.05 tails follow. With the reference near V(2), as the sizing deck below ties it, half a step of 20 mV drives Y and Y_N to within 4 % of their full swing at tt and ss. With the reference at V1, as comparator 1 sees it at sum 0 and comparator 3 at sum 7, the outputs swing under 0.25 V at ss. There the compared level lies just under VDD, the common source of the comparison pairs follows the inputs up while their drains P and PN stay one load drop under VDD, and the pairs, left little voltage from drain to source, lose gain. The cell has no positive feedback and no hysteresis.
 
 The cell draws 2.5 tails of scl_buf_x1: one in the first stage, half in the gain stage and 1.05 in the output stage. At tt that is 48.6 uA. The first-stage tail carries 18.2 uA at tt rather than 20 uA, because the mux leaves it 0.26 V between drain and source.
 
@@ -91,7 +91,7 @@ The trip points come from sweeps of VI and VI_N across the reference in 0.2 mV s
 
 ## Level margin
 
-The level_margin bench (benches/level_margin.sp) builds the comparison part of cnt73_mv from schematics: mv_sum7, mv_ref3, scl_cmp_msb and three scl_cmp_level, all on one VBN from scl_bias. It sweeps the sum from 7 down to 0 and takes VI and VI_N at every sum. It then finds the trip point of every comparison in both directions with the real references and summing levels in place: each level comparator's VI about V(k) at sum 2, where S is 0, its VI_N about V(4 - k) at sum 4, where S is 1, and the VI of scl_cmp_msb about VI_N at sums 3 and 4. Each sweep runs 40 mV each way from the reference in 1 mV steps. For each comparison side it takes the distance from every summing level of that half of the sums to the mean of the two trip points, on the side where the level must lie, less half the hysteresis. margin_mv is the least of these in the sample, and a level on the wrong side gives a negative margin. The rows level_margin_mean and level_margin_sigma hold its mean over 30 samples at tt to at least 20 mV and its sigma to at most 4 mV.
+The level_margin bench (benches/level_margin.sp) builds the comparison part of cnt73_mv from schematics: mv_sum7, mv_ref3, scl_cmp_msb and three scl_cmp_level, all on one VBN from scl_bias. It sweeps the sum from 7 down to 0 and takes VI and VI_N at every sum. It then finds the trip point of every comparison in both directions with the real references and summing levels in place: each level comparator's VI about V(k) at sum 2, where S is 0, its VI_N about V(4 - k) at sum 4, where S is 1, and the VI of scl_cmp_msb about VI_N at sums 3 and 4. Each sweep runs 40 mV each way from the reference in 1 mV steps. For each comparison side it takes the distance from every summing level of that half of the sums to the mean of the two trip points, on the side where the level must lie, less half the hysteresis. margin_mv is the least of these in the sample, and a level on the wrong side gives a negative margin. The bench takes one input pattern for each sum, X0 to X(s - 1) at 1. Every input has a unit tail and pair of its own, so in a mismatch sample each pattern of a sum gives a level of its own, and when the levels of every input pattern count, the mean margin over 30 samples at tt falls under 20 mV and level_margin_mean fails. The rows level_margin_mean and level_margin_sigma hold its mean over 30 samples at tt to at least 20 mV and its sigma to at most 4 mV.
 
 The figures below come from the `signoff run signoff/zrs.toml` of `make test` after scl_bias was folded to 93 sites, which simulates the schematics of mv_sum7, mv_ref3 and the comparators with the extracted netlist of scl_bias, with samples 1 to 30 and seeds 1 to 30.
 
@@ -120,4 +120,4 @@ The cell has no stick source yet and is not drawn. It is listed in signoff/zrs.t
 
 ## Limits of these figures
 
-The figures come from the schematics, without parasitics, and the mismatch from the kit's models. The sizing deck takes a fixed reference near V(2), and the level_margin bench the real references at tt only. The level margin depends as much on the schematics of mv_sum7 and mv_ref3 as on this cell, and it must be taken again when either changes. Speed is not measured here.
+The figures come from the schematics, without parasitics, and the mismatch from the kit's models. The sizing deck takes a fixed reference near V(2), and the level_margin bench the real references at tt only. No bench holds the cell's swing with its reference at V1. The level margin depends as much on the schematics of mv_sum7 and mv_ref3 as on this cell, and it must be taken again when either changes. Speed is not measured here.

@@ -182,7 +182,7 @@ The sign-off's `[[cell]]` gives the levels with which logic, arcs and the charac
 
 ## Sign-off
 
-The rows cmp_offset, level_margin_mean and level_margin_sigma now take this cell's extracted netlist, and they stay open in signoff/pending only until mv_sum7, mv_ref3 and scl_cmp_level are drawn. In the same run the level margin has a mean of 22.59 mV and a sigma of 1.28 mV over 30 samples. The scl_swing rows take this cell's extracted netlist too and stay open for scl_buf_x2. The row msb_split holds S - S_N at sums 3 and 4 in the counter_truth bench, which is not built yet.
+The rows cmp_offset, level_margin_mean and level_margin_sigma now take this cell's extracted netlist, and they stay open in signoff/pending, whose rows give the reasons. In the same run the level margin has a mean of 22.59 mV and a sigma of 1.28 mV over 30 samples. The scl_swing rows take this cell's extracted netlist too and stay open as well. The row msb_split holds S - S_N at sums 3 and 4 in the counter_truth bench, which is not built yet.
 
 ## Limits of these figures
 
