@@ -140,7 +140,7 @@ Every cell carries its power. A short operating-point deck for each cell and cor
 | mv_sum7_rppd | row | mv_sum7 with two rppd loads, its tails on VBR from scl_bias_rppd | drawn on 104 sites and routed; drc, lvs, pex, lef, original and abutment pass, and its bench sum_levels_rppd passes at tt, ss, res_bcs and res_wcs and in 30 mismatch samples at tt; no Liberty |
 | mv_ref3 | row | replica references V1, V2, V3 | schematic sized; ref_position holds on it at tt and ss and in 30 mismatch samples; not drawn yet |
 | scl_cmp_msb | row | Y = VI_N > VI (s2): diode-loaded input stage, gain stage and followers for S and S_N | drawn on 176 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its scl_swing rows, cmp_offset and its sizing deck on the extracted netlist hold at tt and ss; it decides one 40 mV step in about 18 ns at tt and 25 ns at ss, and its outputs are slower than the library's maximum transition |
-| scl_cmp_level | row | Table II level comparator with a muxed reference and a gain stage | schematic sized; its sizing deck holds the gain from half a step and the SCL levels at tt, ss and ff with the reference near V(2), and level_margin holds its mean and sigma over 30 mismatch samples with one input pattern for each sum; inside cnt73_mv the SCL rows and level_margin_mean fail (`signoff/pending`); not drawn yet |
+| scl_cmp_level | row | Table II level comparator with a muxed reference and a gain stage | schematic sized; its sizing deck holds the gain from half a step and the SCL levels at tt, ss and ff with the reference near V(2), and level_margin holds its mean and sigma over 30 mismatch samples with one input pattern for each sum; the SCL rows fail for it inside cnt73_mv, and level_margin_mean fails over every input pattern (`signoff/pending`); not drawn yet |
 | scl_ao21n | row | Y = A + B !C (s0) in two stages, each lower level on in-cell followers | drawn on 138 sites, routed and characterised; drc, lvs, pex, lef, original, abutment, logic, liberty and arcs pass, and its values in the SCL rows pass in the scl_swing bench on its extracted netlist at tt and ss and in 30 mismatch samples (the rows stay open for the reasons in `signoff/pending`); its outputs are slower than the library's maximum transition from B and C, so they carry no max_capacitance, and its characterisation runs last 60 ns |
 | scl_buf_x2 | row | Y = A, SCL buffer with tail 2 I_T | schematic sized; its sizing deck holds the function at every corner and the SCL levels at tt and ss, and scl_swing holds the levels at tt and ss and over 30 mismatch samples; not drawn yet |
 | cnt73_mv | block | (7,3) counter, S2 S1 S0 = the number of inputs X0 to X6 at 1 | schematic built from the cells above; counter_static reads all 128 patterns in each of 30 mismatch samples at tt, counter_truth reads them at tt and ss, and the block current is 0.26 uA over its 425 uA budget (doc/cells/cnt73_mv.md); not drawn yet |

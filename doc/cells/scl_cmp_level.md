@@ -91,7 +91,7 @@ The trip points come from sweeps of VI and VI_N across the reference in 0.2 mV s
 
 ## Level margin
 
-The level_margin bench (benches/level_margin.sp) builds the comparison part of cnt73_mv from schematics: mv_sum7, mv_ref3, scl_cmp_msb and three scl_cmp_level, all on one VBN from scl_bias. It sweeps the sum from 7 down to 0 and takes VI and VI_N at every sum. It then finds the trip point of every comparison in both directions with the real references and summing levels in place: each level comparator's VI about V(k) at sum 2, where S is 0, its VI_N about V(4 - k) at sum 4, where S is 1, and the VI of scl_cmp_msb about VI_N at sums 3 and 4. Each sweep runs 40 mV each way from the reference in 1 mV steps. For each comparison side it takes the distance from every summing level of that half of the sums to the mean of the two trip points, on the side where the level must lie, less half the hysteresis. margin_mv is the least of these in the sample, and a level on the wrong side gives a negative margin. The bench takes one input pattern for each sum, X0 to X(s - 1) at 1. Every input has a unit tail and pair of its own, so in a mismatch sample each pattern of a sum gives a level of its own, and when the levels of every input pattern count, the mean margin over 30 samples at tt falls under 20 mV and level_margin_mean fails. The rows level_margin_mean and level_margin_sigma hold its mean over 30 samples at tt to at least 20 mV and its sigma to at most 4 mV.
+The level_margin bench (benches/level_margin.sp) builds the comparison part of cnt73_mv from schematics: mv_sum7, mv_ref3, scl_cmp_msb and three scl_cmp_level, all on one VBN from scl_bias. It sweeps the sum from 7 down to 0 and takes VI and VI_N at every sum. It then finds the trip point of every comparison in both directions with the real references and summing levels in place: each level comparator's VI about V(k) at sum 2, where S is 0, its VI_N about V(4 - k) at sum 4, where S is 1, and the VI of scl_cmp_msb about VI_N at sums 3 and 4. Each sweep runs 40 mV each way from the reference in 1 mV steps. For each comparison side it takes the distance from every summing level of that half of the sums to the mean of the two trip points, on the side where the level must lie, less half the hysteresis. margin_mv is the least of these in the sample, and a level on the wrong side gives a negative margin. The rows level_margin_mean and level_margin_sigma hold its mean over 30 samples at tt to at least 20 mV and its sigma to at most 4 mV. The bench takes one input pattern for each sum, X0 to X(s - 1) at 1, and level_margin_mean fails when the levels of every input pattern count (design, section "Multi-valued counter").
 
 The figures below come from the `signoff run signoff/zrs.toml` of `make test` after scl_bias was folded to 93 sites, which simulates the schematics of mv_sum7, mv_ref3 and the comparators with the extracted netlist of scl_bias, with samples 1 to 30 and seeds 1 to 30.
 
